@@ -1,0 +1,150 @@
+Design review
+=============
+
+The table keeps the findings against the plan of the LNA, one row for each failing case, with its severity, the fix taken (or the reason there is none) and the test or run that covers it, or the later step that will.
+Rows R1 to R11 were worked with the kit's models in small ngspice and Magic runs, and rows C1 to C6 were found by reading the design and have not been simulated.
+Figures marked "rough model" come from a quick sizing made for the review and not from the project's sizer, and no requirement was eased for any row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Turning the gain down detunes the input match through the Cgd of M1.
+       With the match made at the maximum-gain end at tt, node x rises from about 100 to 290 ohm as gm2 falls, the gate-to-drain gain of M1 grows from about 3 to 11, and 60 to 350 fF of Miller capacitance appears at the input.
+       Worst in-band S11 goes from -16 to -18 dB up to -3 dB at 10 dB of control, and to +0.3 dB deeper in the span where Re(Zin) turns negative (rough model).
+     - Blocks gainctl_s11 and puts stability at risk.
+     - A cascode M1c (nfet_01v8, gate on vdd) between M1 and node x, so the drain of M1 sees the 1/gm of M1c at every gain setting.
+       M1c is in lna_amp now.
+       The sizer checks S11 at every step of the span, and a PMOS steering pair that keeps gm2 + gm3 constant at x is the fallback if the cascode costs too much noise.
+     - The gainctl bench, which also prints the least Re(Zin) in band and fails unless it is positive.
+       It runs on the schematic in step 5 (benches) and on the extraction in step 7 (layout and extraction).
+   * - R2
+     - Supply current goes over 6 mA.
+       At a fixed vctl the current of M2 follows process and supply (x1.50 at ff, -40 C, 1.26 V), the ΔVEB/R reference moves from x0.72 to x1.52 over process, temperature and resistor corners, and M1 runs 18 % above its diode copy because the two VDS differ.
+       With the starting budget the total reaches 6.02 to 6.14 mA at ff, 6.5 mA at ss with res low and 7.65 mA at ff, 85 C, 1.14 V.
+     - Blocks idd.
+     - The maximum-gain current of M2 comes from a replica.
+       vctl drives an NMOS whose current is capped by a copy of the reference and flows into a diode-connected PMOS copy of M2 that sets the gate of M2.
+       The cascode of R1 brings the VDS of M1 close to that of its diode, and the sizer budgets every branch at its worst corner, crossings included.
+     - The hand-sized lna_amp of step 1 is checked at DC by its operating-point bench.
+       The later steps take the rest, with the op bench at ff and at the four crossings in step 5 (benches) and step 9 (corner closure).
+   * - R3
+     - The PMOS current sources of the bias cell run out of headroom when cold.
+       VEB at 40 uA is 0.88 V at -40 C, and pfet_01v8 sources at L of 0.25 um or more need 1.06 to 1.16 V of VSG, while the loop can give at most 1.03 V at ff and 0.95 V at ss, -40 C, 1.14 V.
+       The reference then collapses at a signed-off corner.
+     - Blocks every row at ff.
+     - The PMOS devices of the bias cell are pfet_01v8_lvt, which need a VSG of 0.60 V at ff, -40 C and 0.78 V at ss, -40 C (20/0.5 um).
+       The bias bench prints the output margin of the loop to both rails.
+     - The bias bench (.op) at ff and at ss, -40 C, 1.14 V, in step 6 (bias cell).
+   * - R4
+     - P1dB is set by the signal current and not by headroom.
+       At -20 dBm a matched input carries 0.632 mA peak, and with wT/w0 of 6 to 8 that becomes 4 to 5 mA peak in M1 (3 mA DC) and 3.4 to 4.2 mA peak in M2 (1.5 to 2.2 mA DC), which bounds P1dB at -23.5 to -26 dBm.
+       A transient on a rough model read -11 dBm at tt, so the figure is disputed and the design takes the lower bound as the risk.
+     - Blocks p1db.
+     - PCSNIM input, with a MIM capacitor Cex from the gate to the source of M1 that lowers the current gain to about 3 and Lg to about 5 nH (*Design of Tunable Single Band and Concurrent Low Noise Amplifier*, section 2.5.1).
+       The sizer keeps the peak signal current at -20 dBm under 0.6 of the DC current of M1 and of M2 at their worst corners.
+     - The hand-sized lna_amp of step 1 is checked at DC by its operating-point bench.
+       The later steps take the rest, with the signal-current check in the sizer of step 3 and the p1db bench at tt and ss on the schematic in step 5 (benches).
+   * - R5
+     - The noise source is not at 290 K at every corner.
+       In ngspice 45 a dtemp written as an expression of temper (``dtemp={290-(temper+273.15)}``) gives the resistor zero noise with no warning, and a numeric dtemp fixed for 27 C puts the source at 348 K at ss and 223 K at ff.
+       Both NF methods then shift together and nf_gap stays near zero, so a true 4.3 dB at ff reads 3.91 dB and passes.
+     - Lets an NF failure through.
+     - Every bench is a signoff ``command`` bench, and the bench runner fills the deck for the corner with a numeric dtemp taken from SIGNOFF_TEMP.
+       The noise bench prints the noise temperature of the source resistor and fails unless it is 290 K within 0.5 K.
+     - The noise bench at -40, 27 and 85 C in step 5 (benches).
+   * - R6
+     - The spiral LVS stand-in cannot run as first drawn.
+       A spiral cell with the Magic ``device`` property still joins its two terminals (``equiv A B`` in the .ext), ext2spice drops or shorts the instance, and a parent wire laid over the spiral merges into its net.
+       A clean lna_core then fails with vdd joined to x and rf_out to vss, and shorted_turn cannot turn a pass into a fail.
+     - Blocks the flow and would hide shorts.
+     - The stand-in extracts lna_core and lna with each spiral replaced by an abstract that holds only its two terminal pads, each a separate port.
+       A geometric check fails on any met3 to met5 shape under the marker that is not part of the spiral, and w, s, d and nr_r are read back from the full drawing.
+     - ``make lvs-own`` on a clean copy, on a copy with a met4 strap across L2 and on the shorted_turn copy, in step 7 (layout and extraction).
+   * - R7
+     - A shorted turn in L1 may fail neither re-simulated row.
+       In one rough model, halving L1 left the gain at 19.1 dB and moved the peak by 2.9 %, because L2 and the input network hold the peak, while another rough model saw 9 dB and 14 %.
+       The same short in L2 gave 9.9 dB and a peak at 3.36 GHz.
+     - Could let the planted fault through.
+     - The planted shorted_turn goes into L2, the output tank that sets the band centre.
+       A second fault shorts a turn of L1, and whatever of LVS, gain and f0 it does not fail is listed as a miss.
+     - ``lit::resim`` and ``make lvs-own`` on both patched copies in step 7 (layout and extraction).
+   * - R8
+     - A 50 ohm port on rf_out makes S11 read 1.6 dB better at mid-span than the real 150 fF load gives, which can hide a gainctl_s11 miss.
+     - Degrades margin.
+     - S11 and gainctl.s11_max_db come from a one-port run with only the 150 fF on rf_out, and S12 comes from a separate two-port run.
+     - The sp bench run both ways at one point and compared in the bench notes, in step 5 (benches).
+   * - R9
+     - The half_pmos fault cannot break a gain-control row.
+       Halving M2 halves gm2 at every setting, so the maximum-gain end drops by about 1.2 dB and the minimum-gain end by about 4.8 dB, and the range grows from 10.0 to 13.5 dB (rough model).
+       The cascode keeps S11 where it was.
+     - The planted fault may stand as a miss.
+     - No change to the design.
+       The fault entry comes with step 5, and if no row breaks, it stays listed as a miss with this reason.
+     - The gainctl bench on a clean and on a patched copy in step 5 (benches).
+   * - R10
+     - The stretch row bias_spread conflicts with a ΔVEB/R reference, whose current moves by -28 % to +32 % over corners and temperature.
+     - Stretch row expected to stay unmet.
+     - None to the binding design.
+       A VEB/R term flattens the current at some cost in gm constancy, and step 6 tries it as a recorded attempt.
+     - The bias bench at every corner and at -40, 27 and 85 C in step 6 (bias cell).
+   * - R11
+     - CI time is close to the 60 minute limit on 2 cores.
+       About 200 ngspice runs (30 samples on three rows, transients and three fault copies) each load the models, which takes 3.7 s when they are included directly and 13.6 s through ``.lib``.
+     - Risks CI time.
+     - The signoff benches stay short and the long characterisation stays outside CI.
+       Every step ends with a closing note that gives the CI time.
+     - The CI time in the closing note of each step.
+   * - C1
+     - No bench powers the bias cell up, so a cell that stays in its zero-current state can pass every row, because .op and .dc find the live solution.
+       A loop that rings after power-up is missed as well.
+     - Could pass a dead or ringing bias cell.
+     - A transient bench of lna_bias on the extracted netlist, with vdd ramped from 0 V both fast and slow and no initial operating point, at every corner and at ss, -40 C, 1.14 V.
+       The current must settle to the value the .op gives.
+     - Not built yet.
+       The bias cell comes in step 6, and until then the case is listed in signoff/pending.
+   * - C2
+     - The sizer allows for pad capacitance at rf_in, but the benches have no pad or ESD, so S11 is signed off without them.
+       As an example, 0.5 pF at rf_in turns a perfect match into about -9.5 dB (estimate).
+     - Lets an S11 failure through.
+     - The pad and ESD capacitance at rf_in and rf_src are stated in the specification file, and the sizer and every bench deck use the same values.
+       The datasheet prints them.
+     - Not built yet.
+       The specification file comes in step 2 (spec and gm/ID) and the benches in step 5, and until then the case is listed in signoff/pending.
+   * - C3
+     - The spiral loss has no temperature or substrate term.
+       Metal resistance is about 20 % higher at 85 C and the substrate loss is taken as zero, so gain and NF pass too easily at ss.
+     - Lets gain and NF failures through at ss.
+     - The r of the inductor model gets a temperature coefficient for the metal and high and low corner values, and a stated substrate resistance is placed in series with the oxide capacitance.
+       The sizer and the extracted netlists use the same terms.
+     - Not built yet.
+       The spiral comes in step 4 (spirals), and until then the case is listed in signoff/pending.
+   * - C4
+     - The M2 replica has almost no headroom at ss, -40 C, 1.14 V.
+       A diode-connected pfet_01v8 over two stacked NMOS devices leaves Mcap out of saturation at that crossing.
+     - Breaks the maximum-gain current at a crossing.
+     - Found true and fixed in lna_amp in step 1, so that Mcap stays in saturation at that crossing.
+     - The operating-point bench of lna_amp at ss, -40 C, 1.14 V in step 1.
+       {C4 figures}
+   * - C5
+     - The current budget goes over 6 mA at a crossing.
+       The reference rises to x1.52 with slow transistors, low resistors and 85 C, and 4.5 mA x 1.52 = 6.8 mA.
+     - Blocks idd.
+     - The hand sizing of lna_amp now budgets the typical current so that 1.52 times that current stays under 6 mA.
+     - The operating-point bench of lna_amp in step 1.
+       {C5 figures}
+       The op bench at the crossings in step 9 (corner closure) takes the rest.
+   * - C6
+     - Nothing keeps the metal fill or routing of a shuttle out of the spirals.
+       Fill can land in the spiral centres and below the turns, and a router can run met1 and met2 underneath.
+     - Lowers Q and shifts L once the block is placed on a shuttle.
+     - The fill-block layers of the PDK cover each spiral with a stated margin, and the LEF carries obstructions on every metal layer there.
+       One test checks that the fill script of the PDK leaves that area empty.
+     - Not built yet.
+       The spirals come in step 4, the layout of lna in step 7 and the LEF in step 8 (hand-over views), and until then the case is listed in signoff/pending.

@@ -1,0 +1,301 @@
+# Magic Tcl helpers shared by the cell layouts. Coordinates are internal units (5 nm).
+
+namespace eval lay {
+    variable scale 200
+    variable workdir .
+}
+
+proc lay::u {um} {
+    variable scale
+    return [expr {int(round($um * $scale))}]
+}
+
+proc lay::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# contact tile with both metals grown around it
+proc lay::via {type x1 y1 x2 y2} {
+    set layers [dict get {
+        mcon {li m1 0 12}
+        via1 {m1 m2 0 12}
+        via2 {m2 m3 22 22}
+        via3 {m3 m4 22 22}
+        via4 {m4 m5 0 0}
+    } $type]
+    lassign $layers lower upper gx gy
+    rect $lower [expr {$x1 - $gx}] [expr {$y1 - $gy}] [expr {$x2 + $gx}] [expr {$y2 + $gy}]
+    rect $upper [expr {$x1 - $gx}] [expr {$y1 - $gy}] [expr {$x2 + $gx}] [expr {$y2 + $gy}]
+    rect $type $x1 $y1 $x2 $y2
+}
+
+# stacked vias from met1 (or met2) up to another metal, centred on a point
+proc lay::stack {x y from to {size 0}} {
+    set order {m1 m2 m3 m4}
+    set types {via1 via2 via3}
+    set mins {via1 52 via2 56 via3 64}
+    set i [lsearch $order $from]
+    set j [lsearch $order $to]
+    for {set k $i} {$k < $j} {incr k} {
+        set type [lindex $types $k]
+        set half [expr {max([dict get $mins $type], $size) / 2}]
+        via $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# horizontal or vertical wire along a centre line
+proc lay::hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y - $h + $width}]
+}
+
+proc lay::vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x - $h + $width}] $y2
+}
+
+proc lay::pin {name layer x1 y1 x2 y2 {class inout}} {
+    rect $layer $x1 $y1 $x2 $y2
+    box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+    port class $class
+}
+
+# rectangles of one layer in a saved cell, merged into touching groups
+proc lay::shapes {cell layer} {
+    variable workdir
+    set fh [open [file join $workdir $cell.mag]]
+    set text [read $fh]
+    close $fh
+    set rects {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match "<< *" $line]} {
+            set inside [expr {$line eq "<< $layer >>"}]
+            continue
+        }
+        if {$inside && [lindex $line 0] eq "rect"} {
+            lappend rects [lrange $line 1 4]
+        }
+    }
+    return [merge $rects]
+}
+
+proc lay::merge {rects} {
+    set n [llength $rects]
+    for {set i 0} {$i < $n} {incr i} { set parent($i) $i }
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $rects $i] ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $rects $j] bx1 by1 bx2 by2
+            if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
+                set ri [root parent $i]
+                set rj [root parent $j]
+                if {$ri != $rj} { set parent($ri) $rj }
+            }
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        set r [root parent $i]
+        lassign [lindex $rects $i] x1 y1 x2 y2
+        if {[dict exists $groups $r]} {
+            lassign [dict get $groups $r] gx1 gy1 gx2 gy2
+            dict set groups $r [list [expr {min($gx1,$x1)}] [expr {min($gy1,$y1)}] \
+                [expr {max($gx2,$x2)}] [expr {max($gy2,$y2)}]]
+        } else {
+            dict set groups $r [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return [lsort -integer -index 0 [dict values $groups]]
+}
+
+proc lay::root {arrayName i} {
+    upvar 1 $arrayName parent
+    while {$parent($i) != $i} { set i $parent($i) }
+    return $i
+}
+
+proc lay::shift {boxes dx dy {mirror 0}} {
+    set out {}
+    foreach b $boxes {
+        lassign $b x1 y1 x2 y2
+        if {$mirror} {
+            lappend out [list [expr {$dx - $x2}] [expr {$y1 + $dy}] [expr {$dx - $x1}] [expr {$y2 + $dy}]]
+        } else {
+            lappend out [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        }
+    }
+    return [lsort -integer -index 0 $out]
+}
+
+# generate a kit device and place its origin at (x, y); returns the cell name
+proc lay::device {name gencell x y args} {
+    variable workdir
+    set orient {}
+    if {[lindex $args 0] eq "-mirror"} {
+        set orient h
+        set args [lrange $args 1 end]
+    }
+    box 0 0 0 0
+    magic::gencell sky130::$gencell $name {*}$args
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $cell {*}$orient child 0 0 parent $x $y
+    identify $name
+    select clear
+    writeall force $cell
+    return $cell
+}
+
+# A multi-finger MOSFET from the kit generator, wired for use: poly and met1 gate bars at
+# both ends, met2 straps on every source/drain stripe, even stripes to one bus and odd
+# stripes to the other, and met2 stubs on the guard ring at its two clear corners.
+# updir says where the odd stripes go (n or s). gateside is w or e.
+proc lay::mos {name gencell x y w l nf updir gateside} {
+    set cell [device $name $gencell $x $y w $w l $l nf $nf guard 1 \
+        viagb 100 viagt 100 viagl 0 viagr 0]
+
+    set m1 [shift [shapes $cell metal1] $x $y]
+    set pc [shift [shapes $cell polycont] $x $y]
+    set poly [shift [shapes $cell poly] $x $y]
+
+    # classify metal1: stripes span the centre line, ring sides are the widest groups
+    set stripes {}
+    set others {}
+    foreach b $m1 {
+        lassign $b x1 y1 x2 y2
+        if {$y1 < $y && $y2 > $y} { lappend stripes $b } else { lappend others $b }
+    }
+    set stripes [lsort -integer -index 0 $stripes]
+    if {[llength $stripes] != $nf + 1} {
+        error "lay::mos $name: found [llength $stripes] source/drain stripes, expected [expr {$nf + 1}]"
+    }
+    set dy1 [lindex $stripes 0 1]
+    set dy2 [lindex $stripes 0 3]
+    set ringtop {}
+    set ringbot {}
+    foreach b [lsort -integer -index 1 $others] {
+        lassign $b x1 y1 x2 y2
+        if {$x2 - $x1 > ([lindex $stripes end 2] - [lindex $stripes 0 0])} {
+            if {$y1 > $y} { set ringtop $b } else { set ringbot $b }
+        }
+    }
+    if {$ringtop eq {} || $ringbot eq {}} { error "lay::mos $name: guard ring metal not found" }
+    lassign $ringtop rx1 - rx2 -
+
+    # gate contact rows above and below the diffusion
+    set top {}
+    set bot {}
+    foreach b $pc {
+        if {[lindex $b 1] > $y} { lappend top $b } else { lappend bot $b }
+    }
+    set px1 [lindex [lsort -integer -index 0 $poly] 0 0]
+    set px2 [lindex [lsort -integer -index 2 $poly] end 2]
+    set gx1 [expr {$gateside eq "w" ? $rx1 - 60 : [lindex [lsort -integer -index 0 [concat $top $bot]] 0 0] - 12}]
+    set gx2 [expr {$gateside eq "e" ? $rx2 + 60 : [lindex [lsort -integer -index 2 [concat $top $bot]] end 2] + 12}]
+    set gates {}
+    foreach row [list $top $bot] {
+        set cy1 [lindex $row 0 1]
+        set cy2 [lindex $row 0 3]
+        rect poly $px1 [expr {$cy1 - 16}] $px2 [expr {$cy2 + 16}]
+        rect m1 $gx1 [expr {$cy1 - 6}] $gx2 [expr {$cy2 + 6}]
+        lappend gates [list [expr {$cy1 - 6}] [expr {$cy2 + 6}]]
+    }
+    set gyb [lindex $gates 1 0]
+    set gyt [lindex $gates 0 1]
+    if {$gateside eq "w"} {
+        rect m1 [expr {$gx1 - 60}] $gyb $gx1 $gyt
+        set gate [list [expr {$gx1 - 60}] $gyb $gx1 $gyt]
+    } else {
+        rect m1 $gx2 $gyb [expr {$gx2 + 60}] $gyt
+        set gate [list $gx2 $gyb [expr {$gx2 + 60}] $gyt]
+    }
+
+    # straps: via1 along each stripe, met2 out past the ring to a bus
+    set ytop [expr {[lindex $ringtop 3] + 60}]
+    set ybot [expr {[lindex $ringbot 1] - 60}]
+    set busw 120
+    set k 0
+    set even {}
+    set odd {}
+    foreach s $stripes {
+        lassign $s sx1 sy1 sx2 sy2
+        set cx [expr {($sx1 + $sx2) / 2}]
+        via via1 [expr {$cx - 26}] [expr {$sy1 + 12}] [expr {$cx + 26}] [expr {$sy2 - 12}]
+        set goesup [expr {($k % 2 == 1) == ($updir eq "n")}]
+        if {$goesup} {
+            rect m2 [expr {$cx - 26}] $sy1 [expr {$cx + 26}] [expr {$ytop + $busw}]
+        } else {
+            rect m2 [expr {$cx - 26}] [expr {$ybot - $busw}] [expr {$cx + 26}] $sy2
+        }
+        if {$k % 2 == 0} { lappend even $cx } else { lappend odd $cx }
+        incr k
+    }
+    set evenup [expr {$updir ne "n"}]
+    set evenbus [list [expr {[lindex $even 0] - 26}] 0 [expr {[lindex $even end] + 26}] 0]
+    set oddbus [list [expr {[lindex $odd 0] - 26}] 0 [expr {[lindex $odd end] + 26}] 0]
+    if {$evenup} {
+        lset evenbus 1 $ytop; lset evenbus 3 [expr {$ytop + $busw}]
+        lset oddbus 1 [expr {$ybot - $busw}]; lset oddbus 3 $ybot
+    } else {
+        lset oddbus 1 $ytop; lset oddbus 3 [expr {$ytop + $busw}]
+        lset evenbus 1 [expr {$ybot - $busw}]; lset evenbus 3 $ybot
+    }
+    rect m2 {*}$evenbus
+    rect m2 {*}$oddbus
+
+    # guard ring: via1 at both corners on the side that only odd straps cross
+    set side [expr {$updir eq "n" ? $ringtop : $ringbot}]
+    lassign $side sx1 sy1 sx2 sy2
+    set cy [expr {($sy1 + $sy2) / 2}]
+    set ring {}
+    foreach cx [list [expr {$sx1 + 50}] [expr {$sx2 - 50}]] {
+        via via1 [expr {$cx - 26}] [expr {$cy - 26}] [expr {$cx + 26}] [expr {$cy + 26}]
+        lappend ring [list $cx $cy]
+    }
+
+    select cell $name
+    set bbox [box values]
+    select clear
+    return [dict create cell $cell bbox $bbox gate $gate even $evenbus odd $oddbus \
+        ring $ring ringside $side stripes $stripes]
+}
+
+# MIM capacitor: returns the bottom (met3) plate groups, the top plate (the largest met4
+# group) and the met4 strip that the generator draws onto the bottom plate
+proc lay::mim {name x y w l nx ny {mirror 0}} {
+    set flag [expr {$mirror ? "-mirror" : ""}]
+    set cell [device $name sky130_fd_pr__cap_mim_m3_1 $x $y {*}$flag w $w l $l nx $nx ny $ny]
+    set bottom [shift [shapes $cell metal3] $x $y $mirror]
+    set groups [shift [shapes $cell metal4] $x $y $mirror]
+    set area {}
+    foreach g $groups {
+        lassign $g x1 y1 x2 y2
+        lappend area [list [expr {($x2 - $x1) * ($y2 - $y1)}] $g]
+    }
+    set area [lsort -integer -decreasing -index 0 $area]
+    set top [lindex $area 0 1]
+    set strips {}
+    foreach a [lrange $area 1 end] { lappend strips [lindex $a 1] }
+    select cell $name
+    set bbox [box values]
+    select clear
+    return [dict create cell $cell bbox $bbox bottom $bottom top $top strips $strips]
+}
+
+# xhigh_po resistor without guard ring: returns its two met1 terminals, lower first
+proc lay::res {name gencell x y l} {
+    set cell [device $name $gencell $x $y l $l guard 0]
+    set ends [lsort -integer -index 1 [shift [shapes $cell metal1] $x $y]]
+    if {[llength $ends] != 2} { error "lay::res $name: found [llength $ends] terminals" }
+    select cell $name
+    set bbox [box values]
+    select clear
+    return [dict create cell $cell bbox $bbox ends $ends]
+}

@@ -1,0 +1,214 @@
+# lna_amp layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_amp.tcl
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout lib.tcl]
+source [file join $root layout lna_amp_sizes.tcl]
+
+set build [file join $root build]
+file mkdir [file join $build mag] [file join $build gds]
+set lay::workdir [file join $build mag]
+cd $lay::workdir
+
+units internal
+snap internal
+drc off
+file delete -force lna_amp.mag
+load lna_amp -force
+
+proc size {name key} {
+    global sizes
+    return [dict get $sizes $name $key]
+}
+proc mosgen {name} { return sky130_fd_pr__[size $name device] }
+proc um {x} { return [lay::u $x] }
+
+proc at {d key args} { return [lindex [dict get $d $key] {*}$args] }
+proc cx {b} { return [expr {([lindex $b 0] + [lindex $b 2]) / 2}] }
+proc cy {b} { return [expr {([lindex $b 1] + [lindex $b 3]) / 2}] }
+
+# met3 over a met2 bus, joined by via2 tiles every 2 um
+proc bus_to_m3 {bus} {
+    lassign $bus x1 y1 x2 y2
+    lay::rect m3 $x1 $y1 $x2 $y2
+    set y [cy $bus]
+    for {set x [expr {$x1 + 40}]} {$x + 40 <= $x2} {incr x 400} {
+        lay::via via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    }
+}
+
+# placement
+set M1 [lay::mos M1 [mosgen M1] [um 70] [um 10] [size M1 w] [size M1 l] [size M1 nf] n w]
+set M1c [lay::mos M1c [mosgen M1c] [um 70] [um 17] [size M1c w] [size M1c l] [size M1c nf] s e]
+set M2 [lay::mos M2 [mosgen M2] [um 98] [um 17] [size M2 w] [size M2 l] [size M2 nf] s e]
+set M2r [lay::mos M2r [mosgen M2r] [um 64] [um 33] [size M2r w] [size M2r l] [size M2r nf] n w]
+set Mctl [lay::mos Mctl [mosgen Mctl] [um 71] [um 33] [size Mctl w] [size Mctl l] [size Mctl nf] n w]
+set Mcap [lay::mos Mcap [mosgen Mcap] [um 77] [um 33] [size Mcap w] [size Mcap l] [size Mcap nf] s e]
+set Cb [lay::mim Cb [um 15] [um 30] [size Cb w] [size Cb l] [size Cb nx] [size Cb ny] 1]
+foreach c {Cex C1 C2 Cg2} xy {{42 14} {97 36} {122 8} {66 68}} {
+    set $c [lay::mim $c [um [lindex $xy 0]] [um [lindex $xy 1]] [size $c w] [size $c l] [size $c nx] [size $c ny]]
+}
+set RG [lay::res RG sky130_fd_pr__[size RG device] [um 42] [um 36] [size RG l]]
+foreach d {M1 M1c M2 M2r Mctl Mcap Cb Cex C1 C2 Cg2 RG} { puts "PLACED $d [dict remove [set $d] stripes]" }
+
+# g1: Cb and Cex top plates, RG, M1 gate
+set cbtop [dict get $Cb top]
+set cextop [dict get $Cex top]
+set g1y1 [expr {[lindex $cextop 3] + 400}]
+set g1y2 [expr {$g1y1 + 200}]
+set m1gate [dict get $M1 gate]
+set g1x [expr {[lindex $m1gate 0] - 200}]
+lay::rect m4 [expr {[lindex $cbtop 2] - 100}] $g1y1 $g1x $g1y2
+lay::rect m4 [expr {[cx $cextop] - 100}] [expr {[lindex $cextop 3] - 100}] [expr {[cx $cextop] + 100}] $g1y2
+set rglow [at $RG ends 0]
+set rgx [cx $rglow]
+set rgy [cy $rglow]
+lay::rect m4 [expr {$rgx - 100}] $g1y1 [expr {$rgx + 100}] [expr {$rgy + 44}]
+lay::stack $rgx $rgy m1 m4
+set gy [expr {[lindex $m1gate 1] + 500}]
+lay::rect m4 [expr {$g1x - 100}] [expr {$gy - 44}] [expr {$g1x + 100}] $g1y2
+lay::rect m4 [expr {$g1x - 100}] [expr {$gy - 44}] [cx $m1gate] [expr {$gy + 44}]
+lay::stack [cx $m1gate] $gy m1 m4
+
+# vg1 pin on RG's upper end
+set rghigh [at $RG ends 1]
+lay::stack [cx $rghigh] [cy $rghigh] m1 m2
+lay::pin vg1 m2 [expr {[cx $rghigh] - 26}] [expr {[cy $rghigh] - 38}] [expr {[cx $rghigh] + 300}] [expr {[cy $rghigh] + 38}] input
+
+# rf_in pin on Cb's bottom plate
+set cbbot [lindex [dict get $Cb bottom] 0]
+lay::pin rf_in m3 0 [expr {[cy $cbbot] - 200}] [expr {[lindex $cbbot 0] + 200}] [expr {[cy $cbbot] + 200}] input
+
+# rf_src: M1 sources to Cex bottom plate and the pin
+set src [dict get $M1 even]
+bus_to_m3 $src
+set cexbot [lindex [dict get $Cex bottom] 0]
+lay::rect m3 [expr {[lindex $cexbot 2] - 200}] [lindex $src 1] [lindex $src 0] [lindex $src 3]
+lay::pin rf_src m3 [expr {[lindex $src 0] + 400}] 0 [expr {[lindex $src 0] + 600}] [lindex $src 1]
+
+# vss: M1 and M1c rings joined at both corners, down to the bottom rail and up to the replica
+foreach a [dict get $M1 ring] b [dict get $M1c ring] {
+    lassign $a xa ya
+    lassign $b xb yb
+    lay::rect m2 [expr {$xa - 26}] $ya [expr {$xa + 26}] $yb
+    lay::stack $xa [expr {($ya + $yb) / 2}] m2 m3
+}
+lassign [at $M1 ring 1] vssx vssy
+set vssy [expr {($vssy + [at $M1c ring 1 1]) / 2}]
+set c2bot [lindex [dict get $C2 bottom] 0]
+set railtop 300
+lay::rect m3 [expr {$vssx + 30}] 100 [expr {$vssx + 130}] [expr {$vssy + 50}]
+lay::rect m3 [expr {$vssx + 30}] 100 [lindex $c2bot 2] $railtop
+lay::rect m3 [lindex $c2bot 0] 100 [lindex $c2bot 2] [lindex $c2bot 1]
+lay::pin vss m3 [expr {[lindex $c2bot 0] - 1000}] 100 [expr {[lindex $c2bot 0] - 600}] $railtop
+
+lassign [at $M1 ring 0] spinex spiney
+set spiney [expr {($spiney + [at $M1c ring 0 1]) / 2}]
+set vssbar [expr {[lindex [dict get $M2r odd] 3] + 330}]
+lay::rect m3 [expr {$spinex - 90}] $spiney [expr {$spinex + 10}] [expr {$vssbar + 150}]
+set mcapsrc [dict get $Mcap even]
+lay::rect m3 [expr {$spinex - 90}] $vssbar [lindex $mcapsrc 2] [expr {$vssbar + 150}]
+foreach p [dict get $Mctl ring] {
+    lassign $p x y
+    lay::stack $x $y m2 m3
+    lay::rect m3 [expr {$x - 44}] $y [expr {$x + 44}] $vssbar
+}
+bus_to_m3 $mcapsrc
+lay::rect m3 [lindex $mcapsrc 0] [lindex $mcapsrc 1] [lindex $mcapsrc 2] $vssbar
+
+# nc: Mctl sources to Mcap drain
+set ctlsrc [dict get $Mctl even]
+set capdrn [dict get $Mcap odd]
+lay::rect m2 [lindex $ctlsrc 0] [lindex $ctlsrc 1] [lindex $capdrn 2] [lindex $ctlsrc 3]
+
+# vg2: M2r drain and gate, Mctl drain, Cg2 top plate, M2 gate
+set rdrn [dict get $M2r odd]
+set ctldrn [dict get $Mctl odd]
+set rgate [dict get $M2r gate]
+set vg2y1 [expr {[lindex $rdrn 3] + 50}]
+set vg2y2 [expr {$vg2y1 + 120}]
+lay::rect m2 [lindex $rgate 0] $vg2y1 [lindex $ctldrn 2] $vg2y2
+lay::rect m2 [lindex $rdrn 0] [lindex $rdrn 3] [lindex $rdrn 2] $vg2y1
+lay::rect m2 [lindex $ctldrn 0] [lindex $ctldrn 3] [lindex $ctldrn 2] $vg2y1
+set gx [cx $rgate]
+set gtop [expr {[lindex $rgate 3] - 40}]
+lay::stack $gx $gtop m1 m2
+lay::rect m2 [expr {$gx - 26}] $gtop [expr {$gx + 26}] $vg2y1
+set vg2x [expr {[lindex $rdrn 2] + 300}]
+set vg2y [expr {($vg2y1 + $vg2y2) / 2}]
+lay::stack $vg2x $vg2y m2 m4
+set cg2top [dict get $Cg2 top]
+lay::rect m4 [expr {$vg2x - 100}] [expr {$vg2y - 44}] [expr {$vg2x + 100}] [expr {[lindex $cg2top 1] + 200}]
+set c1bot [lindex [dict get $C1 bottom] 0]
+set m2gate [dict get $M2 gate]
+set hy1 [expr {[lindex $c1bot 3] + 260}]
+set hy2 [expr {$hy1 + 200}]
+set eastx [expr {[lindex $m2gate 2] + 300}]
+lay::rect m4 [expr {$vg2x - 100}] $hy1 [expr {$eastx + 100}] $hy2
+set gyt [expr {[lindex $m2gate 3] - 100}]
+lay::rect m4 [expr {$eastx - 100}] [expr {$gyt - 44}] [expr {$eastx + 100}] $hy2
+lay::rect m4 [cx $m2gate] [expr {$gyt - 44}] $eastx [expr {$gyt + 44}]
+lay::stack [cx $m2gate] $gyt m1 m4
+
+# vdd: M2r source and ring, M1c gate, C1 and Cg2 bottom plates
+set rsrc [dict get $M2r even]
+bus_to_m3 $rsrc
+set rail1 [expr {[lindex $rsrc 1] - 250}]
+set rail2 [expr {$rail1 + 150}]
+lay::rect m3 [lindex $rsrc 0] $rail1 [expr {[lindex $c1bot 0] + 200}] $rail2
+lay::rect m3 [lindex $rsrc 0] $rail1 [lindex $rsrc 2] [lindex $rsrc 1]
+lassign [at $M2r ring 1] x y
+lay::stack $x $y m2 m3
+lay::rect m3 [expr {$x - 44}] $rail1 [expr {$x + 44}] $y
+set cgate [dict get $M1c gate]
+set cgy [expr {[lindex $cgate 3] - 100}]
+lay::stack [cx $cgate] $cgy m1 m3
+lay::rect m3 [expr {[cx $cgate] - 50}] $cgy [expr {[cx $cgate] + 50}] $rail2
+set cg2bot [lindex [lsort -integer -index 2 [dict get $Cg2 bottom]] end]
+lay::rect m3 [expr {[lindex $cg2bot 2] - 400}] [expr {[lindex $c1bot 3] - 400}] \
+    [expr {[lindex $c1bot 0] + 400}] [expr {[lindex $cg2bot 1] + 400}]
+lay::pin vdd m3 [expr {[lindex $c1bot 0] - 800}] $rail1 [expr {[lindex $c1bot 0] - 400}] $rail2
+
+# x: M1c drains, M2 sources and ring, C1 top plate
+set xbus1 [dict get $M1c even]
+set xbus2 [dict get $M2 even]
+lay::rect m2 [lindex $xbus1 2] [lindex $xbus2 1] [lindex $xbus2 0] [lindex $xbus1 3]
+lassign [at $M2 ring 0] rx ry
+set xw [expr {$rx - 280}]
+lay::rect m2 $xw [expr {$ry - 26}] [expr {$rx + 26}] [expr {$ry + 26}]
+lay::rect m2 $xw [expr {$ry - 26}] [expr {$xw + 60}] [lindex $xbus1 3]
+set xpx [expr {[lindex $xbus1 2] + 500}]
+lay::stack $xpx [cy $xbus2] m2 m3
+lay::pin x m3 [expr {$xpx - 100}] [lindex $xbus2 1] [expr {$xpx + 100}] [lindex $xbus2 3]
+set c1top [dict get $C1 top]
+set xtx [cx $c1top]
+lay::stack $xtx [cy $xbus2] m2 m4
+lay::rect m4 [expr {$xtx - 100}] [cy $xbus2] [expr {$xtx + 100}] [expr {[lindex $c1top 1] + 200}]
+
+# rf_out: M2 drains to C2 top plate
+set drn [dict get $M2 odd]
+set ox [expr {[lindex $drn 2] - 60}]
+lay::stack $ox [cy $drn] m2 m4
+set c2top [dict get $C2 top]
+lay::rect m4 [expr {$ox - 60}] [expr {[cy $drn] - 90}] [expr {[lindex $c2top 0] + 200}] [expr {[cy $drn] + 90}]
+lay::pin rf_out m4 [expr {$ox + 300}] [expr {[cy $drn] - 90}] [expr {$ox + 700}] [expr {[cy $drn] + 90}] output
+
+# control pins on the replica gates
+foreach {dev pinname} {Mctl vctl Mcap vbn} {
+    set g [dict get [set $dev] gate]
+    set y [expr {[lindex $g 1] + 200}]
+    lay::stack [cx $g] $y m1 m2
+    lay::pin $pinname m2 [expr {[cx $g] - 26}] [expr {$y - 38}] [expr {[cx $g] + 26}] [expr {$y + 38}] input
+}
+
+select top cell
+save lna_amp
+gds write [file join $build gds lna_amp.gds]
+
+drc on
+drc check
+drc catchup
+set count [drc list count total]
+puts "DRC lna_amp: $count"
+if {$count > 0} {
+    foreach {why boxes} [drc listall why] { puts "DRC $why: [lrange $boxes 0 2]" }
+}
+quit -noprompt

@@ -1,0 +1,165 @@
+# lna_amp sizes file and the schematic written from it
+
+namespace eval lit::amp {
+    variable kit_prefix sky130_fd_pr__
+    variable devices {
+        M1   {kind mos pins {d1 g1 rf_src vss}}
+        M1c  {kind mos pins {x vdd d1 vss}}
+        M2   {kind mos pins {rf_out vg2 x x}}
+        M2r  {kind mos pins {vg2 vg2 vdd vdd}}
+        Mctl {kind mos pins {vg2 vctl nc vss}}
+        Mcap {kind mos pins {nc vbn vss vss}}
+        Cb   {kind mim pins {g1 rf_in}}
+        Cex  {kind mim pins {g1 rf_src}}
+        C1   {kind mim pins {x vdd}}
+        C2   {kind mim pins {rf_out vss}}
+        Cg2  {kind mim pins {vg2 vdd}}
+        RG   {kind res pins {vg1 g1 vss}}
+    }
+    variable ports {rf_in rf_src rf_out x vg1 vbn vctl vdd vss}
+    variable operating_keys {i_m1 i_m2 i_ref ref_w ref_l l1 q1 l2 q2 lg ls}
+    variable mos_models {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
+    variable lmin {nfet_01v8 0.15 nfet_01v8_lvt 0.15 pfet_01v8 0.15 pfet_01v8_lvt 0.35}
+}
+
+proc lit::amp::number {where value} {
+    if {![string is double -strict $value]} {
+        error "$where: '$value' is not a number"
+    }
+    return $value
+}
+
+proc lit::amp::integer {where value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        error "$where: '$value' is not a positive whole number"
+    }
+    return $value
+}
+
+# read and check a sizes file; returns {sizes DICT operating DICT}
+proc lit::amp::load {path} {
+    variable devices
+    variable operating_keys
+    if {![file readable $path]} { error "sizes file $path cannot be read" }
+    set interp [interp create -safe]
+    try {
+        set fh [open $path]
+        set text [read $fh]
+        close $fh
+        if {[catch {$interp eval $text} message]} {
+            error "sizes file $path: $message"
+        }
+        foreach var {sizes operating} {
+            if {![$interp eval [list info exists $var]]} {
+                error "sizes file $path: '$var' is not set"
+            }
+            set $var [$interp eval [list set $var]]
+            if {[catch {dict size [set $var]}]} {
+                error "sizes file $path: '$var' is not a dictionary"
+            }
+        }
+    } finally {
+        interp delete $interp
+    }
+    foreach name [dict keys $sizes] {
+        if {![dict exists $devices $name]} { error "sizes file $path: unknown device '$name'" }
+    }
+    foreach name [dict keys $devices] {
+        if {![dict exists $sizes $name]} { error "sizes file $path: device '$name' is missing" }
+        check_device $name [dict get $sizes $name]
+    }
+    foreach key [dict keys $operating] {
+        if {$key ni $operating_keys} { error "sizes file $path: unknown operating key '$key'" }
+    }
+    foreach key $operating_keys {
+        if {![dict exists $operating $key]} { error "sizes file $path: operating key '$key' is missing" }
+        set value [number "operating $key" [dict get $operating $key]]
+        if {$value <= 0} { error "operating $key: $value must be positive" }
+    }
+    return [dict create sizes $sizes operating $operating]
+}
+
+proc lit::amp::check_device {name spec} {
+    variable devices
+    variable mos_models
+    variable lmin
+    if {[catch {dict size $spec}]} { error "device $name: not a key and value list" }
+    set kind [dict get $devices $name kind]
+    set wanted [dict get {mos {device w l nf} mim {device w l nx ny} res {device w l}} $kind]
+    foreach key [dict keys $spec] {
+        if {$key ni $wanted} { error "device $name: unknown key '$key'" }
+    }
+    foreach key $wanted {
+        if {![dict exists $spec $key]} { error "device $name: key '$key' is missing" }
+    }
+    set device [dict get $spec device]
+    foreach key {w l} { number "device $name $key" [dict get $spec $key] }
+    set w [dict get $spec w]
+    set l [dict get $spec l]
+    switch $kind {
+        mos {
+            if {$device ni $mos_models} { error "device $name: '$device' is not a MOSFET of the kit" }
+            integer "device $name nf" [dict get $spec nf]
+            if {$l < [dict get $lmin $device]} {
+                error "device $name: l = $l is under the minimum [dict get $lmin $device] of $device"
+            }
+            if {$w < 0.42} { error "device $name: w = $w is under the minimum 0.42" }
+        }
+        mim {
+            if {$device ne "cap_mim_m3_1"} { error "device $name: '$device' is not cap_mim_m3_1" }
+            integer "device $name nx" [dict get $spec nx]
+            integer "device $name ny" [dict get $spec ny]
+            foreach key {w l} {
+                set v [dict get $spec $key]
+                if {$v < 2 || $v > 30} { error "device $name: $key = $v is outside 2 to 30" }
+            }
+        }
+        res {
+            if {![regexp {^res_xhigh_po_(0p35|0p69|1p41|2p85|5p73)$} $device -> code]} {
+                error "device $name: '$device' is not an xhigh_po resistor of the kit"
+            }
+            set width [string map {p .} $code]
+            if {abs($w - $width) > 1e-9} { error "device $name: w = $w does not match $device" }
+            if {$l < 0.5} { error "device $name: l = $l is under the minimum 0.5" }
+        }
+    }
+}
+
+proc lit::amp::fmt {value} {
+    return [format %.6g $value]
+}
+
+# SPICE subcircuit of lna_amp; arrays are written as repeated instances
+proc lit::amp::spice {data {source {}}} {
+    variable devices
+    variable ports
+    variable kit_prefix
+    set sizes [dict get $data sizes]
+    set lines [list "* lna_amp schematic, written by schematic/write_lna_amp.tcl from $source; do not edit"]
+    lappend lines ".subckt lna_amp [join $ports]"
+    dict for {name info} $devices {
+        set spec [dict get $sizes $name]
+        set pins [join [dict get $info pins]]
+        set model $kit_prefix[dict get $spec device]
+        set w [dict get $spec w]
+        set l [dict get $spec l]
+        switch [dict get $info kind] {
+            mos {
+                set nf [dict get $spec nf]
+                lappend lines "X$name $pins $model W=[fmt [expr {$w * $nf}]] L=[fmt $l] nf=$nf"
+            }
+            mim {
+                set count [expr {[dict get $spec nx] * [dict get $spec ny]}]
+                for {set i 1} {$i <= $count} {incr i} {
+                    set suffix [expr {$count > 1 ? "_$i" : ""}]
+                    lappend lines "X$name$suffix $pins $model W=[fmt $w] L=[fmt $l]"
+                }
+            }
+            res {
+                lappend lines "X$name $pins $model L=[fmt $l]"
+            }
+        }
+    }
+    lappend lines ".ends lna_amp"
+    return "[join $lines \n]\n"
+}
