@@ -1,4 +1,4 @@
-# lna_amp layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_amp.tcl
+# lna_amp layout, sourced by layout/run.tcl
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 source [file join $root layout lna_amp_sizes.tcl]
@@ -47,7 +47,6 @@ foreach c {Cex C1 C2 Cg2} xy {{42 14} {97 36} {122 8} {66 68}} {
     set $c [lay::mim $c [um [lindex $xy 0]] [um [lindex $xy 1]] [size $c w] [size $c l] [size $c nx] [size $c ny]]
 }
 set RG [lay::res RG sky130_fd_pr__[size RG device] [um 42] [um 36] [size RG l]]
-foreach d {M1 M1c M2 M2r Mctl Mcap Cb Cex C1 C2 Cg2 RG} { puts "PLACED $d [dict remove [set $d] stripes]" }
 
 # g1: Cb and Cex top plates, RG, M1 gate
 set cbtop [dict get $Cb top]
@@ -202,13 +201,3 @@ foreach {dev pinname} {Mctl vctl Mcap vbn} {
 select top cell
 save lna_amp
 gds write [file join $build gds lna_amp.gds]
-
-drc on
-drc check
-drc catchup
-set count [drc list count total]
-puts "DRC lna_amp: $count"
-if {$count > 0} {
-    foreach {why boxes} [drc listall why] { puts "DRC $why: [lrange $boxes 0 2]" }
-}
-quit -noprompt

@@ -4,8 +4,8 @@ XM1 d1 g1 rf_src vss sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=32
 XM1c x vdd d1 vss sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=32
 XM2 rf_out vg2 x x sky130_fd_pr__pfet_01v8_lvt W=160 L=0.35 nf=40
 XM2r vg2 vg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4
-XMctl vg2 vctl nc vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2
-XMcap nc vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2
+XMctl vg2 vctl nc vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4
+XMcap nc vbn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4
 XCb_1 g1 rf_in sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCb_2 g1 rf_in sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCex g1 rf_src sky130_fd_pr__cap_mim_m3_1 W=20 L=20

@@ -1,0 +1,19 @@
+#!/usr/bin/env tclsh
+# Unit tests: tclsh tests/all.tcl
+package require tcltest
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. tcl]
+tcltest::configure -testdir $here -singleproc 1 {*}$argv
+
+# keep the totals that the last cleanup prints and then clears
+rename tcltest::cleanupTests tcltest::cleanupTests_original
+proc tcltest::cleanupTests {args} {
+    set ::passed $tcltest::numTests(Passed)
+    set ::failed $tcltest::numTests(Failed)
+    uplevel 1 [list tcltest::cleanupTests_original {*}$args]
+}
+set passed 0
+set failed 0
+tcltest::runAllTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]

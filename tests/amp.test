@@ -1,0 +1,87 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+test amp-1.1 {the committed sizes load} -body {
+    set data [lit::amp::load [file join $::root layout lna_amp_sizes.tcl]]
+    list [dict size [dict get $data sizes]] [dict get $data sizes M1 nf]
+} -result {12 32}
+
+test amp-1.2 {a missing sizes file fails} -body {
+    lit::amp::load [file join [scratch] none.tcl]
+} -returnCodes error -match glob -result {sizes file * cannot be read}
+
+test amp-1.3 {a garbled sizes file fails} -body {
+    lit::amp::load [write_file [file join [scratch] s.tcl] "set sizes \{M1 \{device"]
+} -returnCodes error -match glob -result {sizes file *}
+
+test amp-1.4 {a sizes file without the operating point fails} -body {
+    lit::amp::load [write_file [file join [scratch] s.tcl] "set sizes {}\n"]
+} -returnCodes error -match glob -result {*'operating' is not set}
+
+test amp-1.5 {a missing device is named} -body {
+    lit::amp::load [sizes_with {dict unset sizes RG}]
+} -returnCodes error -match glob -result {*device 'RG' is missing}
+
+test amp-1.6 {an unknown device is named} -body {
+    lit::amp::load [sizes_with {dict set sizes Rx [dict get $sizes RG]; dict unset sizes RG}]
+} -returnCodes error -match glob -result {*unknown device 'Rx'}
+
+test amp-2.1 {M1 at the minimum length loads} -body {
+    dict get [lit::amp::load [sizes_with {dict set sizes M1 l 0.150}]] sizes M1 l
+} -result 0.150
+
+test amp-2.2 {M1 just under the minimum length fails} -body {
+    lit::amp::load [sizes_with {dict set sizes M1 l 0.149}]
+} -returnCodes error -result {device M1: l = 0.149 is under the minimum 0.15 of nfet_01v8}
+
+test amp-2.3 {an lvt PMOS just under its 0.35 um minimum fails} -body {
+    lit::amp::load [sizes_with {dict set sizes M2 l 0.349}]
+} -returnCodes error -result {device M2: l = 0.349 is under the minimum 0.35 of pfet_01v8_lvt}
+
+test amp-2.4 {a garbled finger count fails} -body {
+    lit::amp::load [sizes_with {dict set sizes M1 nf 3x}]
+} -returnCodes error -result {device M1 nf: '3x' is not a positive whole number}
+
+test amp-2.5 {a MIM side of 30 um loads and one just past it fails} -body {
+    set ok [dict get [lit::amp::load [sizes_with {dict set sizes Cg2 w 30.0}]] sizes Cg2 w]
+    list $ok [catch {lit::amp::load [sizes_with {dict set sizes Cg2 w 30.01}]} message] $message
+} -result {30.0 1 {device Cg2: w = 30.01 is outside 2 to 30}}
+
+test amp-2.6 {a MIM side just under 2 um fails} -body {
+    lit::amp::load [sizes_with {dict set sizes C2 w 1.99}]
+} -returnCodes error -result {device C2: w = 1.99 is outside 2 to 30}
+
+test amp-2.7 {a resistor width that does not match its device fails} -body {
+    lit::amp::load [sizes_with {dict set sizes RG w 0.69}]
+} -returnCodes error -result {device RG: w = 0.69 does not match res_xhigh_po_0p35}
+
+test amp-2.8 {a MOSFET that the kit does not have fails} -body {
+    lit::amp::load [sizes_with {dict set sizes M1 device nokit_nfet}]
+} -returnCodes error -result {device M1: 'nokit_nfet' is not a MOSFET of the kit}
+
+test amp-3.1 {a missing operating key is named} -body {
+    lit::amp::load [sizes_with {dict unset operating q2}]
+} -returnCodes error -match glob -result {*operating key 'q2' is missing}
+
+test amp-3.2 {a garbled operating value fails} -body {
+    lit::amp::load [sizes_with {dict set operating i_m1 1.8mA}]
+} -returnCodes error -result {operating i_m1: '1.8mA' is not a number}
+
+test amp-3.3 {a zero operating value fails} -body {
+    lit::amp::load [sizes_with {dict set operating i_ref 0}]
+} -returnCodes error -result {operating i_ref: 0 must be positive}
+
+test amp-4.1 {the schematic has total widths, repeated MIM units and no m=} -body {
+    set text [lit::amp::spice [lit::amp::load [file join $::root layout lna_amp_sizes.tcl]] sizes]
+    list [regexp -line {^XM1 d1 g1 rf_src vss sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=32$} $text] \
+        [regexp -all -line {^XCb_[12] g1 rf_in } $text] [regexp -nocase {\sm=} $text] \
+        [regexp -line {^\.subckt lna_amp rf_in rf_src rf_out x vg1 vbn vctl vdd vss$} $text]
+} -result {1 2 0 1}
+
+test amp-4.2 {the committed schematic is the one the sizes give} -body {
+    set text [lit::amp::spice [lit::amp::load [file join $::root layout lna_amp_sizes.tcl]] layout/lna_amp_sizes.tcl]
+    expr {$text eq [read_file [file join $::root schematic lna_amp.spice]]}
+} -result 1
+
+cleanupTests

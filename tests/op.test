@@ -1,0 +1,136 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+set log [read_file [file join $::root tests cases op_tt.log]]
+set data [lit::amp::load [file join $::root layout lna_amp_sizes.tcl]]
+
+proc figures {args} {
+    set values [dict create]
+    foreach name $lit::op::figures { dict set values $name 1.0 }
+    return [dict merge $values [dict create {*}$args]]
+}
+
+test op-1.1 {a captured ngspice log parses} -body {
+    set r [lit::op::parse $log]
+    list [dict size $r] [dict get $r idd_ma] [dict get $r v_nc]
+} -result {12 3.730586e+00 3.507472e-01}
+
+test op-1.2 {a log without the figures fails} -body {
+    lit::op::parse [string map {"BEGIN FIGURES" "" "END FIGURES" ""} $log]
+} -returnCodes error -result {the figures are missing (no BEGIN FIGURES)}
+
+test op-1.3 {a log cut before the end marker fails} -body {
+    lit::op::parse [string range $log 0 [string first "END FIGURES" $log]-1]
+} -returnCodes error -result {the figures end early (no END FIGURES)}
+
+test op-1.4 {a garbled figure line fails} -body {
+    lit::op::parse [string map {"v_x = 1.179969e+00" "v_x = 1.17x"} $log]
+} -returnCodes error -result {unparsed line in the figures: 'v_x = 1.17x'}
+
+test op-1.5 {a missing figure fails} -body {
+    lit::op::parse [string map {"mcap_margin = 1.812723e-01\n" ""} $log]
+} -returnCodes error -result {figure mcap_margin is missing}
+
+test op-1.6 {a figure printed twice fails} -body {
+    lit::op::parse [string map {"v_x = 1.179969e+00" "v_x = 1.179969e+00\nv_x = 1.2"} $log]
+} -returnCodes error -result {figure v_x is printed twice}
+
+test op-2.1 {fill replaces every placeholder} -body {
+    lit::op::fill "a {VDD} b {TEMP}" {VDD 1.2 TEMP 27}
+} -result {a 1.2 b 27}
+
+test op-2.2 {a placeholder without a value fails} -body {
+    lit::op::fill "a {VDD} b {TEMP}" {VDD 1.2}
+} -returnCodes error -result {deck placeholder {TEMP} has no value}
+
+test op-3.1 {the greatest value is found in both orders} -body {
+    list [lit::op::worst [dict create a [figures idd_ma 3.0] b [figures idd_ma 5.0]] idd_ma max] \
+         [lit::op::worst [dict create a [figures idd_ma 5.0] b [figures idd_ma 3.0]] idd_ma max]
+} -result {{b 5.0} {a 5.0}}
+
+test op-3.2 {the least value is found in both orders} -body {
+    list [lit::op::worst [dict create a [figures mcap_margin 0.2] b [figures mcap_margin -0.1]] mcap_margin min] \
+         [lit::op::worst [dict create a [figures mcap_margin -0.1] b [figures mcap_margin 0.2]] mcap_margin min]
+} -result {{b -0.1} {a -0.1}}
+
+test op-3.3 {a corner without the figure fails} -body {
+    lit::op::worst [dict create a {idd_ma 1.0} b {}] idd_ma max
+} -returnCodes error -result {corner b has no figure idd_ma}
+
+proc verdicts {results} {
+    set out {}
+    foreach row [lit::op::check $results $::data] { lappend out [lindex $row 0] [lindex $row 4] }
+    return $out
+}
+
+test op-4.1 {the supply current passes at 6.0 mA and fails just past it} -body {
+    set base [figures i_m1_ma 1.8 i_m2_ma 1.6]
+    list [dict get [verdicts [dict create tt [dict merge $base {idd_ma 6.0}]]] idd_ma] \
+         [dict get [verdicts [dict create tt $base ss [dict merge $base {idd_ma 6.001}]]] idd_ma]
+} -result {pass fail}
+
+test op-4.2 {the typical currents pass at 10 % from the hand values and fail just past} -body {
+    list [dict get [verdicts [dict create tt [figures i_m1_ma 1.98 i_m2_ma 1.4401]]] i_m1_ma] \
+         [dict get [verdicts [dict create tt [figures i_m1_ma 1.98 i_m2_ma 1.4401]]] i_m2_ma] \
+         [dict get [verdicts [dict create tt [figures i_m1_ma 1.9802 i_m2_ma 1.6]]] i_m1_ma] \
+         [dict get [verdicts [dict create tt [figures i_m1_ma 1.8 i_m2_ma 1.4398]]] i_m2_ma]
+} -result {pass pass fail fail}
+
+test op-4.3 {a saturation margin of zero fails and a small positive one passes} -body {
+    set base [figures i_m1_ma 1.8 i_m2_ma 1.6]
+    list [dict get [verdicts [dict create tt [dict merge $base {mcap_margin 0.001}]]] mcap_margin] \
+         [dict get [verdicts [dict create tt $base ss_cold [dict merge $base {mcap_margin 0.0}]]] mcap_margin]
+} -result {pass fail}
+
+test op-4.4 {the check needs the typical corner} -body {
+    lit::op::check [dict create ss [figures]] $::data
+} -returnCodes error -result {the corner tt is missing}
+
+test op-5.1 {the committed corner table loads} -body {
+    dict keys [lit::op::load_corners [file join $::root benches lna_amp_op.corners]]
+} -result {tt ss ff ss_cold ss_hot_reslow}
+
+proc corners_with {text} { return [write_file [file join [scratch] c.corners] $text] }
+
+test op-5.2 {a corner with a missing key fails} -body {
+    lit::op::load_corners [corners_with "tt {process tt vdd 1.2 temp 27 res typical cap typical}\n"]
+} -returnCodes error -result {corner tt: key 'iscale' is missing}
+
+test op-5.3 {an unknown process fails} -body {
+    lit::op::load_corners [corners_with "tt {process nokit vdd 1.2 temp 27 res typical cap typical iscale 1}\n"]
+} -returnCodes error -result {corner tt: unknown process 'nokit'}
+
+test op-5.4 {a supply just past 1.98 V fails} -body {
+    lit::op::load_corners [corners_with "tt {process tt vdd 1.981 temp 27 res typical cap typical iscale 1}\n"]
+} -returnCodes error -result {corner tt: vdd 1.981 V is outside 0.9 to 1.98}
+
+test op-5.5 {a garbled temperature fails} -body {
+    lit::op::load_corners [corners_with "tt {process tt vdd 1.2 temp hot res typical cap typical iscale 1}\n"]
+} -returnCodes error -result {corner tt: temp 'hot' is not a number}
+
+test op-5.6 {an empty corner table fails} -body {
+    lit::op::load_corners [corners_with "# nothing\n"]
+} -returnCodes error -match glob -result {corner file *: not a list of corner names and settings}
+
+test op-6.1 {a kit that is not on the machine fails} -body {
+    set saved $::env(PDK)
+    set ::env(PDK) nokit
+    try { lit::op::header {process tt res typical cap typical} } finally { set ::env(PDK) $saved }
+} -returnCodes error -match glob -result {no ngspice model library at */nokit/libs.tech/combined}
+
+test op-6.2 {a missing simulator fails} -body {
+    lit::op::run -out [scratch] -ngspice [file join [scratch] no-ngspice] \
+        -sizes [file join $::root layout lna_amp_sizes.tcl] \
+        -corners [corners_with "tt {process tt vdd 1.2 temp 27 res typical cap typical iscale 1}\n"] \
+        -deck [file join $::root benches lna_amp_op.sp] -schematic [file join $::root schematic lna_amp.spice]
+} -returnCodes error -match glob -result {ngspice failed at corner tt*}
+
+test op-6.3 {a deck that ngspice cannot simulate fails} -body {
+    set deck [write_file [file join [scratch] bad.sp] "* broken deck\n.include {HEADER}\nxbad a b nosuchmodel\n.control\nop\n.endc\n.end\n"]
+    lit::op::run -out [scratch] -sizes [file join $::root layout lna_amp_sizes.tcl] \
+        -corners [corners_with "tt {process tt vdd 1.2 temp 27 res typical cap typical iscale 1}\n"] \
+        -deck $deck -schematic [file join $::root schematic lna_amp.spice]
+} -returnCodes error -match glob -result {ngspice *}
+
+cleanupTests
