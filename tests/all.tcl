@@ -14,6 +14,9 @@ proc tcltest::cleanupTests {args} {
 }
 set passed 0
 set failed 0
-tcltest::runAllTests
+set broken [tcltest::runAllTests]
+
+# a test file that cannot be sourced counts as a failure
+if {$broken && $failed == 0} { set failed 1 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed == 0}]

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
 
-set log [read_file [file join $::root tests cases op_tt.log]]
+set log [read_file [file join $::root tests cases op_tt.ngspice.txt]]
 set data [lit::amp::load [file join $::root layout lna_amp_sizes.tcl]]
 
 proc figures {args} {
