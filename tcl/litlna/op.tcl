@@ -8,14 +8,6 @@ namespace eval lit::op {
     variable rescap {typical high low}
 }
 
-proc lit::op::pdk_lib {} {
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
-    set lib [file join $::env(PDK_ROOT) $pdk libs.tech combined]
-    if {![file isdirectory $lib]} { error "no ngspice model library at $lib" }
-    return $lib
-}
-
 # corner table: a Tcl dict of name {key value ...}, '#' lines are comments
 proc lit::op::load_corners {path} {
     variable corner_keys
@@ -60,28 +52,8 @@ proc lit::op::load_corners {path} {
     return $text
 }
 
-# model header for one corner, the kit's own section with the corner's resistor and capacitor files
 proc lit::op::header {spec} {
-    set lib [pdk_lib]
-    set process [dict get $spec process]
-    set parameter [dict create typical nom high high low low]
-    set res [dict get $spec res]
-    set cap [dict get $spec cap]
-    set lines {
-        "* model header written by lit::op"
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
-    }
-    foreach file [list parameters_fet_$process parameters_res_[dict get $parameter $res] \
-            parameters_cap_[dict get $parameter $cap] models_global models_fet models_bjt \
-            models_diodes models_resistors models_capacitors] {
-        lappend lines ".include [file join $lib continuous $file.spice]"
-    }
-    lappend lines ".include [file join $lib rescap res_${res}__cap_${cap}.spice]"
-    foreach file [lrange $lines 2 end] {
-        set path [lindex $file 1]
-        if {![file readable $path]} { error "model file $path is missing" }
-    }
-    return "[join $lines \n]\n"
+    return [lit::kit::header [dict get $spec process] [dict get $spec res] [dict get $spec cap]]
 }
 
 # replace every {NAME} in a template; a placeholder left without a value is an error
@@ -170,9 +142,7 @@ proc lit::op::run {args} {
         set out [open [file join $dir op.sp] w]
         puts -nonewline $out [fill $template [values $data $spec $header $schematic]]
         close $out
-        set out [open [file join $dir .spiceinit] w]
-        puts $out "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-        close $out
+        lit::kit::spiceinit $dir
         set here [pwd]
         cd $dir
         set status [catch {exec [dict get $options -ngspice] -b op.sp 2>@1} text]

@@ -1,0 +1,314 @@
+# lit::spec: the specification file, read in a safe interpreter whose only commands are its keywords
+
+namespace eval lit::spec {
+    variable current {}
+    variable kits {sky130}
+    variable topologies {folded}
+    variable units {
+        frequency {GHz 1e9 MHz 1e6 Hz 1}
+        voltage {V 1 mV 1e-3}
+        current {A 1 mA 1e-3 uA 1e-6}
+        capacitance {pF 1e-12 fF 1e-15}
+        temperature {C 1}
+    }
+    variable limit_units {dB dBm mA % V GHz ps}
+    variable processes {tt ss ff sf fs}
+    variable rescap {typical high low}
+    variable roles {signoff characterisation crossing}
+    variable required {kit topology band centre supply current load temperature
+        {package lg} {package ls} {pad rf_in} {pad rf_src} {routing rf_in} {routing rf_src}}
+}
+
+proc lit::spec::number {where value} {
+    if {![string is double -strict $value]} { error "$where: '$value' is not a number" }
+    return $value
+}
+
+# a value with its unit, in SI
+proc lit::spec::quantity {where value unit kind} {
+    variable units
+    number $where $value
+    set table [dict get $units $kind]
+    if {![dict exists $table $unit]} {
+        error "$where: unit '$unit' is not one of [join [dict keys $table] {, }]"
+    }
+    return [expr {double([format %.12g [expr {$value * [dict get $table $unit]}]])}]
+}
+
+# value, low and high in the unit that the message shows
+proc lit::spec::range {where value low high {unit {}}} {
+    if {$value < $low || $value > $high} {
+        set u [expr {$unit eq {} ? {} : " $unit"}]
+        error "$where: [format %.6g $value]$u is outside $low to $high$u"
+    }
+    return $value
+}
+
+proc lit::spec::arity {keyword args count usage} {
+    if {[llength $args] != $count} { error "$keyword: expected '$keyword $usage'" }
+}
+
+proc lit::spec::once {key} {
+    upvar 1 spec spec
+    if {[dict exists $spec {*}$key]} { error "[join $key] is given twice" }
+}
+
+# keyword handlers; each receives the spec dict by name
+proc lit::spec::kw_kit {specvar args} {
+    upvar 1 $specvar spec
+    variable kits
+    arity kit $args 1 NAME
+    once kit
+    set kit [lindex $args 0]
+    if {$kit ni $kits} { error "kit '$kit' is not supported (supported: [join $kits {, }])" }
+    dict set spec kit $kit
+}
+
+proc lit::spec::kw_topology {specvar args} {
+    upvar 1 $specvar spec
+    variable topologies
+    arity topology $args 1 NAME
+    once topology
+    set name [lindex $args 0]
+    if {$name ni $topologies} { error "topology '$name' is not supported (supported: [join $topologies {, }])" }
+    dict set spec topology $name
+}
+
+proc lit::spec::kw_band {specvar args} {
+    upvar 1 $specvar spec
+    arity band $args 3 "LOW HIGH UNIT"
+    once band
+    lassign $args low high unit
+    set low [quantity band $low $unit frequency]
+    set high [quantity band $high $unit frequency]
+    range "band low edge" [expr {$low / 1e9}] 0.1 20 GHz
+    range "band high edge" [expr {$high / 1e9}] 0.1 20 GHz
+    if {$low >= $high} { error "band: the low edge must be under the high edge" }
+    dict set spec band [list $low $high]
+}
+
+proc lit::spec::kw_centre {specvar args} {
+    upvar 1 $specvar spec
+    arity centre $args 2 "VALUE UNIT"
+    once f0
+    dict set spec f0 [quantity centre {*}$args frequency]
+}
+
+proc lit::spec::kw_supply {specvar args} {
+    upvar 1 $specvar spec
+    arity supply $args 2 "VALUE UNIT"
+    once vdd
+    set vdd [quantity supply {*}$args voltage]
+    range supply $vdd 0.9 1.98 V
+    dict set spec vdd $vdd
+}
+
+proc lit::spec::kw_current {specvar args} {
+    upvar 1 $specvar spec
+    arity current $args 2 "VALUE UNIT"
+    once idd_max
+    set idd [quantity current {*}$args current]
+    range current [expr {$idd * 1e3}] 0.1 100 mA
+    dict set spec idd_max $idd
+}
+
+proc lit::spec::kw_load {specvar args} {
+    upvar 1 $specvar spec
+    arity load $args 2 "VALUE UNIT"
+    once load
+    set load [quantity load {*}$args capacitance]
+    range load [expr {$load * 1e15}] 1 10000 fF
+    dict set spec load $load
+}
+
+proc lit::spec::kw_temperature {specvar args} {
+    upvar 1 $specvar spec
+    arity temperature $args 3 "LOW HIGH UNIT"
+    once temp_range
+    lassign $args low high unit
+    set low [range "temperature low" [quantity temperature $low $unit temperature] -55 150 C]
+    set high [range "temperature high" [quantity temperature $high $unit temperature] -55 150 C]
+    if {$low >= $high} { error "temperature: the low end must be under the high end" }
+    dict set spec temp_range [list $low $high]
+}
+
+proc lit::spec::kw_package {specvar args} {
+    upvar 1 $specvar spec
+    arity package $args 3 "lg|ls q VALUE"
+    lassign $args part key value
+    if {$part ni {lg ls}} { error "package: unknown part '$part' (lg or ls)" }
+    if {$key ne "q"} { error "package $part: unknown key '$key' (q)" }
+    once [list package $part]
+    dict set spec package $part q [range "package $part q" [number "package $part q" $value] 1 500]
+}
+
+proc lit::spec::kw_pad {specvar args} {
+    upvar 1 $specvar spec
+    arity pad $args 3 "PIN VALUE UNIT"
+    lassign $args pin value unit
+    if {$pin ni {rf_in rf_src}} { error "pad: unknown pin '$pin' (rf_in or rf_src)" }
+    once [list pad $pin]
+    set c [quantity "pad $pin" $value $unit capacitance]
+    range "pad $pin" [expr {$c * 1e15}] 0 5000 fF
+    dict set spec pad $pin $c
+}
+
+proc lit::spec::kw_routing {specvar args} {
+    upvar 1 $specvar spec
+    arity routing $args 3 "PIN VALUE UNIT"
+    lassign $args pin value unit
+    if {$pin ni {rf_in rf_src}} { error "routing: unknown pin '$pin' (rf_in or rf_src)" }
+    once [list routing $pin]
+    set c [quantity "routing $pin" $value $unit capacitance]
+    range "routing $pin" [expr {$c * 1e15}] 0 1000 fF
+    dict set spec routing $pin $c
+}
+
+proc lit::spec::kw_corner {specvar args} {
+    upvar 1 $specvar spec
+    variable processes
+    variable rescap
+    variable roles
+    if {[llength $args] < 1 || [llength $args] % 2 != 1} {
+        error "corner: expected 'corner NAME key value ...'"
+    }
+    set name [lindex $args 0]
+    set settings [lrange $args 1 end]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} { error "corner '$name': the name must be a lower-case word" }
+    once [list corners $name]
+    set keys {process vdd temp res cap role}
+    dict for {key value} $settings {
+        if {$key ni $keys} { error "corner $name: unknown key '$key'" }
+    }
+    foreach key $keys {
+        if {![dict exists $settings $key]} { error "corner $name: key '$key' is missing" }
+    }
+    if {[dict get $settings process] ni $processes} {
+        error "corner $name: unknown process '[dict get $settings process]'"
+    }
+    foreach key {res cap} {
+        if {[dict get $settings $key] ni $rescap} { error "corner $name: $key must be one of [join $rescap {, }]" }
+    }
+    if {[dict get $settings role] ni $roles} { error "corner $name: role must be one of [join $roles {, }]" }
+    range "corner $name vdd" [number "corner $name vdd" [dict get $settings vdd]] 0.9 1.98 V
+    number "corner $name temp" [dict get $settings temp]
+    dict set spec corners $name $settings
+}
+
+proc lit::spec::kw_limit {specvar args} {
+    upvar 1 $specvar spec
+    variable limit_units
+    if {[llength $args] < 1 || [llength $args] % 2 != 1} {
+        error "limit: expected 'limit NAME key value ...'"
+    }
+    set name [lindex $args 0]
+    set settings [lrange $args 1 end]
+    once [list limits $name]
+    set keys {figure min max unit cell samples stretch temps}
+    dict for {key value} $settings {
+        if {$key ni $keys} { error "limit $name: unknown key '$key'" }
+    }
+    foreach key {figure unit cell} {
+        if {![dict exists $settings $key]} { error "limit $name: key '$key' is missing" }
+    }
+    if {![dict exists $settings min] && ![dict exists $settings max]} {
+        error "limit $name: needs min or max"
+    }
+    if {![regexp {^[a-z0-9_]+\.[a-z0-9_]+$} [dict get $settings figure]]} {
+        error "limit $name: figure '[dict get $settings figure]' is not BENCH.NAME"
+    }
+    foreach key {min max} {
+        if {[dict exists $settings $key]} { number "limit $name $key" [dict get $settings $key] }
+    }
+    if {[dict get $settings unit] ni $limit_units} {
+        error "limit $name: unit '[dict get $settings unit]' is not one of [join $limit_units {, }]"
+    }
+    if {[dict exists $settings samples]} {
+        set n [dict get $settings samples]
+        if {![string is integer -strict $n] || $n < 1} { error "limit $name: samples '$n' is not a positive count" }
+    }
+    set stretch [expr {[dict exists $settings stretch] ? [dict get $settings stretch] : 0}]
+    if {$stretch ni {0 1}} { error "limit $name: stretch must be 0 or 1" }
+    dict set settings stretch $stretch
+    if {[dict exists $settings temps]} {
+        foreach t [dict get $settings temps] { number "limit $name temps" $t }
+    }
+    dict set spec limits $name $settings
+}
+
+proc lit::spec::parse {text {source specification}} {
+    variable required
+    set spec [dict create]
+    set interp [interp create -safe]
+    try {
+        foreach command [$interp eval {info commands}] {
+            if {$command ni {if expr set list}} { catch {$interp hide $command} }
+        }
+        foreach keyword {kit topology band centre supply current load temperature package pad routing corner limit} {
+            $interp alias $keyword lit::spec::collect $keyword
+        }
+        variable collecting {}
+        if {[catch {$interp eval $text} message]} {
+            error "$source: $message"
+        }
+        set spec $collecting
+    } finally {
+        interp delete $interp
+    }
+    foreach key $required {
+        if {[llength $key] == 2} {
+            set path $key
+        } else {
+            set path [dict get {kit kit topology topology band band centre f0 supply vdd current idd_max
+                load load temperature temp_range} $key]
+        }
+        if {![dict exists $spec {*}$path]} { error "$source: '[join $key]' is missing" }
+    }
+    lassign [dict get $spec band] low high
+    set f0 [dict get $spec f0]
+    if {$f0 <= $low || $f0 >= $high} { error "$source: centre [expr {$f0 / 1e9}] GHz is outside the band" }
+    if {![dict exists $spec corners tt]} { error "$source: corner 'tt' is missing" }
+    if {![dict exists $spec limits]} { error "$source: no limit is given" }
+    lassign [dict get $spec temp_range] tlow thigh
+    dict for {name settings} [dict get $spec corners] {
+        set t [dict get $settings temp]
+        if {$t < $tlow || $t > $thigh} {
+            error "$source: corner $name at $t C is outside the temperature range [format %g $tlow] to [format %g $thigh] C"
+        }
+    }
+    return $spec
+}
+
+proc lit::spec::collect {keyword args} {
+    variable collecting
+    set spec $collecting
+    kw_$keyword spec {*}$args
+    set collecting $spec
+    return
+}
+
+proc lit::spec::load {path} {
+    variable current
+    if {![file readable $path]} { error "specification $path cannot be read" }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set current [parse $text $path]
+    return $current
+}
+
+proc lit::spec::get {args} {
+    variable current
+    if {$current eq {}} { error "no specification is loaded (lit::spec load FILE)" }
+    if {![dict exists $current {*}$args]} { error "the specification has no '[join $args]'" }
+    return [dict get $current {*}$args]
+}
+
+# lit::spec load FILE | lit::spec get KEY ...
+proc lit::spec {subcommand args} {
+    switch -- $subcommand {
+        load { return [lit::spec::load {*}$args] }
+        get { return [lit::spec::get {*}$args] }
+        default { error "lit::spec: unknown subcommand '$subcommand' (load or get)" }
+    }
+}
