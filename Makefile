@@ -11,9 +11,14 @@ SIGNOFF ?= signoff
 CELLS = lna_amp
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all schematic layout op test unit signoff clean
+.PHONY: all gmid schematic layout op test unit signoff clean
 
-all: schematic layout op
+GMID_WORKERS ?= 2
+
+all: gmid schematic layout op
+
+gmid:
+	$(TCLSH) flow/gmid.tcl $(GMID_WORKERS)
 
 schematic: build/schematic/lna_amp.spice
 

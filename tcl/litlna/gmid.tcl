@@ -306,16 +306,17 @@ proc lit::gmid::value {row column} {
     return [lindex $row $i]
 }
 
-# the falling branch of gm/ID against VGS at one L and VDS, as {gmid row} pairs, gm/ID falling
+# the falling branch of gm/ID against VGS at one L and VDS, as {gmid row} pairs with gm/ID
+# falling; points under 1 nA are left out, because their gm/ID is numerical noise, and a point
+# that does not fall below the one before it is skipped
 proc lit::gmid::branch {rows l vds} {
     set curve {}
     foreach row $rows {
-        if {abs([lindex $row 0] - $l) < 1e-9 && abs([lindex $row 1] - $vds) < 1e-9 && [lindex $row 3] > 0} {
+        if {abs([lindex $row 0] - $l) < 1e-9 && abs([lindex $row 1] - $vds) < 1e-9 && [lindex $row 3] > 1e-9} {
             lappend curve $row
         }
     }
     set curve [lsort -real -index 2 $curve]
-    set pairs {}
     set peak -1
     set ipeak 0
     set i 0
@@ -324,10 +325,11 @@ proc lit::gmid::branch {rows l vds} {
         if {$g > $peak} { set peak $g; set ipeak $i }
         incr i
     }
+    set pairs {}
     set last Inf
     foreach row [lrange $curve $ipeak end] {
         set g [value $row gm_id]
-        if {$g >= $last} break
+        if {$g >= $last} continue
         lappend pairs [list $g $row]
         set last $g
     }

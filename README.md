@@ -13,7 +13,17 @@ make          # schematic, layout and the operating point of the default block
 make test     # unit tests, the whole build, then sign-off
 ```
 
-`make layout`, `make schematic`, `make op` and `make signoff` run one step each. In tclsh, the package is found with `lappend auto_path tcl` (or `TCLLIBPATH=tcl`).
+`make gmid`, `make layout`, `make schematic`, `make op` and `make signoff` run one step each. In tclsh, the package is found with `lappend auto_path tcl` (or `TCLLIBPATH=tcl`):
+
+```
+lappend auto_path tcl
+package require litlna
+lit::spec load specs/ism24.tcl
+lit::gmid build -device nfet_01v8 -corners {tt ss ff sf fs} -workers 2
+lit::gmid lookup -device nfet_01v8 -corner tt -l 0.15 -vds 0.6 -gmid 10 -quantity ft
+```
+
+`lit::gmid build` runs one ngspice process per corner, each in its own folder under `build/gmid/run`, and writes `build/gmid/DEVICE_CORNER.tsv`. A table holds id, gm, gds, cgg, cgs, cgd, cdd, vth and the drain noise current density (A/sqrt(Hz) at 1 GHz) of a reference device of 10 fingers of 1 um, for VGS from 0 to 1.8 V in 10 mV steps, VDS of 0.3, 0.6, 0.9 and 1.2 V and L of 0.15, 0.18, 0.25, 0.35 and 0.5 um (lengths under the device's minimum are left out). Values are magnitudes, and cgs, cgd and cdd are the ones that ngspice's BSIM4 reports. A lookup interpolates along the falling branch of gm/ID at a length of the table, linearly between the two nearest VDS values, and refuses anything outside the table.
 
 ## Sign-off
 
