@@ -1,8 +1,10 @@
 # litlna-sizer: make builds the default specification's block, make test runs the tests and sign-off
 
-PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
-export PDK_ROOT PDK
+export PDK
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds $(PDK))
+endif
 
 TCLSH ?= tclsh
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

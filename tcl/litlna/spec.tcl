@@ -142,26 +142,26 @@ proc lit::spec::kw_package {specvar args} {
     dict set spec package $part q [range "package $part q" [number "package $part q" $value] 1 500]
 }
 
+# pad and routing capacitance at one bonded pin
+proc lit::spec::pin_capacitance {keyword limit specvar args} {
+    upvar 1 $specvar spec
+    arity $keyword $args 3 "PIN VALUE UNIT"
+    lassign $args pin value unit
+    if {$pin ni {rf_in rf_src}} { error "$keyword: unknown pin '$pin' (rf_in or rf_src)" }
+    once [list $keyword $pin]
+    set c [quantity "$keyword $pin" $value $unit capacitance]
+    range "$keyword $pin" [expr {$c * 1e15}] 0 $limit fF
+    dict set spec $keyword $pin $c
+}
+
 proc lit::spec::kw_pad {specvar args} {
     upvar 1 $specvar spec
-    arity pad $args 3 "PIN VALUE UNIT"
-    lassign $args pin value unit
-    if {$pin ni {rf_in rf_src}} { error "pad: unknown pin '$pin' (rf_in or rf_src)" }
-    once [list pad $pin]
-    set c [quantity "pad $pin" $value $unit capacitance]
-    range "pad $pin" [expr {$c * 1e15}] 0 5000 fF
-    dict set spec pad $pin $c
+    pin_capacitance pad 5000 spec {*}$args
 }
 
 proc lit::spec::kw_routing {specvar args} {
     upvar 1 $specvar spec
-    arity routing $args 3 "PIN VALUE UNIT"
-    lassign $args pin value unit
-    if {$pin ni {rf_in rf_src}} { error "routing: unknown pin '$pin' (rf_in or rf_src)" }
-    once [list routing $pin]
-    set c [quantity "routing $pin" $value $unit capacitance]
-    range "routing $pin" [expr {$c * 1e15}] 0 1000 fF
-    dict set spec routing $pin $c
+    pin_capacitance routing 1000 spec {*}$args
 }
 
 proc lit::spec::kw_corner {specvar args} {

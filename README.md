@@ -6,7 +6,7 @@ The amplifier cell `lna_amp` (every transistor and capacitor of the amplifier, w
 
 ## Set-up
 
-The flow runs on a machine with Magic, netgen, ngspice, KLayout, Tcl 8.6 and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`).
+The flow runs on a machine with Magic, netgen, ngspice, KLayout, Tcl 8.6 and the SKY130 PDK in the folder that `$PDK_ROOT` names.
 
 ```
 make          # schematic, layout and the operating point of the default block
