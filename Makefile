@@ -13,28 +13,31 @@ SIGNOFF ?= signoff
 CELLS = lna_amp
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all gmid schematic layout op test unit signoff clean
+.PHONY: all gmid size schematic layout op test unit signoff clean
 
 GMID_WORKERS ?= 2
 
-all: gmid schematic layout op
+all: gmid size layout op
 
 gmid:
 	$(TCLSH) flow/gmid.tcl $(GMID_WORKERS)
 
-schematic: build/schematic/lna_amp.spice
+# sizing and the schematic written from it
+size: build/size/lna.tcl
 
-build/schematic/lna_amp.spice: layout/lna_amp_sizes.tcl schematic/write_lna_amp.tcl tcl/litlna/amp.tcl
-	$(TCLSH) schematic/write_lna_amp.tcl $@
+build/size/lna.tcl build/netlist/lna_amp.spice: specs/ism24.tcl flow/size.tcl $(wildcard tcl/litlna/*.tcl) $(wildcard build/gmid/*.tsv)
+	$(TCLSH) flow/size.tcl
+
+schematic: build/netlist/lna_amp.spice
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl layout/%_sizes.tcl layout/lib.tcl layout/run.tcl
+build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/run.tcl build/size/lna.tcl
 	rm -rf build/mag
 	CELL=$* $(MAGIC) layout/run.tcl </dev/null
 	test -s $@
 
-op: schematic
+op: size
 	$(TCLSH) benches/run_op.tcl
 
 unit:
@@ -42,7 +45,7 @@ unit:
 
 test: unit all signoff
 
-signoff: schematic layout
+signoff: size layout
 	$(SIGNOFF) run signoff/lna.toml
 
 clean:

@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
-# lna_amp operating point at every corner of benches/lna_amp_op.corners
+# lna_amp operating point at every corner of the specification
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root tcl]
 package require litlna
 cd $root
 
+lit::spec load specs/ism24.tcl
 set results [lit::op::run -out build/op]
-set data [lit::amp::load layout/lna_amp_sizes.tcl]
+set data [lit::amp::load build/size/lna.tcl]
 puts [lit::op::table $results]
 puts ""
 set failed 0

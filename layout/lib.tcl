@@ -153,6 +153,21 @@ proc lay::device {name gencell x y args} {
     return $cell
 }
 
+# extent of a generated device around its origin, found by drawing it once and removing it
+proc lay::extent {gencell args} {
+    set flag {}
+    if {[lindex $args 0] eq "-mirror"} {
+        set flag -mirror
+        set args [lrange $args 1 end]
+    }
+    device probe $gencell 0 0 {*}$flag {*}$args
+    select cell probe
+    set bbox [box values]
+    delete
+    select clear
+    return $bbox
+}
+
 # A multi-finger MOSFET from the kit generator, wired for use: poly and met1 gate bars at
 # both ends, met2 straps on every source/drain stripe, even stripes to one bus and odd
 # stripes to the other, and met2 stubs on the guard ring at its two clear corners.

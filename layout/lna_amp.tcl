@@ -1,7 +1,9 @@
 # lna_amp layout, sourced by layout/run.tcl
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
-source [file join $root layout lna_amp_sizes.tcl]
+set sizing [expr {[info exists env(SIZING)] ? $env(SIZING) : [file join $root build size lna.tcl]}]
+if {![file readable $sizing]} { error "no sizing file $sizing (make size)" }
+source $sizing
 
 set build [file join $root build]
 file mkdir [file join $build mag] [file join $build gds]
@@ -35,18 +37,60 @@ proc bus_to_m3 {bus} {
     }
 }
 
-# placement
-set M1 [lay::mos M1 [mosgen M1] [um 70] [um 10] [size M1 w] [size M1 l] [size M1 nf] n w]
-set M1c [lay::mos M1c [mosgen M1c] [um 70] [um 17] [size M1c w] [size M1c l] [size M1c nf] s e]
-set M2 [lay::mos M2 [mosgen M2] [um 98] [um 17] [size M2 w] [size M2 l] [size M2 nf] s e]
-set M2r [lay::mos M2r [mosgen M2r] [um 64] [um 33] [size M2r w] [size M2r l] [size M2r nf] n w]
-set Mctl [lay::mos Mctl [mosgen Mctl] [um 71] [um 33] [size Mctl w] [size Mctl l] [size Mctl nf] n w]
-set Mcap [lay::mos Mcap [mosgen Mcap] [um 77] [um 33] [size Mcap w] [size Mcap l] [size Mcap nf] s e]
-set Cb [lay::mim Cb [um 15] [um 30] [size Cb w] [size Cb l] [size Cb nx] [size Cb ny] 1]
-foreach c {Cex C1 C2 Cg2} xy {{42 14} {97 36} {122 8} {66 68}} {
-    set $c [lay::mim $c [um [lindex $xy 0]] [um [lindex $xy 1]] [size $c w] [size $c l] [size $c nx] [size $c ny]]
+# placement, left to right along the signal: Cb, Cex and RG, M1 under M1c, M2, C2
+proc mos_args {name} {
+    return [list w [size $name w] l [size $name l] nf [size $name nf] guard 1 viagb 100 viagt 100 viagl 0 viagr 0]
 }
-set RG [lay::res RG sky130_fd_pr__[size RG device] [um 42] [um 36] [size RG l]]
+proc mim_args {name} {
+    return [list w [size $name w] l [size $name l] nx [size $name nx] ny [size $name ny]]
+}
+proc place_mos {name x y updir gateside} {
+    return [lay::mos $name [mosgen $name] $x $y [size $name w] [size $name l] [size $name nf] $updir $gateside]
+}
+proc width {b} { return [expr {[lindex $b 2] - [lindex $b 0]}] }
+proc height {b} { return [expr {[lindex $b 3] - [lindex $b 1]}] }
+
+foreach name {M1 M1c M2 M2r Mctl Mcap} { set ext($name) [lay::extent [mosgen $name] {*}[mos_args $name]] }
+foreach name {Cex C1 C2 Cg2} { set ext($name) [lay::extent sky130_fd_pr__cap_mim_m3_1 {*}[mim_args $name]] }
+set ext(Cb) [lay::extent sky130_fd_pr__cap_mim_m3_1 -mirror {*}[mim_args Cb]]
+set gap [um 4]
+
+set x [expr {[um 1] - [lindex $ext(Cb) 0]}]
+set Cb [lay::mim Cb $x [expr {[um 2] - [lindex $ext(Cb) 1]}] [size Cb w] [size Cb l] [size Cb nx] [size Cb ny] 1]
+set left [expr {[lindex [dict get $Cb bbox] 2] + $gap}]
+set Cex [lay::mim Cex [expr {$left - [lindex $ext(Cex) 0]}] [expr {[um 2] - [lindex $ext(Cex) 1]}] \
+    [size Cex w] [size Cex l] [size Cex nx] [size Cex ny]]
+set cexbox [dict get $Cex bbox]
+set RG [lay::res RG sky130_fd_pr__[size RG device] [cx $cexbox] [expr {[lindex $cexbox 3] + [um 8]}] [size RG l]]
+
+set left [expr {[lindex $cexbox 2] + [um 8]}]
+set x1 [expr {$left - [lindex $ext(M1) 0]}]
+set y1 [expr {[um 3] - [lindex $ext(M1) 1]}]
+set M1 [place_mos M1 $x1 $y1 n w]
+# the step of 7 um lines M1's drain bus up with M1c's source bus for 4 um fingers
+set y1c [expr {$y1 + [um 7]}]
+set M1c [place_mos M1c $x1 $y1c s e]
+set left [expr {[lindex [dict get $M1c bbox] 2] + [um 6]}]
+set M2 [place_mos M2 [expr {$left - [lindex $ext(M2) 0]}] $y1c s e]
+set m2box [dict get $M2 bbox]
+set left [expr {[lindex $m2box 2] + $gap}]
+set C2 [lay::mim C2 [expr {$left - [lindex $ext(C2) 0]}] [expr {[um 2] - [lindex $ext(C2) 1]}] \
+    [size C2 w] [size C2 l] [size C2 nx] [size C2 ny]]
+
+# replica row above M1c, then C1 above M2 and clear of the replica, then Cg2 over both
+set yr [expr {$y1c + [um 16]}]
+set left [lindex [dict get $M1c bbox] 0]
+foreach {name updir side} {M2r n w Mctl n w Mcap s e} {
+    set $name [place_mos $name [expr {$left - [lindex $ext($name) 0]}] $yr $updir $side]
+    set left [expr {[lindex [dict get [set $name] bbox] 2] + [um 2]}]
+}
+set c1left [expr {max([lindex $m2box 0] + [um 2], $left + [um 1])}]
+set C1 [lay::mim C1 [expr {$c1left - [lindex $ext(C1) 0]}] [expr {[lindex $m2box 3] + [um 5] - [lindex $ext(C1) 1]}] \
+    [size C1 w] [size C1 l] [size C1 nx] [size C1 ny]]
+set top [expr {max([lindex [dict get $Mcap bbox] 3], [lindex [dict get $C1 bbox] 3]) + [um 4]}]
+set rcx [expr {([lindex [dict get $M2r bbox] 0] + [lindex [dict get $Mcap bbox] 2]) / 2}]
+set Cg2 [lay::mim Cg2 [expr {$rcx - ([lindex $ext(Cg2) 0] + [lindex $ext(Cg2) 2]) / 2}] [expr {$top - [lindex $ext(Cg2) 1]}] \
+    [size Cg2 w] [size Cg2 l] [size Cg2 nx] [size Cg2 ny]]
 
 # g1: Cb and Cex top plates, RG, M1 gate
 set cbtop [dict get $Cb top]

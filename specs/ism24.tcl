@@ -19,6 +19,12 @@ pad rf_src 300 fF
 routing rf_in 50 fF
 routing rf_src 30 fF
 
+# stand-ins until the bias cell and the spirals exist: the reference current follows
+# T / R(T) with this resistor temperature coefficient and corner factors, and each spiral
+# has this Q and self-capacitance per nH
+placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 100 uA
+placeholder spiral q 8 c_per_nh 20 fF
+
 # signed-off corners
 corner tt process tt vdd 1.20 temp 27 res typical cap typical role signoff
 corner ss process ss vdd 1.14 temp 85 res high cap high role signoff

@@ -27,7 +27,7 @@ proc read_file {path} {
 # a copy of the committed sizes file after a script that edits its variables sizes and operating
 proc sizes_with {script} {
     set child [interp create]
-    $child eval [read_file [file join $::root layout lna_amp_sizes.tcl]]
+    $child eval [read_file [file join $::root tests cases lna_sizes.tcl]]
     $child eval $script
     set text "set sizes [list [$child eval set sizes]]\nset operating [list [$child eval set operating]]\n"
     interp delete $child

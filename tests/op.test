@@ -3,7 +3,7 @@ namespace import tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
 
 set log [read_file [file join $::root tests cases op_tt.ngspice.txt]]
-set data [lit::amp::load [file join $::root layout lna_amp_sizes.tcl]]
+set data [lit::amp::load [file join $::root tests cases lna_sizes.tcl]]
 
 proc figures {args} {
     set values [dict create]
@@ -65,20 +65,22 @@ proc verdicts {results} {
 }
 
 test op-4.1 {the supply current passes at 6.0 mA and fails just past it} -body {
-    set base [figures i_m1_ma 1.8 i_m2_ma 1.6]
+    set base [figures i_m1_ma [expr {[dict get $::data operating i_m1] * 1000}] i_m2_ma [expr {[dict get $::data operating i_m2] * 1000}]]
     list [dict get [verdicts [dict create tt [dict merge $base {idd_ma 6.0}]]] idd_ma] \
          [dict get [verdicts [dict create tt $base ss [dict merge $base {idd_ma 6.001}]]] idd_ma]
 } -result {pass fail}
 
-test op-4.2 {the typical currents pass at 10 % from the hand values and fail just past} -body {
-    list [dict get [verdicts [dict create tt [figures i_m1_ma 1.98 i_m2_ma 1.4401]]] i_m1_ma] \
-         [dict get [verdicts [dict create tt [figures i_m1_ma 1.98 i_m2_ma 1.4401]]] i_m2_ma] \
-         [dict get [verdicts [dict create tt [figures i_m1_ma 1.9802 i_m2_ma 1.6]]] i_m1_ma] \
-         [dict get [verdicts [dict create tt [figures i_m1_ma 1.8 i_m2_ma 1.4398]]] i_m2_ma]
+test op-4.2 {the typical currents pass at 10 % from the sizer's values and fail just past} -body {
+    set h1 [expr {[dict get $::data operating i_m1] * 1000}]
+    set h2 [expr {[dict get $::data operating i_m2] * 1000}]
+    list [dict get [verdicts [dict create tt [figures i_m1_ma [expr {$h1 * 1.0999}] i_m2_ma [expr {$h2 * 0.9001}]]]] i_m1_ma] \
+         [dict get [verdicts [dict create tt [figures i_m1_ma [expr {$h1 * 1.0999}] i_m2_ma [expr {$h2 * 0.9001}]]]] i_m2_ma] \
+         [dict get [verdicts [dict create tt [figures i_m1_ma [expr {$h1 * 1.1001}] i_m2_ma $h2]]] i_m1_ma] \
+         [dict get [verdicts [dict create tt [figures i_m1_ma $h1 i_m2_ma [expr {$h2 * 0.8999}]]]] i_m2_ma]
 } -result {pass pass fail fail}
 
 test op-4.3 {a saturation margin of zero fails and a small positive one passes} -body {
-    set base [figures i_m1_ma 1.8 i_m2_ma 1.6]
+    set base [figures i_m1_ma [expr {[dict get $::data operating i_m1] * 1000}] i_m2_ma [expr {[dict get $::data operating i_m2] * 1000}]]
     list [dict get [verdicts [dict create tt [dict merge $base {mcap_margin 0.001}]]] mcap_margin] \
          [dict get [verdicts [dict create tt $base ss_cold [dict merge $base {mcap_margin 0.0}]]] mcap_margin]
 } -result {pass fail}
@@ -87,32 +89,7 @@ test op-4.4 {the check needs the typical corner} -body {
     lit::op::check [dict create ss [figures]] $::data
 } -returnCodes error -result {the corner tt is missing}
 
-test op-5.1 {the committed corner table loads} -body {
-    dict keys [lit::op::load_corners [file join $::root benches lna_amp_op.corners]]
-} -result {tt ss ff ss_cold ss_hot_reslow}
-
-proc corners_with {text} { return [write_file [file join [scratch] c.corners] $text] }
-
-test op-5.2 {a corner with a missing key fails} -body {
-    lit::op::load_corners [corners_with "tt {process tt vdd 1.2 temp 27 res typical cap typical}\n"]
-} -returnCodes error -result {corner tt: key 'iscale' is missing}
-
-test op-5.3 {an unknown process fails} -body {
-    lit::op::load_corners [corners_with "tt {process nokit vdd 1.2 temp 27 res typical cap typical iscale 1}\n"]
-} -returnCodes error -result {corner tt: unknown process 'nokit'}
-
-test op-5.4 {a supply just past 1.98 V fails} -body {
-    lit::op::load_corners [corners_with "tt {process tt vdd 1.981 temp 27 res typical cap typical iscale 1}\n"]
-} -returnCodes error -result {corner tt: vdd 1.981 V is outside 0.9 to 1.98}
-
-test op-5.5 {a garbled temperature fails} -body {
-    lit::op::load_corners [corners_with "tt {process tt vdd 1.2 temp hot res typical cap typical iscale 1}\n"]
-} -returnCodes error -result {corner tt: temp 'hot' is not a number}
-
-test op-5.6 {an empty corner table fails} -body {
-    lit::op::load_corners [corners_with "# nothing\n"]
-} -returnCodes error -match glob -result {corner file *: not a list of corner names and settings}
-
+lit::spec load [file join $::root specs ism24.tcl]
 test op-6.1 {a kit that is not on the machine fails} -body {
     set saved $::env(PDK)
     set ::env(PDK) nokit
@@ -121,15 +98,13 @@ test op-6.1 {a kit that is not on the machine fails} -body {
 
 test op-6.2 {a missing simulator fails} -body {
     lit::op::run -out [scratch] -ngspice [file join [scratch] no-ngspice] \
-        -sizes [file join $::root layout lna_amp_sizes.tcl] \
-        -corners [corners_with "tt {process tt vdd 1.2 temp 27 res typical cap typical iscale 1}\n"] \
+        -sizing [file join $::root tests cases lna_sizes.tcl] -corners {tt} \
         -deck [file join $::root benches lna_amp_op.sp] -schematic [file join $::root schematic lna_amp.spice]
 } -returnCodes error -match glob -result {ngspice failed at corner tt*}
 
 test op-6.3 {a deck that ngspice cannot simulate fails} -body {
     set deck [write_file [file join [scratch] bad.sp] "* broken deck\n.include {HEADER}\nxbad a b nosuchmodel\n.control\nop\n.endc\n.end\n"]
-    lit::op::run -out [scratch] -sizes [file join $::root layout lna_amp_sizes.tcl] \
-        -corners [corners_with "tt {process tt vdd 1.2 temp 27 res typical cap typical iscale 1}\n"] \
+    lit::op::run -out [scratch] -sizing [file join $::root tests cases lna_sizes.tcl] -corners {tt} \
         -deck $deck -schematic [file join $::root schematic lna_amp.spice]
 } -returnCodes error -match glob -result {ngspice *}
 

@@ -135,7 +135,7 @@ proc lit::amp::spice {data {source {}}} {
     variable ports
     variable kit_prefix
     set sizes [dict get $data sizes]
-    set lines [list "* lna_amp schematic, written by schematic/write_lna_amp.tcl from $source; do not edit"]
+    set lines [list "* lna_amp schematic, written by lit::netlist from $source; do not edit"]
     lappend lines ".subckt lna_amp [join $ports]"
     dict for {name info} $devices {
         set spec [dict get $sizes $name]

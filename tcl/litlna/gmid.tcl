@@ -401,6 +401,38 @@ proc lit::gmid::lookup {args} {
     return [expr {$q1 + ($vds - $below) / ($above - $below) * ($q2 - $q1)}]
 }
 
+# gm/ID at which a quantity that falls with gm/ID (id_w, say) takes a value, at one L and VDS
+proc lit::gmid::invert {args} {
+    set options [dict create {*}$args]
+    foreach key {-table -l -vds -quantity -value} {
+        if {![dict exists $options $key]} { error "lit::gmid invert: $key is required" }
+    }
+    set rows [read_table [dict get $options -table]]
+    set l [dict get $options -l]
+    set vds [dict get $options -vds]
+    set quantity [dict get $options -quantity]
+    set target [dict get $options -value]
+    set where "invert at L = $l, VDS = $vds"
+    set pairs [branch $rows $l $vds]
+    if {[llength $pairs] < 2} { error "$where: the table has no gm/ID curve there" }
+    set first [value [lindex $pairs 0 1] $quantity]
+    set last [value [lindex $pairs end 1] $quantity]
+    if {$target < min($first, $last) || $target > max($first, $last)} {
+        error "$where: $quantity = [format %.4g $target] is outside the table ([format %.4g $first] to [format %.4g $last])"
+    }
+    for {set i 0} {$i < [llength $pairs] - 1} {incr i} {
+        lassign [lindex $pairs $i] g1 r1
+        lassign [lindex $pairs [expr {$i + 1}]] g2 r2
+        set v1 [value $r1 $quantity]
+        set v2 [value $r2 $quantity]
+        if {($target - $v1) * ($target - $v2) <= 0} {
+            set t [expr {$v1 == $v2 ? 0.0 : ($target - $v1) / ($v2 - $v1)}]
+            return [expr {$g1 + $t * ($g2 - $g1)}]
+        }
+    }
+    error "$where: $quantity = $target is not bracketed"
+}
+
 # the corner with the least or greatest value of a lookup; ties keep the first corner
 proc lit::gmid::worst {args} {
     set options [dict create {*}$args]

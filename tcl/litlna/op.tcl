@@ -3,53 +3,6 @@
 namespace eval lit::op {
     variable figures {idd_ma i_m1_ma i_m2_ma i_rep_ma v_x v_d1 v_g1 v_vg2 v_nc
         m1_margin m1c_margin mcap_margin}
-    variable corner_keys {process vdd temp res cap iscale}
-    variable processes {tt ss ff sf fs}
-    variable rescap {typical high low}
-}
-
-# corner table: a Tcl dict of name {key value ...}, '#' lines are comments
-proc lit::op::load_corners {path} {
-    variable corner_keys
-    variable processes
-    variable rescap
-    if {![file readable $path]} { error "corner file $path cannot be read" }
-    set fh [open $path]
-    set text {}
-    foreach line [split [read $fh] \n] {
-        if {![string match "#*" [string trim $line]]} { append text $line \n }
-    }
-    close $fh
-    if {[catch {dict size $text}] || [dict size $text] == 0} {
-        error "corner file $path: not a list of corner names and settings"
-    }
-    dict for {name spec} $text {
-        if {[catch {dict size $spec}]} { error "corner $name: settings are not key and value pairs" }
-        foreach key [dict keys $spec] {
-            if {$key ni $corner_keys} { error "corner $name: unknown key '$key'" }
-        }
-        foreach key $corner_keys {
-            if {![dict exists $spec $key]} { error "corner $name: key '$key' is missing" }
-        }
-        if {[dict get $spec process] ni $processes} {
-            error "corner $name: unknown process '[dict get $spec process]'"
-        }
-        foreach key {res cap} {
-            if {[dict get $spec $key] ni $rescap} { error "corner $name: $key must be one of $rescap" }
-        }
-        foreach key {vdd temp iscale} {
-            if {![string is double -strict [dict get $spec $key]]} {
-                error "corner $name: $key '[dict get $spec $key]' is not a number"
-            }
-        }
-        set vdd [dict get $spec vdd]
-        set temp [dict get $spec temp]
-        set iscale [dict get $spec iscale]
-        if {$vdd < 0.9 || $vdd > 1.98} { error "corner $name: vdd $vdd V is outside 0.9 to 1.98" }
-        if {$temp < -55 || $temp > 150} { error "corner $name: temp $temp C is outside -55 to 150" }
-        if {$iscale <= 0 || $iscale > 3} { error "corner $name: iscale $iscale is outside 0 to 3" }
-    }
-    return $text
 }
 
 proc lit::op::header {spec} {
@@ -68,8 +21,8 @@ proc lit::op::fill {template values} {
 }
 
 # figures between the deck's BEGIN and END markers; every line there must parse
-proc lit::op::parse {text} {
-    variable figures
+proc lit::op::parse {text {figures {}}} {
+    if {$figures eq {}} { set figures $lit::op::figures }
     set inside 0
     set seen 0
     set result [dict create]
@@ -114,15 +67,23 @@ proc lit::op::values {data spec header schematic} {
         LT1 [dict get $op l1] RT1 [expr {2 * $pi * $f0 * [dict get $op l1] / [dict get $op q1]}] \
         LT2 [dict get $op l2] RT2 [expr {2 * $pi * $f0 * [dict get $op l2] / [dict get $op q2]}] \
         LG [dict get $op lg] LS [dict get $op ls] \
+        RLG [expr {2 * $pi * $f0 * [dict get $op lg] / [lit::spec get package lg q]}] \
+        RLS [expr {2 * $pi * $f0 * [dict get $op ls] / [lit::spec get package ls q]}] \
+        CPIN [expr {[lit::spec get pad rf_in] + [lit::spec get routing rf_in]}] \
+        CPSRC [expr {[lit::spec get pad rf_src] + [lit::spec get routing rf_src]}] \
+        CSP1 [expr {[lit::spec get placeholder spiral c_per_nh] * [dict get $op l1] * 1e9 / 2}] \
+        CSP2 [expr {[lit::spec get placeholder spiral c_per_nh] * [dict get $op l2] * 1e9 / 2}] \
+        CL [lit::spec get load] DTEMP [format %.2f [expr {290.0 - ([dict get $spec temp] + 273.15)}]] \
         M2MODEL sky130_fd_pr__[dict get $sizes M2 device] M2RMODEL sky130_fd_pr__[dict get $sizes M2r device]]
 }
 
-# run the bench at every corner, each in its own folder; returns corner -> figures
+# run the bench at corners of the loaded specification, each in its own folder; the ideal
+# references follow the specification's stand-in for the bias cell's spread
 proc lit::op::run {args} {
-    set options [dict merge {-sizes layout/lna_amp_sizes.tcl -corners benches/lna_amp_op.corners
-        -deck benches/lna_amp_op.sp -schematic schematic/lna_amp.spice -out build/op -ngspice ngspice} $args]
-    set data [lit::amp::load [dict get $options -sizes]]
-    set corners [load_corners [dict get $options -corners]]
+    set options [dict merge {-sizing build/size/lna.tcl -deck benches/lna_amp_op.sp
+        -schematic build/netlist/lna_amp.spice -out build/op -ngspice ngspice -figures {}} $args]
+    set data [lit::amp::load [dict get $options -sizing]]
+    set corners [expr {[dict exists $options -corners] ? [dict get $options -corners] : [dict keys [lit::spec get corners]]}]
     foreach key {-deck -schematic} {
         if {![file readable [dict get $options $key]]} { error "[dict get $options $key] cannot be read" }
     }
@@ -131,7 +92,8 @@ proc lit::op::run {args} {
     close $fh
     set schematic [file normalize [dict get $options -schematic]]
     set results [dict create]
-    dict for {name spec} $corners {
+    foreach name $corners {
+        set spec [dict merge [lit::spec get corners $name] [dict create iscale [lit::size::spread $name]]]
         set dir [file normalize [file join [dict get $options -out] $name]]
         file delete -force $dir
         file mkdir $dir
@@ -143,10 +105,7 @@ proc lit::op::run {args} {
         puts -nonewline $out [fill $template [values $data $spec $header $schematic]]
         close $out
         lit::kit::spiceinit $dir
-        set here [pwd]
-        cd $dir
-        set status [catch {exec [dict get $options -ngspice] -b op.sp 2>@1} text]
-        cd $here
+        set status [catch {exec env -C $dir [dict get $options -ngspice] -b op.sp 2>@1} text]
         set out [open [file join $dir op.log] w]
         puts $out $text
         close $out
@@ -156,7 +115,7 @@ proc lit::op::run {args} {
         if {[regexp -line {^.*(Error|error:).*$} $text line]} {
             error "ngspice reported an error at corner $name: $line"
         }
-        dict set results $name [parse $text]
+        dict set results $name [parse $text [dict get $options -figures]]
     }
     return $results
 }

@@ -16,7 +16,8 @@ namespace eval lit::spec {
     variable rescap {typical high low}
     variable roles {signoff characterisation crossing}
     variable required {kit topology band centre supply current load temperature
-        {package lg} {package ls} {pad rf_in} {pad rf_src} {routing rf_in} {routing rf_src}}
+        {package lg} {package ls} {pad rf_in} {pad rf_src} {routing rf_in} {routing rf_src}
+        {placeholder reference} {placeholder spiral}}
 }
 
 proc lit::spec::number {where value} {
@@ -164,6 +165,38 @@ proc lit::spec::kw_routing {specvar args} {
     pin_capacitance routing 1000 spec {*}$args
 }
 
+proc lit::spec::kw_placeholder {specvar args} {
+    upvar 1 $specvar spec
+    set part [lindex $args 0]
+    set settings [lrange $args 1 end]
+    once [list placeholder $part]
+    switch -- $part {
+        reference {
+            arity "placeholder reference" $settings 9 "tc VALUE high VALUE low VALUE core VALUE UNIT"
+            lassign $settings k1 tc k2 high k3 low k4 core unit
+            if {[list $k1 $k2 $k3 $k4] ne {tc high low core}} {
+                error "placeholder reference: expected 'tc VALUE high VALUE low VALUE core VALUE UNIT'"
+            }
+            range "placeholder reference tc" [number "placeholder reference tc" $tc] -0.01 0.01
+            range "placeholder reference high" [number "placeholder reference high" $high] 1 2
+            range "placeholder reference low" [number "placeholder reference low" $low] 0.5 1
+            set i [quantity "placeholder reference core" $core $unit current]
+            range "placeholder reference core" [expr {$i * 1e6}] 0 2000 uA
+            dict set spec placeholder reference [dict create tc $tc high $high low $low core $i]
+        }
+        spiral {
+            arity "placeholder spiral" $settings 5 "q VALUE c_per_nh VALUE UNIT"
+            lassign $settings k1 q k2 c unit
+            if {[list $k1 $k2] ne {q c_per_nh}} { error "placeholder spiral: expected 'q VALUE c_per_nh VALUE UNIT'" }
+            range "placeholder spiral q" [number "placeholder spiral q" $q] 1 50
+            set cnh [quantity "placeholder spiral c_per_nh" $c $unit capacitance]
+            range "placeholder spiral c_per_nh" [expr {$cnh * 1e15}] 0 200 fF
+            dict set spec placeholder spiral [dict create q $q c_per_nh $cnh]
+        }
+        default { error "placeholder: unknown part '$part' (reference or spiral)" }
+    }
+}
+
 proc lit::spec::kw_corner {specvar args} {
     upvar 1 $specvar spec
     variable processes
@@ -244,7 +277,7 @@ proc lit::spec::parse {text {source specification}} {
         foreach command [$interp eval {info commands}] {
             if {$command ni {if expr set list}} { catch {$interp hide $command} }
         }
-        foreach keyword {kit topology band centre supply current load temperature package pad routing corner limit} {
+        foreach keyword {kit topology band centre supply current load temperature package pad routing placeholder corner limit} {
             $interp alias $keyword lit::spec::collect $keyword
         }
         variable collecting {}

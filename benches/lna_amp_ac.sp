@@ -1,0 +1,75 @@
+* lna_amp small-signal response at one corner, filled in by lit::op
+.include {HEADER}
+.include {SCHEMATIC}
+.temp {TEMP}
+
+vdd vdd 0 {VDD}
+vss vss 0 0
+vctl vctl 0 {VDD}
+
+* ideal references into replica devices that stand in for lna_bias
+ib1 vdd vgd {IB1}
+xmcd vgd vdd dd vss sky130_fd_pr__nfet_01v8 W={W1F} L={L1} nf=1
+xmd dd vgd vss vss sky130_fd_pr__nfet_01v8 W={W1F} L={L1} nf=1
+* the gate-bias line is quiet at RF, as the bias cell's filter will make it
+rbf vgd vg1 100k
+cbf vg1 vss 100p
+ibr vdd vbn {IREF}
+xmr vbn vbn vss vss sky130_fd_pr__nfet_01v8 W={REFW} L={REFL} nf=1
+
+xdut rf_in rf_src rf_out x vg1 vbn vctl vdd vss lna_amp
+
+* spirals of the sizer's predicted L and R, package parts with their loss, pads and load
+ll1 vdd x1 {LT1}
+rl1 x1 x {RT1}
+csp1a vdd vss {CSP1}
+csp1b x vss {CSP1}
+ll2 rf_out o2 {LT2}
+rl2 o2 vss {RT2}
+csp2 rf_out vss {CSP2}
+lls rf_src s1 {LS}
+rls s1 vss {RLS}
+cps rf_src vss {CPSRC}
+llg p1 rf_in {LG}
+rlg p rf_in_lg {RLG}
+vlg rf_in_lg p1 0
+cpi rf_in vss {CPIN}
+cload rf_out vss {CL}
+
+* 50 ohm source, its resistor held at 290 K
+vs src vss dc 0 ac 1
+rs src p 50 dtemp={DTEMP}
+
+.control
+ac lin 401 1.8g 3.2g
+let gain = db(2 * v(rf_out))
+let s11 = db((v(p) - (v(src) - v(p))) / v(src))
+meas ac gain_max max gain
+* frequency of the largest gain sample: mask the sweep at its maximum
+let gain_top = vecmax(gain)
+let peak = gain ge (gain_top - 1e-9)
+let f0_hz = mean(real(frequency) * peak) / mean(peak)
+meas ac gain_db find gain at=2.44g
+meas ac s11_lo_db find s11 at=2.40g
+meas ac s11_hi_db find s11 at=2.48g
+let f0_ghz = f0_hz / 1e9
+* keep the AC figures in variables, which outlive the switch to the noise plot
+set f0_ghz = "$&f0_ghz"
+set gain_db = "$&gain_db"
+set s11_lo_db = "$&s11_lo_db"
+set s11_hi_db = "$&s11_hi_db"
+noise v(rf_out) vs lin 3 2.40g 2.48g
+setplot noise1
+let nf = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+let nf_mid = nf[1]
+let nf_max = vecmax(nf)
+echo BEGIN FIGURES
+echo f0_ghz = $f0_ghz
+echo gain_db = $gain_db
+echo s11_lo_db = $s11_lo_db
+echo s11_hi_db = $s11_hi_db
+echo nf_mid_db = $&nf_mid
+echo nf_max_db = $&nf_max
+echo END FIGURES
+.endc
+.end
