@@ -79,7 +79,8 @@ set C2 [lay::mim C2 [expr {$left - [lindex $ext(C2) 0]}] [expr {[um 2] - [lindex
 
 # replica row above M1c, then C1 above M2 and clear of the replica, then Cg2 over both
 set yr [expr {$y1c + [um 16]}]
-set left [lindex [dict get $M1c bbox] 0]
+# the replica row starts 1 um in, so that the vss spine on M1's left corner clears M2r's source bus
+set left [expr {[lindex [dict get $M1c bbox] 0] + [um 1]}]
 foreach {name updir side} {M2r n w Mctl n w Mcap s e} {
     set $name [place_mos $name [expr {$left - [lindex $ext($name) 0]}] $yr $updir $side]
     set left [expr {[lindex [dict get [set $name] bbox] 2] + [um 2]}]
@@ -87,7 +88,7 @@ foreach {name updir side} {M2r n w Mctl n w Mcap s e} {
 set c1left [expr {max([lindex $m2box 0] + [um 2], $left + [um 1])}]
 set C1 [lay::mim C1 [expr {$c1left - [lindex $ext(C1) 0]}] [expr {[lindex $m2box 3] + [um 5] - [lindex $ext(C1) 1]}] \
     [size C1 w] [size C1 l] [size C1 nx] [size C1 ny]]
-set top [expr {max([lindex [dict get $Mcap bbox] 3], [lindex [dict get $C1 bbox] 3]) + [um 4]}]
+set top [expr {max([lindex [dict get $Mcap bbox] 3], [lindex [dict get $C1 bbox] 3]) + [um 6]}]
 set rcx [expr {([lindex [dict get $M2r bbox] 0] + [lindex [dict get $Mcap bbox] 2]) / 2}]
 set Cg2 [lay::mim Cg2 [expr {$rcx - ([lindex $ext(Cg2) 0] + [lindex $ext(Cg2) 2]) / 2}] [expr {$top - [lindex $ext(Cg2) 1]}] \
     [size Cg2 w] [size Cg2 l] [size Cg2 nx] [size Cg2 ny]]

@@ -43,6 +43,10 @@ test amp-2.4 {a garbled finger count fails} -body {
     lit::amp::load [sizes_with {dict set sizes M1 nf 3x}]
 } -returnCodes error -result {device M1 nf: '3x' is not a positive whole number}
 
+test amp-2.4b {an odd finger count fails} -body {
+    lit::amp::load [sizes_with {dict set sizes M2r nf 7}]
+} -returnCodes error -result {device M2r: nf = 7 is odd; the layout needs sources at both ends}
+
 test amp-2.5 {a MIM side of 30 um loads and one just past it fails} -body {
     set ok [dict get [lit::amp::load [sizes_with {dict set sizes Cg2 w 30.0}]] sizes Cg2 w]
     list $ok [catch {lit::amp::load [sizes_with {dict set sizes Cg2 w 30.01}]} message] $message

@@ -89,7 +89,7 @@ test size-4.2 {a current budget too small for the block fails and names the limi
     try {
         lit::size -topology folded -tables $tables -out [file join [scratch] lna.tcl]
     } finally { set lit::spec::current $saved }
-} -returnCodes error -match regexp -result {^(ac.gain_db|lit::size: no M1 bias|headroom|p1db|input match).*}
+} -returnCodes error -match regexp -result {^lit::size: no M1 bias holds .*(sp.s11_max_db|ac.gain_db|headroom|p1db).*}
 
 test size-4.3 {missing gm/ID tables fail} -body {
     lit::size -topology folded -tables [scratch] -out [file join [scratch] lna.tcl]

@@ -100,6 +100,9 @@ proc lit::amp::check_device {name spec} {
         mos {
             if {$device ni $mos_models} { error "device $name: '$device' is not a MOSFET of the kit" }
             integer "device $name nf" [dict get $spec nf]
+            if {[dict get $spec nf] % 2} {
+                error "device $name: nf = [dict get $spec nf] is odd; the layout needs sources at both ends"
+            }
             if {$l < [dict get $lmin $device]} {
                 error "device $name: l = $l is under the minimum [dict get $lmin $device] of $device"
             }

@@ -326,7 +326,7 @@ proc lit::size::match {d} {
     }
     if {!$found} {
         set top [tcl::mathfunc::max {*}$seen]
-        error "input match: no Ls from 0.1 to 12 nH gives 50 ohm with a positive Lg (Re Zin reaches [format %.1f $top] ohm at most)"
+        error "sp.s11_max_db: no Ls from 0.1 to 12 nH matches the input to 50 ohm with a positive Lg (Re Zin reaches [format %.1f $top] ohm at most)"
     }
     for {set k 0} {$k < 50} {incr k} {
         set mid [expr {($lo + $hi) / 2}]
@@ -335,7 +335,7 @@ proc lit::size::match {d} {
     }
     set ls [expr {($lo + $hi) / 2}]
     lassign [apply $re_of $d $ls] - lg
-    if {$lg <= 0} { error "input match: Lg would be [format %.3g [expr {$lg * 1e9}]] nH, not positive" }
+    if {$lg <= 0} { error "sp.s11_max_db: the input match needs an Lg of [format %.3g [expr {$lg * 1e9}]] nH, not positive" }
     return [list $ls $lg]
 }
 
@@ -384,7 +384,8 @@ proc lit::size::candidate {choices i gmid1 gain_i} {
     set tt_cg [table [dict get $choices cg_device] tt]
     set idw2 [lit::gmid lookup -table $tt_cg -l [dict get $choices l_cg] -vds [dict get $choices vds_cg] -gmid [dict get $choices gmid_cg] -quantity id_w]
     set k [dict get $choices k]
-    set nf2 [expr {max($k, $k * int(round($i / $idw2 / $fw / $k)))}]
+    # an even finger count for M2r too, so that both ends of every device are sources
+    set nf2 [expr {max(2 * $k, 2 * $k * int(round($i / $idw2 / $fw / (2.0 * $k))))}]
     set w2 [expr {$nf2 * $fw}]
     set m2 [device $tt_cg [dict get $choices l_cg] [dict get $choices vds_cg] $i $w2]
 
