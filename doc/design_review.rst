@@ -32,8 +32,9 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - The maximum-gain current of M2 comes from a replica.
        vctl drives an NMOS whose current is capped by a copy of the reference and flows into a diode-connected PMOS copy of M2 that sets the gate of M2.
        The cascode of R1 brings the VDS of M1 close to that of its diode, and the sizer budgets every branch at its worst corner, crossings included.
-     - The hand-sized lna_amp of step 1 is checked at DC by its operating-point bench.
-       The later steps take the rest, with the op bench at ff and at the four crossings in step 5 (benches) and step 9 (corner closure).
+     - The sizer budgets every branch at the worst corner of the specification, crossings included, and refuses a design whose predicted supply current passes 6 mA anywhere (``tests/size.test``).
+       The operating-point bench of lna_amp runs at every corner, crossings included.
+       The signoff op bench with mismatch comes in step 5 (benches) and the long runs in step 9 (corner closure).
    * - R3
      - The PMOS current sources of the bias cell run out of headroom when cold.
        VEB at 40 uA is 0.88 V at -40 C, and pfet_01v8 sources at L of 0.25 um or more need 1.06 to 1.16 V of VSG, while the loop can give at most 1.03 V at ff and 0.95 V at ss, -40 C, 1.14 V.
@@ -49,8 +50,9 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - Blocks p1db.
      - PCSNIM input, with a MIM capacitor Cex from the gate to the source of M1 that lowers the current gain to about 3 and Lg to about 5 nH (*Design of Tunable Single Band and Concurrent Low Noise Amplifier*, section 2.5.1).
        The sizer keeps the peak signal current at -20 dBm under 0.6 of the DC current of M1 and of M2 at their worst corners.
-     - The hand-sized lna_amp of step 1 is checked at DC by its operating-point bench.
-       The later steps take the rest, with the signal-current check in the sizer of step 3 and the p1db bench at tt and ss on the schematic in step 5 (benches).
+     - The sizer holds the bound at every signed-off corner and refuses a design past it (``tests/size.test``).
+       On the sized block the bound binds at ff (0.60 for M1).
+       The p1db bench at tt and ss on the schematic comes in step 5 (benches).
    * - R5
      - The noise source is not at 290 K at every corner.
        In ngspice 45 a dtemp written as an expression of temper (``dtemp={290-(temper+273.15)}``) gives the resistor zero noise with no warning, and a numeric dtemp fixed for 27 C puts the source at 348 K at ss and 223 K at ff.
@@ -132,15 +134,15 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - Found true and fixed in lna_amp in step 1.
        M2 and M2r are pfet_01v8_lvt at L = 0.35 um, and Mctl and Mcap are 16 um wide, so that Mcap stays in saturation at that crossing.
      - The operating-point bench of lna_amp at ss, -40 C, 1.14 V in step 1.
-       With pfet_01v8 at L = 0.15 um for M2 and M2r the bench gives v(nc) = 0.080 V, a saturation margin of -0.055 V for Mcap and 0.91 mA in M2.
-       With pfet_01v8_lvt the margin is +0.095 V and M2 carries 1.47 mA (``make op``, corner ss_cold).
+       On the hand-sized lna_amp (commit 383755e), pfet_01v8 at L = 0.15 um for M2 and M2r gave v(nc) = 0.080 V, a saturation margin of -0.055 V for Mcap and 0.91 mA in M2, where pfet_01v8_lvt gave +0.095 V and 1.47 mA.
+       The sizer now keeps 50 mV of Mcap headroom at every corner, and on the sized block ``make op`` gives a Mcap margin of 0.204 V at ss_cold and 0.113 V at ss_reslow, the least of all corners.
    * - C5
      - The current budget goes over 6 mA at a crossing.
        The reference rises to x1.52 with slow transistors, low resistors and 85 C, and 4.5 mA x 1.52 = 6.8 mA.
      - Blocks idd.
-     - The hand sizing of lna_amp now budgets the typical current so that 1.52 times that current stays under 6 mA.
+     - The sizer budgets the typical current so that the worst corner of the specification, crossings included (x1.53 at the hot low-resistor corners), stays under 6 mA with 5 % for mismatch.
      - The operating-point bench of lna_amp in step 1.
-       The typical total is 3.73 mA, and the crossing with the reference at x1.52 gives 5.33 mA before mismatch (``make op``, corner ss_hot_reslow).
+       On the sized block ``make op`` gives 3.62 mA at tt and 5.33 mA at ff_hot, the greatest of all corners, before mismatch.
        The op bench at the crossings in step 9 (corner closure) takes the rest.
    * - C6
      - Nothing keeps the metal fill or routing of a shuttle out of the spirals.

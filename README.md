@@ -2,18 +2,18 @@
 
 litlna-sizer is a Tcl package (`package require litlna`) that sizes low-voltage, inductively degenerated CMOS LNAs on SKY130. Its first block is a folded-cascode LNA for 2.40 to 2.48 GHz at 1.2 V. An NMOS input device M1 with its cascode M1c feeds an interstage tank at node x, and a common-gate PMOS M2 passes the signal current into the output tank that drives a 150 fF mixer input. The gate voltage of M2 comes from a replica and sets the gain. A constant-gm cell biases the block.
 
-The amplifier cell `lna_amp` (every transistor and capacitor of the amplifier, without the spirals and the bias cell) is sized, drawn in Magic and passes DRC, LVS and extraction in sign-off. Its hand calculation and operating point are in [doc/lna_amp.md](doc/lna_amp.md). Everything else of the first release is listed in `signoff/pending`.
+The amplifier cell `lna_amp` (every transistor and capacitor of the amplifier, without the spirals and the bias cell) is sized by `lit::size`, drawn in Magic from that sizing and passes DRC, LVS and extraction in sign-off. The sizing method and its check against simulation are in [doc/sizing.md](doc/sizing.md), and the cell and its operating point in [doc/lna_amp.md](doc/lna_amp.md). Everything else of the first release is listed in `signoff/pending`.
 
 ## Set-up
 
 The flow runs on a machine with Magic, netgen, ngspice, KLayout, Tcl 8.6 and the SKY130 PDK in the folder that `$PDK_ROOT` names.
 
 ```
-make          # schematic, layout and the operating point of the default block
+make          # gm/ID tables, sizing, schematic, layout and operating point of the default block
 make test     # unit tests, the whole build, then sign-off
 ```
 
-`make gmid`, `make layout`, `make schematic`, `make op` and `make signoff` run one step each. In tclsh, the package is found with `lappend auto_path tcl` (or `TCLLIBPATH=tcl`):
+`make gmid`, `make size` (sizing and schematic), `make layout`, `make op` and `make signoff` run one step each, and `tclsh benches/run_ac.tcl tt ss ff` compares the sized schematic's small-signal response with the sizer's prediction. In tclsh, the package is found with `lappend auto_path tcl` (or `TCLLIBPATH=tcl`):
 
 ```
 lappend auto_path tcl
@@ -21,6 +21,8 @@ package require litlna
 lit::spec load specs/ism24.tcl
 lit::gmid build -device nfet_01v8 -corners {tt ss ff sf fs} -workers 2
 lit::gmid lookup -device nfet_01v8 -corner tt -l 0.15 -vds 0.6 -gmid 10 -quantity ft
+lit::size -topology folded -f0 2.44e9 -vdd 1.2 -idd 6e-3
+lit::netlist -out build/netlist/lna_amp.spice
 ```
 
 `lit::gmid build` runs one ngspice process per corner, each in its own folder under `build/gmid/run`, and writes `build/gmid/DEVICE_CORNER.tsv`. A table holds id, gm, gds, cgg, cgs, cgd, cdd, vth and the drain noise current density (A/sqrt(Hz) at 1 GHz) of a reference device of 10 fingers of 1 um, for VGS from 0 to 1.8 V in 10 mV steps, VDS of 0.3, 0.6, 0.9 and 1.2 V and L of 0.15, 0.18, 0.25, 0.35 and 0.5 um (lengths under the device's minimum are left out). Values are magnitudes, and cgs, cgd and cdd are the ones that ngspice's BSIM4 reports. A lookup interpolates along the falling branch of gm/ID at a length of the table, linearly between the two nearest VDS values, and refuses anything outside the table.
@@ -34,8 +36,10 @@ Sign-off needs the `signoff` command of this machine, which judges the build aga
 | Folder | Holds |
 |---|---|
 | `tcl/litlna` | the package |
-| `layout` | Magic Tcl for every cell, and the sizes file that the layout and the schematic read |
-| `schematic` | the schematic of `lna_amp` and the script that writes it |
+| `specs` | the default specification |
+| `flow` | the scripts behind `make gmid` and `make size` |
+| `layout` | Magic Tcl for every cell |
+| `schematic` | the committed schematic of `lna_amp`, as `lit::netlist` writes it |
 | `benches` | ngspice decks and their runners |
 | `signoff` | sign-off configuration, the locked limits and the pending list |
 | `doc` | design notes and the design review |

@@ -1,0 +1,51 @@
+# Sizing of the folded-cascode LNA
+
+`lit::size` turns `specs/ism24.tcl` and the gm/ID tables into `build/size/lna.tcl`, which holds the device sizes that `lit::netlist` and the layout read, the package and tank values, and the model's figures for every corner of the specification. The model is the one below. It sizes the block and predicts each corner, and simulation checks it. None of its figures is a pass mark.
+
+## Method
+
+1. **Current split.** Every branch is a multiple of the bias cell's reference. Until that cell exists, the specification states its spread as a ΔVEB/R reference, I ∝ T / R(T), with a resistor coefficient of -2.3e-3 per K and corner factors of 1.1 and 0.9. That gives x1.25 at ss, x0.75 at ff and x1.53 at the hot low-resistor crossings. The typical total is held to 6 mA / (1.53 x 1.05), with 5 % for mismatch, and M1 and M2 get equal shares after the replica (1/K), M1's mirror (1/N) and 0.1 mA for the bias core.
+2. **M1 and Cex.** For each gm/ID of M1 from 5 to 16, the width follows from the table's current density (fingers of 4 um, an even count). The current gain gm / (w0 Ct) from the input to M1's drain is the largest that keeps the peak drain current of M1 and M2 at -20 dBm under 0.6 of their DC current at every signed-off corner. This sets Ct, and Cex = Ct - Cgg.
+3. **Input match.** The model carries the pad and routing capacitance at rf_in and rf_src, Cb = 3 Ct, and Lg and Ls with the loss of their stated Q. Ls is the first value from 0.1 to 12 nH at which Re(Zin) = 50 ohm once Lg has tuned out the reactance, and Lg must come out positive.
+4. **Headroom.** At every corner, crossings included, M1 must keep 50 mV over VDSAT under the cascode (vdd - VGS - 1.2 / (gm/ID)), and Mcap must keep 50 mV under M2r and Mctl.
+5. **Tanks.** L1 and L2 are the inductors for which the MIM capacitor is 30 % of the resonance capacitance at 2.44 GHz, after the device capacitance, the 150 fF load and half of the spiral's own capacitance. Until `lit::spiral` exists, each spiral has the specification's stand-in Q of 8 and 20 fF per nH.
+6. **M2 and the replica.** M2 runs at gm/ID = 6, with K = 10 and an even finger count for M2r. Mcap is 8 times the bias cell's 4/0.5 um reference device, and Mctl is as wide as Mcap.
+7. **Noise.** The noise factor sums the source, the Lg and Ls losses, R_G, M1's drain noise (the table's noise current density, fed back through the degeneration), the interstage tank, M2 and the output tank, each referred through the same small-signal network. Gate-induced noise and M1c are left out.
+8. Among the gm/ID values of M1 that pass, the sizer keeps the one with the least NF at tt.
+
+The sizer refuses a specification for which no M1 bias gives a match, holds the peak-current and headroom bounds, or keeps the supply current under its limit at every corner, and it refuses a predicted gain under the gain row. A predicted NF or S11 past its row is written to the sizing file and printed as a predicted miss.
+
+## Hand check at tt
+
+These are the thesis's own equations for the inductively degenerated input (*The Design of Low-Voltage High Frequency CMOS Low Noise Amplifiers for Future Wireless Applications*, section 2.3), worked for the default specification, beside the sizer's numbers from `make size`.
+
+| Quantity | Hand | Sizer |
+|---|---|---|
+| worst spread, ff_hot | (358.15 / 300.15) / (0.9 x 0.8666) = 1.530 | 1.530 |
+| branch current, N = 26, K = 10 | (3.735 - 0.1) / (2 + 0.1 + 1/26) = 1.700 mA | 1.700 mA |
+| Ct from gm = 10.9 x 1.70 mA and a current gain of 1.73 | 18.5 mS / (1.73 x 1.533e10) = 0.70 pF | 0.70 pF (Cex 0.62 pF and Cgg) |
+| Ls without the pad, Rs Ct / gm | 1.9 nH | |
+| Lg without the pad, 1 / (w0^2 Ct Cb / (Ct + Cb)) - Ls | 6.2 nH | |
+| Ls and Lg with 350 fF at rf_in and 330 fF at rf_src | Re Zin = 48.9 ohm at Ls = 2.99 nH, Lg = 4.4 nH | Ls = 2.99 nH, Lg = 4.67 nH |
+| peak drain current at -20 dBm | 1.73 x sqrt(2 x 10 uW / 103 ohm) = 0.76 mA | ratio 0.60 of 1.27 mA at ff |
+| L1 at a MIM share of 0.3 | C1 = 0.3 / (w0^2 L1) = 0.265 pF at 4.81 nH | 11.37 um square, 0.265 pF |
+| L2 | C2 = 0.3 / (w0^2 L2) = 0.142 pF at 9.01 nH | 8.26 um square, 0.141 pF |
+| tank impedances at Q = 8 | 590 ohm and 1.1 kohm | |
+| share of the signal current into M2, gm2 = 6 x 1.70 mA | 590 / (590 + 98) = 0.86 | |
+| gain, 2 Gm x share x Rp2 with Gm = 0.76 mA / 63.2 mV | 2 x 12.1 mS x 0.86 x 1.1 kohm = 27.2 dB | 29.0 dB |
+
+With the pad, the hand value of Re(Zin) comes from the core's series impedance (103 - j64 ohm, with Ls raised to 3.9 nH by the 330 fF at rf_src) in parallel with the 350 fF at rf_in, which gives 48.9 - j67.6 ohm, so Lg = 67.6 ohm / w0. The sizer's Lg is 6 % higher because it also carries Lg's own loss. `tests/size.test` holds the model to the same closed forms on an ideal input stage: Zin = 50 ohm and Gm = gm / (2 Rs w0 Ct) at resonance, and M1's drain noise reaching the output halved.
+
+## Simulation against the prediction
+
+`tclsh benches/run_ac.tcl tt ss ff` simulates the sized schematic with ideal spirals of the predicted L and R (and half of the stand-in capacitance at each end), Lg and Ls with their loss, the pads and the 150 fF load. The source resistor is held at 290 K. These figures are from that run on the committed sizing.
+
+| Corner | f0 simulated | f0 predicted | gain simulated | gain predicted | NF simulated | NF predicted |
+|---|---|---|---|---|---|---|
+| tt | 2.433 GHz | 2.430 GHz | 27.3 dB | 29.0 dB | 4.21 dB | 4.70 dB |
+| ss | 2.381 GHz | 2.378 GHz | 26.5 dB | 27.6 dB | 5.13 dB | 6.05 dB |
+| ff | 2.490 GHz | 2.482 GHz | 27.0 dB | 29.2 dB | 3.20 dB | 3.50 dB |
+
+The band centre lands within 0.4 % of the prediction at all three corners. The model's gain is 1 to 2 dB high, and its NF is 0.3 to 0.9 dB high, so it is pessimistic on noise. S11 is -15.8 dB at 2.40 GHz and -17.7 dB at 2.48 GHz at tt in simulation, where the model has an exact match.
+
+The NF row is not met. The simulation gives 5.1 dB at ss against the 4 dB limit, and the sizer predicts the miss. The noise is set by the current gain, which the peak-current bound holds down at ff, where the reference is at x0.75, while the supply budget is set at x1.53. A flatter reference in the bias cell relaxes both, so the NF row waits for the bias-cell step and stays on the pending list.
