@@ -83,6 +83,17 @@ test size-4.1 {the default specification is sized, with a prediction for every c
     list [lsort $predicted] [lsort $sized] [expr {[dict get $r predictions tt f0] > 2.3e9}]
 } -result {{ff ff_hot ff_reshigh fs sf ss ss_cold ss_reslow tt} {C1 C2 Cb Cex Cg2 M1 M1c M2 M2r Mcap Mctl RG} 1}
 
+test size-4.1b {the headroom bound holds at the least margin and refuses a bound just past it} -body {
+    set r [lit::size -topology folded -tables $tables -out [file join [scratch] lna.tcl]]
+    set sizes [dict get $r sizes]
+    set corners [dict keys [lit::spec get corners]]
+    set lit::size::tables $tables
+    lassign [lit::size::check_headroom $sizes $corners 0.0] where least
+    set ok [lindex [lit::size::check_headroom $sizes $corners [expr {$least - 1e-6}]] 0]
+    list [expr {$ok eq $where}] [catch {lit::size::check_headroom $sizes $corners [expr {$least + 1e-6}]} m] \
+        [string match "headroom: * V over its VDSAT at corner *" $m]
+} -result {1 1 1}
+
 test size-4.2 {a current budget too small for the block fails and names the limit} -body {
     set saved $lit::spec::current
     dict set lit::spec::current idd_max 1.5e-3
