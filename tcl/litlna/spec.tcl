@@ -95,31 +95,29 @@ proc lit::spec::kw_centre {specvar args} {
     dict set spec f0 [quantity centre {*}$args frequency]
 }
 
+# one value with its unit, held to a range in the unit that messages show
+proc lit::spec::single {keyword key kind unit scale low high specvar args} {
+    upvar 1 $specvar spec
+    arity $keyword $args 2 "VALUE UNIT"
+    once $key
+    set value [quantity $keyword {*}$args $kind]
+    range $keyword [expr {$value * $scale}] $low $high $unit
+    dict set spec $key $value
+}
+
 proc lit::spec::kw_supply {specvar args} {
     upvar 1 $specvar spec
-    arity supply $args 2 "VALUE UNIT"
-    once vdd
-    set vdd [quantity supply {*}$args voltage]
-    range supply $vdd 0.9 1.98 V
-    dict set spec vdd $vdd
+    single supply vdd voltage V 1 0.9 1.98 spec {*}$args
 }
 
 proc lit::spec::kw_current {specvar args} {
     upvar 1 $specvar spec
-    arity current $args 2 "VALUE UNIT"
-    once idd_max
-    set idd [quantity current {*}$args current]
-    range current [expr {$idd * 1e3}] 0.1 100 mA
-    dict set spec idd_max $idd
+    single current idd_max current mA 1e3 0.1 100 spec {*}$args
 }
 
 proc lit::spec::kw_load {specvar args} {
     upvar 1 $specvar spec
-    arity load $args 2 "VALUE UNIT"
-    once load
-    set load [quantity load {*}$args capacitance]
-    range load [expr {$load * 1e15}] 1 10000 fF
-    dict set spec load $load
+    single load load capacitance fF 1e15 1 10000 spec {*}$args
 }
 
 proc lit::spec::kw_temperature {specvar args} {
