@@ -37,8 +37,10 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/run.tcl build/size/lna.tcl
 	CELL=$* $(MAGIC) layout/run.tcl </dev/null
 	test -s $@
 
+# operating point at every corner, and the small-signal response against the sizer's prediction
 op: size
 	$(TCLSH) benches/run_op.tcl
+	$(TCLSH) benches/run_ac.tcl tt ss ff
 
 unit:
 	$(TCLSH) tests/all.tcl

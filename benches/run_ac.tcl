@@ -10,6 +10,8 @@ set corners [expr {$argc > 0 ? $argv : {tt}}]
 set figures {f0_ghz gain_db s11_lo_db s11_hi_db nf_mid_db nf_max_db}
 set results [lit::op::run -deck benches/lna_amp_ac.sp -out build/ac -corners $corners -figures $figures]
 source build/size/lna.tcl
+set predicted [dict map {corner p} [dict filter $predictions key {*}$corners] {expr {[dict get $p f0] / 1e9}}]
+lassign [lit::op::f0_check $results $predicted [lit::spec get limits f0_prediction max]] worst err verdict
 puts "| corner | figure | simulated | predicted |"
 puts "|---|---|---|---|"
 foreach corner $corners {
@@ -19,3 +21,6 @@ foreach corner $corners {
         puts [format "| %s | %s | %.3f | %.3f |" $corner $name [dict get $sim $name] [expr {[dict get $p $key] * $scale}]]
     }
 }
+puts ""
+puts [format "f0 against the prediction: worst %.2f %% at %s, %s" $err $worst $verdict]
+exit [expr {$verdict ne "pass"}]

@@ -90,6 +90,31 @@ test op-4.4 {the check needs the typical corner} -body {
 } -returnCodes error -result {the corner tt is missing}
 
 lit::spec load [file join $::root specs ism24.tcl]
+test op-5.1 {the band centre passes at 5 % from the prediction and fails just past, above and below} -body {
+    lmap sim {2.5619 2.5621 2.3181 2.3179} { lindex [lit::op::f0_check [dict create tt [list f0_ghz $sim]] {tt 2.44}] 2 }
+} -result {pass fail pass fail}
+
+test op-5.2 {the worst corner is found in both orders} -body {
+    list [lindex [lit::op::f0_check {tt {f0_ghz 2.44} ss {f0_ghz 2.30}} {tt 2.44 ss 2.38}] 0] \
+         [lindex [lit::op::f0_check {ss {f0_ghz 2.30} tt {f0_ghz 2.44}} {tt 2.44 ss 2.38}] 0] \
+         [lindex [lit::op::f0_check {tt {f0_ghz 2.30} ss {f0_ghz 2.38}} {tt 2.44 ss 2.38}] 0]
+} -result {ss ss tt}
+
+test op-5.3 {a corner without a prediction fails} -body {
+    lit::op::f0_check {tt {f0_ghz 2.44} ss {f0_ghz 2.3}} {tt 2.44}
+} -returnCodes error -result {corner ss has no prediction}
+
+test op-5.4 {the AC deck's band centre agrees with the prediction at tt} -body {
+    set figures {f0_ghz gain_db s11_lo_db s11_hi_db nf_mid_db nf_max_db}
+    set r [lit::op::run -deck [file join $::root benches lna_amp_ac.sp] -out [scratch] -corners {tt} -figures $figures \
+        -sizing [file join $::root tests cases lna_sizes.tcl] -schematic [file join $::root schematic lna_amp.spice]]
+    set child [interp create -safe]
+    $child eval [read_file [file join $::root tests cases lna_sizes.tcl]]
+    set f0 [expr {[dict get [$child eval set predictions] tt f0] / 1e9}]
+    interp delete $child
+    lindex [lit::op::f0_check $r [dict create tt $f0]] 2
+} -result pass
+
 test op-6.1 {a kit that is not on the machine fails} -body {
     set saved $::env(PDK)
     set ::env(PDK) nokit

@@ -144,9 +144,9 @@ proc lit::op::check {results data {idd_max 6.0} {tolerance 0.10}} {
     foreach {figure key} {i_m1_ma i_m1 i_m2_ma i_m2} {
         if {![dict exists $results tt]} { error "the corner tt is missing" }
         set value [dict get $results tt $figure]
-        set hand [expr {[dict get $op $key] * 1000}]
-        set error [expr {abs($value - $hand) / $hand}]
-        lappend rows [list $figure tt $value "[format %.3g $hand] +/- [expr {round($tolerance * 100)}] %" \
+        set sized [expr {[dict get $op $key] * 1000}]
+        set error [expr {abs($value - $sized) / $sized}]
+        lappend rows [list $figure tt $value "[format %.3g $sized] +/- [expr {round($tolerance * 100)}] %" \
             [expr {$error <= $tolerance ? "pass" : "fail"}]]
     }
     foreach figure {m1_margin m1c_margin mcap_margin} {
@@ -154,6 +154,20 @@ proc lit::op::check {results data {idd_max 6.0} {tolerance 0.10}} {
         lappend rows [list $figure $corner $value "> 0" [expr {$value > 0 ? "pass" : "fail"}]]
     }
     return $rows
+}
+
+# distance of the simulated band centre from the prediction at every corner; returns the worst
+# as {corner percent verdict}
+proc lit::op::f0_check {simulated predicted {limit 5.0}} {
+    set errors [dict create]
+    dict for {corner values} $simulated {
+        if {![dict exists $predicted $corner]} { error "corner $corner has no prediction" }
+        set p [dict get $predicted $corner]
+        if {$p <= 0} { error "corner $corner: predicted f0 $p is not positive" }
+        dict set errors $corner [list f0_err_pct [expr {100.0 * abs([dict get $values f0_ghz] - $p) / $p}]]
+    }
+    lassign [worst $errors f0_err_pct max] corner value
+    return [list $corner $value [expr {$value <= $limit ? "pass" : "fail"}]]
 }
 
 proc lit::op::table {results} {

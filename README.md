@@ -13,7 +13,7 @@ make          # gm/ID tables, sizing, schematic, layout and operating point of t
 make test     # unit tests, the whole build, then sign-off
 ```
 
-`make gmid`, `make size` (sizing and schematic), `make layout`, `make op` and `make signoff` run one step each, and `tclsh benches/run_ac.tcl tt ss ff` compares the sized schematic's small-signal response with the sizer's prediction. In tclsh, the package is found with `lappend auto_path tcl` (or `TCLLIBPATH=tcl`):
+`make gmid`, `make size` (sizing and schematic), `make layout`, `make op` and `make signoff` run one step each. `make op` also compares the sized schematic's small-signal response with the sizer's prediction and fails when the band centre is more than 5 % off. In tclsh, the package is found with `lappend auto_path tcl` (or `TCLLIBPATH=tcl`):
 
 ```
 lappend auto_path tcl

@@ -36,7 +36,7 @@ Every MOSFET sits in its own guard ring and has an even finger count, so that bo
 
 ## Operating point
 
-`make op` runs `benches/run_op.tcl`, which fills `benches/lna_amp_op.sp` for each corner of the specification and runs ngspice once per corner. The ideal references stand in for the bias cell and are scaled by the specification's stand-in spread, vctl is at vdd, and the tanks are ideal inductors with their series loss. These figures are from that run on the committed sizing.
+`make op` runs `benches/run_op.tcl` (and then the AC comparison of [sizing.md](sizing.md)), which fills `benches/lna_amp_op.sp` for each corner of the specification and runs ngspice once per corner. The ideal references stand in for the bias cell and are scaled by the specification's stand-in spread, vctl is at vdd, and the tanks are ideal inductors with their series loss. These figures are from that run on the committed sizing.
 
 | Corner | idd | M1 | M2 | replica | v(x) | v(d1) | v(vg2) | v(nc) | M1 margin | Mcap margin |
 |---|---|---|---|---|---|---|---|---|---|---|

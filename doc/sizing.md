@@ -38,7 +38,7 @@ With the pad, the hand value of Re(Zin) comes from the core's series impedance (
 
 ## Simulation against the prediction
 
-`tclsh benches/run_ac.tcl tt ss ff` simulates the sized schematic with ideal spirals of the predicted L and R (and half of the stand-in capacitance at each end), Lg and Ls with their loss, the pads and the 150 fF load. The source resistor is held at 290 K. These figures are from that run on the committed sizing.
+`tclsh benches/run_ac.tcl tt ss ff` (the second half of `make op`) simulates the sized schematic with ideal spirals of the predicted L and R (and half of the stand-in capacitance at each end), Lg and Ls with their loss, the pads and the 150 fF load. The source resistor is held at 290 K. These figures are from that run on the committed sizing.
 
 | Corner | f0 simulated | f0 predicted | gain simulated | gain predicted | NF simulated | NF predicted |
 |---|---|---|---|---|---|---|
