@@ -55,24 +55,28 @@ proc lit::spec::once {key} {
 }
 
 # keyword handlers; each receives the spec dict by name
+# one name out of a supported list
+proc lit::spec::choice {keyword supported specvar args} {
+    upvar 1 $specvar spec
+    arity $keyword $args 1 NAME
+    once $keyword
+    set name [lindex $args 0]
+    if {$name ni $supported} {
+        error "$keyword '$name' is not supported (supported: [join $supported {, }])"
+    }
+    dict set spec $keyword $name
+}
+
 proc lit::spec::kw_kit {specvar args} {
     upvar 1 $specvar spec
     variable kits
-    arity kit $args 1 NAME
-    once kit
-    set kit [lindex $args 0]
-    if {$kit ni $kits} { error "kit '$kit' is not supported (supported: [join $kits {, }])" }
-    dict set spec kit $kit
+    choice kit $kits spec {*}$args
 }
 
 proc lit::spec::kw_topology {specvar args} {
     upvar 1 $specvar spec
     variable topologies
-    arity topology $args 1 NAME
-    once topology
-    set name [lindex $args 0]
-    if {$name ni $topologies} { error "topology '$name' is not supported (supported: [join $topologies {, }])" }
-    dict set spec topology $name
+    choice topology $topologies spec {*}$args
 }
 
 proc lit::spec::kw_band {specvar args} {
