@@ -1,4 +1,5 @@
-# litlna-sizer: make builds the default specification's block, make test runs the tests and sign-off
+# litlna-sizer: make builds the default specification's block, make test runs the tests and sign-off.
+# SPEC and BUILD select another specification and its own build folder.
 
 PDK ?= sky130A
 export PDK
@@ -9,46 +10,72 @@ endif
 TCLSH ?= tclsh
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SIGNOFF ?= signoff
+SPEC ?= specs/ism24.tcl
+BUILD ?= build
+GMID_WORKERS ?= 2
+FLOWARGS = -spec $(SPEC) -build $(BUILD)
 
 CELLS = lna_amp
-GDS = $(CELLS:%=build/gds/%.gds)
+GDS = $(CELLS:%=$(BUILD)/gds/%.gds)
+SIZING = $(BUILD)/size/lna.tcl
+NETLIST = $(BUILD)/netlist/lna_amp.spice
+PACKAGE = $(wildcard tcl/litlna/*.tcl)
 
-.PHONY: all gmid size schematic layout op test unit signoff clean
+# the gm/ID tables that the specification needs, as files; a specification that cannot be read
+# leaves a name that no recipe makes, so the gm/ID step itself reports the error
+TABLES := $(shell $(TCLSH) flow/gmid.tcl $(FLOWARGS) list 2>/dev/null)
+ifeq ($(strip $(TABLES)),)
+TABLES = $(BUILD)/gmid/unlisted
+endif
 
-GMID_WORKERS ?= 2
+# specifications of tests/cases that are sized, drawn and judged by drc, lvs and pex
+CASES = $(basename $(notdir $(wildcard tests/cases/spec_*.tcl)))
+
+.PHONY: all gmid size schematic layout op test unit signoff cases clean
+.DELETE_ON_ERROR:
 
 all: gmid size layout op
 
-gmid:
-	$(TCLSH) flow/gmid.tcl $(GMID_WORKERS)
+gmid: $(TABLES)
+
+$(TABLES) &: $(SPEC) flow/gmid.tcl flow/common.tcl tcl/litlna/gmid.tcl tcl/litlna/kit.tcl tcl/litlna/spec.tcl
+	$(TCLSH) flow/gmid.tcl $(FLOWARGS) -workers $(GMID_WORKERS)
 
 # sizing and the schematic written from it
-size: build/size/lna.tcl
+size: $(SIZING)
 
-build/size/lna.tcl build/netlist/lna_amp.spice: specs/ism24.tcl flow/size.tcl $(wildcard tcl/litlna/*.tcl) $(wildcard build/gmid/*.tsv)
-	$(TCLSH) flow/size.tcl
+$(SIZING) $(NETLIST) &: $(SPEC) flow/size.tcl flow/common.tcl $(PACKAGE) $(TABLES)
+	$(TCLSH) flow/size.tcl $(FLOWARGS)
 
-schematic: build/netlist/lna_amp.spice
+schematic: $(NETLIST)
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/run.tcl build/size/lna.tcl
-	rm -rf build/mag
-	CELL=$* $(MAGIC) layout/run.tcl </dev/null
+$(BUILD)/gds/%.gds: layout/%.tcl layout/lib.tcl layout/run.tcl $(SIZING)
+	rm -rf $(BUILD)/mag $@
+	BUILD=$(BUILD) CELL=$* $(MAGIC) layout/run.tcl </dev/null
 	test -s $@
 
 # operating point at every corner, and the small-signal response against the sizer's prediction
-op: size
-	$(TCLSH) benches/run_op.tcl
-	$(TCLSH) benches/run_ac.tcl tt ss ff
+op: $(SIZING) $(NETLIST)
+	$(TCLSH) benches/run_op.tcl $(FLOWARGS)
+	$(TCLSH) benches/run_ac.tcl $(FLOWARGS) tt ss ff
 
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: unit all signoff
+test: unit all signoff cases
 
-signoff: size layout
+signoff: $(SIZING) $(NETLIST) $(GDS)
 	$(SIGNOFF) run signoff/lna.toml
+
+# each case in its own build folder, with its own sign-off folder
+cases: $(CASES:%=case-%)
+
+case-%:
+	$(MAKE) --no-print-directory SPEC=tests/cases/$*.tcl BUILD=build/cases/$* layout
+	$(SIGNOFF) run signoff/lna.toml --only drc,lvs,pex -D build=build/cases/$* -D variant=-$* \
+		--out build/cases/$*/signoff
 
 clean:
 	rm -rf build

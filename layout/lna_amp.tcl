@@ -1,11 +1,11 @@
 # lna_amp layout, sourced by layout/run.tcl
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
-set sizing [expr {[info exists env(SIZING)] ? $env(SIZING) : [file join $root build size lna.tcl]}]
+set build [file join $root [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]]
+set sizing [expr {[info exists env(SIZING)] ? $env(SIZING) : [file join $build size lna.tcl]}]
 if {![file readable $sizing]} { error "no sizing file $sizing (make size)" }
 source $sizing
 
-set build [file join $root build]
 file mkdir [file join $build mag] [file join $build gds]
 set lay::workdir [file join $build mag]
 cd $lay::workdir
@@ -180,11 +180,13 @@ set vg2x [expr {[lindex $rdrn 2] + 300}]
 set vg2y [expr {($vg2y1 + $vg2y2) / 2}]
 lay::stack $vg2x $vg2y m2 m4
 set cg2top [dict get $Cg2 top]
-lay::rect m4 [expr {$vg2x - 100}] [expr {$vg2y - 44}] [expr {$vg2x + 100}] [expr {[lindex $cg2top 1] + 200}]
 set c1bot [lindex [dict get $C1 bottom] 0]
 set m2gate [dict get $M2 gate]
 set hy1 [expr {[lindex $c1bot 3] + 260}]
 set hy2 [expr {$hy1 + 200}]
+# the riser spans the strap to M2 whether C1's top edge lies above or below the replica's vg2 bus
+lay::rect m4 [expr {$vg2x - 100}] [expr {min($vg2y - 44, $hy1)}] [expr {$vg2x + 100}] \
+    [expr {max([lindex $cg2top 1] + 200, $hy2)}]
 set eastx [expr {[lindex $m2gate 2] + 300}]
 lay::rect m4 [expr {$vg2x - 100}] $hy1 [expr {$eastx + 100}] $hy2
 set gyt [expr {[lindex $m2gate 3] - 100}]
