@@ -221,6 +221,7 @@ proc lit::gmid::build {args} {
     set finished [run_jobs $jobs $workers [dict get $options -ngspice]]
 
     # tables are written only from complete runs, through a temporary file
+    variable cache
     set written {}
     set problems {}
     dict for {corner parts} $plan {
@@ -240,6 +241,7 @@ proc lit::gmid::build {args} {
         }
         set table [file join $out ${device}_$corner.tsv]
         file delete -force $table
+        dict unset cache $table
         if {!$ok} continue
         set tmp $table.tmp
         set fh [open $tmp w]
@@ -255,7 +257,7 @@ proc lit::gmid::build {args} {
     return $written
 }
 
-# read a table into {meta DICT rows LIST}; a garbled line fails
+# the rows of a table, cached by path; a garbled line fails
 proc lit::gmid::read_table {path} {
     variable columns
     variable cache
@@ -286,6 +288,20 @@ proc lit::gmid::read_table {path} {
     if {$rows eq {}} { error "$path: no rows" }
     dict set cache $path $rows
     return $rows
+}
+
+# the corner that a table states in its header, as {name N process P temp T vdd V}
+proc lit::gmid::built_for {path} {
+    if {![file readable $path]} { error "gm/ID table $path cannot be read" }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    foreach line [split $text \n] {
+        if {[regexp {^# corner (\S+) process (\S+) temp (\S+) vdd (\S+)$} $line -> name process temp vdd]} {
+            return [dict create name $name process $process temp $temp vdd $vdd]
+        }
+    }
+    return {}
 }
 
 proc lit::gmid::value {row column} {

@@ -29,6 +29,9 @@ namespace eval lit::size {
         ctl_vds 0.15
         gmid_in {5 6 7 8 9 10 11 12 13 14 15 16}
     }
+    # relative rounding allowed when the predicted supply current is held to its limit,
+    # because the budget puts the worst corner exactly on the limit
+    variable budget_tolerance 1e-9
     variable k_boltzmann 1.380649e-23
     variable pi 3.141592653589793
     variable rs 50.0
@@ -446,9 +449,10 @@ proc lit::size::idd {sizes corner} {
 
 # the two bounds that the sizer holds, each refusing a case past it
 proc lit::size::check_budget {predictions idd_max} {
+    variable budget_tolerance
     set values [dict map {corner p} $predictions {dict get $p idd}]
     lassign [pick $values max] corner value
-    if {$value > $idd_max} {
+    if {$value > $idd_max * (1 + $budget_tolerance)} {
         error "idd: predicted [format %.3f [expr {$value * 1e3}]] mA at corner $corner, over the limit of [format %g [expr {$idd_max * 1e3}]] mA"
     }
     return [list $corner $value]
@@ -490,11 +494,74 @@ proc lit::size::check_limits {predictions corners} {
     return $misses
 }
 
-# lit::size -topology folded -f0 F -vdd V -idd I [-tables DIR] [-out FILE]
+# the default choices with the caller's, each a known name with a value of the default's kind
+proc lit::size::merge_choices {given} {
+    variable choices
+    if {[catch {dict size $given}]} { error "lit::size: -choices '$given' is not a list of names and values" }
+    dict for {key value} $given {
+        if {![dict exists $choices $key]} {
+            error "lit::size: -choices: unknown choice '$key' (one of [join [lsort [dict keys $choices]] {, }])"
+        }
+        set default [dict get $choices $key]
+        if {[string is double -strict [lindex $default 0]]} {
+            if {$value eq {}} { error "lit::size: -choices: $key is empty" }
+            foreach v $value {
+                if {![string is double -strict $v]} { error "lit::size: -choices: $key '$value' is not a number" }
+            }
+            if {[llength $default] == 1 && [llength $value] != 1} {
+                error "lit::size: -choices: $key '$value' is not one number"
+            }
+        }
+    }
+    return [dict merge $choices $given]
+}
+
+# every gm/ID table that the sizer reads: readable, whole, built for the specification's corner,
+# and holding the lengths and VDS values that the sizer looks up. One message names the first
+# table that fails and the command that builds it.
+proc lit::size::check_tables {ch} {
+    variable tables
+    set corners [dict keys [lit::spec get corners]]
+    set needs [dict create]
+    foreach {device l vds} [list [dict get $ch in_device] [dict get $ch l_in] [dict get $ch vds_in] \
+            [dict get $ch cg_device] [dict get $ch l_cg] [dict get $ch vds_cg] \
+            nfet_01v8 [dict get $ch ref_l] 0.3 nfet_01v8 [dict get $ch ctl_l] 0.3] {
+        dict lappend needs $device [list $l $vds]
+    }
+    dict for {device points} $needs {
+        set build "build it with 'make gmid' or 'lit::gmid build -device $device -corners {$corners} -out $tables'"
+        foreach corner $corners {
+            set path [table $device $corner]
+            if {[catch {lit::gmid::read_table $path} rows]} { error "lit::size: $rows; $build" }
+            set made [lit::gmid::built_for $path]
+            set settings [lit::spec get corners $corner]
+            foreach key {process temp vdd} {
+                if {![dict exists $made $key] || [dict get $made $key] != [dict get $settings $key]} {
+                    error "lit::size: gm/ID table $path was not built for corner $corner of the specification ($key [expr {[dict exists $made $key] ? [dict get $made $key] : {not stated}}] against [dict get $settings $key]); $build"
+                }
+            }
+            foreach point [lsort -unique $points] {
+                lassign $point l vds
+                if {[llength [branch_rows $rows $l $vds]] == 0} {
+                    error "lit::size: gm/ID table $path has no rows at L = $l um and VDS = $vds V; $build"
+                }
+            }
+        }
+    }
+}
+
+proc lit::size::branch_rows {rows l vds} {
+    lmap row $rows {
+        if {abs([lindex $row 0] - $l) < 1e-9 && abs([lindex $row 1] - $vds) < 1e-9} { set row } else continue
+    }
+}
+
+# lit::size -topology folded -f0 F -vdd V -idd I [-tables DIR] [-out FILE] [-choices {NAME VALUE ...}]
 proc lit::size::run {args} {
     variable choices
     variable tables
-    set options [dict merge {-topology folded -tables build/gmid -out build/size/lna.tcl} $args]
+    if {[llength $args] % 2} { error "lit::size: options come in pairs (-name value)" }
+    set options [dict merge {-topology folded -tables build/gmid -out build/size/lna.tcl -choices {}} $args]
     foreach key [dict keys $options] {
         if {$key ni {-topology -f0 -vdd -idd -tables -out -choices}} { error "lit::size: unknown option '$key'" }
     }
@@ -504,6 +571,7 @@ proc lit::size::run {args} {
     foreach {key path} {-f0 f0 -vdd vdd -idd idd_max} {
         if {[dict exists $options $key]} {
             set given [dict get $options $key]
+            if {![string is double -strict $given]} { error "lit::size: $key '$given' is not a number" }
             set have [lit::spec get $path]
             if {abs($given - $have) > 1e-6 * abs($have)} {
                 error "lit::size: $key $given differs from the specification's $have"
@@ -511,7 +579,8 @@ proc lit::size::run {args} {
         }
     }
     set tables [file normalize [dict get $options -tables]]
-    set ch [dict merge $choices [expr {[dict exists $options -choices] ? [dict get $options -choices] : {}}]]
+    set ch [merge_choices [dict get $options -choices]]
+    check_tables $ch
 
     set signoff [lmap {name s} [lit::spec get corners] {
         if {[dict get $s role] eq "signoff"} { set name } else continue
@@ -686,6 +755,31 @@ proc lit::size::ctl_current {table vctl width l} {
 
 proc lit::size::fmt {v} { return [format %.6g $v] }
 
+# the model's figures for every corner, read back from a sizing file
+proc lit::size::predictions {path} {
+    if {![file readable $path]} { error "sizing file $path cannot be read (make size)" }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set child [interp create -safe]
+    try {
+        if {[catch {$child eval $text} message]} { error "sizing file $path: $message" }
+        if {![$child eval {info exists predictions}]} { error "sizing file $path: 'predictions' is not set" }
+        set predictions [$child eval {set predictions}]
+    } finally {
+        interp delete $child
+    }
+    if {[catch {dict size $predictions}] || [dict size $predictions] == 0} {
+        error "sizing file $path: 'predictions' is not a dictionary of corners"
+    }
+    dict for {corner p} $predictions {
+        if {[catch {dict get $p f0} f0] || ![string is double -strict $f0]} {
+            error "sizing file $path: corner $corner has no f0"
+        }
+    }
+    return $predictions
+}
+
 # the sizing file: the sizes that the schematic and the layout read, and the predictions
 proc lit::size::write {path sizes predictions} {
     set ch [dict get $sizes choices]
@@ -747,9 +841,10 @@ proc lit::size::write {path sizes predictions} {
     lappend lines "" "# binding rows that the model predicts to miss at a signed-off corner"
     lappend lines "set misses [list [dict get $sizes misses]]"
     file mkdir [file dirname $path]
-    set fh [open $path w]
+    set fh [open $path.tmp w]
     puts $fh [join $lines \n]
     close $fh
+    file rename -force $path.tmp $path
     return $path
 }
 

@@ -283,8 +283,23 @@ proc lit::spec::parse {text {source specification}} {
             $interp alias $keyword lit::spec::collect $keyword
         }
         variable collecting {}
-        if {[catch {$interp eval $text} message]} {
-            error "$source: $message"
+
+        # one whole command at a time, so that an error names the line where it starts
+        set command {}
+        set first 0
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            if {$command eq {}} { set first $number }
+            append command $line \n
+            if {![info complete $command] || [regexp {(^|[^\\])(\\\\)*\\$} $line]} continue
+            if {[catch {$interp eval $command} message]} {
+                error "$source line $first: $message"
+            }
+            set command {}
+        }
+        if {[string trim $command] ne {}} {
+            error "$source line $first: the command does not end (a brace or quote is not closed)"
         }
         set spec $collecting
     } finally {
@@ -324,6 +339,9 @@ proc lit::spec::collect {keyword args} {
 
 proc lit::spec::load {path} {
     variable current
+
+    # a failed load leaves no specification, so that later commands refuse to run
+    set current {}
     if {![file readable $path]} { error "specification $path cannot be read" }
     set fh [open $path]
     set text [read $fh]
