@@ -11,9 +11,11 @@ test amp-1.2 {a missing sizes file fails} -body {
     lit::amp::load [file join [scratch] none.tcl]
 } -returnCodes error -match glob -result {sizes file * cannot be read}
 
-test amp-1.3 {a garbled sizes file fails} -body {
-    lit::amp::load [write_file [file join [scratch] s.tcl] "set sizes \{M1 \{device"]
-} -returnCodes error -match glob -result {sizes file *}
+test amp-1.3 {a garbled sizes file fails with the parser's message} -body {
+    set path [write_file [file join [scratch] s.tcl] "set sizes \{M1 \{device"]
+    catch {lit::amp::load $path} m
+    expr {$m eq "sizes file $path: missing close-brace"}
+} -result 1
 
 test amp-1.4 {a sizes file without the operating point fails} -body {
     lit::amp::load [write_file [file join [scratch] s.tcl] "set sizes {}\n"]

@@ -56,6 +56,14 @@ test gmid-2.7 {an unknown quantity fails} -body {
     lit::gmid lookup -table $small -l 0.15 -vds 0.3 -gmid 10 -quantity beta
 } -returnCodes error -match glob -result {unknown quantity 'beta'*}
 
+test gmid-2.8 {a lookup without gm/ID fails and names the option} -body {
+    lit::gmid lookup -table $small -l 0.15 -vds 0.3 -quantity id
+} -returnCodes error -result {lit::gmid lookup: -gmid is required}
+
+test gmid-2.9 {a lookup with a garbled gm/ID fails} -body {
+    lit::gmid lookup -table $small -l 0.15 -vds 0.3 -gmid 1O -quantity id
+} -returnCodes error -result {lit::gmid lookup: gm/ID '1O' is not a number}
+
 test gmid-3.1 {a garbled table line fails} -body {
     set bad [write_file [file join [scratch] bad.tsv] [string map {"0.15\t0.6\t0.7\t" "0.15\t0.6\tx\t"} [read_file $small]]]
     lit::gmid lookup -table $bad -l 0.15 -vds 0.3 -gmid 10 -quantity id

@@ -104,16 +104,15 @@ test op-5.3 {a corner without a prediction fails} -body {
     lit::op::f0_check {tt {f0_ghz 2.44} ss {f0_ghz 2.3}} {tt 2.44}
 } -returnCodes error -result {corner ss has no prediction}
 
-test op-5.4 {the AC deck's band centre agrees with the prediction at tt} -body {
+test op-5.4 {the AC deck's band centre agrees with the current sizer's prediction at tt} -body {
+    set sizing [dict get [default_sizing] path]
+    set netlist [lit::netlist -sizing $sizing -out [file join [scratch] lna_amp.spice]]
     set figures {f0_ghz gain_db s11_lo_db s11_hi_db nf_mid_db nf_max_db}
     set r [lit::op::run -deck [file join $::root benches lna_amp_ac.sp] -out [scratch] -corners {tt} -figures $figures \
-        -sizing [file join $::root tests cases lna_sizes.tcl] -schematic [file join $::root schematic lna_amp.spice]]
-    set child [interp create -safe]
-    $child eval [read_file [file join $::root tests cases lna_sizes.tcl]]
-    set f0 [expr {[dict get [$child eval set predictions] tt f0] / 1e9}]
-    interp delete $child
-    lindex [lit::op::f0_check $r [dict create tt $f0]] 2
-} -result pass
+        -sizing $sizing -schematic $netlist]
+    set f0 [expr {[dict get [lit::size::predictions $sizing] tt f0] / 1e9}]
+    lit::op::f0_check $r [dict create tt $f0]
+} -match glob -result {tt 0.* pass}
 
 test op-6.1 {a kit that is not on the machine fails} -body {
     set saved $::env(PDK)
@@ -121,16 +120,27 @@ test op-6.1 {a kit that is not on the machine fails} -body {
     try { lit::op::header {process tt res typical cap typical} } finally { set ::env(PDK) $saved }
 } -returnCodes error -match glob -result {no ngspice model library at */nokit/libs.tech/combined}
 
-test op-6.2 {a missing simulator fails} -body {
+test op-6.2 {a missing simulator fails as one that cannot be started} -body {
     lit::op::run -out [scratch] -ngspice [file join [scratch] no-ngspice] \
         -sizing [file join $::root tests cases lna_sizes.tcl] -corners {tt} \
         -deck [file join $::root benches lna_amp_op.sp] -schematic [file join $::root schematic lna_amp.spice]
-} -returnCodes error -match glob -result {ngspice failed at corner tt*}
+} -returnCodes error -match glob -result {ngspice cannot be started at corner tt: *no-ngspice*}
 
-test op-6.3 {a deck that ngspice cannot simulate fails} -body {
+test op-6.3 {a deck that ngspice cannot simulate fails with ngspice's own error} -body {
     set deck [write_file [file join [scratch] bad.sp] "* broken deck\n.include {HEADER}\nxbad a b nosuchmodel\n.control\nop\n.endc\n.end\n"]
     lit::op::run -out [scratch] -sizing [file join $::root tests cases lna_sizes.tcl] -corners {tt} \
         -deck $deck -schematic [file join $::root schematic lna_amp.spice]
-} -returnCodes error -match glob -result {ngspice *}
+} -returnCodes error -match glob -result {ngspice failed at corner tt: Error: unknown subckt: xbad a b nosuchmodel; see *}
+
+test op-6.4 {a deck that cannot be read fails and names it} -body {
+    set deck [file join [scratch] none.sp]
+    catch {lit::op::run -out [scratch] -sizing [file join $::root tests cases lna_sizes.tcl] -corners {tt} \
+        -deck $deck -schematic [file join $::root schematic lna_amp.spice]} m
+    expr {$m eq "$deck cannot be read"}
+} -result 1
+
+test op-6.5 {a sizing file without predictions fails} -body {
+    lit::size::predictions [sizes_with {}]
+} -returnCodes error -match glob -result {sizing file */sizes.tcl: 'predictions' is not set}
 
 cleanupTests

@@ -23,6 +23,16 @@ test size-2.1 {the supply budget holds 6 mA and refuses a case just past it} -bo
     list $ok [catch {lit::size::check_budget {tt {idd 0.005} ff_hot {idd 0.0060001}} 0.006} m] $m
 } -result {{ff_hot 0.006} 1 {idd: predicted 6.000 mA at corner ff_hot, over the limit of 6 mA}}
 
+test size-2.1b {the budget check allows rounding of 1e-9 of the limit and no more, in both orders} -body {
+    set limit 6e-3
+    set rounded 6.000000000000001e-3
+    set past [expr {$limit * (1 + 2e-9)}]
+    list [lindex [lit::size::check_budget [dict create tt {idd 0.005} ff_hot [list idd $rounded]] $limit] 0] \
+        [lindex [lit::size::check_budget [dict create ff_hot [list idd $rounded] tt {idd 0.005}] $limit] 0] \
+        [catch {lit::size::check_budget [dict create tt {idd 0.005} ff_hot [list idd $past]] $limit}] \
+        [catch {lit::size::check_budget [dict create ff_hot [list idd $past] tt {idd 0.005}] $limit}]
+} -result {ff_hot ff_hot 1 1}
+
 test size-2.2 {the peak-current bound holds 0.6 and refuses a case just past it} -body {
     set ok [lit::size::check_peaks {tt {peak1_ratio 0.6 peak2_ratio 0.5} ff {peak1_ratio 0.4 peak2_ratio 0.3}} 0.6 {tt ff}]
     list $ok [catch {lit::size::check_peaks {tt {peak1_ratio 0.5 peak2_ratio 0.4} ff {peak1_ratio 0.4 peak2_ratio 0.6001}} 0.6 {tt ff}} m] $m
@@ -63,59 +73,157 @@ test size-3.2 {M1's drain noise reaches the output halved, as the closed form sa
     near [dict get $r noise m1] $hand 1e-6
 } -result 1
 
-# small gm/ID tables at every corner, only at the lengths and VDS that the sizer reads
-set tables [file join $::root build tests size-tables]
-if {![file exists [file join $tables done]]} {
-    file delete -force $tables
-    lit::gmid build -device nfet_01v8 -corners [dict keys [lit::spec get corners]] -lengths {0.15 0.5} -vds {0.3} -out $tables -workers 2
-    lit::gmid build -device pfet_01v8_lvt -corners [dict keys [lit::spec get corners]] -lengths {0.35} -vds {0.9} -out $tables -workers 2
-    write_file [file join $tables done] ""
-}
+test size-3.3 {the match on an ideal stage lands on the closed form, with the losses of Lg and Ls} -body {
+    set d [ideal]
+    set w0 [expr {2 * 3.141592653589793 * 2.44e9}]
+    set gm 0.02
+    set ct 1e-12
+    set qg [lit::spec get package lg q]
+    set qs [lit::spec get package ls q]
+    # Re Zin = Ls w0 / Qs + gm Ls / Ct + w0 Lg / Qg = 50 ohm, with Lg = 1 / (w0^2 Ct) - Ls + gm Ls / (w0 Ct Qs)
+    set ls [expr {(50 - 1 / ($w0 * $ct * $qg)) / ($w0 / $qs + $gm / $ct - $w0 / $qg + $gm / ($ct * $qs * $qg))}]
+    set lg [expr {1 / ($w0 * $w0 * $ct) - $ls + $gm * $ls / ($w0 * $ct * $qs)}]
+    lassign [lit::size::match $d] found_ls found_lg
+    list [near $found_ls $ls 1e-6] [near $found_lg $lg 1e-6]
+} -result {1 1}
 
-test size-4.1 {the default specification is sized, with a prediction for every corner} -body {
-    set out [file join [scratch] lna.tcl]
-    set r [lit::size -topology folded -f0 2.44e9 -vdd 1.2 -idd 6e-3 -tables $tables -out $out]
+set tables [test_tables]
+set sized [dict get [default_sizing] result]
+set sizes [dict get $sized sizes]
+set lit::size::tables $tables
+
+test size-4.1 {the default specification is sized as the hand check of the sizing notes says} -body {
     set child [interp create -safe]
-    $child eval [read_file $out]
-    set predicted [dict keys [$child eval set predictions]]
-    set sized [dict keys [$child eval set sizes]]
+    $child eval [read_file [dict get [default_sizing] path]]
+    set written [$child eval set sizes]
+    set predicted [$child eval set predictions]
     interp delete $child
-    list [lsort $predicted] [lsort $sized] [expr {[dict get $r predictions tt f0] > 2.3e9}]
-} -result {{ff ff_hot ff_reshigh fs sf ss ss_cold ss_reslow tt} {C1 C2 Cb Cex Cg2 M1 M1c M2 M2r Mcap Mctl RG} 1}
+    # hand check: 6 mA / (1.530 x 1.05) less 0.1 mA for the core, shared by M1, M2, M2r / 10 and M1's mirror / 26
+    set spread [expr {(358.15 / 300.15) / (0.9 * (1 - 2.3e-3 * 58))}]
+    set branch [expr {(6e-3 / ($spread * 1.05) - 1e-4) / (2 + 0.1 + 1.0 / 26)}]
+    list [lsort [dict keys $predicted]] [dict get $written M1 nf] [dict get $written M1c nf] [dict get $written M2 nf] \
+        [dict get $written M2r nf] [near [dict get $sizes i1] $branch 1e-3] [near [dict get $sizes i2] $branch 1e-3] \
+        [expr {abs([dict get $predicted tt f0] / 2.44e9 - 1) < 0.01}] [expr {abs([dict get $predicted ss f0] / 2.38e9 - 1) < 0.01}]
+} -result {{ff ff_hot ff_reshigh fs sf ss ss_cold ss_reslow tt} 26 26 60 6 1 1 1 1}
 
-test size-4.1b {the headroom bound holds at the least margin and refuses a bound just past it} -body {
-    set r [lit::size -topology folded -tables $tables -out [file join [scratch] lna.tcl]]
-    set sizes [dict get $r sizes]
+test size-4.1b {the headroom check finds the least margin of every corner and device, and refuses a bound just past it} -body {
     set corners [dict keys [lit::spec get corners]]
-    set lit::size::tables $tables
-    lassign [lit::size::check_headroom $sizes $corners 0.0] where least
-    set ok [lindex [lit::size::check_headroom $sizes $corners [expr {$least - 1e-6}]] 0]
-    list [expr {$ok eq $where}] [catch {lit::size::check_headroom $sizes $corners [expr {$least + 1e-6}]} m] \
-        [string match "headroom: * V over its VDSAT at corner *" $m]
+    set margins {}
+    foreach corner $corners {
+        lassign [lit::size::headroom $sizes $corner] m1 cap
+        lappend margins [list $corner/M1 $m1] [list $corner/Mcap $cap]
+    }
+    lassign [lindex [lsort -real -index 1 $margins] 0] where least
+    set found [lit::size::check_headroom $sizes $corners $least]
+    set refused [catch {lit::size::check_headroom $sizes $corners [expr {$least + 1e-6}]} m]
+    lassign [split $where /] corner device
+    list [expr {$found eq [list $where $least]}] $refused \
+        [expr {$m eq "headroom: $device has [format %.3f $least] V over its VDSAT at corner $corner, under the [format %g [expr {$least + 1e-6}]] V that the sizer keeps"}]
 } -result {1 1 1}
 
-test size-4.2 {a current budget too small for the block fails and names the limit} -body {
+test size-4.2 {a current budget too small for the block fails on the input match at every gm/ID} -body {
     set saved $lit::spec::current
     dict set lit::spec::current idd_max 1.5e-3
     try {
-        lit::size -topology folded -tables $tables -out [file join [scratch] lna.tcl]
+        catch {lit::size -topology folded -tables $tables -out [file join [scratch] lna.tcl]} m
     } finally { set lit::spec::current $saved }
-} -returnCodes error -match regexp -result {^lit::size: no M1 bias holds .*(sp.s11_max_db|ac.gain_db|headroom|p1db).*}
+    set causes [regexp -all -inline {gm/ID [0-9]+: [^:]+:} $m]
+    list [string match "lit::size: no M1 bias holds *" $m] [llength $causes] \
+        [lsort -unique [regsub -all {gm/ID [0-9]+: } $causes {}]]
+} -result {1 12 sp.s11_max_db:}
 
-test size-4.3 {missing gm/ID tables fail} -body {
-    lit::size -topology folded -tables [scratch] -out [file join [scratch] lna.tcl]
-} -returnCodes error -match glob -result {*gm/ID table * cannot be read*}
-
-test size-4.4 {a garbled gm/ID table fails} -body {
+test size-4.3 {missing gm/ID tables stop the sizer at once, naming the table and the command that builds it} -body {
     set dir [scratch]
-    foreach f [glob -directory $tables *.tsv] { file copy $f $dir }
-    set bad [file join $dir nfet_01v8_tt.tsv]
+    catch {lit::size -topology folded -tables $dir -out [file join [scratch] lna.tcl]} m
+    set corners [dict keys [lit::spec get corners]]
+    expr {$m eq "lit::size: gm/ID table $dir/nfet_01v8_tt.tsv cannot be read; build it with 'make gmid' or 'lit::gmid build -device nfet_01v8 -corners {$corners} -out $dir'"}
+} -result 1
+
+proc copy_tables {} {
+    set dir [scratch]
+    foreach f [glob -directory $::tables *.tsv] { file copy $f $dir }
+    return $dir
+}
+
+test size-4.4 {a garbled gm/ID table stops the sizer with its line} -body {
+    set dir [copy_tables]
+    set bad [file join $dir nfet_01v8_ss.tsv]
     write_file $bad [string map {"0.15\t0.3\t0.5\t" "0.15\t0.3\tx\t"} [read_file $bad]]
     lit::size -topology folded -tables $dir -out [file join [scratch] lna.tcl]
-} -returnCodes error -match glob -result {*nfet_01v8_tt.tsv line * garbled row*}
+} -returnCodes error -match glob -result {lit::size: */nfet_01v8_ss.tsv line * garbled row; build it with 'make gmid' or *}
+
+test size-4.4b {a table built for another corner stops the sizer} -body {
+    set dir [copy_tables]
+    set bad [file join $dir pfet_01v8_lvt_ff.tsv]
+    write_file $bad [string map {"temp -40 vdd 1.26" "temp 27 vdd 1.26"} [read_file $bad]]
+    lit::size -topology folded -tables $dir -out [file join [scratch] lna.tcl]
+} -returnCodes error -match glob -result {lit::size: gm/ID table */pfet_01v8_lvt_ff.tsv was not built for corner ff of the specification (temp 27 against -40); build it with *}
+
+test size-4.4c {a table without a length that the sizer reads stops the sizer} -body {
+    set dir [copy_tables]
+    set bad [file join $dir nfet_01v8_tt.tsv]
+    set lines [lmap line [split [read_file $bad] \n] { if {[string match "0.5\t*" $line]} continue; set line }]
+    write_file $bad [join $lines \n]
+    lit::size -topology folded -tables $dir -out [file join [scratch] lna.tcl]
+} -returnCodes error -match glob -result {lit::size: gm/ID table */nfet_01v8_tt.tsv has no rows at L = 0.5 um and VDS = 0.3 V; build it with *}
 
 test size-4.5 {an option that differs from the specification fails} -body {
     lit::size -topology folded -f0 5.2e9 -tables $tables -out [file join [scratch] lna.tcl]
 } -returnCodes error -result {lit::size: -f0 5.2e9 differs from the specification's 2440000000.0}
+
+test size-4.6 {an option that is not a number is named} -body {
+    list [catch {lit::size -topology folded -f0 2.44GHz -tables $tables} m1] $m1 \
+        [catch {lit::size -topology folded -idd 6mA -tables $tables} m2] $m2
+} -result {1 {lit::size: -f0 '2.44GHz' is not a number} 1 {lit::size: -idd '6mA' is not a number}}
+
+test size-4.7 {a choice that is unknown or not a number is named} -body {
+    list [catch {lit::size -topology folded -tables $tables -choices {peak_bund 0.8}} m1] [string range $m1 0 48] \
+        [catch {lit::size -topology folded -tables $tables -choices {peak_bound 0.8x}} m2] $m2 \
+        [catch {lit::size -topology folded -tables $tables -choices {gmid_in {5 x}}} m3] $m3
+} -result {1 {lit::size: -choices: unknown choice 'peak_bund' (} 1 {lit::size: -choices: peak_bound '0.8x' is not a number} 1 {lit::size: -choices: gmid_in '5 x' is not a number}}
+
+test size-4.8 {a budget that puts the worst corner on the limit is sized} -body {
+    set r [lit::size -topology folded -tables $tables -out [file join [scratch] lna.tcl] -choices {peak_bound 0.8}]
+    set worst [lindex [lit::size::pick [dict map {c p} [dict get $r predictions] {dict get $p idd}] max] 1]
+    list [expr {abs($worst / 6e-3 - 1) < 1e-6}] [dict get $r sizes choices peak_bound]
+} -result {1 0.8}
+
+test size-5.1 {the model's pin capacitances are pad plus routing, each at its own pin} -body {
+    set saved $lit::spec::current
+    try {
+        dict set lit::spec::current pad rf_in 200e-15
+        dict set lit::spec::current routing rf_in 50e-15
+        dict set lit::spec::current pad rf_src 300e-15
+        dict set lit::spec::current routing rf_src 30e-15
+        set d [lit::size::corner_model $sizes tt]
+    } finally { set lit::spec::current $saved }
+    list [near [dict get $d cp_in] 250e-15] [near [dict get $d cp_src] 330e-15]
+} -result {1 1}
+
+test size-5.2 {Ls and Lg at tt agree with the hand figures of the sizing notes within 2 %} -body {
+    # the sizing notes, hand check at tt: Ls = 2.99 nH, Lg = 4.67 nH with the pads and the losses of Lg and Ls
+    list [near [dict get $sizes ls] 2.99e-9 0.02] [near [dict get $sizes lg] 4.67e-9 0.02]
+} -result {1 1}
+
+test size-5.3 {the sized Ls and Lg put Re Zin on 50 ohm and cancel Im Zin at f0} -body {
+    set z [dict get [lit::size::response [lit::size::corner_model $sizes tt] [lit::spec get f0]] zin]
+    list [expr {abs([lindex $z 0] - 50.0) < 0.05}] [expr {abs([lindex $z 1]) < 0.05}]
+} -result {1 1}
+
+test size-6.1 {the gain-control span stops at the first step that reaches the range row plus the margin} -body {
+    set out {}
+    foreach margin {2 0 4} {
+        dict set sizes choices span_margin_db $margin
+        set span [lit::size::span $sizes]
+        set want [expr {[lit::spec get limits gainctl_range min] + $margin}]
+        set steps [dict get $span steps]
+        set last [lindex $steps end 1]
+        set before [lindex $steps end-1 1]
+        lappend out [expr {$last >= $want && $before < $want && [dict get $span range_db] == $last
+            && abs([dict get $span vctl_min] - [lindex $steps end 0]) < 1e-9}]
+    }
+    dict set sizes choices span_margin_db 2
+    set out
+} -result {1 1 1}
 
 cleanupTests

@@ -11,6 +11,14 @@ proc spec_with {old new} {
     return [lit::spec::parse [string map [list $old $new] $default] test]
 }
 
+# line number of a text in the default specification, as the error messages give it
+proc line_of {old} {
+    global default
+    set at [string first $old $default]
+    if {$at < 0} { error "test setup: '$old' is not in the specification" }
+    return [expr {[regexp -all \n [string range $default 0 $at]] + 1}]
+}
+
 test spec-1.1 {the default specification loads} -body {
     set s [lit::spec load [file join $::root specs ism24.tcl]]
     list [dict get $s kit] [dict get $s f0] [dict get $s idd_max] [dict get $s load] \
@@ -65,9 +73,9 @@ print(json.dumps(corners, sort_keys=True))
     set diffs
 } -result {}
 
-test spec-2.1 {an unknown keyword is named} -body {
+test spec-2.1 {an unknown keyword is named with its line} -body {
     spec_with "load 150 fF" "loadcap 150 fF"
-} -returnCodes error -result {test: invalid command name "loadcap"}
+} -returnCodes error -result "test line [line_of {load 150 fF}]: invalid command name \"loadcap\""
 
 test spec-2.2 {a missing key is named} -body {
     spec_with "supply 1.2 V\n" ""
@@ -79,29 +87,42 @@ test spec-2.3 {a missing package part is named} -body {
 
 test spec-2.4 {a wrong unit fails} -body {
     spec_with "supply 1.2 V" "supply 1.2 A"
-} -returnCodes error -result {test: supply: unit 'A' is not one of V, mV}
+} -returnCodes error -result "test line [line_of {supply 1.2 V}]: supply: unit 'A' is not one of V, mV"
 
 test spec-2.5 {a garbled number fails} -body {
     spec_with "current 6 mA" "current six mA"
-} -returnCodes error -result {test: current: 'six' is not a number}
+} -returnCodes error -result "test line [line_of {current 6 mA}]: current: 'six' is not a number"
 
 test spec-2.6 {a kit that is not supported fails} -body {
     spec_with "kit sky130" "kit nokit"
-} -returnCodes error -result {test: kit 'nokit' is not supported (supported: sky130)}
+} -returnCodes error -result "test line [line_of {kit sky130}]: kit 'nokit' is not supported (supported: sky130)"
 
-test spec-2.7 {a key given twice fails} -body {
+test spec-2.7 {a key given twice fails at the second line} -body {
     spec_with "load 150 fF" "load 150 fF\nload 100 fF"
-} -returnCodes error -result {test: load is given twice}
+} -returnCodes error -result "test line [expr {[line_of {load 150 fF}] + 1}]: load is given twice"
+
+test spec-2.8 {an unclosed brace names the line where its command starts} -body {
+    spec_with "load 150 fF" "load \{150 fF"
+} -returnCodes error -result "test line [line_of {load 150 fF}]: the command does not end (a brace or quote is not closed)"
+
+test spec-2.9 {a line with too many words names its line} -body {
+    spec_with "supply 1.2 V" "supply 1.2 V V"
+} -returnCodes error -result "test line [line_of {supply 1.2 V}]: supply: expected 'supply VALUE UNIT'"
+
+test spec-2.10 {a command continued over two lines loads, and an error in it names its first line} -body {
+    set ok [dict get [spec_with "supply 1.2 V" "supply 1.2 \\\nV"] vdd]
+    list $ok [catch {spec_with "supply 1.2 V" "supply 1.2 \\\nA"} m] $m
+} -result [list 1.2 1 "test line [line_of {supply 1.2 V}]: supply: unit 'A' is not one of V, mV"]
 
 test spec-3.1 {the supply passes at 1.98 V and fails just past it} -body {
     set ok [dict get [spec_with "supply 1.2 V" "supply 1.98 V"] vdd]
     list $ok [catch {spec_with "supply 1.2 V" "supply 1.981 V"} m] $m
-} -result {1.98 1 {test: supply: 1.981 V is outside 0.9 to 1.98 V}}
+} -result [list 1.98 1 "test line [line_of {supply 1.2 V}]: supply: 1.981 V is outside 0.9 to 1.98 V"]
 
 test spec-3.2 {the current passes at 100 mA and fails just past it} -body {
     set ok [dict get [spec_with "current 6 mA" "current 100 mA"] idd_max]
     list $ok [catch {spec_with "current 6 mA" "current 100.1 mA"} m] $m
-} -result {0.1 1 {test: current: 100.1 mA is outside 0.1 to 100 mA}}
+} -result [list 0.1 1 "test line [line_of {current 6 mA}]: current: 100.1 mA is outside 0.1 to 100 mA"]
 
 test spec-3.3 {a centre just outside the band fails} -body {
     spec_with "centre 2.44 GHz" "centre 2.481 GHz"
@@ -114,15 +135,42 @@ test spec-3.4 {a corner just past the temperature range fails} -body {
 test spec-3.5 {a corner with a missing key fails} -body {
     spec_with "corner fs process fs vdd 1.20 temp 27 res typical cap typical role characterisation" \
         "corner fs process fs vdd 1.20 temp 27 res typical cap typical"
-} -returnCodes error -result {test: corner fs: key 'role' is missing}
+} -returnCodes error -result "test line [line_of {corner fs }]: corner fs: key 'role' is missing"
 
 test spec-3.6 {a limit without a bound fails} -body {
     spec_with "limit p1db figure p1db.p1db_dbm min -20" "limit p1db figure p1db.p1db_dbm"
-} -returnCodes error -result {test: limit p1db: needs min or max}
+} -returnCodes error -result "test line [line_of {limit p1db }]: limit p1db: needs min or max"
 
 test spec-3.7 {a pad capacitance just past 5 pF fails} -body {
     spec_with "pad rf_in 300 fF" "pad rf_in 5001 fF"
-} -returnCodes error -result {test: pad rf_in: 5001 fF is outside 0 to 5000 fF}
+} -returnCodes error -result "test line [line_of {pad rf_in 300 fF}]: pad rf_in: 5001 fF is outside 0 to 5000 fF"
+
+test spec-3.8 {the spiral stand-in's Q passes at 1 and fails just under it} -body {
+    set ok [dict get [spec_with "placeholder spiral q 8" "placeholder spiral q 1"] placeholder spiral q]
+    list $ok [catch {spec_with "placeholder spiral q 8" "placeholder spiral q 0.99"} m] $m
+} -result [list 1 1 "test line [line_of {placeholder spiral q 8}]: placeholder spiral q: 0.99 is outside 1 to 50"]
+
+test spec-3.9 {the spiral stand-in's Q passes at 50 and fails just past it} -body {
+    set ok [dict get [spec_with "placeholder spiral q 8" "placeholder spiral q 50"] placeholder spiral q]
+    list $ok [catch {spec_with "placeholder spiral q 8" "placeholder spiral q 50.01"} m] $m
+} -result [list 50 1 "test line [line_of {placeholder spiral q 8}]: placeholder spiral q: 50.01 is outside 1 to 50"]
+
+test spec-3.10 {every unit of the unit table scales to SI} -body {
+    list [dict get [spec_with "supply 1.2 V" "supply 1200 mV"] vdd] \
+        [dict get [spec_with "current 6 mA" "current 6000 uA"] idd_max] \
+        [dict get [spec_with "current 6 mA" "current 0.006 A"] idd_max] \
+        [dict get [spec_with "centre 2.44 GHz" "centre 2440 MHz"] f0] \
+        [dict get [spec_with "band 2.40 2.48 GHz" "band 2400e6 2480e6 Hz"] band] \
+        [dict get [spec_with "load 150 fF" "load 0.15 pF"] load] \
+        [dict get [spec_with "placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 100 uA" \
+            "placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 0.1 mA"] placeholder reference core]
+} -result {1.2 0.006 0.006 2440000000.0 {2400000000.0 2480000000.0} 1.5e-13 0.0001}
+
+test spec-3.11 {pad and routing refuse a pin other than rf_in and rf_src} -body {
+    list [catch {spec_with "pad rf_src 300 fF" "pad rf_out 300 fF"} m1] $m1 \
+        [catch {spec_with "routing rf_src 30 fF" "routing vdd 30 fF"} m2] $m2
+} -result [list 1 "test line [line_of {pad rf_src 300 fF}]: pad: unknown pin 'rf_out' (rf_in or rf_src)" \
+    1 "test line [line_of {routing rf_src 30 fF}]: routing: unknown pin 'vdd' (rf_in or rf_src)"]
 
 test spec-4.1 {get without a loaded specification fails} -body {
     set saved $lit::spec::current
@@ -133,5 +181,15 @@ test spec-4.1 {get without a loaded specification fails} -body {
 test spec-4.2 {a missing specification file fails} -body {
     lit::spec load [file join [scratch] none.tcl]
 } -returnCodes error -match glob -result {specification * cannot be read}
+
+test spec-4.3 {a failed load leaves no specification loaded} -body {
+    set bad [write_file [file join [scratch] bad.tcl] [string map {"supply 1.2 V" "supply 1.2 A"} $default]]
+    lit::spec load [file join $::root specs ism24.tcl]
+    set first [list [catch {lit::spec load $bad}] [catch {lit::spec get vdd} m] $m]
+    lit::spec load [file join $::root specs ism24.tcl]
+    set second [list [catch {lit::spec load [file join [scratch] none.tcl]}] [catch {lit::spec get vdd} m] $m]
+    lit::spec load [file join $::root specs ism24.tcl]
+    list $first $second
+} -result {{1 1 {no specification is loaded (lit::spec load FILE)}} {1 1 {no specification is loaded (lit::spec load FILE)}}}
 
 cleanupTests

@@ -105,12 +105,18 @@ proc lit::op::run {args} {
         puts -nonewline $out [fill $template [values $data $spec $header $schematic]]
         close $out
         lit::kit::spiceinit $dir
-        set status [catch {exec env -C $dir [dict get $options -ngspice] -b op.sp 2>@1} text]
+        set status [catch {exec env -C $dir [dict get $options -ngspice] -b op.sp 2>@1} text result]
         set out [open [file join $dir op.log] w]
         puts $out $text
         close $out
+        # env exits with 126 or 127 when it cannot run the simulator
+        set code [expr {$status ? [dict get $result -errorcode] : {}}]
+        if {$status && ([lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] in {126 127})} {
+            error "ngspice cannot be started at corner $name: [lindex [split $text \n] 0]"
+        }
         if {$status && ![string match "*END FIGURES*" $text]} {
-            error "ngspice failed at corner $name; see $dir/op.log"
+            set first [expr {[regexp -line {^\s*(Error.*)$} $text -> line] ? $line : "no error line, exit status non-zero"}]
+            error "ngspice failed at corner $name: $first; see $dir/op.log"
         }
         if {[regexp -line {^.*(Error|error:).*$} $text line]} {
             error "ngspice reported an error at corner $name: $line"
