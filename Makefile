@@ -31,7 +31,7 @@ endif
 # specifications of tests/cases that are sized, drawn and judged by drc, lvs and pex
 CASES = $(basename $(notdir $(wildcard tests/cases/spec_*.tcl)))
 
-.PHONY: all gmid size schematic layout op test unit signoff cases clean
+.PHONY: all gmid size schematic layout op doc test unit signoff cases clean
 .DELETE_ON_ERROR:
 
 all: gmid size layout op
@@ -60,6 +60,10 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/lib.tcl layout/run.tcl $(SIZING)
 op: $(SIZING) $(NETLIST)
 	$(TCLSH) benches/run_op.tcl $(FLOWARGS)
 	$(TCLSH) benches/run_ac.tcl $(FLOWARGS) tt ss ff
+
+# the device table of doc/lna_amp.md, written from the sizing
+doc: $(SIZING)
+	$(TCLSH) doc/lna_amp_devices.tcl -build $(BUILD)
 
 unit:
 	$(TCLSH) tests/all.tcl

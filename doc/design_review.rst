@@ -3,6 +3,7 @@ Design review
 
 The table keeps the findings against the plan of the LNA, one row for each failing case, with its severity, the fix taken (or the reason there is none) and the test or run that covers it, or the later step that will.
 Rows R1 to R11 were worked with the kit's models in small ngspice and Magic runs. Rows C1 to C6 were found by reading the plan, and of these only C4 and C5 have since been simulated, on the operating-point bench of lna_amp.
+Rows R12 to R16 come from a second review of the landed block, which ran the sized schematic and the committed lna_amp through the project's AC deck and through ngspice runs of its own, and changed the plan on that evidence.
 Figures marked "rough model" come from a quick sizing made for the review and not from the project's sizer, and no requirement was eased for any row.
 
 .. list-table::
@@ -152,3 +153,44 @@ Figures marked "rough model" come from a quick sizing made for the review and no
        One test checks that the fill script of the PDK leaves that area empty.
      - Not built yet.
        The spirals come in step 4, the layout of lna in step 7 and the LEF in step 8 (hand-over views), and until then the case is listed in signoff/pending.
+   * - R12
+     - The peak-current bound of R4 is the wrong stand-in for P1dB.
+       A one-tone transient of the sized schematic (1 dB steps, fundamental by DFT over the last 10 periods, small-signal gain within 0.02 dB of the AC result) gave an input P1dB of -14.4, -14.1 and -13.75 dBm at tt, ss and ff, set by the swing at rf_out (about 1.28 V peak), and over every sizing tried the input P1dB was close to 12.9 dBm minus the gain in dB.
+       The bound of 0.6 holds the current gain of the input stage at 1.73, and M1 then gives 65 to 69 % of F - 1, for an NF of 4.21 dB at tt and 5.13 dB at ss.
+     - Blocks nf.
+     - The peak-current bound is dropped.
+       The sizer models the output swing and keeps a stated P1dB margin, picks the least NF at the worst signed-off corner, carries M1c in its noise model and sizes the split of the current between M1 and M2.
+     - The sizer repair step: transient P1dB at tt, ss and ff against the swing model, and the .noise contributions against the noise model.
+       Not built yet.
+   * - R13
+     - An extraction with capacitance only hides the wiring.
+       The committed lna_amp, extracted by signoff with its default capacitance-only setting, simulated an NF of 4.56 dB and f0 2.9 % low at tt, and with wire resistance 5.95 dB and 4.6 % low.
+       The single-cut vias at the x pin carry 7 to 10 times the kit's current limit.
+     - Lets nf, gain and f0 failures through, and is a reliability risk.
+     - Every cell that carries RF is extracted with resistance.
+       The layout generator sizes vias and wires from the worst-corner current of each branch with the limits of the kit's LEF, and the sizer takes the layout's parasitics back from the last extraction.
+     - The RF layout step: AC and noise on the rc extraction at tt, ss and ff, and the current-density check with its tests.
+       Not built yet.
+   * - R14
+     - The binding rows are judged on lna, whose netlist is the project's own extraction, which was planned with capacitance only, and the netgen stand-in cannot match a netlist that resistance has split into NET__* pieces.
+     - Lets nf, gain, s11 and f0 failures through.
+     - ``lit::extract`` writes two netlists: one without resistance for the netgen stand-in, and one with resistance and the read-back spirals, which signoff simulates as the extracted netlist of lna_core and lna.
+     - A test that the simulated netlist holds resistors on x, on the gate of M1 and on vg2, in step 7 (layout and extraction).
+       Not built yet.
+   * - R15
+     - The sizer's gain-control span is about 5 dB optimistic.
+       It states vctl_min = 0.555 V for 12.23 dB, where the AC gain of the schematic at that vctl gives 7.3, 7.5 and 7.7 dB at tt, ss and ff, under the 10 dB row, and near the low end the gain moves about 1 dB per 10 mV.
+     - Blocks gainctl_range.
+     - The span model is held to an AC sweep of vctl at tt, ss and ff within 1 dB, and vctl_min keeps a stated margin given that slope.
+       Tests of the span pin its computation and never take the model's span as the truth.
+     - ``tests/size.test`` (size-6.1) now pins the computation: the span stops at the first step that reaches the range row plus the margin.
+       The sweep against the model comes with the sizer repair step and ``make op``, and the gainctl bench with the second benches step.
+   * - R16
+     - Transients on a resistance-extracted netlist may not fit in CI.
+       One 30 ns one-tone run took 0.63 s on the schematic and 67 to 72 s on the rc extraction of lna_amp (5188 resistors), using both cores.
+       An 8-level P1dB bisection at three corners would take 37 minutes and IIP3 with two levels 26 minutes, before anything else runs.
+     - Risks the CI time.
+     - The RF layout step measures the run times on the rc netlist and keeps the netlist lean, with resistance only where it matters.
+       The benches keep to small fixed counts of levels with short settling, and the binding rows keep all three corners.
+     - Run times in the closing note of the RF layout step, and the CI time on 2 cores in the closing note of the second benches step.
+       Not built yet.

@@ -85,4 +85,23 @@ test amp-4.1 {the schematic has total widths, repeated MIM units and no m=} -bod
         [regexp -line {^\.subckt lna_amp rf_in rf_src rf_out x vg1 vbn vctl vdd vss$} $text]
 } -result {1 2 0 1}
 
+test amp-5.1 {the committed device table of the lna_amp note equals one written from the current sizer} -body {
+    set doc [read_file [file join $::root doc lna_amp.md]]
+    set first [string first $lit::amp::table_begin $doc]
+    set last [string first $lit::amp::table_end $doc]
+    set committed [string trim [string range $doc [expr {$first + [string length $lit::amp::table_begin]}] [expr {$last - 1}]]]
+    set fresh [lit::amp::device_table [lit::amp::load [dict get [default_sizing] path]]]
+    list [expr {$first >= 0 && $last > $first}] [expr {$committed eq $fresh}]
+} -result {1 1}
+
+test amp-5.2 {a document without the table markers is refused} -body {
+    lit::amp::splice "# lna_amp\n\nno table here\n" $lit::amp::table_begin $lit::amp::table_end "| a |"
+} -returnCodes error -match glob -result {the document has no '<!-- device table*' ... '<!-- end of the device table -->' section}
+
+test amp-5.3 {a MIM capacitance agrees with a hand figure of the kit's area model} -body {
+    # 2 fF/um^2 over (17.45 + 0.15)^2 um^2 = 619.5 fF
+    set c [lit::size::mim_c [lit::size::mim_model typical] 17.45 17.45]
+    expr {abs($c / 619.52e-15 - 1) < 1e-3}
+} -result 1
+
 cleanupTests

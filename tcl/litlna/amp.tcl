@@ -20,6 +20,8 @@ namespace eval lit::amp {
     variable operating_keys {i_m1 i_m2 i_ref ref_w ref_l l1 q1 l2 q2 lg ls}
     variable mos_models {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
     variable lmin {nfet_01v8 0.15 nfet_01v8_lvt 0.15 pfet_01v8 0.15 pfet_01v8_lvt 0.35}
+    variable table_begin "<!-- device table: written by doc/lna_amp_devices.tcl from the sizing (make doc); do not edit -->"
+    variable table_end "<!-- end of the device table -->"
 }
 
 proc lit::amp::number {where value} {
@@ -165,4 +167,57 @@ proc lit::amp::spice {data {source {}}} {
     }
     lappend lines ".ends lna_amp"
     return "[join $lines \n]\n"
+}
+
+# the device table of the cell's design note, from a sizes file
+proc lit::amp::device_table {data} {
+    set roles {
+        M1   {input device, poly and met1 gate bars at both ends of every finger}
+        M1c  {cascode, gate on vdd, stacked on M1 with shared drain straps}
+        M2   {common gate, n-well and guard ring on x}
+        M2r  {diode replica of M2}
+        Mctl {gain-control device, gate on vctl}
+        Mcap {caps the replica current at a copy of the bias cell's reference}
+        Cb   {DC block}
+        Cex  {gate-source capacitor}
+        C1   {interstage tank, x to vdd}
+        C2   {output tank, rf_out to vss}
+        Cg2  {RF ground at the gate of M2}
+        RG   {gate choke}
+    }
+    set sizes [dict get $data sizes]
+    set mim [lit::size::mim_model typical]
+    set lines [list "| Part | Device | Size | Role |" "|---|---|---|---|"]
+    dict for {name role} $roles {
+        set spec [dict get $sizes $name]
+        set w [dict get $spec w]
+        set l [dict get $spec l]
+        switch [dict get $lit::amp::devices $name kind] {
+            mos {
+                set size "[dict get $spec nf] x $w / $l um"
+                if {$name eq "M2r"} {
+                    append role " (K = [expr {[dict get $sizes M2 nf] / [dict get $spec nf]}])"
+                }
+            }
+            mim {
+                set units [expr {[dict get $spec nx] * [dict get $spec ny]}]
+                set c [expr {$units * [lit::size::mim_c $mim $w $l] * 1e12}]
+                set size [format "%s%s um square, %.3g pF" [expr {$units > 1 ? "$units x " : ""}] $w $c]
+            }
+            res {
+                set size [format "%s x %s um, %.3g squares" $w $l [expr {$l / $w}]]
+            }
+        }
+        lappend lines "| [expr {$name eq {RG} ? {R_G} : $name}] | [dict get $spec device] | $size | $role |"
+    }
+    return [join $lines \n]
+}
+
+# a document with the text between two marker lines replaced
+proc lit::amp::splice {text begin end body} {
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first} { error "the document has no '$begin' ... '$end' section" }
+    set head [string range $text 0 [expr {$first + [string length $begin] - 1}]]
+    return "$head\n$body\n[string range $text $last end]"
 }

@@ -10,10 +10,12 @@ The flow runs on a machine with Magic, netgen, ngspice, KLayout, Tcl 8.6 and the
 
 ```
 make          # gm/ID tables, sizing, schematic, layout and operating point of the default block
-make test     # unit tests, the whole build, then sign-off
+make test     # unit tests, the whole build, sign-off, then the specifications of tests/cases
 ```
 
-`make gmid`, `make size` (sizing and schematic), `make layout`, `make op` and `make signoff` run one step each. `make op` also compares the sized schematic's small-signal response with the sizer's prediction and fails when the band centre is more than 5 % off. In tclsh, the package is found with `lappend auto_path tcl` (or `TCLLIBPATH=tcl`):
+`make gmid`, `make size` (sizing and schematic), `make layout`, `make op`, `make doc` and `make signoff` run one step each, and each builds what it needs first, so any of them works on a fresh clone. `make op` also compares the sized schematic's small-signal response with the sizer's prediction and fails when the band centre is more than 5 % off. `make doc` writes the device table of `doc/lna_amp.md` from the sizing.
+
+Another specification is built in its own folder with `make SPEC=FILE BUILD=DIR`, for example `make SPEC=tests/cases/spec_current4.tcl BUILD=build/cases/spec_current4 layout`. `make cases` does that for every `tests/cases/spec_*.tcl` and judges each drawn cell with signoff's drc, lvs and pex (`signoff run signoff/lna.toml --only drc,lvs,pex -D build=DIR -D variant=-NAME`). `make test` runs it too. A specification that cannot be read, a missing or garbled gm/ID table, and an option that is not a number each stop the command with one message that names it, and leave no partial output. In tclsh, the package is found with `lappend auto_path tcl` (or `TCLLIBPATH=tcl`):
 
 ```
 lappend auto_path tcl

@@ -15,8 +15,9 @@
 
 ## Devices
 
-These are the sizes of the committed sizing (`make size`).
+The table below is written from the sizing by `doc/lna_amp_devices.tcl` (`make doc`), and `tests/amp.test` fails when it differs from one written from the current sizer. MIM values are at the typical corner of the kit's area model.
 
+<!-- device table: written by doc/lna_amp_devices.tcl from the sizing (make doc); do not edit -->
 | Part | Device | Size | Role |
 |---|---|---|---|
 | M1 | nfet_01v8 | 26 x 4 / 0.15 um | input device, poly and met1 gate bars at both ends of every finger |
@@ -24,13 +25,14 @@ These are the sizes of the committed sizing (`make size`).
 | M2 | pfet_01v8_lvt | 60 x 4 / 0.35 um | common gate, n-well and guard ring on x |
 | M2r | pfet_01v8_lvt | 6 x 4 / 0.35 um | diode replica of M2 (K = 10) |
 | Mctl | nfet_01v8 | 8 x 4 / 0.15 um | gain-control device, gate on vctl |
-| Mcap | nfet_01v8 | 8 x 4 / 0.5 um | caps the replica at 8 times the bias cell's 4/0.5 um reference |
-| Cb | cap_mim_m3_1 | 2 x 22.73 um square, 2.1 pF | DC block |
+| Mcap | nfet_01v8 | 8 x 4 / 0.5 um | caps the replica current at a copy of the bias cell's reference |
+| Cb | cap_mim_m3_1 | 2 x 22.73 um square, 2.09 pF | DC block |
 | Cex | cap_mim_m3_1 | 17.45 um square, 0.62 pF | gate-source capacitor |
-| C1 | cap_mim_m3_1 | 11.37 um square, 0.27 pF | interstage tank, x to vdd |
-| C2 | cap_mim_m3_1 | 8.26 um square, 0.14 pF | output tank, rf_out to vss |
+| C1 | cap_mim_m3_1 | 10.41 um square, 0.223 pF | interstage tank, x to vdd |
+| C2 | cap_mim_m3_1 | 7.36 um square, 0.113 pF | output tank, rf_out to vss |
 | Cg2 | cap_mim_m3_1 | 29.85 um square, 1.8 pF | RF ground at the gate of M2 |
-| R_G | res_xhigh_po_0p35 | 3.5 um, 21 kohm | gate choke |
+| R_G | res_xhigh_po_0p35 | 0.35 x 3.5 um, 10 squares | gate choke |
+<!-- end of the device table -->
 
 Every MOSFET sits in its own guard ring and has an even finger count, so that both ends are sources. The two PMOS devices are the low-threshold flavour because a pfet_01v8 replica leaves Mcap out of saturation at ss, -40 C and 1.14 V, and their minimum length is 0.35 um.
 

@@ -26,15 +26,17 @@ These are the thesis's own equations for the inductively degenerated input (*The
 | Ct from gm = 10.9 x 1.70 mA and a current gain of 1.73 | 18.5 mS / (1.73 x 1.533e10) = 0.70 pF | 0.70 pF (Cex 0.62 pF and Cgg) |
 | Ls without the pad, Rs Ct / gm | 1.9 nH | |
 | Lg without the pad, 1 / (w0^2 Ct Cb / (Ct + Cb)) - Ls | 6.2 nH | |
-| Ls and Lg with 350 fF at rf_in and 330 fF at rf_src | Re Zin = 48.9 ohm at Ls = 2.99 nH, Lg = 4.4 nH | Ls = 2.99 nH, Lg = 4.67 nH |
+| Ls and Lg with 350 fF at rf_in, 330 fF at rf_src and the losses of Lg and Ls | Re Zin = 50.0 ohm at Ls = 2.99 nH, Lg = 4.67 nH | Ls = 2.99 nH, Lg = 4.67 nH |
 | peak drain current at -20 dBm | 1.73 x sqrt(2 x 10 uW / 103 ohm) = 0.76 mA | ratio 0.60 of 1.27 mA at ff |
-| L1 at a MIM share of 0.3 | C1 = 0.3 / (w0^2 L1) = 0.265 pF at 4.81 nH | 11.37 um square, 0.265 pF |
-| L2 | C2 = 0.3 / (w0^2 L2) = 0.142 pF at 9.01 nH | 8.26 um square, 0.141 pF |
-| tank impedances at Q = 8 | 590 ohm and 1.1 kohm | |
-| share of the signal current into M2, gm2 = 6 x 1.70 mA | 590 / (590 + 98) = 0.86 | |
-| gain, 2 Gm x share x Rp2 with Gm = 0.76 mA / 63.2 mV | 2 x 12.1 mS x 0.86 x 1.1 kohm = 27.2 dB | 29.0 dB |
+| L1 at a MIM share of 0.3 | C1 = 0.3 / (w0^2 L1) = 0.223 pF at 5.72 nH | 10.41 um square, 0.223 pF |
+| L2 | C2 = 0.3 / (w0^2 L2) = 0.113 pF at 11.31 nH | 7.36 um square, 0.113 pF |
+| tank impedances at Q = 8 | 701 ohm and 1.39 kohm | |
+| share of the signal current into M2, gm2 = 6 x 1.70 mA | 701 / (701 + 98) = 0.88 | |
+| gain, 2 Gm x share x Rp2 with Gm = 0.73 mA / 63.2 mV | 2 x 11.5 mS x 0.88 x 1.39 kohm = 29.0 dB | 29.0 dB |
 
-With the pad, the hand value of Re(Zin) comes from the core's series impedance (103 - j64 ohm, with Ls raised to 3.9 nH by the 330 fF at rf_src) in parallel with the 350 fF at rf_in, which gives 48.9 - j67.6 ohm, so Lg = 67.6 ohm / w0. The sizer's Lg is 6 % higher because it also carries Lg's own loss. `tests/size.test` holds the model to the same closed forms on an ideal input stage: Zin = 50 ohm and Gm = gm / (2 Rs w0 Ct) at resonance, and M1's drain noise reaching the output halved.
+With the pads, the hand value of Zin is worked outwards from the source of M1. Ls (2.99 nH with 2.29 ohm of loss at Q = 20) in parallel with the 330 fF at rf_src gives 3.88 + j59.6 ohm, so Ls looks like 3.89 nH. The core, Cb, Ct and that source impedance fed back by gm, is then 107.0 - j71.7 ohm, and with the 350 fF at rf_in in parallel it becomes 47.6 - j71.5 ohm. Lg = 71.5 ohm / w0 = 4.67 nH cancels the reactance, and its own loss at Q = 30 (2.38 ohm) brings Re(Zin) to 50.0 ohm. For the gain, the 10 uW of a -20 dBm source, less the 4.8 % that Lg's loss takes, flows through the core's 107 ohm as 0.42 mA peak, and the current gain of 1.73 makes that 0.73 mA at M1's drain.
+
+`tests/size.test` holds the sizer's Ls and Lg at tt to these hand figures within 2 %, and the sized match to Re(Zin) = 50 ohm within 0.05 ohm. It also holds the model to closed forms on an ideal input stage: Zin = 50 ohm and Gm = gm / (2 Rs w0 Ct) at resonance, Ls and Lg from Re(Zin) = Ls w0 / Qs + gm Ls / Ct + w0 Lg / Qg = 50 ohm, and M1's drain noise reaching the output halved.
 
 ## Simulation against the prediction
 
