@@ -26,6 +26,20 @@ proc um {x} { return [lay::u $x] }
 proc at {d key args} { return [lindex [dict get $d $key] {*}$args] }
 proc cx {b} { return [expr {([lindex $b 0] + [lindex $b 2]) / 2}] }
 proc cy {b} { return [expr {([lindex $b 1] + [lindex $b 3]) / 2}] }
+proc clamp {v lo hi} { return [expr {min(max($v, $lo), $hi)}] }
+
+# plate groups of a stacked MIM: the lowest unit, and the box around every unit
+proc lowest {boxes} { return [lindex [lsort -integer -index 1 $boxes] 0] }
+proc hull {boxes} {
+    lassign [lindex $boxes 0] x1 y1 x2 y2
+    foreach b $boxes {
+        set x1 [expr {min($x1, [lindex $b 0])}]
+        set y1 [expr {min($y1, [lindex $b 1])}]
+        set x2 [expr {max($x2, [lindex $b 2])}]
+        set y2 [expr {max($y2, [lindex $b 3])}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
 
 # met3 over a met2 bus, joined by via2 tiles every 2 um
 proc bus_to_m3 {bus} {
@@ -67,17 +81,14 @@ set left [expr {[lindex $cexbox 2] + [um 8]}]
 set x1 [expr {$left - [lindex $ext(M1) 0]}]
 set y1 [expr {[um 3] - [lindex $ext(M1) 1]}]
 set M1 [place_mos M1 $x1 $y1 n w]
-# the step of 7 um lines M1's drain bus up with M1c's source bus for 4 um fingers
-set y1c [expr {$y1 + [um 7]}]
+# M1c is raised by the distance between M1's two buses, so that its source bus lies on M1's drain bus
+set y1c [expr {$y1 + [at $M1 odd 1] - [at $M1 even 1]}]
 set M1c [place_mos M1c $x1 $y1c s e]
 set left [expr {[lindex [dict get $M1c bbox] 2] + [um 6]}]
 set M2 [place_mos M2 [expr {$left - [lindex $ext(M2) 0]}] $y1c s e]
 set m2box [dict get $M2 bbox]
-set left [expr {[lindex $m2box 2] + $gap}]
-set C2 [lay::mim C2 [expr {$left - [lindex $ext(C2) 0]}] [expr {[um 2] - [lindex $ext(C2) 1]}] \
-    [size C2 w] [size C2 l] [size C2 nx] [size C2 ny]]
 
-# replica row above M1c, then C1 above M2 and clear of the replica, then Cg2 over both
+# replica row above M1c, then C1 above M2 and clear of the replica
 set yr [expr {$y1c + [um 16]}]
 # the replica row starts 1 um in, so that the vss spine on M1's left corner clears M2r's source bus
 set left [expr {[lindex [dict get $M1c bbox] 0] + [um 1]}]
@@ -88,19 +99,47 @@ foreach {name updir side} {M2r n w Mctl n w Mcap s e} {
 set c1left [expr {max([lindex $m2box 0] + [um 2], $left + [um 1])}]
 set C1 [lay::mim C1 [expr {$c1left - [lindex $ext(C1) 0]}] [expr {[lindex $m2box 3] + [um 5] - [lindex $ext(C1) 1]}] \
     [size C1 w] [size C1 l] [size C1 nx] [size C1 ny]]
-set top [expr {max([lindex [dict get $Mcap bbox] 3], [lindex [dict get $C1 bbox] 3]) + [um 6]}]
+set c1box [dict get $C1 bbox]
+
+# C2 right of M2, clear of the vg2 drop east of M2 and C1 and of the rf_out drop
+set m2gate [dict get $M2 gate]
+set eastx [expr {max([lindex $m2gate 2] + 300, [lindex $c1box 2] + [um 1] + 100)}]
+set drn [dict get $M2 odd]
+set ox [expr {[lindex $drn 2] - 60}]
+set dropx [expr {$ox + 700}]
+set left [expr {max([lindex $m2box 2] + $gap, $eastx + 100 + [um 1], $dropx + 100 + [um 1])}]
+set C2 [lay::mim C2 [expr {$left - [lindex $ext(C2) 0]}] [expr {[um 2] - [lindex $ext(C2) 1]}] \
+    [size C2 w] [size C2 l] [size C2 nx] [size C2 ny]]
+
+# Cg2 centred on the replica row but with the vg2 riser well inside it
+set vg2x [expr {[at $M2r odd 2] + 300}]
+set half [expr {([lindex $ext(Cg2) 2] - [lindex $ext(Cg2) 0]) / 2}]
 set rcx [expr {([lindex [dict get $M2r bbox] 0] + [lindex [dict get $Mcap bbox] 2]) / 2}]
+set rcx [clamp $rcx [expr {$vg2x - $half + [um 3]}] [expr {$vg2x + $half - [um 3]}]]
+
+# Cg2 lifted above whatever it overhangs (input capacitors, RG, C2, the g1 strap)
+set g1y1 [expr {[at $Cex top 3] + 400}]
+set g1y2 [expr {$g1y1 + 200}]
+set g1x [expr {[at $M1 gate 0] - 200}]
+set top [expr {max([lindex [dict get $Mcap bbox] 3], [lindex $c1box 3])}]
+foreach box [list [dict get $Cb bbox] $cexbox [dict get $RG bbox] [dict get $C2 bbox] \
+        [list [at $Cb top 2] 0 [expr {$g1x + 100}] $g1y2]] {
+    if {[lindex $box 0] < $rcx + $half + $gap && [lindex $box 2] > $rcx - $half - $gap} {
+        set top [expr {max($top, [lindex $box 3])}]
+    }
+}
+set top [expr {$top + [um 6]}]
 set Cg2 [lay::mim Cg2 [expr {$rcx - ([lindex $ext(Cg2) 0] + [lindex $ext(Cg2) 2]) / 2}] [expr {$top - [lindex $ext(Cg2) 1]}] \
     [size Cg2 w] [size Cg2 l] [size Cg2 nx] [size Cg2 ny]]
 
 # g1: Cb and Cex top plates, RG, M1 gate
 set cbtop [dict get $Cb top]
 set cextop [dict get $Cex top]
-set g1y1 [expr {[lindex $cextop 3] + 400}]
-set g1y2 [expr {$g1y1 + 200}]
 set m1gate [dict get $M1 gate]
-set g1x [expr {[lindex $m1gate 0] - 200}]
 lay::rect m4 [expr {[lindex $cbtop 2] - 100}] $g1y1 $g1x $g1y2
+# the strap also runs down Cb's right edge, because a short Cb can end below it
+# (400 under the top, past the stub of a stacked Cb)
+lay::rect m4 [expr {[lindex $cbtop 2] - 200}] [expr {min($g1y1, [lindex $cbtop 3] - 400)}] [lindex $cbtop 2] $g1y2
 lay::rect m4 [expr {[cx $cextop] - 100}] [expr {[lindex $cextop 3] - 100}] [expr {[cx $cextop] + 100}] $g1y2
 set rglow [at $RG ends 0]
 set rgx [cx $rglow]
@@ -124,9 +163,13 @@ lay::pin rf_in m3 0 [expr {[cy $cbbot] - 200}] [expr {[lindex $cbbot 0] + 200}] 
 # rf_src: M1 sources to Cex bottom plate and the pin
 set src [dict get $M1 even]
 bus_to_m3 $src
-set cexbot [lindex [dict get $Cex bottom] 0]
+set cexbot [lowest [dict get $Cex bottom]]
 lay::rect m3 [expr {[lindex $cexbot 2] - 200}] [lindex $src 1] [lindex $src 0] [lindex $src 3]
-lay::pin rf_src m3 [expr {[lindex $src 0] + 400}] 0 [expr {[lindex $src 0] + 600}] [lindex $src 1]
+# a stacked Cex starts higher, behind the stub of its top plates
+lay::rect m3 [expr {[lindex $cexbot 2] - 200}] [lindex $src 1] [lindex $cexbot 2] \
+    [expr {max([lindex $src 3], [lindex $cexbot 1] + 200)}]
+set px [expr {min([lindex $src 0] + 400, [lindex $src 2] - 200)}]
+lay::pin rf_src m3 $px 0 [expr {$px + 200}] [lindex $src 1]
 
 # vss: M1 and M1c rings joined at both corners, down to the bottom rail and up to the replica
 foreach a [dict get $M1 ring] b [dict get $M1c ring] {
@@ -137,7 +180,7 @@ foreach a [dict get $M1 ring] b [dict get $M1c ring] {
 }
 lassign [at $M1 ring 1] vssx vssy
 set vssy [expr {($vssy + [at $M1c ring 1 1]) / 2}]
-set c2bot [lindex [dict get $C2 bottom] 0]
+set c2bot [lowest [dict get $C2 bottom]]
 set railtop 300
 lay::rect m3 [expr {$vssx + 30}] 100 [expr {$vssx + 130}] [expr {$vssy + 50}]
 lay::rect m3 [expr {$vssx + 30}] 100 [lindex $c2bot 2] $railtop
@@ -176,18 +219,15 @@ set gx [cx $rgate]
 set gtop [expr {[lindex $rgate 3] - 40}]
 lay::stack $gx $gtop m1 m2
 lay::rect m2 [expr {$gx - 26}] $gtop [expr {$gx + 26}] $vg2y1
-set vg2x [expr {[lindex $rdrn 2] + 300}]
 set vg2y [expr {($vg2y1 + $vg2y2) / 2}]
 lay::stack $vg2x $vg2y m2 m4
 set cg2top [dict get $Cg2 top]
-set c1bot [lindex [dict get $C1 bottom] 0]
-set m2gate [dict get $M2 gate]
+set c1bot [hull [dict get $C1 bottom]]
 set hy1 [expr {[lindex $c1bot 3] + 260}]
 set hy2 [expr {$hy1 + 200}]
 # the riser spans the strap to M2 whether C1's top edge lies above or below the replica's vg2 bus
 lay::rect m4 [expr {$vg2x - 100}] [expr {min($vg2y - 44, $hy1)}] [expr {$vg2x + 100}] \
-    [expr {max([lindex $cg2top 1] + 200, $hy2)}]
-set eastx [expr {[lindex $m2gate 2] + 300}]
+    [expr {max([lindex [lowest [dict get $Cg2 bottom]] 1] + 280, $hy2)}]
 lay::rect m4 [expr {$vg2x - 100}] $hy1 [expr {$eastx + 100}] $hy2
 set gyt [expr {[lindex $m2gate 3] - 100}]
 lay::rect m4 [expr {$eastx - 100}] [expr {$gyt - 44}] [expr {$eastx + 100}] $hy2
@@ -199,17 +239,22 @@ set rsrc [dict get $M2r even]
 bus_to_m3 $rsrc
 set rail1 [expr {[lindex $rsrc 1] - 250}]
 set rail2 [expr {$rail1 + 150}]
-lay::rect m3 [lindex $rsrc 0] $rail1 [expr {[lindex $c1bot 0] + 200}] $rail2
+set cgate [dict get $M1c gate]
+# the rail reaches back over M1c's gate as well when a narrow M1c ends short of M2r's source bus
+set railx [expr {min([lindex $rsrc 0], [cx $cgate] - 50)}]
+lay::rect m3 $railx $rail1 [expr {[lindex $c1bot 0] + 200}] $rail2
 lay::rect m3 [lindex $rsrc 0] $rail1 [lindex $rsrc 2] [lindex $rsrc 1]
 lassign [at $M2r ring 1] x y
 lay::stack $x $y m2 m3
 lay::rect m3 [expr {$x - 44}] $rail1 [expr {$x + 44}] $y
-set cgate [dict get $M1c gate]
 set cgy [expr {[lindex $cgate 3] - 100}]
 lay::stack [cx $cgate] $cgy m1 m3
 lay::rect m3 [expr {[cx $cgate] - 50}] $cgy [expr {[cx $cgate] + 50}] $rail2
-set cg2bot [lindex [lsort -integer -index 2 [dict get $Cg2 bottom]] end]
-lay::rect m3 [expr {[lindex $cg2bot 2] - 400}] [expr {[lindex $c1bot 3] - 400}] \
+# C1 to Cg2 up C1's left edge and along the foot of Cg2, well clear of the replica's vss bar
+set cg2bot [lowest [dict get $Cg2 bottom]]
+lay::rect m3 [lindex $c1bot 0] [expr {min($rail1, [lindex $c1bot 3] - 400)}] \
+    [expr {[lindex $c1bot 0] + 400}] [expr {[lindex $cg2bot 1] + 400}]
+lay::rect m3 [expr {min([lindex $cg2bot 2] - 400, [lindex $c1bot 0])}] [lindex $cg2bot 1] \
     [expr {[lindex $c1bot 0] + 400}] [expr {[lindex $cg2bot 1] + 400}]
 lay::pin vdd m3 [expr {[lindex $c1bot 0] - 800}] $rail1 [expr {[lindex $c1bot 0] - 400}] $rail2
 
@@ -224,17 +269,26 @@ lay::rect m2 $xw [expr {$ry - 26}] [expr {$xw + 60}] [lindex $xbus1 3]
 set xpx [expr {[lindex $xbus1 2] + 500}]
 lay::stack $xpx [cy $xbus2] m2 m3
 lay::pin x m3 [expr {$xpx - 100}] [lindex $xbus2 1] [expr {$xpx + 100}] [lindex $xbus2 3]
+
+# C1 can sit partly or wholly past the end of M2's source bus, so the riser steps across below C1
 set c1top [dict get $C1 top]
-set xtx [cx $c1top]
-lay::stack $xtx [cy $xbus2] m2 m4
-lay::rect m4 [expr {$xtx - 100}] [cy $xbus2] [expr {$xtx + 100}] [expr {[lindex $c1top 1] + 200}]
+set busx [clamp [cx $c1top] [expr {[lindex $xbus2 0] + 100}] [expr {[lindex $xbus2 2] - 100}]]
+set platex [clamp $busx [expr {[lindex $c1top 0] + 200}] [expr {[lindex $c1top 2] - 200}]]
+set ymid [expr {([lindex $xbus2 3] + [lindex $c1box 1]) / 2}]
+lay::stack $busx [cy $xbus2] m2 m4
+lay::rect m4 [expr {$busx - 100}] [cy $xbus2] [expr {$busx + 100}] [expr {$ymid + 100}]
+lay::rect m4 [expr {min($busx, $platex) - 100}] [expr {$ymid - 100}] [expr {max($busx, $platex) + 100}] [expr {$ymid + 100}]
+lay::rect m4 [expr {$platex - 100}] [expr {$ymid - 100}] [expr {$platex + 100}] [expr {[lindex [lowest [dict get $C1 bottom]] 1] + 280}]
 
 # rf_out: M2 drains to C2 top plate
-set drn [dict get $M2 odd]
-set ox [expr {[lindex $drn 2] - 60}]
 lay::stack $ox [cy $drn] m2 m4
 set c2top [dict get $C2 top]
-lay::rect m4 [expr {$ox - 60}] [expr {[cy $drn] - 90}] [expr {[lindex $c2top 0] + 200}] [expr {[cy $drn] + 90}]
+# the strap drops in the gap before C2 to a height inside C2's lowest top plate
+set c2low [lowest [dict get $C2 bottom]]
+set ys [clamp [cy $drn] [expr {[lindex $c2low 1] + 170}] [expr {[lindex $c2low 3] - 170}]]
+lay::rect m4 [expr {$ox - 60}] [expr {[cy $drn] - 90}] [expr {$dropx + 100}] [expr {[cy $drn] + 90}]
+lay::rect m4 [expr {$dropx - 100}] [expr {$ys - 90}] [expr {$dropx + 100}] [expr {[cy $drn] + 90}]
+lay::rect m4 [expr {$dropx - 100}] [expr {$ys - 90}] [expr {[lindex $c2top 0] + 200}] [expr {$ys + 90}]
 lay::pin rf_out m4 [expr {$ox + 300}] [expr {[cy $drn] - 90}] [expr {$ox + 700}] [expr {[cy $drn] + 90}] output
 
 # control pins on the replica gates

@@ -1,4 +1,4 @@
-# 2.4 GHz ISM-band LNA on SKY130, the default specification of litlna-sizer
+# Default specification with a current budget of 4 mA in place of 6 mA
 kit sky130
 topology folded
 
