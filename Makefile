@@ -61,9 +61,9 @@ op: $(SIZING) $(NETLIST)
 	$(TCLSH) benches/run_op.tcl $(FLOWARGS)
 	$(TCLSH) benches/run_ac.tcl $(FLOWARGS) tt ss ff
 
-# the device table of doc/lna_amp.md, written from the sizing
+# the generated tables of the design notes, written from the sizing
 doc: $(SIZING)
-	$(TCLSH) doc/lna_amp_devices.tcl -build $(BUILD)
+	$(TCLSH) doc/tables.tcl $(FLOWARGS)
 
 unit:
 	$(TCLSH) tests/all.tcl

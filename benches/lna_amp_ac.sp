@@ -1,6 +1,7 @@
 * lna_amp small-signal response at one corner, filled in by lit::op
 .include {HEADER}
 .include {SCHEMATIC}
+.include {INDUCTOR}
 .temp {TEMP}
 
 vdd vdd 0 {VDD}
@@ -19,14 +20,9 @@ xmr vbn vbn vss vss sky130_fd_pr__nfet_01v8 W={REFW} L={REFL} nf=1
 
 xdut rf_in rf_src rf_out x vg1 vbn vctl vdd vss lna_amp
 
-* spirals of the sizer's predicted L and R, package parts with their loss, pads and load
-ll1 vdd x1 {LT1}
-rl1 x1 x {RT1}
-csp1a vdd vss {CSP1}
-csp1b x vss {CSP1}
-ll2 rf_out o2 {LT2}
-rl2 o2 vss {RT2}
-csp2 rf_out vss {CSP2}
+* the sizer's spirals, package parts with their loss, pads and load
+xl1 x vdd vss inductor w={W1} s={S1} d={D1} nr_r={N1} l={LT1} r={RT1} rdc={RDC1} cs={CS1} cox={COX1} rsub={RSUB1}
+xl2 rf_out vss vss inductor w={W2} s={S2} d={D2} nr_r={N2} l={LT2} r={RT2} rdc={RDC2} cs={CS2} cox={COX2} rsub={RSUB2}
 lls rf_src s1 {LS}
 rls s1 vss {RLS}
 cps rf_src vss {CPSRC}

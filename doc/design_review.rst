@@ -126,8 +126,10 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - Lets gain and NF failures through at ss.
      - The r of the inductor model gets a temperature coefficient for the metal and high and low corner values, and a stated substrate resistance is placed in series with the oxide capacitance.
        The sizer and the extracted netlists use the same terms.
-     - Not built yet.
-       The spiral comes in step 4 (spirals), and until then the case is listed in signoff/pending.
+     - Built in ``lit::spiral`` with the sizer on it.
+       The winding's resistance takes the kit's sheet resistance at each corner's resistor setting and the kit's tc1 and tc2 at its temperature, and each end has half the oxide capacitance in series with a substrate resistance from a stated conductance per area.
+       At ss the Q of L1 falls from 5.05 to 4.08 and of L2 from 3.03 to 2.47 (``make size``), and ``tests/spiral.test`` holds the temperature and corner terms to hand figures.
+       The substrate conductance is an assumption of this project, and no drawn spiral has been extracted yet, so the case stays listed in signoff/pending.
    * - C4
      - The M2 replica has almost no headroom at ss, -40 C, 1.14 V.
        A diode-connected pfet_01v8 over two stacked NMOS devices leaves Mcap out of saturation at that crossing.

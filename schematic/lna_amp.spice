@@ -9,8 +9,8 @@ XMcap nc vbn vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8
 XCb_1 g1 rf_in sky130_fd_pr__cap_mim_m3_1 W=22.73 L=22.73
 XCb_2 g1 rf_in sky130_fd_pr__cap_mim_m3_1 W=22.73 L=22.73
 XCex g1 rf_src sky130_fd_pr__cap_mim_m3_1 W=17.45 L=17.45
-XC1 x vdd sky130_fd_pr__cap_mim_m3_1 W=10.41 L=10.41
-XC2 rf_out vss sky130_fd_pr__cap_mim_m3_1 W=7.36 L=7.36
+XC1 x vdd sky130_fd_pr__cap_mim_m3_1 W=10.13 L=10.13
+XC2 rf_out vss sky130_fd_pr__cap_mim_m3_1 W=5.66 L=5.66
 XCg2 vg2 vdd sky130_fd_pr__cap_mim_m3_1 W=29.85 L=29.85
 XRG vg1 g1 vss sky130_fd_pr__res_xhigh_po_0p35 L=3.5
 .ends lna_amp

@@ -67,8 +67,8 @@ test amp-2.8 {a MOSFET that the kit does not have fails} -body {
 } -returnCodes error -result {device M1: 'nokit_nfet' is not a MOSFET of the kit}
 
 test amp-3.1 {a missing operating key is named} -body {
-    lit::amp::load [sizes_with {dict unset operating q2}]
-} -returnCodes error -match glob -result {*operating key 'q2' is missing}
+    lit::amp::load [sizes_with {dict unset operating ls}]
+} -returnCodes error -match glob -result {*operating key 'ls' is missing}
 
 test amp-3.2 {a garbled operating value fails} -body {
     lit::amp::load [sizes_with {dict set operating i_m1 1.8mA}]
@@ -78,6 +78,17 @@ test amp-3.3 {a zero operating value fails} -body {
     lit::amp::load [sizes_with {dict set operating i_ref 0}]
 } -returnCodes error -result {operating i_ref: 0 must be positive}
 
+test amp-3.4 {a sizes file without its spirals fails} -body {
+    lit::amp::load [sizes_with {unset spirals}]
+} -returnCodes error -match glob -result {sizes file *: 'spirals' is not set}
+
+test amp-3.5 {a spiral without a key, with a garbled value or on unknown layers fails} -body {
+    list [catch {lit::amp::load [sizes_with {dict unset spirals l2 cox}]} m1] $m1 \
+        [catch {lit::amp::load [sizes_with {dict set spirals l1 r tt 11x}]} m2] $m2 \
+        [catch {lit::amp::load [sizes_with {dict set spirals l1 layers {met9}}]} m3] $m3 \
+        [catch {lit::amp::load [sizes_with {dict set spirals l1 w 0}]} m4] $m4
+} -result {1 {spiral l2: key 'cox' is missing} 1 {spiral l1 r at tt: '11x' is not a number} 1 {spiral l1: layers 'met9' are not met5, or met4 met5} 1 {spiral l1 w: 0 must be positive}}
+
 test amp-4.1 {the schematic has total widths, repeated MIM units and no m=} -body {
     set text [lit::amp::spice [lit::amp::load [file join $::root tests cases lna_sizes.tcl]] sizes]
     list [regexp -line {^XM1 d1 g1 rf_src vss sky130_fd_pr__nfet_01v8 W=104 L=0.15 nf=26$} $text] \
@@ -85,18 +96,30 @@ test amp-4.1 {the schematic has total widths, repeated MIM units and no m=} -bod
         [regexp -line {^\.subckt lna_amp rf_in rf_src rf_out x vg1 vbn vctl vdd vss$} $text]
 } -result {1 2 0 1}
 
-test amp-5.1 {the committed device table of the lna_amp note equals one written from the current sizer} -body {
-    set doc [read_file [file join $::root doc lna_amp.md]]
-    set first [string first $lit::amp::table_begin $doc]
-    set last [string first $lit::amp::table_end $doc]
-    set committed [string trim [string range $doc [expr {$first + [string length $lit::amp::table_begin]}] [expr {$last - 1}]]]
-    set fresh [lit::amp::device_table [lit::amp::load [dict get [default_sizing] path]]]
-    list [expr {$first >= 0 && $last > $first}] [expr {$committed eq $fresh}]
-} -result {1 1}
+# the text of a generated section of a committed design note
+proc section {path name} {
+    lassign [lit::amp::markers $name] begin end
+    set doc [read_file [file join $::root $path]]
+    set first [string first $begin $doc]
+    set last [string first $end $doc]
+    if {$first < 0 || $last < $first} { return "no $name section in $path" }
+    return [string trim [string range $doc [expr {$first + [string length $begin]}] [expr {$last - 1}]]]
+}
 
-test amp-5.2 {a document without the table markers is refused} -body {
-    lit::amp::splice "# lna_amp\n\nno table here\n" $lit::amp::table_begin $lit::amp::table_end "| a |"
-} -returnCodes error -match glob -result {the document has no '<!-- device table*' ... '<!-- end of the device table -->' section}
+test amp-5.1 {the committed device table of the lna_amp note equals one written from the current sizer} -body {
+    set fresh [lit::amp::device_table [lit::amp::load [dict get [default_sizing] path]]]
+    expr {[section doc/lna_amp.md {device table}] eq $fresh}
+} -result 1
+
+test amp-5.2 {a document without the section markers is refused} -body {
+    lit::amp::splice "# lna_amp\n\nno table here\n" {*}[lit::amp::markers {device table}] "| a |"
+} -returnCodes error -match glob -result {the document has no '<!-- device table:*' ... '<!-- end of the device table -->' section}
+
+test amp-5.2b {the committed layer study of the spiral notes equals one made from the current sizer} -body {
+    lit::spec load [file join $::root specs ism24.tcl]
+    set fresh [lit::spiral::study [lit::amp::tanks [lit::amp::load [dict get [default_sizing] path]]]]
+    expr {[section doc/spirals.md {layer study}] eq $fresh}
+} -result 1
 
 test amp-5.3 {a MIM capacitance agrees with a hand figure of the kit's area model} -body {
     # 2 fF/um^2 over (17.45 + 0.15)^2 um^2 = 619.5 fF

@@ -24,12 +24,16 @@ proc read_file {path} {
     return $text
 }
 
-# a copy of the committed sizes file after a script that edits its variables sizes and operating
+# a copy of the committed sizes file after a script that edits its variables sizes, operating
+# and spirals
 proc sizes_with {script} {
     set child [interp create]
     $child eval [read_file [file join $::root tests cases lna_sizes.tcl]]
     $child eval $script
-    set text "set sizes [list [$child eval set sizes]]\nset operating [list [$child eval set operating]]\n"
+    set text ""
+    foreach var {sizes operating spirals} {
+        if {[$child eval [list info exists $var]]} { append text "set $var [list [$child eval set $var]]\n" }
+    }
     interp delete $child
     return [write_file [file join [scratch] sizes.tcl] $text]
 }

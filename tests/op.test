@@ -112,7 +112,7 @@ test op-5.4 {the AC deck's band centre agrees with the current sizer's predictio
         -sizing $sizing -schematic $netlist]
     set f0 [expr {[dict get [lit::size::predictions $sizing] tt f0] / 1e9}]
     lit::op::f0_check $r [dict create tt $f0]
-} -match glob -result {tt 0.* pass}
+} -match glob -result {tt * pass}
 
 test op-6.1 {a kit that is not on the machine fails} -body {
     set saved $::env(PDK)

@@ -54,7 +54,8 @@ proc ideal {} {
     set lg [expr {1 / ($w0 * $w0 * $ct) - $ls}]
     return [dict create choices $lit::size::choices temp 16.85 gm1 $gm sid1 1e-22 gm2 0.02 sid2 0.0 \
         ct $ct cb 1.0 lg $lg ls $ls r_lg 0.0 r_ls 0.0 cp_in 1e-21 cp_src 1e-21 rg 1e15 \
-        l1 3e-9 r_l1 1e-3 cx [expr {1 / ($w0 * $w0 * 3e-9)}] l2 8e-9 r_l2 1e-3 co [expr {1 / ($w0 * $w0 * 8e-9)}]]
+        l1 3e-9 r1 1e-3 cs1 0.0 cox1 0.0 rsub1 1e15 cx [expr {1 / ($w0 * $w0 * 3e-9)}] \
+        l2 8e-9 r2 1e-3 cs2 0.0 cox2 0.0 rsub2 1e15 co [expr {1 / ($w0 * $w0 * 8e-9)}]]
 }
 
 test size-3.1 {the model gives a 50 ohm match and gm / (2 Rs w0 Ct) at resonance} -body {
@@ -128,7 +129,7 @@ test size-4.2 {a current budget too small for the block fails on the input match
         catch {lit::size -topology folded -tables $tables -out [file join [scratch] lna.tcl]} m
     } finally { set lit::spec::current $saved }
     set causes [regexp -all -inline {gm/ID [0-9]+: [^:]+:} $m]
-    list [string match "lit::size: no M1 bias holds *" $m] [llength $causes] \
+    list [string match "lit::size: no gm/ID of M1 from 5 to 16 gives a design (*" $m] [llength $causes] \
         [lsort -unique [regsub -all {gm/ID [0-9]+: } $causes {}]]
 } -result {1 12 sp.s11_max_db:}
 
@@ -188,6 +189,16 @@ test size-4.8 {a budget that puts the worst corner on the limit is sized} -body 
     list [expr {abs($worst / 6e-3 - 1) < 1e-6}] [dict get $r sizes choices peak_bound]
 } -result {1 0.8}
 
+test size-4.9 {a band whose tanks no spiral within the bound can make is refused, naming the tanks at every gm/ID} -body {
+    set saved $lit::spec::current
+    try {
+        lit::spec load [file join $::root tests cases refused_band055.tcl]
+        catch {lit::size -topology folded -tables $tables -out [file join [scratch] lna.tcl]} m
+    } finally { set lit::spec::current $saved }
+    set causes [regexp -all -inline {gm/ID [0-9]+: tank: spiral: no met5 spiral of [0-9]+ nH fits the bound of 350 um} $m]
+    list [string match "lit::size: no gm/ID of M1 from 5 to 16 gives a design (*" $m] [llength $causes]
+} -result {1 12}
+
 test size-5.1 {the model's pin capacitances are pad plus routing, each at its own pin} -body {
     set saved $lit::spec::current
     try {
@@ -225,5 +236,31 @@ test size-6.1 {the gain-control span stops at the first step that reaches the ra
     dict set sizes choices span_margin_db 2
     set out
 } -result {1 1 1}
+
+test size-7.1 {each tank, with its spiral's winding, underpass and substrate branch, resonates within 0.5 % of f0 at tt} -body {
+    set d [lit::size::corner_model $sizes tt]
+    set out {}
+    foreach n {1 2} cname {cx co} {
+        set im {{d n cname f} {
+            set w [expr {2 * 3.141592653589793 * $f}]
+            lindex [lit::size::cpar [lit::size::spiral_z $d $n $w] [lit::size::cap $w [dict get $d $cname]]] 1
+        }}
+        set lo 2.0e9
+        set hi 3.0e9
+        for {set k 0} {$k < 40} {incr k} {
+            set mid [expr {($lo + $hi) / 2}]
+            if {[apply $im $d $n $cname $mid] > 0} { set lo $mid } else { set hi $mid }
+        }
+        lappend out [expr {abs($lo / [lit::spec get f0] - 1) < 0.005}]
+    }
+    set out
+} -result {1 1}
+
+test size-7.2 {the hot end of a spiral adds its underpass and the parallel equivalent of its substrate branch} -body {
+    # 100 fF of oxide, half at the hot end, behind 1 kohm: 50 fF / (1 + (w0 1 kohm 50 fF)^2), plus 10 fF
+    set w0 [expr {2 * 3.141592653589793 * 2.44e9}]
+    set hand [expr {10e-15 + 50e-15 / (1 + ($w0 * 1e3 * 50e-15) ** 2)}]
+    near [lit::size::hot_capacitance {cs 10e-15 cox 100e-15 rsub 1e3}] $hand 1e-9
+} -result 1
 
 cleanupTests

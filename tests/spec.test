@@ -145,15 +145,21 @@ test spec-3.7 {a pad capacitance just past 5 pF fails} -body {
     spec_with "pad rf_in 300 fF" "pad rf_in 5001 fF"
 } -returnCodes error -result "test line [line_of {pad rf_in 300 fF}]: pad rf_in: 5001 fF is outside 0 to 5000 fF"
 
-test spec-3.8 {the spiral stand-in's Q passes at 1 and fails just under it} -body {
-    set ok [dict get [spec_with "placeholder spiral q 8" "placeholder spiral q 1"] placeholder spiral q]
-    list $ok [catch {spec_with "placeholder spiral q 8" "placeholder spiral q 0.99"} m] $m
-} -result [list 1 1 "test line [line_of {placeholder spiral q 8}]: placeholder spiral q: 0.99 is outside 1 to 50"]
+test spec-3.8 {the spiral's inner hole passes at 0.05 and fails just under it} -body {
+    set ok [dict get [spec_with "spiral hole 0.3" "spiral hole 0.05"] spiral hole]
+    list $ok [catch {spec_with "spiral hole 0.3" "spiral hole 0.049"} m] $m
+} -result [list 0.05 1 "test line [line_of {spiral hole 0.3}]: spiral hole: 0.049 is outside 0.05 to 0.9"]
 
-test spec-3.9 {the spiral stand-in's Q passes at 50 and fails just past it} -body {
-    set ok [dict get [spec_with "placeholder spiral q 8" "placeholder spiral q 50"] placeholder spiral q]
-    list $ok [catch {spec_with "placeholder spiral q 8" "placeholder spiral q 50.01"} m] $m
-} -result [list 50 1 "test line [line_of {placeholder spiral q 8}]: placeholder spiral q: 50.01 is outside 1 to 50"]
+test spec-3.9 {the spiral's outer bound passes at 2 mm and fails just past it, in um} -body {
+    set ok [dict get [spec_with "spiral outer 350 um" "spiral outer 2 mm"] spiral outer]
+    list $ok [catch {spec_with "spiral outer 350 um" "spiral outer 2001 um"} m] $m
+} -result [list 0.002 1 "test line [line_of {spiral outer 350 um}]: spiral outer: 2001 um is outside 20 to 2000 um"]
+
+test spec-3.9b {a value the kit does not give needs its source} -body {
+    list [catch {spec_with "spiral via_tc 0 source" "spiral via_tc 0 source {} ;#"} m1] $m1 \
+        [catch {spec_with "spiral substrate 1e-7 S/um2" "spiral substrate 1e-7 S/cm2"} m2] [string range $m2 0 80] \
+        [dict get [spec_with "spiral srf 2" "spiral srf 3"] spiral srf]
+} -result [list 1 "test line [line_of {spiral via_tc 0}]: spiral via_tc: the value needs its source" 1 "test line [line_of {spiral substrate 1e-7}]: spiral substrate: unit 'S/cm2' is not S/um2" 3]
 
 test spec-3.10 {every unit of the unit table scales to SI} -body {
     list [dict get [spec_with "supply 1.2 V" "supply 1200 mV"] vdd] \

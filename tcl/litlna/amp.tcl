@@ -17,11 +17,10 @@ namespace eval lit::amp {
         RG   {kind res pins {vg1 g1 vss}}
     }
     variable ports {rf_in rf_src rf_out x vg1 vbn vctl vdd vss}
-    variable operating_keys {i_m1 i_m2 i_ref ref_w ref_l l1 q1 l2 q2 lg ls}
+    variable operating_keys {i_m1 i_m2 i_ref ref_w ref_l lg ls}
+    variable spiral_keys {layers w s d nr_r l cs cox rsub q r rdc}
     variable mos_models {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
     variable lmin {nfet_01v8 0.15 nfet_01v8_lvt 0.15 pfet_01v8 0.15 pfet_01v8_lvt 0.35}
-    variable table_begin "<!-- device table: written by doc/lna_amp_devices.tcl from the sizing (make doc); do not edit -->"
-    variable table_end "<!-- end of the device table -->"
 }
 
 proc lit::amp::number {where value} {
@@ -38,7 +37,7 @@ proc lit::amp::integer {where value} {
     return $value
 }
 
-# read and check a sizes file; returns {sizes DICT operating DICT}
+# read and check a sizes file; returns {sizes DICT operating DICT spirals DICT}
 proc lit::amp::load {path} {
     variable devices
     variable operating_keys
@@ -51,7 +50,7 @@ proc lit::amp::load {path} {
         if {[catch {$interp eval $text} message]} {
             error "sizes file $path: $message"
         }
-        foreach var {sizes operating} {
+        foreach var {sizes operating spirals} {
             if {![$interp eval [list info exists $var]]} {
                 error "sizes file $path: '$var' is not set"
             }
@@ -78,7 +77,41 @@ proc lit::amp::load {path} {
         set value [number "operating $key" [dict get $operating $key]]
         if {$value <= 0} { error "operating $key: $value must be positive" }
     }
-    return [dict create sizes $sizes operating $operating]
+    check_spirals $spirals
+    return [dict create sizes $sizes operating $operating spirals $spirals]
+}
+
+# the two tank spirals: every key, positive numbers, and a resistance for at least one corner
+proc lit::amp::check_spirals {spirals} {
+    variable spiral_keys
+    foreach name [dict keys $spirals] {
+        if {$name ni {l1 l2}} { error "spirals: unknown spiral '$name'" }
+    }
+    foreach name {l1 l2} {
+        if {![dict exists $spirals $name]} { error "spirals: spiral '$name' is missing" }
+        set spec [dict get $spirals $name]
+        if {[catch {dict size $spec}]} { error "spiral $name: not a key and value list" }
+        foreach key $spiral_keys {
+            if {![dict exists $spec $key]} { error "spiral $name: key '$key' is missing" }
+        }
+        foreach key [dict keys $spec] {
+            if {$key ni $spiral_keys} { error "spiral $name: unknown key '$key'" }
+        }
+        if {[dict get $spec layers] ni {met5 {met4 met5}}} {
+            error "spiral $name: layers '[dict get $spec layers]' are not met5, or met4 met5"
+        }
+        foreach key {w s d nr_r l cs cox rsub q} {
+            set value [number "spiral $name $key" [dict get $spec $key]]
+            if {$value <= 0} { error "spiral $name $key: $value must be positive" }
+        }
+        foreach key {r rdc} {
+            set r [dict get $spec $key]
+            if {[catch {dict size $r}] || [dict size $r] == 0} { error "spiral $name: $key is not a list of corners and values" }
+            dict for {corner value} $r {
+                if {[number "spiral $name $key at $corner" $value] <= 0} { error "spiral $name $key at $corner: $value must be positive" }
+            }
+        }
+    }
 }
 
 proc lit::amp::check_device {name spec} {
@@ -211,6 +244,17 @@ proc lit::amp::device_table {data} {
         lappend lines "| [expr {$name eq {RG} ? {R_G} : $name}] | [dict get $spec device] | $size | $role |"
     }
     return [join $lines \n]
+}
+
+# the marker lines around a generated section of a design note
+proc lit::amp::markers {name} {
+    return [list "<!-- $name: written by doc/tables.tcl from the sizing (make doc); do not edit -->" \
+        "<!-- end of the $name -->"]
+}
+
+# the tank inductances of a sizing, as {l1 L l2 L}
+proc lit::amp::tanks {data} {
+    return [dict create l1 [dict get $data spirals l1 l] l2 [dict get $data spirals l2 l]]
 }
 
 # a document with the text between two marker lines replaced

@@ -1,6 +1,7 @@
 # lna_amp operating-point bench: deck filling, runs, parsing and the checks on its figures
 
 namespace eval lit::op {
+    variable inductor [file normalize [file join [file dirname [info script]] .. .. models inductor.spice]]
     variable figures {idd_ma i_m1_ma i_m2_ma i_rep_ma v_x v_d1 v_g1 v_vg2 v_nc
         m1_margin m1c_margin mcap_margin}
 }
@@ -52,10 +53,22 @@ proc lit::op::parse {text {figures {}}} {
 }
 
 # values for the deck template from the sizes and one corner
-proc lit::op::values {data spec header schematic} {
+proc lit::op::values {data corner spec header schematic} {
     set sizes [dict get $data sizes]
     set op [dict get $data operating]
-    set f0 2.44e9
+    set tanks {}
+    foreach n {1 2} {
+        set sp [dict get $data spirals l$n]
+        if {![dict exists $sp r $corner] || ![dict exists $sp rdc $corner]} {
+            error "the sizing has no resistance of spiral l$n at corner $corner"
+        }
+        foreach {key name} {w W s S d D nr_r N l LT cs CS cox COX rsub RSUB} {
+            dict set tanks $name$n [dict get $sp $key]
+        }
+        dict set tanks RT$n [dict get $sp r $corner]
+        dict set tanks RDC$n [dict get $sp rdc $corner]
+    }
+    set f0 [lit::spec get f0]
     set iscale [dict get $spec iscale]
     set pi 3.141592653589793
     return [dict create \
@@ -64,15 +77,12 @@ proc lit::op::values {data spec header schematic} {
         W1F [dict get $sizes M1 w] L1 [dict get $sizes M1 l] \
         IREF [expr {[dict get $op i_ref] * $iscale}] \
         REFW [dict get $op ref_w] REFL [dict get $op ref_l] \
-        LT1 [dict get $op l1] RT1 [expr {2 * $pi * $f0 * [dict get $op l1] / [dict get $op q1]}] \
-        LT2 [dict get $op l2] RT2 [expr {2 * $pi * $f0 * [dict get $op l2] / [dict get $op q2]}] \
+        {*}$tanks INDUCTOR $lit::op::inductor \
         LG [dict get $op lg] LS [dict get $op ls] \
         RLG [expr {2 * $pi * $f0 * [dict get $op lg] / [lit::spec get package lg q]}] \
         RLS [expr {2 * $pi * $f0 * [dict get $op ls] / [lit::spec get package ls q]}] \
         CPIN [expr {[lit::spec get pad rf_in] + [lit::spec get routing rf_in]}] \
         CPSRC [expr {[lit::spec get pad rf_src] + [lit::spec get routing rf_src]}] \
-        CSP1 [expr {[lit::spec get placeholder spiral c_per_nh] * [dict get $op l1] * 1e9 / 2}] \
-        CSP2 [expr {[lit::spec get placeholder spiral c_per_nh] * [dict get $op l2] * 1e9 / 2}] \
         CL [lit::spec get load] DTEMP [format %.2f [expr {290.0 - ([dict get $spec temp] + 273.15)}]] \
         M2MODEL sky130_fd_pr__[dict get $sizes M2 device] M2RMODEL sky130_fd_pr__[dict get $sizes M2r device]]
 }
@@ -102,7 +112,7 @@ proc lit::op::run {args} {
         puts -nonewline $out [header $spec]
         close $out
         set out [open [file join $dir op.sp] w]
-        puts -nonewline $out [fill $template [values $data $spec $header $schematic]]
+        puts -nonewline $out [fill $template [values $data $name $spec $header $schematic]]
         close $out
         lit::kit::spiceinit $dir
         set status [catch {exec env -C $dir [dict get $options -ngspice] -b op.sp 2>@1} text result]

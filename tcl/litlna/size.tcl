@@ -28,7 +28,10 @@ namespace eval lit::size {
         headroom 0.05
         ctl_vds 0.15
         gmid_in {5 6 7 8 9 10 11 12 13 14 15 16}
+        spiral_layers {met5 {met4 met5}}
     }
+    # spiral designs of this sizing run, by layer sets and inductance
+    variable spirals {}
     # relative rounding allowed when the predicted supply current is held to its limit,
     # because the budget puts the worst corner exactly on the limit
     variable budget_tolerance 1e-9
@@ -188,11 +191,11 @@ proc lit::size::response {d f} {
     set zin [cadd $zlg [cpar $zcore $zcp]]
     set s11 [cdiv [csub $zin [c $rs]] [cadd $zin [c $rs]]]
 
-    set zx [cpar [cadd [c [dict get $d r_l1]] [jw $w [dict get $d l1]]] [cap $w [dict get $d cx]]]
+    set zx [cpar [spiral_z $d 1 $w] [cap $w [dict get $d cx]]]
     set gm2 [c [dict get $d gm2]]
     set gz [cmul $gm2 $zx]
     set share [cdiv $gz [cadd [c 1] $gz]]
-    set z2 [cpar [cadd [c [dict get $d r_l2]] [jw $w [dict get $d l2]]] [cap $w [dict get $d co]]]
+    set z2 [cpar [spiral_z $d 2 $w] [cap $w [dict get $d co]]]
     set path [cmul $share $z2]
 
     # output noise, V^2/Hz
@@ -216,6 +219,13 @@ proc lit::size::response {d f} {
         nf_db [expr {10 * log10($total / $src)}] \
         gm_total [cabs $gmt] share [cabs $share] zin $zin \
         noise [dict map {k v} $noise {expr {$v / $src}}]]
+}
+
+# one-port of tank spiral 1 or 2 from its hot end, the other end on AC ground
+proc lit::size::spiral_z {d n w} {
+    variable pi
+    foreach key {l r cs cox rsub} { set $key [dict get $d ${key}$n] }
+    return [lit::spiral::impedance $l $r $cs $cox $rsub [expr {$w / (2 * $pi)}]]
 }
 
 # frequency sweep: the gain peak and the band figures
@@ -257,7 +267,6 @@ proc lit::size::corner_model {sizes corner} {
     set mim [mim_model [dict get $settings cap]]
     set f0 [lit::spec get f0]
     set w0 [expr {2 * $pi * $f0}]
-    set spiral [lit::spec get placeholder spiral]
 
     set i1 [expr {[dict get $sizes i1] * $s}]
     set i2 [expr {[dict get $sizes i2] * $s}]
@@ -271,11 +280,14 @@ proc lit::size::corner_model {sizes corner} {
         lassign [dict get $sizes mim $name] w n
         dict set cap $name [expr {$n * [mim_c $mim $w $w]}]
     }
-    set q [dict get $spiral q]
-    set cnh [dict get $spiral c_per_nh]
-    set l1 [dict get $sizes l1]
-    set l2 [dict get $sizes l2]
-    return [dict create choices $choices temp [dict get $settings temp] spread $s i1 $i1 i2 $i2 \
+    set tanks {}
+    foreach n {1 2} {
+        set m [lit::spiral::model [dict get $sizes spiral$n] $f0 [dict get $settings res] [dict get $settings temp]]
+        dict set tanks l$n [dict get $m l]
+        dict set tanks r$n [dict get $m rac]
+        foreach key {cs cox rsub} { dict set tanks $key$n [dict get $m $key] }
+    }
+    return [dict create {*}$tanks choices $choices temp [dict get $settings temp] spread $s i1 $i1 i2 $i2 \
         gm1 [dict get $m1 gm] sid1 [dict get $m1 sid2] gm2 [dict get $m2 gm] sid2 [dict get $m2 sid2] \
         gmid1 [dict get $m1 gmid] gmid2 [dict get $m2 gmid] \
         ct [expr {[dict get $m1 cgg] + [dict get $cap cex]}] cb [dict get $cap cb] \
@@ -285,10 +297,8 @@ proc lit::size::corner_model {sizes corner} {
         cp_in [expr {[lit::spec get pad rf_in] + [lit::spec get routing rf_in]}] \
         cp_src [expr {[lit::spec get pad rf_src] + [lit::spec get routing rf_src]}] \
         rg [dict get $choices rg] \
-        l1 $l1 r_l1 [expr {$w0 * $l1 / $q}] \
-        cx [expr {[dict get $cap c1] + [dict get $m1 cdd] + [dict get $m2 cgg] + $cnh * $l1 * 1e9 / 2}] \
-        l2 $l2 r_l2 [expr {$w0 * $l2 / $q}] \
-        co [expr {[dict get $cap c2] + [lit::spec get load] + [dict get $m2 cdd] + $cnh * $l2 * 1e9 / 2}]]
+        cx [expr {[dict get $cap c1] + [dict get $m1 cdd] + [dict get $m2 cgg]}] \
+        co [expr {[dict get $cap c2] + [lit::spec get load] + [dict get $m2 cdd]}]]
 }
 
 # Ls for a match at f0 (Re Zin = 50 ohm with Lg tuning out the rest); returns {ls lg}
@@ -347,17 +357,55 @@ proc lit::size::w0 {} {
     return [expr {2 * $pi * [lit::spec get f0]}]
 }
 
-# tank inductor whose MIM share of the resonance capacitance is 'share' at f0. Half of the
-# spiral's own capacitance sits at its hot end, the other half on the supply or ground end.
-proc lit::size::tank_l {cpar share} {
-    set cnh [lit::spec get placeholder spiral c_per_nh]
+# the spiral of best Q at f0 over the layer sets of the choices, for an inductance rounded to a
+# grid of 0.25 %, so that candidates of nearly the same tank share one design
+proc lit::size::spiral {layersets target} {
+    variable spirals
+    set grid [expr {exp(round(log($target) / 0.0025) * 0.0025)}]
+    set key [list $layersets [format %.6g $grid]]
+    if {[dict exists $spirals $key]} { return [dict get $spirals $key] }
+    set best {}
+    set reasons {}
+    foreach layers $layersets {
+        if {[catch {lit::spiral::design $grid $layers [lit::spec get f0]} g]} {
+            if {![string match "spiral: no *" $g]} { error $g }
+            lappend reasons $g
+            continue
+        }
+        if {$best eq {} || [dict get $g model q] > [dict get $best model q]} { set best $g }
+    }
+    if {$best eq {}} { error "tank: [join $reasons {; }]" }
+    dict set spirals $key $best
+    return $best
+}
+
+# capacitance of a spiral at its hot end at f0: the underpass across the winding, and the hot
+# end's half of the oxide in series with the substrate resistance, as its parallel equivalent
+proc lit::size::hot_capacitance {model} {
     set w0 [w0]
-    # cnh L^2 / 2e-9 + cpar L - (1 - share) / w0^2 = 0, with L in H
-    set a [expr {$cnh / 2e-9}]
-    set b $cpar
-    set cc [expr {-(1 - $share) / ($w0 * $w0)}]
-    if {$a == 0} { return [expr {-$cc / $b}] }
-    return [expr {(-$b + sqrt($b * $b - 4 * $a * $cc)) / (2 * $a)}]
+    set c [expr {[dict get $model cox] / 2}]
+    set rc [expr {$w0 * [dict get $model rsub] * $c}]
+    return [expr {[dict get $model cs] + $c / (1 + $rc * $rc)}]
+}
+
+# the tank spiral whose MIM capacitor is 'share' of the resonance capacitance at f0, after the
+# device capacitance and the spiral's own; returns {spiral mim}. The winding resonates as its
+# parallel equivalent L (1 + 1 / Q^2), which at a Q of 3 to 6 is 3 to 11 % above L.
+proc lit::size::tank {cpar share layersets} {
+    set w0 [w0]
+    set chot 0.0
+    set stretch 1.0
+    set previous {}
+    for {set k 0} {$k < 10} {incr k} {
+        set sp [spiral $layersets [expr {(1 - $share) / ($w0 * $w0 * ($cpar + $chot) * $stretch)}]]
+        set m [dict get $sp model]
+        set chot [hot_capacitance $m]
+        set stretch [expr {1 + pow([dict get $m rac] / ($w0 * [dict get $m l]), 2)}]
+        if {$sp eq $previous} break
+        set previous $sp
+    }
+    set lp [expr {[dict get $sp model l] * $stretch}]
+    return [list $sp [expr {1 / ($w0 * $w0 * $lp) - $cpar - $chot}]]
 }
 
 # the worst-corner current budget: typical branch current I for M1 and for M2
@@ -398,16 +446,14 @@ proc lit::size::candidate {choices i gmid1 gain_i} {
         error "p1db: M1 alone has [format %.3g [expr {[dict get $m1 cgg] * 1e15}]] fF of Cgg, more than the Ct of [format %.3g [expr {$ct * 1e15}]] fF that the current gain allows"
     }
     set share [dict get $choices mim_share]
-    set cnh [lit::spec get placeholder spiral c_per_nh]
+    set layersets [dict get $choices spiral_layers]
     set cxpar [expr {[dict get $m1 cdd] + [dict get $m2 cgg]}]
-    set l1 [tank_l $cxpar $share]
+    lassign [tank $cxpar $share $layersets] spiral1 c1
     set copar [expr {[lit::spec get load] + [dict get $m2 cdd]}]
-    set l2 [tank_l $copar $share]
-    set w0 [w0]
-    set c1 [expr {1 / ($w0 * $w0 * $l1) - $cxpar - $cnh * $l1 * 1e9 / 2}]
-    set c2 [expr {1 / ($w0 * $w0 * $l2) - $copar - $cnh * $l2 * 1e9 / 2}]
+    lassign [tank $copar $share $layersets] spiral2 c2
     set mim [mim_model typical]
-    set sizes [dict create choices $choices i1 $i i2 $i nf1 $nf1 w1 $w1 nf2 $nf2 w2 $w2 l1 $l1 l2 $l2 \
+    set sizes [dict create choices $choices i1 $i i2 $i nf1 $nf1 w1 $w1 nf2 $nf2 w2 $w2 \
+        spiral1 $spiral1 spiral2 $spiral2 l1 [dict get $spiral1 model l] l2 [dict get $spiral2 model l] \
         lg 1e-9 ls 1e-9 mim [dict create \
             cex [mim_units $mim $cex] cb [mim_units $mim [expr {[dict get $choices cb_ratio] * $ct}]] \
             c1 [mim_units $mim $c1] c2 [mim_units $mim $c2] cg2 [mim_units $mim [dict get $choices cg2]]]]
@@ -579,6 +625,7 @@ proc lit::size::run {args} {
         }
     }
     set tables [file normalize [dict get $options -tables]]
+    variable spirals {}
     set ch [merge_choices [dict get $options -choices]]
     check_tables $ch
 
@@ -681,7 +728,7 @@ proc lit::size::select {ch i signoff} {
         }
     }
     if {$best eq {}} {
-        error "lit::size: no M1 bias holds the input match and the p1db bound ([join $reasons {; }])"
+        error "lit::size: no gm/ID of M1 from [lindex [dict get $ch gmid_in] 0] to [lindex [dict get $ch gmid_in] end] gives a design ([join $reasons {; }])"
     }
     return $best
 }
@@ -803,21 +850,33 @@ proc lit::size::write {path sizes predictions} {
     lappend lines "\}" ""
     set pi 3.141592653589793
     set f0 [lit::spec get f0]
-    set q [lit::spec get placeholder spiral q]
     set iref [expr {[dict get $sizes i2] / [dict get $ch k] / $ncap}]
     lappend lines "set operating \{"
     foreach {key value} [list i_m1 [dict get $sizes i1] i_m2 [dict get $sizes i2] i_ref $iref \
             ref_w [dict get $ch ref_w] ref_l [dict get $ch ref_l] \
-            l1 [dict get $sizes l1] q1 $q l2 [dict get $sizes l2] q2 $q \
             lg [dict get $sizes lg] ls [dict get $sizes ls]] {
         lappend lines "    [format %-9s $key] [fmt $value]"
     }
     lappend lines "\}" ""
-    lappend lines "# spirals from the placeholder model (Q = $q, [fmt [expr {[lit::spec get placeholder spiral c_per_nh] * 1e15}]] fF per nH)"
-    lappend lines "set passives \{"
-    foreach {name l} [list l1 [dict get $sizes l1] l2 [dict get $sizes l2]] {
-        lappend lines "    $name {l [fmt $l] r [fmt [expr {2 * $pi * $f0 * $l / $q}]]}"
+    lappend lines "# tank spirals from lit::spiral: geometry in um, the winding's L, the underpass capacitance cs,"
+    lappend lines "# the oxide cox, the substrate resistance rsub, and the resistance at f0 and at DC for every corner"
+    lappend lines "set spirals \{"
+    foreach n {1 2} {
+        set g [dict get $sizes spiral$n]
+        set m [dict get $g model]
+        set r {}
+        set rdc {}
+        dict for {corner settings} [lit::spec get corners] {
+            set mc [lit::spiral::model $g $f0 [dict get $settings res] [dict get $settings temp]]
+            lappend r $corner [fmt [dict get $mc rac]]
+            lappend rdc $corner [fmt [dict get $mc rdc]]
+        }
+        lappend lines "    l$n {layers [list [dict get $g layers]] w [dict get $g w] s [dict get $g s] d [dict get $g d] nr_r [dict get $g turns] l [fmt [dict get $m l]] cs [fmt [dict get $m cs]] cox [fmt [dict get $m cox]] rsub [fmt [dict get $m rsub]] q [format %.3f [dict get $m q]]"
+        lappend lines "        r {$r}"
+        lappend lines "        rdc {$rdc}}"
     }
+    lappend lines "\}" ""
+    lappend lines "set passives \{"
     foreach {name key qname} {lg lg lg ls ls ls} {
         set l [dict get $sizes $key]
         lappend lines "    $name {l [fmt $l] r [fmt [expr {2 * $pi * $f0 * $l / [lit::spec get package $qname q]}]]}"

@@ -10,6 +10,7 @@ namespace eval lit::spec {
         current {A 1 mA 1e-3 uA 1e-6}
         capacitance {pF 1e-12 fF 1e-15}
         temperature {C 1}
+        length {um 1e-6 mm 1e-3}
     }
     variable limit_units {dB dBm mA % V GHz ps}
     variable processes {tt ss ff sf fs}
@@ -17,7 +18,7 @@ namespace eval lit::spec {
     variable roles {signoff characterisation crossing}
     variable required {kit topology band centre supply current load temperature
         {package lg} {package ls} {pad rf_in} {pad rf_src} {routing rf_in} {routing rf_src}
-        {placeholder reference} {placeholder spiral}}
+        {placeholder reference} {spiral outer} {spiral hole} {spiral srf} {spiral substrate} {spiral via_tc}}
 }
 
 proc lit::spec::number {where value} {
@@ -167,6 +168,47 @@ proc lit::spec::kw_routing {specvar args} {
     pin_capacitance routing 1000 spec {*}$args
 }
 
+# spiral search bounds, and the values the kit does not give, each with its source
+proc lit::spec::kw_spiral {specvar args} {
+    upvar 1 $specvar spec
+    set key [lindex $args 0]
+    set settings [lrange $args 1 end]
+    once [list spiral $key]
+    switch -- $key {
+        outer {
+            arity "spiral outer" $settings 2 "VALUE UNIT"
+            set d [quantity "spiral outer" {*}$settings length]
+            range "spiral outer" [expr {$d * 1e6}] 20 2000 um
+            dict set spec spiral outer $d
+        }
+        hole {
+            arity "spiral hole" $settings 1 "RATIO"
+            dict set spec spiral hole [range "spiral hole" [number "spiral hole" [lindex $settings 0]] 0.05 0.9]
+        }
+        srf {
+            arity "spiral srf" $settings 1 "MULTIPLE"
+            dict set spec spiral srf [range "spiral srf" [number "spiral srf" [lindex $settings 0]] 1 10]
+        }
+        substrate {
+            arity "spiral substrate" $settings 4 "VALUE S/um2 source TEXT"
+            lassign $settings value unit k text
+            if {$unit ne "S/um2"} { error "spiral substrate: unit '$unit' is not S/um2" }
+            if {$k ne "source" || [string trim $text] eq ""} { error "spiral substrate: the value needs its source" }
+            range "spiral substrate" [number "spiral substrate" $value] 1e-10 1e-4 S/um2
+            dict set spec spiral substrate [expr {double($value)}]
+            dict set spec spiral substrate_source $text
+        }
+        via_tc {
+            arity "spiral via_tc" $settings 3 "VALUE source TEXT"
+            lassign $settings value k text
+            if {$k ne "source" || [string trim $text] eq ""} { error "spiral via_tc: the value needs its source" }
+            dict set spec spiral via_tc [range "spiral via_tc" [number "spiral via_tc" $value] -0.01 0.01]
+            dict set spec spiral via_tc_source $text
+        }
+        default { error "spiral: unknown key '$key' (outer, hole, srf, substrate or via_tc)" }
+    }
+}
+
 proc lit::spec::kw_placeholder {specvar args} {
     upvar 1 $specvar spec
     set part [lindex $args 0]
@@ -186,16 +228,7 @@ proc lit::spec::kw_placeholder {specvar args} {
             range "placeholder reference core" [expr {$i * 1e6}] 0 2000 uA
             dict set spec placeholder reference [dict create tc $tc high $high low $low core $i]
         }
-        spiral {
-            arity "placeholder spiral" $settings 5 "q VALUE c_per_nh VALUE UNIT"
-            lassign $settings k1 q k2 c unit
-            if {[list $k1 $k2] ne {q c_per_nh}} { error "placeholder spiral: expected 'q VALUE c_per_nh VALUE UNIT'" }
-            range "placeholder spiral q" [number "placeholder spiral q" $q] 1 50
-            set cnh [quantity "placeholder spiral c_per_nh" $c $unit capacitance]
-            range "placeholder spiral c_per_nh" [expr {$cnh * 1e15}] 0 200 fF
-            dict set spec placeholder spiral [dict create q $q c_per_nh $cnh]
-        }
-        default { error "placeholder: unknown part '$part' (reference or spiral)" }
+        default { error "placeholder: unknown part '$part' (reference)" }
     }
 }
 
@@ -279,7 +312,7 @@ proc lit::spec::parse {text {source specification}} {
         foreach command [$interp eval {info commands}] {
             if {$command ni {if expr set list}} { catch {$interp hide $command} }
         }
-        foreach keyword {kit topology band centre supply current load temperature package pad routing placeholder corner limit} {
+        foreach keyword {kit topology band centre supply current load temperature package pad routing placeholder spiral corner limit} {
             $interp alias $keyword lit::spec::collect $keyword
         }
         variable collecting {}

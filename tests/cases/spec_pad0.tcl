@@ -19,11 +19,18 @@ pad rf_src 0 fF
 routing rf_in 50 fF
 routing rf_src 30 fF
 
-# stand-ins until the bias cell and the spirals exist: the reference current follows
-# T / R(T) with this resistor temperature coefficient and corner factors, and each spiral
-# has this Q and self-capacitance per nH
+# stand-in until the bias cell exists: the reference current follows T / R(T) with this
+# resistor temperature coefficient and corner factors
 placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 100 uA
-placeholder spiral q 8 c_per_nh 20 fF
+
+# spiral inductors: the largest outer size, the least inner hole as a share of it, and the
+# least self-resonance as a multiple of the centre frequency
+spiral outer 350 um
+spiral hole 0.3
+spiral srf 2
+# values that the kit's files do not give
+spiral substrate 1e-7 S/um2 source {assumed by this project: the order of the substrate conductance per area of published physical spiral models for lightly doped CMOS substrates; the kit gives none, and doc/spirals.md shows Q at half and twice this value}
+spiral via_tc 0 source {assumed by this project: neither the kit's LEF nor its models give a temperature coefficient for via3 or via4}
 
 # signed-off corners
 corner tt process tt vdd 1.20 temp 27 res typical cap typical role signoff

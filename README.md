@@ -23,11 +23,14 @@ package require litlna
 lit::spec load specs/ism24.tcl
 lit::gmid build -device nfet_01v8 -corners {tt ss ff sf fs} -workers 2
 lit::gmid lookup -device nfet_01v8 -corner tt -l 0.15 -vds 0.6 -gmid 10 -quantity ft
+lit::spiral -L 6n -layers {met4 met5} -report q
 lit::size -topology folded -f0 2.44e9 -vdd 1.2 -idd 6e-3
 lit::netlist -out build/netlist/lna_amp.spice
 ```
 
 `lit::gmid build` runs one ngspice process per corner, each in its own folder under `build/gmid/run`, and writes `build/gmid/DEVICE_CORNER.tsv`. A table holds id, gm, gds, cgg, cgs, cgd, cdd, vth and the drain noise current density (A/sqrt(Hz) at 1 GHz) of a reference device of 10 fingers of 1 um, for VGS from 0 to 1.8 V in 10 mV steps, VDS of 0.3, 0.6, 0.9 and 1.2 V and L of 0.15, 0.18, 0.25, 0.35 and 0.5 um (lengths under the device's minimum are left out). Values are magnitudes, and cgs, cgd and cdd are the ones that ngspice's BSIM4 reports. A lookup interpolates along the falling branch of gm/ID at a length of the table, linearly between the two nearest VDS values, and refuses anything outside the table.
+
+`lit::spiral` gives the square spiral of best Q at f0 for an inductance, in met5 alone or in met4 and met5 in parallel, within the specification's bounds on outer size, inner hole and self-resonance, with its stated model (L, R at DC and at f0 at each corner, capacitance to substrate, Q and self-resonance). Every kit value comes from the kit's files. The sizer builds both tanks from it, and [doc/spirals.md](doc/spirals.md) gives the model, a hand check and the study of met5 against met4+met5.
 
 ## Sign-off
 
@@ -44,5 +47,6 @@ Sign-off needs the `signoff` command of this machine, which judges the build aga
 | `schematic` | the committed schematic of `lna_amp`, as `lit::netlist` writes it |
 | `benches` | ngspice decks and their runners |
 | `signoff` | sign-off configuration, the locked limits and the pending list |
+| `models` | `inductor.spice`, the spiral subcircuit that every bench deck instantiates |
 | `doc` | design notes and the design review |
 | `tests` | tcltest unit tests, with own inputs in `tests/cases` |
