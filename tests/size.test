@@ -199,6 +199,14 @@ test size-4.9 {a band whose tanks no spiral within the bound can make is refused
     list [string match "lit::size: no gm/ID of M1 from 5 to 16 gives a design (*" $m] [llength $causes]
 } -result {1 12}
 
+test size-4.10 {a load that leaves the output tank too little gain is refused, naming the row and the corner} -body {
+    set saved $lit::spec::current
+    try {
+        lit::spec load [file join $::root tests cases refused_load1000.tcl]
+        lit::size -topology folded -tables $tables -out [file join [scratch] lna.tcl]
+    } finally { set lit::spec::current $saved }
+} -returnCodes error -match regexp -result {^ac\.gain_db: predicted 1[0-4]\.[0-9]+ dB at corner ss, past the limit of 15$}
+
 test size-5.1 {the model's pin capacitances are pad plus routing, each at its own pin} -body {
     set saved $lit::spec::current
     try {

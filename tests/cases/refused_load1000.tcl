@@ -1,4 +1,4 @@
-# Default specification with a 1 pF mixer load in place of 150 fF
+# Default specification with a 1 pF mixer load in place of 150 fF; the output tank then gives too little gain, and the sizer must refuse it
 kit sky130
 topology folded
 
