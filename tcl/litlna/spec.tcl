@@ -181,32 +181,33 @@ proc lit::spec::kw_spiral {specvar args} {
             range "spiral outer" [expr {$d * 1e6}] 20 2000 um
             dict set spec spiral outer $d
         }
-        hole {
-            arity "spiral hole" $settings 1 "RATIO"
-            dict set spec spiral hole [range "spiral hole" [number "spiral hole" [lindex $settings 0]] 0.05 0.9]
-        }
-        srf {
-            arity "spiral srf" $settings 1 "MULTIPLE"
-            dict set spec spiral srf [range "spiral srf" [number "spiral srf" [lindex $settings 0]] 1 10]
-        }
+        hole { plain_spiral spec hole RATIO 0.05 0.9 $settings }
+        srf { plain_spiral spec srf MULTIPLE 1 10 $settings }
         substrate {
-            arity "spiral substrate" $settings 4 "VALUE S/um2 source TEXT"
-            lassign $settings value unit k text
-            if {$unit ne "S/um2"} { error "spiral substrate: unit '$unit' is not S/um2" }
-            if {$k ne "source" || [string trim $text] eq ""} { error "spiral substrate: the value needs its source" }
-            range "spiral substrate" [number "spiral substrate" $value] 1e-10 1e-4 S/um2
-            dict set spec spiral substrate [expr {double($value)}]
-            dict set spec spiral substrate_source $text
+            if {[lindex $settings 1] ne "S/um2"} { error "spiral substrate: unit '[lindex $settings 1]' is not S/um2" }
+            sourced_spiral spec substrate 1e-10 1e-4 [lreplace $settings 1 1]
         }
-        via_tc {
-            arity "spiral via_tc" $settings 3 "VALUE source TEXT"
-            lassign $settings value k text
-            if {$k ne "source" || [string trim $text] eq ""} { error "spiral via_tc: the value needs its source" }
-            dict set spec spiral via_tc [range "spiral via_tc" [number "spiral via_tc" $value] -0.01 0.01]
-            dict set spec spiral via_tc_source $text
-        }
+        via_tc { sourced_spiral spec via_tc -0.01 0.01 $settings }
         default { error "spiral: unknown key '$key' (outer, hole, srf, substrate or via_tc)" }
     }
+}
+
+# a bare number held to a range
+proc lit::spec::plain_spiral {specvar key usage low high settings} {
+    upvar 1 $specvar spec
+    arity "spiral $key" $settings 1 $usage
+    dict set spec spiral $key [range "spiral $key" [number "spiral $key" [lindex $settings 0]] $low $high]
+}
+
+# a number that the kit does not give, held to a range and stated with its source
+proc lit::spec::sourced_spiral {specvar key low high settings} {
+    upvar 1 $specvar spec
+    if {[llength $settings] != 3 || [lindex $settings 1] ne "source" || [string trim [lindex $settings 2]] eq ""} {
+        error "spiral $key: the value needs its source"
+    }
+    lassign $settings value - text
+    dict set spec spiral $key [expr {double([range "spiral $key" [number "spiral $key" $value] $low $high])}]
+    dict set spec spiral ${key}_source $text
 }
 
 proc lit::spec::kw_placeholder {specvar args} {
