@@ -21,8 +21,8 @@ xmr vbn vbn vss vss sky130_fd_pr__nfet_01v8 W={REFW} L={REFL} nf=1
 xdut rf_in rf_src rf_out x vg1 vbn vctl vdd vss lna_amp
 
 * the sizer's spirals, package parts with their loss, pads and load
-xl1 x vdd vss inductor w={W1} s={S1} d={D1} nr_r={N1} l={LT1} r={RT1} rdc={RDC1} cs={CS1} cox={COX1} rsub={RSUB1}
-xl2 rf_out vss vss inductor w={W2} s={S2} d={D2} nr_r={N2} l={LT2} r={RT2} rdc={RDC2} cs={CS2} cox={COX2} rsub={RSUB2}
+xl1 x vdd vss inductor w={W1} s={S1} d={D1} nr_r={N1} ind={LT1} r={RT1} rdc={RDC1} cs={CS1} cox={COX1} rsub={RSUB1}
+xl2 rf_out vss vss inductor w={W2} s={S2} d={D2} nr_r={N2} ind={LT2} r={RT2} rdc={RDC2} cs={CS2} cox={COX2} rsub={RSUB2}
 lls rf_src s1 {LS}
 rls s1 vss {RLS}
 cps rf_src vss {CPSRC}

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Sizing and schematic of a specification: tclsh flow/size.tcl [-spec FILE] [-build DIR] [-allowance FILE]
-# writes DIR/size/lna.tcl and DIR/netlist/lna_amp.spice from the tables in DIR/gmid
+# writes DIR/size/lna.tcl, DIR/netlist/lna_amp.spice and DIR/netlist/lna.spice from the tables in DIR/gmid
 source [file join [file dirname [info script]] common.tcl]
 
 flow::main {
@@ -9,16 +9,17 @@ flow::main {
     set build [dict get $options -build]
     set sizing [file join $build size lna.tcl]
     set netlist [file join $build netlist lna_amp.spice]
+    set top [file join $build netlist lna.spice]
 
     # no output is left from a failed run
-    file delete -force $sizing $netlist
+    file delete -force $sizing $netlist $top
     try {
         lit::spec load [dict get $options -spec]
         set result [lit::size -topology [lit::spec get topology] -f0 [lit::spec get f0] -vdd [lit::spec get vdd] \
             -idd [lit::spec get idd_max] -tables [file join $build gmid] -out $sizing -allowance [dict get $options -allowance]]
-        lit::netlist -sizing $sizing -out $netlist
+        lit::netlist -sizing $sizing -out $netlist -top $top
     } on error {message options} {
-        file delete -force $sizing $netlist
+        file delete -force $sizing $netlist $top
         return -options $options $message
     }
     foreach miss [dict get $result misses] { puts "predicted miss: $miss" }
@@ -27,5 +28,5 @@ flow::main {
             [expr {[dict get $p f0] / 1e9}] [dict get $p gain_db] [dict get $p s11_max_db] [dict get $p nf_max_db] \
             [expr {[dict get $p idd] * 1e3}]]
     }
-    puts "wrote $sizing and $netlist"
+    puts "wrote $sizing, $netlist and $top"
 }

@@ -18,6 +18,8 @@ namespace eval lit::amp {
         RG   {kind res pins {vg1 g1 vss}}
     }
     variable ports {rf_in rf_src rf_out x vg1 vbn vctl vdd vss}
+    # lna until lna_bias exists: the gate-bias line vg1 and the reference vbn come from the bench
+    variable lna_ports {rf_in rf_src rf_out vg1 vbn vctl vdd vss}
     variable operating_keys {i_m1 i_m2 i_ref ref_w ref_l lg ls}
     variable spiral_keys {layers w s d nr_r l cs cox rsub q r rdc}
     variable mos_models {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
@@ -200,6 +202,36 @@ proc lit::amp::spice {data {source {}}} {
         }
     }
     lappend lines ".ends lna_amp"
+    return "[join $lines \n]\n"
+}
+
+# SPICE subcircuit of lna: lna_amp with its two tank spirals as the inductor model of
+# models/inductor.spice. The spirals' resistance at f0 and at DC follows the corner, so it is a
+# parameter of the subcircuit (rt1, rdc1, rt2, rdc2) with the sizing's typical values as defaults;
+# the bench runner passes the corner's values.
+proc lit::amp::spice_lna {data {source {}}} {
+    variable lna_ports
+    set lines [list "* lna schematic: lna_amp with the tank spirals, written by lit::netlist from $source; do not edit"]
+    set params {}
+    foreach n {1 2} {
+        set sp [dict get $data spirals l$n]
+        foreach {key name} {r rt rdc rdc} {
+            if {![dict exists $sp $key tt]} { error "the sizing has no $key of spiral l$n at corner tt" }
+            lappend params $name$n=[fmt [dict get $sp $key tt]]
+        }
+    }
+    lappend lines ".subckt lna [join $lna_ports] [join $params]"
+    lappend lines "xamp rf_in rf_src rf_out x vg1 vbn vctl vdd vss lna_amp"
+    # L1 from x to vdd, L2 from rf_out to vss; both substrate ends on vss
+    foreach n {1 2} pins {{x vdd vss} {rf_out vss vss}} {
+        set sp [dict get $data spirals l$n]
+        set geometry {}
+        foreach key {w s d nr_r l cs cox rsub} name {w s d nr_r ind cs cox rsub} {
+            lappend geometry $name=[fmt [dict get $sp $key]]
+        }
+        lappend lines "xl$n [join $pins] inductor [join $geometry] r={rt$n} rdc={rdc$n}"
+    }
+    lappend lines ".ends lna"
     return "[join $lines \n]\n"
 }
 

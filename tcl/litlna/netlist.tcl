@@ -1,16 +1,23 @@
 # lit::netlist: the schematic of every drawn cell from the sizing file
 
+# -out names lna_amp's schematic and -top the schematic of lna (lna_amp with its spirals); -top
+# defaults to lna.spice beside -out
 proc lit::netlist {args} {
-    set options [dict merge {-sizing build/size/lna.tcl -out build/lna.spice} $args]
+    set options [dict merge {-sizing build/size/lna.tcl -out build/lna_amp.spice} $args]
     foreach key [dict keys $options] {
-        if {$key ni {-sizing -out}} { error "lit::netlist: unknown option '$key'" }
+        if {$key ni {-sizing -out -top}} { error "lit::netlist: unknown option '$key'" }
     }
     set sizing [dict get $options -sizing]
     set data [lit::amp::load $sizing]
     set out [dict get $options -out]
-    file mkdir [file dirname $out]
-    set fh [open $out w]
-    puts -nonewline $fh [lit::amp::spice $data $sizing]
-    close $fh
+    set top [expr {[dict exists $options -top] ? [dict get $options -top] : [file join [file dirname $out] lna.spice]}]
+    set texts [list $out [lit::amp::spice $data $sizing] $top [lit::amp::spice_lna $data $sizing]]
+    foreach {path text} $texts {
+        file mkdir [file dirname $path]
+        set fh [open $path.part w]
+        puts -nonewline $fh $text
+        close $fh
+    }
+    foreach {path text} $texts { file rename -force $path.part $path }
     return $out
 }

@@ -73,14 +73,18 @@ proc lit::size::cap {w cval} { cinv [jw $w $cval] }
 
 # reference current against tt: T / R(T), with the resistor's corner factor
 proc lit::size::spread {corner} {
-    set ref [lit::spec get placeholder reference]
     set settings [lit::spec get corners $corner]
-    set t [dict get $settings temp]
-    set factor [dict get {typical 1.0} typical]
-    switch [dict get $settings res] {
+    return [spread_at [dict get $settings res] [dict get $settings temp]]
+}
+
+# the same at a resistor corner (typical, high or low) and a temperature in C
+proc lit::size::spread_at {res t} {
+    set ref [lit::spec get placeholder reference]
+    switch $res {
         high { set factor [dict get $ref high] }
         low { set factor [dict get $ref low] }
-        default { set factor 1.0 }
+        typical { set factor 1.0 }
+        default { error "the resistor corner '$res' is not typical, high or low" }
     }
     set tc [dict get $ref tc]
     return [expr {(($t + 273.15) / 300.15) / ($factor * (1 + $tc * ($t - 27)))}]

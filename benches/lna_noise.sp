@@ -1,0 +1,56 @@
+* noise bench of lna, filled in by the bench runner for one corner. The source resistor's dtemp is
+* written as a number for the corner's temperature, because ngspice 45 gives a resistor no noise
+* when dtemp is an expression of temper. Three runs: at 2.44 GHz with the source at 290 K (the
+* .noise NF, the source's own noise temperature and the cold output noise), at 2.44 GHz with the
+* source at {THOT} K (the hot output noise), and over the band at 290 K.
+.include {HEADER}
+{NETLIST}
+.include {FIXTURE}
+
+vs src vss dc 0 ac 1
+rs src p 50 dtemp={DTEMP}
+
+.control
+* 4 k T0 R of the 50 ohm source at T0 = 290 K
+let kt0r4 = 4 * 1.380649e-23 * 290 * 50
+noise v(rf_out) vs lin 1 2.44g 2.44g 1
+let n_cold = onoise_spectrum^2
+let a2 = (onoise_spectrum / inoise_spectrum)^2
+let t_cold = onoise_rs^2 / (a2 * 4 * 1.380649e-23 * 50)
+let nf_mid = 10 * log10(inoise_spectrum^2 / kt0r4)
+* string variables outlive the switch to the next run's plot
+set nf_mid = "$&nf_mid"
+set n_cold = "$&n_cold"
+set t_cold = "$&t_cold"
+alter rs dtemp = {DTEMPHOT}
+noise v(rf_out) vs lin 1 2.44g 2.44g 1
+let n_hot = onoise_spectrum^2
+let a2h = (onoise_spectrum / inoise_spectrum)^2
+let t_hot = onoise_rs^2 / (a2h * 4 * 1.380649e-23 * 50)
+set n_hot = "$&n_hot"
+set t_hot = "$&t_hot"
+alter rs dtemp = {DTEMP}
+noise v(rf_out) vs lin {NNOISE} 2.40g 2.48g
+* the two single-point runs made noise1 and noise2; the band run's spectra are noise3 (noise4 holds
+* its integrated noise), and the runner checks the count of points
+setplot noise3
+let nf = 10 * log10(inoise_spectrum^2 / kt0r4)
+let f = real(frequency)
+let n = length(nf)
+echo BEGIN FIGURES
+echo nf_noise_mid_db = $nf_mid
+echo n_cold = $n_cold
+echo t_source_k = $t_cold
+echo n_hot = $n_hot
+echo t_hot_k = $t_hot
+let k = 0
+while k < n
+  let a = f[k]
+  let b = nf[k]
+  echo noise_f_hz = $&a
+  echo nf_db = $&b
+  let k = k + 1
+end
+echo END FIGURES
+.endc
+.end

@@ -1,0 +1,441 @@
+# lit::bench: the one bench runner of the project. A deck template per bench under benches/ is
+# filled for one corner with numbers only, each deck runs in its own folder with one ngspice
+# thread, and the figures that a deck prints are worked into the "name = number" lines that
+# signoff judges. signoff calls it through benches/run.tcl as a command bench; `lit::bench` runs
+# the same decks in the long form over corners and mismatch samples.
+
+namespace eval lit::bench {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    # the decks of each bench, with the figures that each prints once and those that it prints
+    # once for every point of a sweep (series, in the sweep's order)
+    variable decks {
+        op    {lna_op {once {} series {vctl_v idd_step_ma}}}
+        sp    {lna_sp1 {once {} series {sp_f_hz s11_db}}
+               lna_sp2 {once {} series {sp2_f_hz s12_db s11_2port_db}}}
+        ac    {lna_ac {once {gain_db} series {ac_f_hz ac_gain_db}}}
+        noise {lna_noise {once {nf_noise_mid_db n_cold t_source_k n_hot t_hot_k} series {noise_f_hz nf_db}}}
+    }
+    # points of each form: S-parameters and noise over 2.40 to 2.48 GHz, AC over ac_span, and
+    # vctl steps over the gain-control span; the short form is signoff's
+    variable forms {
+        short {NSP 9 NNOISE 5 NAC 181 NSTEP 8}
+        long  {NSP 33 NNOISE 17 NAC 901 NSTEP 29}
+    }
+    variable ac_span {2.0e9 2.9e9}
+    variable band {2.40e9 2.48e9}
+    variable f_mid 2.44e9
+    # the noise figure's reference temperature, the hot source of the second method, and how far
+    # the source resistor's own noise temperature may be from the one written
+    variable t0 290.0
+    variable t_hot 2900.0
+    variable t_tolerance 0.5
+    variable boltzmann 1.380649e-23
+    variable rescap_files {typical nom high high low low}
+}
+
+# replace every {NAME} in a template; a placeholder left without a value is an error
+proc lit::bench::fill {template values} {
+    set map {}
+    dict for {key value} $values { lappend map "{$key}" $value }
+    set text [string map $map $template]
+    if {[regexp {\{([A-Z][A-Z0-9_]*)\}} $text -> missing]} {
+        error "deck placeholder {$missing} has no value"
+    }
+    return $text
+}
+
+# figures between a deck's BEGIN FIGURES and END FIGURES lines. Each line there is NAME = NUMBER
+# of a figure of the deck: those of 'once' exactly once, those of 'series' once a point, all the
+# series the same length. Returns a dict: a value for each 'once', a list for each series.
+proc lit::bench::parse {text once series} {
+    set inside 0
+    set seen 0
+    set result [dict create]
+    foreach name $series { dict set result $name {} }
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "BEGIN FIGURES"} {
+            if {$seen} { error "BEGIN FIGURES is printed twice" }
+            set inside 1
+            set seen 1
+            continue
+        }
+        if {$line eq "END FIGURES"} {
+            if {!$inside} { error "END FIGURES without BEGIN FIGURES" }
+            set inside 0
+            set seen 2
+            continue
+        }
+        if {!$inside || $line eq ""} continue
+        if {![regexp {^([a-z_0-9]+)\s*=\s*(\S+)$} $line -> name value]
+            || ![string is double -strict $value]} {
+            error "unparsed line in the figures: '$line'"
+        }
+        if {$name in $series} {
+            dict lappend result $name $value
+        } elseif {$name in $once} {
+            if {[dict exists $result $name]} { error "figure $name is printed twice" }
+            dict set result $name $value
+        } else {
+            error "figure $name is not one that the deck prints"
+        }
+    }
+    if {$seen == 0} { error "the figures are missing (no BEGIN FIGURES)" }
+    if {$seen == 1} { error "the figures end early (no END FIGURES)" }
+    foreach name $once {
+        if {![dict exists $result $name]} { error "figure $name is missing" }
+    }
+    set length {}
+    foreach name $series {
+        set n [llength [dict get $result $name]]
+        if {$n == 0} { error "figure $name is missing" }
+        if {$length eq {}} {
+            set length $n
+        } elseif {$n != $length} {
+            error "the series [lindex $series 0] and $name have [expr {$length}] and $n points"
+        }
+    }
+    return $result
+}
+
+# run one deck in its folder: DIR/NAME.sp, its log DIR/NAME.log; returns the log. ngspice that
+# cannot start, exits with an error or prints an error line fails, naming the deck.
+proc lit::bench::simulate {dir name text {ngspice ngspice} {where {}}} {
+    set deck [file join $dir $name.sp]
+    set fh [open $deck w]
+    puts -nonewline $fh $text
+    close $fh
+    lit::kit::spiceinit $dir
+    if {$where eq {}} { set where "deck $name" }
+    set status [catch {exec env -C $dir $ngspice -b $name.sp 2>@1} log result]
+    set fh [open [file join $dir $name.log] w]
+    puts $fh $log
+    close $fh
+    # env exits with 126 or 127 when it cannot run the simulator
+    set code [expr {$status ? [dict get $result -errorcode] : {}}]
+    if {$status && ([lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] in {126 127})} {
+        error "ngspice cannot be started at $where: [lindex [split $log \n] 0]"
+    }
+    if {$status && ![string match "*END FIGURES*" $log]} {
+        set first [expr {[regexp -line {^\s*(Error.*)$} $log -> line] ? $line : "no error line, exit status non-zero"}]
+        error "ngspice failed at $where: $first; see [file join $dir $name.log]"
+    }
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
+        error "ngspice reported an error at $where: [string trim $line]; see [file join $dir $name.log]"
+    }
+    # an operating point that ngspice found only by its fall-backs, or a run that gave up a step, is
+    # no result
+    if {[regexp -line -nocase {^.*(singular matrix|stepping failed|timestep too small|no convergence).*$} $log line]} {
+        error "ngspice did not converge at $where: [string trim $line]; see [file join $dir $name.log]"
+    }
+    return $log
+}
+
+# the kit's models for a process, resistor and capacitor corner, in the files and order of
+# signoff's own header; with a seed, mismatch is on and the seed fixed
+proc lit::bench::header {process res cap temp vdd {seed {}}} {
+    variable rescap_files
+    if {![dict exists $rescap_files $res] || ![dict exists $rescap_files $cap]} {
+        error "resistor and capacitor corners must be typical, high or low, not '$res' and '$cap'"
+    }
+    set lib [lit::kit::library]
+    set mm [expr {$seed eq {} ? 0 : 1}]
+    set lines [list "* model header written by lit::bench: $process, res $res, cap $cap[expr {$seed eq {} ? {} : ", mismatch seed $seed"}]"]
+    foreach param [list MC_MM_SWITCH=$mm MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1] {
+        lappend lines ".param $param"
+    }
+    set files {}
+    foreach file [list parameters_fet_$process parameters_res_[dict get $rescap_files $res] \
+            parameters_cap_[dict get $rescap_files $cap] models_global models_fet models_bjt \
+            models_diodes models_resistors models_capacitors] {
+        lappend files [file join $lib continuous $file.spice]
+    }
+    lappend files [file join $lib corners $process.spice] [file join $lib corners $process specialized_cells.spice] \
+        [file join $lib rescap res_${res}__cap_${cap}.spice] [file join $lib rescap res_${res}__cap_${cap}__lin.spice]
+    foreach path $files {
+        if {![file readable $path]} { error "model file $path is missing" }
+        lappend lines ".include $path"
+    }
+    if {$seed ne {}} {
+        if {![string is integer -strict $seed] || $seed < 1} { error "the seed '$seed' is not a positive count" }
+        lappend lines ".option seed=$seed"
+    }
+    lappend lines ".temp $temp" ".param vdd=$vdd"
+    return "[join $lines \n]\n"
+}
+
+# placeholders of the fixture and the decks for one corner, from the sizing. settings holds the
+# corner's process, res, temp and vdd; form names the points of each sweep.
+proc lit::bench::values {data corner settings form} {
+    variable forms
+    variable ac_span
+    variable t0
+    variable t_hot
+    if {![dict exists $forms $form]} { error "the form '$form' is not one of [join [dict keys $forms] {, }]" }
+    set sizes [dict get $data sizes]
+    set op [dict get $data operating]
+    set values [dict get $forms $form]
+    foreach n {1 2} {
+        set sp [dict get $data spirals l$n]
+        foreach key {r rdc} name {RT RDC} {
+            if {![dict exists $sp $key $corner]} {
+                error "the sizing has no $key of spiral l$n at corner $corner"
+            }
+            dict set values $name$n [dict get $sp $key $corner]
+        }
+    }
+    set temp [dict get $settings temp]
+    set vdd [dict get $settings vdd]
+    set vmin [dict get $data design vctl_min]
+    if {$vmin >= $vdd} { error "vctl_min $vmin V is not under vdd $vdd V" }
+    set iscale [lit::size::spread_at [dict get $settings res] $temp]
+    set f0 [lit::spec get f0]
+    set pi 3.141592653589793
+    set kelvin [expr {$temp + 273.15}]
+    return [dict merge $values [dict create \
+        VDD $vdd TEMP $temp \
+        IB1 [expr {[dict get $op i_m1] / [dict get $sizes M1 nf] * $iscale}] \
+        W1F [dict get $sizes M1 w] L1 [dict get $sizes M1 l] \
+        IREF [expr {[dict get $op i_ref] * $iscale}] \
+        REFW [dict get $op ref_w] REFL [dict get $op ref_l] \
+        LG [dict get $op lg] LS [dict get $op ls] \
+        RLG [expr {2 * $pi * $f0 * [dict get $op lg] / [lit::spec get package lg q]}] \
+        RLS [expr {2 * $pi * $f0 * [dict get $op ls] / [lit::spec get package ls q]}] \
+        CPIN [expr {[lit::spec get pad rf_in] + [lit::spec get routing rf_in]}] \
+        CPSRC [expr {[lit::spec get pad rf_src] + [lit::spec get routing rf_src]}] \
+        CL [lit::spec get load] \
+        DTEMP [format %.2f [expr {$t0 - $kelvin}]] \
+        DTEMPHOT [format %.2f [expr {$t_hot - $kelvin}]] THOT [format %.1f $t_hot] \
+        VCTLMIN $vmin VCTLSTEP [format %.9g [expr {($vdd - $vmin) / ([dict get $values NSTEP] - 1)}]] \
+        ACSTART [lindex $ac_span 0] ACSTOP [lindex $ac_span 1]]]
+}
+
+# the largest or least of a list; ties keep the first
+proc lit::bench::worst {values sense} {
+    if {$sense ni {min max}} { error "worst: sense must be min or max" }
+    if {[llength $values] == 0} { error "worst: no values" }
+    set best [lindex $values 0]
+    foreach v $values {
+        if {$sense eq "max" ? $v > $best : $v < $best} { set best $v }
+    }
+    return $best
+}
+
+# a series' value at one sweep frequency, which must be a point of the sweep
+proc lit::bench::at {freqs values f name} {
+    foreach x $freqs v $values {
+        if {abs($x - $f) <= 1e-6 * $f} { return $v }
+    }
+    error "the sweep of $name has no point at [format %.4g $f] Hz"
+}
+
+# a sweep must have its count of points from start to stop
+proc lit::bench::sweep {freqs count start stop name} {
+    if {[llength $freqs] != $count} { error "the sweep of $name has [llength $freqs] points, not $count" }
+    foreach {f want} [list [lindex $freqs 0] $start [lindex $freqs end] $stop] {
+        if {abs($f - $want) > 1e-6 * abs($want) + 1e-9} {
+            error "the sweep of $name runs from [lindex $freqs 0] to [lindex $freqs end], not $start to $stop"
+        }
+    }
+}
+
+# frequency of the peak of a sampled curve: the vertex of the parabola through the greatest
+# sample and its two neighbours on an even grid. A peak on the sweep's edge is an error.
+proc lit::bench::peak {freqs values} {
+    if {[llength $freqs] != [llength $values] || [llength $freqs] < 3} {
+        error "peak: needs three or more points with a value each"
+    }
+    set top [worst $values max]
+    set i [lsearch -exact -real $values $top]
+    if {$i == 0 || $i == [llength $values] - 1} {
+        error "the gain peaks at the sweep's edge ([format %.4g [lindex $freqs $i]] Hz), so its band centre is not found"
+    }
+    lassign [lrange $values [expr {$i - 1}] [expr {$i + 1}]] a b c
+    set step [expr {[lindex $freqs [expr {$i + 1}]] - [lindex $freqs $i]}]
+    set curve [expr {$a - 2.0 * $b + $c}]
+    set shift [expr {$curve == 0 ? 0.0 : 0.5 * ($a - $c) / $curve}]
+    return [expr {[lindex $freqs $i] + $shift * $step}]
+}
+
+# distance in per cent of a simulated band centre from the prediction, as a magnitude
+proc lit::bench::f0_error {f0 predicted} {
+    if {$predicted <= 0} { error "the predicted f0 $predicted is not positive" }
+    return [expr {100.0 * abs($f0 - $predicted) / $predicted}]
+}
+
+# the noise figure from output noise alone: Y = N_hot / N_cold, Te = (T_hot - Y T_cold) / (Y - 1),
+# F = 1 + Te / 290 K. Returns {te_k f nf_db}.
+proc lit::bench::yfactor {n_hot n_cold t_hot t_cold} {
+    variable t0
+    if {$n_cold <= 0 || $n_hot <= 0} { error "the output noise must be positive, not $n_hot and $n_cold" }
+    if {$t_hot <= $t_cold} { error "the hot source ($t_hot K) must be hotter than the cold one ($t_cold K)" }
+    set y [expr {double($n_hot) / $n_cold}]
+    if {$y <= 1.0} { error "the output noise does not rise with the source's temperature (Y = $y)" }
+    set te [expr {($t_hot - $y * $t_cold) / ($y - 1.0)}]
+    set f [expr {1.0 + $te / $t0}]
+    if {$f <= 0} { error "the Y-factor gives a noise factor $f that is not positive" }
+    return [list $te $f [expr {10.0 * log10($f)}]]
+}
+
+# a noise temperature held to the one that the deck wrote, within t_tolerance
+proc lit::bench::temperature {measured wanted what} {
+    variable t_tolerance
+    if {abs($measured - $wanted) > $t_tolerance} {
+        error [format "the %s's noise temperature is %.2f K, not %.1f K within %.1f K" $what $measured $wanted $t_tolerance]
+    }
+}
+
+# the figures of one bench from its decks' raw figures; context holds the form's counts, the
+# corner's temperature, vdd and vctl_min, and the predicted f0 (Hz)
+proc lit::bench::post {bench raw context} {
+    variable band
+    variable f_mid
+    variable ac_span
+    variable t0
+    variable t_hot
+    set out [dict create]
+    switch $bench {
+        op {
+            set r [dict get $raw lna_op]
+            set vctl [dict get $r vctl_v]
+            set idd [dict get $r idd_step_ma]
+            sweep $vctl [dict get $context NSTEP] [dict get $context vctl_min] [dict get $context vdd] vctl
+            dict set out idd_ma [worst $idd max]
+            dict set out idd_maxgain_ma [lindex $idd end]
+            dict set out idd_mingain_ma [lindex $idd 0]
+        }
+        sp {
+            set one [dict get $raw lna_sp1]
+            set two [dict get $raw lna_sp2]
+            sweep [dict get $one sp_f_hz] [dict get $context NSP] {*}$band "the one-port S11"
+            sweep [dict get $two sp2_f_hz] [dict get $context NSP] {*}$band "the two-port S12"
+            dict set out s11_max_db [worst [dict get $one s11_db] max]
+            dict set out s12_max_db [worst [dict get $two s12_db] max]
+            dict set out s11_mid_db [at [dict get $one sp_f_hz] [dict get $one s11_db] $f_mid "the one-port S11"]
+            dict set out s11_2port_mid_db [at [dict get $two sp2_f_hz] [dict get $two s11_2port_db] $f_mid "the two-port S11"]
+        }
+        ac {
+            set r [dict get $raw lna_ac]
+            sweep [dict get $r ac_f_hz] [dict get $context NAC] {*}$ac_span "the gain"
+            set f0 [peak [dict get $r ac_f_hz] [dict get $r ac_gain_db]]
+            set predicted [dict get $context f0_predicted]
+            dict set out gain_db [dict get $r gain_db]
+            dict set out f0_ghz [format %.6g [expr {$f0 / 1e9}]]
+            dict set out f0_predicted_ghz [format %.6g [expr {$predicted / 1e9}]]
+            dict set out f0_err_pct [format %.6g [f0_error $f0 $predicted]]
+        }
+        noise {
+            set r [dict get $raw lna_noise]
+            sweep [dict get $r noise_f_hz] [dict get $context NNOISE] {*}$band "the noise figure"
+            set t_cold [expr {[dict get $context temp] + 273.15 + [dict get $context DTEMP]}]
+            set t_hot_written [expr {[dict get $context temp] + 273.15 + [dict get $context DTEMPHOT]}]
+            temperature [dict get $r t_source_k] $t0 "source resistor"
+            temperature [dict get $r t_hot_k] $t_hot_written "hot source resistor"
+            lassign [yfactor [dict get $r n_hot] [dict get $r n_cold] $t_hot_written $t_cold] te f nf_y
+            dict set out nf_max_db [worst [dict get $r nf_db] max]
+            dict set out nf_mid_db [dict get $r nf_noise_mid_db]
+            dict set out nf_y_db [format %.6g $nf_y]
+            dict set out nf_gap_db [format %.6g [expr {abs($nf_y - [dict get $r nf_noise_mid_db])}]]
+            dict set out te_k [format %.6g $te]
+            dict set out t_source_k [dict get $r t_source_k]
+        }
+        default { error "no bench named '$bench' (one of [join [dict keys $lit::bench::decks] {, }])" }
+    }
+    return $out
+}
+
+# one bench at one corner (and sample); returns its figures. Options:
+#   -corner NAME      a corner of the loaded specification
+#   -sizing FILE      the sizing file (predictions, spirals, stand-in references)
+#   -netlist FILES    the cells' netlists that the decks include (lna and what it instantiates)
+#   -header FILE      the model header (signoff's); without it one is written for the corner
+#   -seed N           mismatch on with this seed, when the header is written here
+#   -out DIR          the run folder, emptied first unless -keep 1
+#   -form short|long  the points of each sweep
+#   -prediction schematic|layout   which of the sizer's predictions f0 is held to
+#   -vdd V -temp C    the supply and temperature that the caller sets; each must be the corner's
+proc lit::bench::one {bench args} {
+    variable decks
+    variable root
+    set options [dict merge [list -corner tt -sizing build/size/lna.tcl \
+        -netlist {build/netlist/lna_amp.spice build/netlist/lna.spice} -header {} -seed {} \
+        -out build/bench/run -form short -prediction schematic -vdd {} -temp {} -ngspice ngspice -keep 0 \
+        -inductor [file join $root models inductor.spice]] $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-corner -sizing -netlist -header -seed -out -form -prediction -vdd -temp -ngspice -keep -inductor}} {
+            error "lit::bench: unknown option '$key'"
+        }
+    }
+    if {![dict exists $decks $bench]} { error "no bench named '$bench' (one of [join [dict keys $decks] {, }])" }
+    set corner [dict get $options -corner]
+    set corners [lit::spec get corners]
+    if {![dict exists $corners $corner]} {
+        error "the specification has no corner '$corner' (one of [join [dict keys $corners] {, }])"
+    }
+    set settings [dict get $corners $corner]
+    foreach key {vdd temp} {
+        set given [dict get $options -$key]
+        if {$given ne {} && (![string is double -strict $given] || abs($given - [dict get $settings $key]) > 1e-9)} {
+            error "the $key '$given' is not corner $corner's [dict get $settings $key]"
+        }
+    }
+    set prediction [dict get $options -prediction]
+    if {$prediction ni {schematic layout}} { error "-prediction must be schematic or layout, not '$prediction'" }
+    set sizing [dict get $options -sizing]
+    set data [lit::amp::load $sizing]
+    set design [lit::size::sizing_var $sizing design]
+    if {[catch {dict get $design vctl_min} vmin] || ![string is double -strict $vmin]} {
+        error "sizing file $sizing: the design has no vctl_min"
+    }
+    dict set data design vctl_min $vmin
+    set predictions [lit::size::predictions $sizing $prediction]
+    if {![dict exists $predictions $corner f0]} { error "the sizing $sizing has no f0 prediction at corner $corner" }
+    set paths [dict get $options -netlist]
+    if {[dict get $options -inductor] ne {}} { lappend paths [dict get $options -inductor] }
+    foreach path $paths {
+        if {![file readable $path]} { error "the netlist $path cannot be read" }
+    }
+    set values [values $data $corner $settings [dict get $options -form]]
+
+    set dir [file normalize [dict get $options -out]]
+    if {![dict get $options -keep]} { file delete -force $dir }
+    file mkdir $dir
+    set header [dict get $options -header]
+    if {$header eq {}} {
+        set header [file join $dir header.spice]
+        set fh [open $header w]
+        puts -nonewline $fh [header [dict get $settings process] [dict get $settings res] [dict get $settings cap] \
+            [dict get $settings temp] [dict get $settings vdd] [dict get $options -seed]]
+        close $fh
+    } elseif {![file readable $header]} {
+        error "the model header $header cannot be read"
+    }
+    set includes [join [lmap path $paths {string cat ".include " [file normalize $path]}] \n]
+    set fixture [file join $dir fixture.spice]
+    set fh [open [file join $root benches lna_fixture.sp]]
+    set text [fill [read $fh] $values]
+    close $fh
+    set fh [open $fixture w]
+    puts -nonewline $fh $text
+    close $fh
+    dict set values HEADER [file normalize $header]
+    dict set values NETLIST $includes
+    dict set values FIXTURE $fixture
+
+    set raw [dict create]
+    dict for {deck figures} [dict get $decks $bench] {
+        set path [file join $root benches $deck.sp]
+        if {![file readable $path]} { error "the deck template $path cannot be read" }
+        set fh [open $path]
+        set template [read $fh]
+        close $fh
+        set log [simulate $dir $deck [fill $template $values] [dict get $options -ngspice] "deck $deck, corner $corner"]
+        if {[catch {parse $log [dict get $figures once] [dict get $figures series]} message]} {
+            error "deck $deck at corner $corner: $message; see [file join $dir $deck.log]"
+        }
+        dict set raw $deck [parse $log [dict get $figures once] [dict get $figures series]]
+    }
+    set context [dict merge $values [dict create temp [dict get $settings temp] vdd [dict get $settings vdd] \
+        vctl_min [dict get $data design vctl_min] f0_predicted [dict get $predictions $corner f0]]]
+    return [post $bench $raw $context]
+}
