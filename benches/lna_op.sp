@@ -8,7 +8,8 @@
 rs p vss 50
 
 .control
-dc vctl {VCTLMIN} {VDD} {VCTLSTEP}
+* the stop lies a thousandth of a step past vdd, so that rounding keeps vdd as the last step
+dc vctl {VCTLMIN} {VCTLSTOP} {VCTLSTEP}
 let idd = -i(vdd) * 1e3
 let vc = v(vctl)
 let n = length(idd)

@@ -15,6 +15,13 @@ namespace eval lit::bench {
         ac    {lna_ac {once {gain_db} series {ac_f_hz ac_gain_db}}}
         noise {lna_noise {once {nf_noise_mid_db n_cold t_source_k n_hot t_hot_k} series {noise_f_hz nf_db}}}
     }
+    # the figures that each bench prints (lit::bench::post)
+    variable prints {
+        op    {idd_ma idd_maxgain_ma idd_mingain_ma}
+        sp    {s11_max_db s12_max_db s11_mid_db s11_2port_mid_db}
+        ac    {gain_db f0_ghz f0_predicted_ghz f0_err_pct}
+        noise {nf_max_db nf_mid_db nf_y_db nf_gap_db te_k t_source_k}
+    }
     # points of each form: S-parameters and noise over 2.40 to 2.48 GHz, AC over ac_span, and
     # vctl steps over the gain-control span; the short form is signoff's
     variable forms {
@@ -207,6 +214,7 @@ proc lit::bench::values {data corner settings form} {
         DTEMP [format %.2f [expr {$t0 - $kelvin}]] \
         DTEMPHOT [format %.2f [expr {$t_hot - $kelvin}]] THOT [format %.1f $t_hot] \
         VCTLMIN $vmin VCTLSTEP [format %.9g [expr {($vdd - $vmin) / ([dict get $values NSTEP] - 1)}]] \
+        VCTLSTOP [format %.9g [expr {$vdd + 1e-3 * ($vdd - $vmin) / ([dict get $values NSTEP] - 1)}]] \
         ACSTART [lindex $ac_span 0] ACSTOP [lindex $ac_span 1]]]
 }
 
@@ -341,6 +349,9 @@ proc lit::bench::post {bench raw context} {
         }
         default { error "no bench named '$bench' (one of [join [dict keys $lit::bench::decks] {, }])" }
     }
+    if {[dict keys $out] ne [dict get $lit::bench::prints $bench]} {
+        error "the $bench bench worked out [join [dict keys $out] {, }], not [join [dict get $lit::bench::prints $bench] {, }]"
+    }
     return $out
 }
 
@@ -354,15 +365,16 @@ proc lit::bench::post {bench raw context} {
 #   -form short|long  the points of each sweep
 #   -prediction schematic|layout   which of the sizer's predictions f0 is held to
 #   -vdd V -temp C    the supply and temperature that the caller sets; each must be the corner's
+#   -benches DIR      the folder of the deck templates (benches/ of the project)
 proc lit::bench::one {bench args} {
     variable decks
     variable root
     set options [dict merge [list -corner tt -sizing build/size/lna.tcl \
         -netlist {build/netlist/lna_amp.spice build/netlist/lna.spice} -header {} -seed {} \
         -out build/bench/run -form short -prediction schematic -vdd {} -temp {} -ngspice ngspice -keep 0 \
-        -inductor [file join $root models inductor.spice]] $args]
+        -inductor [file join $root models inductor.spice] -benches [file join $root benches]] $args]
     foreach key [dict keys $options] {
-        if {$key ni {-corner -sizing -netlist -header -seed -out -form -prediction -vdd -temp -ngspice -keep -inductor}} {
+        if {$key ni {-corner -sizing -netlist -header -seed -out -form -prediction -vdd -temp -ngspice -keep -inductor -benches}} {
             error "lit::bench: unknown option '$key'"
         }
     }
@@ -379,6 +391,8 @@ proc lit::bench::one {bench args} {
             error "the $key '$given' is not corner $corner's [dict get $settings $key]"
         }
     }
+    set seed [dict get $options -seed]
+    if {$seed ne {} && (![string is integer -strict $seed] || $seed < 1)} { error "the seed '$seed' is not a positive count" }
     set prediction [dict get $options -prediction]
     if {$prediction ni {schematic layout}} { error "-prediction must be schematic or layout, not '$prediction'" }
     set sizing [dict get $options -sizing]
@@ -396,46 +410,304 @@ proc lit::bench::one {bench args} {
         if {![file readable $path]} { error "the netlist $path cannot be read" }
     }
     set values [values $data $corner $settings [dict get $options -form]]
+    set header [dict get $options -header]
+    if {$header ne {} && ![file readable $header]} { error "the model header $header cannot be read" }
+    # every template is read before the run folder is touched
+    set templates [dict get $options -benches]
+    set texts [dict create]
+    foreach deck [concat lna_fixture [dict keys [dict get $decks $bench]]] {
+        set path [file join $templates $deck.sp]
+        if {![file readable $path]} { error "the deck template $path cannot be read" }
+        set fh [open $path]
+        dict set texts $deck [read $fh]
+        close $fh
+    }
+    set fixture_text [fill [dict get $texts lna_fixture] $values]
 
     set dir [file normalize [dict get $options -out]]
     if {![dict get $options -keep]} { file delete -force $dir }
     file mkdir $dir
-    set header [dict get $options -header]
     if {$header eq {}} {
         set header [file join $dir header.spice]
         set fh [open $header w]
         puts -nonewline $fh [header [dict get $settings process] [dict get $settings res] [dict get $settings cap] \
             [dict get $settings temp] [dict get $settings vdd] [dict get $options -seed]]
         close $fh
-    } elseif {![file readable $header]} {
-        error "the model header $header cannot be read"
     }
-    set includes [join [lmap path $paths {string cat ".include " [file normalize $path]}] \n]
     set fixture [file join $dir fixture.spice]
-    set fh [open [file join $root benches lna_fixture.sp]]
-    set text [fill [read $fh] $values]
-    close $fh
     set fh [open $fixture w]
-    puts -nonewline $fh $text
+    puts -nonewline $fh $fixture_text
     close $fh
     dict set values HEADER [file normalize $header]
-    dict set values NETLIST $includes
+    dict set values NETLIST [join [lmap path $paths {string cat ".include " [file normalize $path]}] \n]
     dict set values FIXTURE $fixture
 
     set raw [dict create]
     dict for {deck figures} [dict get $decks $bench] {
-        set path [file join $root benches $deck.sp]
-        if {![file readable $path]} { error "the deck template $path cannot be read" }
-        set fh [open $path]
-        set template [read $fh]
-        close $fh
-        set log [simulate $dir $deck [fill $template $values] [dict get $options -ngspice] "deck $deck, corner $corner"]
-        if {[catch {parse $log [dict get $figures once] [dict get $figures series]} message]} {
-            error "deck $deck at corner $corner: $message; see [file join $dir $deck.log]"
+        set log [simulate $dir $deck [fill [dict get $texts $deck] $values] [dict get $options -ngspice] "deck $deck, corner $corner"]
+        if {[catch {parse $log [dict get $figures once] [dict get $figures series]} got]} {
+            error "deck $deck at corner $corner: $got; see [file join $dir $deck.log]"
         }
-        dict set raw $deck [parse $log [dict get $figures once] [dict get $figures series]]
+        dict set raw $deck $got
     }
     set context [dict merge $values [dict create temp [dict get $settings temp] vdd [dict get $settings vdd] \
         vctl_min [dict get $data design vctl_min] f0_predicted [dict get $predictions $corner f0]]]
     return [post $bench $raw $context]
+}
+
+# ---- the long form: lit::bench ROWS ?options? ----------------------------------------------
+
+# the bench of each row of the specification, and its sense (max or min)
+proc lit::bench::rows {names} {
+    variable decks
+    variable prints
+    set rows [dict create]
+    set limits [lit::spec get limits]
+    foreach name $names {
+        if {![dict exists $limits $name]} {
+            error "the specification has no row '$name' (one of [join [dict keys $limits] {, }])"
+        }
+        set row [dict get $limits $name]
+        lassign [split [dict get $row figure] .] bench figure
+        if {![dict exists $decks $bench]} {
+            error "row $name: its bench '$bench' is not written yet (benches: [join [dict keys $decks] {, }])"
+        }
+        if {$figure ni [dict get $prints $bench]} {
+            error "row $name: the $bench bench does not print $figure yet"
+        }
+        set sense [expr {[dict exists $row max] ? "max" : "min"}]
+        dict set rows $name [dict create bench $bench figure $figure sense $sense \
+            bound [dict get $row $sense] unit [dict get $row unit] stretch [dict get $row stretch]]
+    }
+    return $rows
+}
+
+# the corners that 'all' names: those of the specification that are signed off or characterised
+proc lit::bench::corner_list {corners} {
+    set all [lit::spec get corners]
+    if {$corners eq "all"} {
+        set corners {}
+        dict for {name settings} $all {
+            if {[dict get $settings role] in {signoff characterisation}} { lappend corners $name }
+        }
+    }
+    foreach name $corners {
+        if {![dict exists $all $name]} {
+            error "the specification has no corner '$name' (one of [join [dict keys $all] {, }])"
+        }
+    }
+    if {$corners eq {}} { error "no corners to run" }
+    return $corners
+}
+
+# run jobs {key command stderr-file} with at most 'workers' at once; returns key -> {status stdout}
+proc lit::bench::pool {jobs workers} {
+    variable pool_running 0
+    variable pool_out
+    variable pool_status
+    array unset pool_out
+    array unset pool_status
+    set queue $jobs
+    while {[llength $queue] > 0 || $pool_running > 0} {
+        while {$pool_running < $workers && [llength $queue] > 0} {
+            set queue [lassign $queue job]
+            lassign $job key command errors
+            set pool_out($key) ""
+            set ch [open |[concat $command [list 2> $errors]] r]
+            fconfigure $ch -blocking 0
+            incr pool_running
+            fileevent $ch readable [list lit::bench::collect $ch $key]
+        }
+        vwait lit::bench::pool_running
+    }
+    set results [dict create]
+    foreach job $jobs {
+        set key [lindex $job 0]
+        dict set results $key [list $pool_status($key) $pool_out($key)]
+    }
+    return $results
+}
+
+proc lit::bench::collect {ch key} {
+    variable pool_running
+    variable pool_out
+    variable pool_status
+    append pool_out($key) [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        set pool_status($key) [catch {close $ch}]
+        incr pool_running -1
+    }
+}
+
+# the "name = number" lines that the runner printed, every line of them
+proc lit::bench::printed {text} {
+    set figures [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "unparsed line from the bench runner: '$line'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# mean and standard deviation (n - 1) of a list
+proc lit::bench::stats {values} {
+    set n [llength $values]
+    if {$n == 0} { error "stats: no values" }
+    set sum 0.0
+    foreach v $values { set sum [expr {$sum + $v}] }
+    set mean [expr {$sum / $n}]
+    if {$n == 1} { return [list $mean 0.0] }
+    set ss 0.0
+    foreach v $values { set ss [expr {$ss + ($v - $mean) ** 2}] }
+    return [list $mean [expr {sqrt($ss / ($n - 1))}]]
+}
+
+# a value against a row's bound
+proc lit::bench::meets {value sense bound} {
+    return [expr {$sense eq "max" ? $value <= $bound : $value >= $bound}]
+}
+
+# the long form of the benches for rows of the specification, at corners with mismatch samples:
+#   lit::bench ROWS ?-corners all|{NAME ...}? ?-mc N? ?-seed S? ?-workers W? ?-form long|short?
+#       ?-spec FILE? ?-build DIR? ?-sizing FILE? ?-prediction schematic|layout? ?-out DIR?
+# Each corner runs once with no mismatch and, with -mc N, N times with mismatch at seeds S to
+# S + N - 1. Every run is benches/run.tcl in its own folder under OUT/runs. Writes OUT/table.md
+# and OUT/values.tsv, and returns the table's rows as dicts. A run that fails is an error, after
+# the table names it.
+proc lit::bench::long {names args} {
+    variable root
+    set options [dict merge {-corners all -mc 0 -seed 7 -workers 2 -form long -spec specs/ism24.tcl
+        -build build -sizing {} -prediction schematic -out {}} $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-corners -mc -seed -workers -form -spec -build -sizing -prediction -out}} {
+            error "lit::bench: unknown option '$key'"
+        }
+    }
+    foreach key {-mc -seed -workers} low {0 1 1} {
+        set v [dict get $options $key]
+        if {![string is integer -strict $v] || $v < $low} { error "lit::bench: $key '$v' is not a count of at least $low" }
+    }
+    set spec [dict get $options -spec]
+    lit::spec load $spec
+    set rows [rows $names]
+    set corners [corner_list [dict get $options -corners]]
+    set build [dict get $options -build]
+    set sizing [dict get $options -sizing]
+    if {$sizing eq {}} { set sizing [file join $build size lna.tcl] }
+    if {![file readable $sizing]} { error "the sizing $sizing cannot be read (make size)" }
+    set out [dict get $options -out]
+    if {$out eq {}} { set out [file join $build bench] }
+    set mc [dict get $options -mc]
+    set seed [dict get $options -seed]
+    set samples [list 0]
+    for {set i 0} {$i < $mc} {incr i} { lappend samples [expr {$seed + $i}] }
+    set benches [lsort -unique [lmap {name row} $rows {dict get $row bench}]]
+
+    file delete -force [file join $out runs] [file join $out table.md] [file join $out values.tsv]
+    set jobs {}
+    foreach bench $benches {
+        foreach corner $corners {
+            foreach sample $samples {
+                set dir [file normalize [file join $out runs $bench $corner [expr {$sample ? "seed$sample" : "nominal"}]]]
+                file mkdir [file dirname $dir]
+                set command [list [info nameofexecutable] [file join $root benches run.tcl] -spec $spec -build $build \
+                    -sizing $sizing -corner $corner -form [dict get $options -form] \
+                    -prediction [dict get $options -prediction] -out $dir]
+                if {$sample} { lappend command -seed $sample }
+                lappend jobs [list [list $bench $corner $sample] [concat $command [list $bench]] $dir.err]
+            }
+        }
+    }
+    set results [pool $jobs [dict get $options -workers]]
+
+    # every run's figures, and the failures
+    set figures [dict create]
+    set failed {}
+    set tsv [list "bench\tcorner\tseed\tfigure\tvalue"]
+    dict for {key result} $results {
+        lassign $key bench corner sample
+        lassign $result status text
+        set dir [file join $out runs $bench $corner [expr {$sample ? "seed$sample" : "nominal"}]]
+        if {$status || [catch {printed $text} got]} {
+            set fh [open $dir.err]
+            set message [string trim [read $fh]]
+            close $fh
+            if {!$status} { set message $got }
+            lappend failed "$bench at $corner[expr {$sample ? " seed $sample" : ""}]: $message"
+            continue
+        }
+        dict set figures $key $got
+        dict for {name value} $got { lappend tsv "$bench\t$corner\t$sample\t$name\t$value" }
+    }
+
+    # a row a line for each corner: the nominal run, and over the samples the worst, mean and sigma
+    set table {}
+    set lines [list "| row | corner | nominal | worst of $mc samples | mean | sigma | limit | verdict |" \
+        "|---|---|---|---|---|---|---|---|"]
+    dict for {name row} $rows {
+        set bench [dict get $row bench]
+        set figure [dict get $row figure]
+        set sense [dict get $row sense]
+        set bound [dict get $row bound]
+        foreach corner $corners {
+            set nominal {}
+            if {[dict exists $figures [list $bench $corner 0] $figure]} {
+                set nominal [dict get $figures [list $bench $corner 0] $figure]
+            }
+            set values {}
+            foreach sample [lrange $samples 1 end] {
+                if {[dict exists $figures [list $bench $corner $sample] $figure]} {
+                    lappend values [dict get $figures [list $bench $corner $sample] $figure]
+                }
+            }
+            set entry [dict create row $name corner $corner nominal $nominal samples [llength $values]]
+            set cells [list [expr {$nominal eq {} ? "run failed" : [format %.4g $nominal]}]]
+            if {[llength $values] > 0} {
+                lassign [stats $values] mean sigma
+                set w [worst $values $sense]
+                dict set entry worst $w
+                dict set entry mean $mean
+                dict set entry sigma $sigma
+                lappend cells [format %.4g $w] [format %.4g $mean] [format %.3g $sigma]
+            } else {
+                lappend cells - - -
+            }
+            set judged [concat [expr {$nominal eq {} ? {} : [list $nominal]}] $values]
+            set complete [expr {$nominal ne {} && [llength $values] == $mc}]
+            if {!$complete} {
+                set verdict "incomplete"
+            } elseif {[lsearch -exact [lmap v $judged {meets $v $sense $bound}] 0] >= 0} {
+                set verdict [expr {[dict get $row stretch] ? "missed (stretch)" : "fails"}]
+            } else {
+                set verdict "meets"
+            }
+            dict set entry verdict $verdict
+            lappend table $entry
+            lappend lines "| $name | $corner | [join $cells { | }] | [expr {$sense eq "max" ? "<=" : ">="}] $bound [dict get $row unit] | $verdict |"
+        }
+    }
+    set header [list "# Long-form bench table of lna" "" \
+        "Written by lit::bench (benches/run.tcl, form [dict get $options -form]) from $sizing at [join $corners {, }],\
+        each corner with no mismatch and with $mc mismatch samples (seeds $seed to [expr {$seed + $mc - 1}]).\
+        A verdict holds the nominal run and every sample to the row's limit." ""]
+    if {$failed ne {}} {
+        lappend lines "" "Runs that failed:" {*}[lmap f $failed {string cat "- " $f}]
+    }
+    set fh [open [file join $out table.md] w]
+    puts $fh [join [concat $header $lines] \n]
+    close $fh
+    set fh [open [file join $out values.tsv] w]
+    puts $fh [join $tsv \n]
+    close $fh
+    if {$failed ne {}} {
+        error "[llength $failed] runs failed, listed in [file join $out table.md]; the first: [lindex $failed 0]"
+    }
+    return $table
+}
+
+proc lit::bench {rows args} {
+    return [lit::bench::long $rows {*}$args]
 }

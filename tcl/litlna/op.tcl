@@ -10,15 +10,9 @@ proc lit::op::header {spec} {
     return [lit::kit::header [dict get $spec process] [dict get $spec res] [dict get $spec cap]]
 }
 
-# replace every {NAME} in a template; a placeholder left without a value is an error
+# the bench runner's placeholder filling (lit::bench::fill)
 proc lit::op::fill {template values} {
-    set map {}
-    dict for {key value} $values { lappend map "{$key}" $value }
-    set text [string map $map $template]
-    if {[regexp {\{([A-Z][A-Z0-9_]*)\}} $text -> missing]} {
-        error "deck placeholder {$missing} has no value"
-    }
-    return $text
+    return [lit::bench::fill $template $values]
 }
 
 # figures between the deck's BEGIN and END markers; every line there must parse
@@ -87,7 +81,8 @@ proc lit::op::values {data corner spec header schematic} {
         M2MODEL sky130_fd_pr__[dict get $sizes M2 device] M2RMODEL sky130_fd_pr__[dict get $sizes M2r device]]
 }
 
-# run the bench at corners of the loaded specification, each in its own folder; the ideal
+# run the bench at corners of the loaded specification, each in its own folder, through the bench
+# runner's lit::bench::simulate; the ideal
 # references follow the specification's stand-in for the bias cell's spread. -values gives
 # placeholders of the deck beyond those of the sizing, the same at every corner.
 proc lit::op::run {args} {
@@ -118,26 +113,9 @@ proc lit::op::run {args} {
         set out [open $header w]
         puts -nonewline $out [header $spec]
         close $out
-        set out [open [file join $dir op.sp] w]
-        puts -nonewline $out [fill $template [dict merge [values $data $name $spec $header $schematic] [dict get $options -values]]]
-        close $out
-        lit::kit::spiceinit $dir
-        set status [catch {exec env -C $dir [dict get $options -ngspice] -b op.sp 2>@1} text result]
-        set out [open [file join $dir op.log] w]
-        puts $out $text
-        close $out
-        # env exits with 126 or 127 when it cannot run the simulator
-        set code [expr {$status ? [dict get $result -errorcode] : {}}]
-        if {$status && ([lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] in {126 127})} {
-            error "ngspice cannot be started at corner $name: [lindex [split $text \n] 0]"
-        }
-        if {$status && ![string match "*END FIGURES*" $text]} {
-            set first [expr {[regexp -line {^\s*(Error.*)$} $text -> line] ? $line : "no error line, exit status non-zero"}]
-            error "ngspice failed at corner $name: $first; see $dir/op.log"
-        }
-        if {[regexp -line {^.*(Error|error:).*$} $text line]} {
-            error "ngspice reported an error at corner $name: $line"
-        }
+        set text [lit::bench::simulate $dir op \
+            [fill $template [dict merge [values $data $name $spec $header $schematic] [dict get $options -values]]] \
+            [dict get $options -ngspice] "corner $name"]
         dict set results $name [parse $text [dict get $options -figures]]
     }
     return $results
