@@ -20,6 +20,7 @@ CELLS = lna_amp $(SPIRALS)
 GDS = $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING = $(BUILD)/size/lna.tcl
 NETLIST = $(BUILD)/netlist/lna_amp.spice
+TOP = $(BUILD)/netlist/lna.spice
 PACKAGE = $(wildcard tcl/litlna/*.tcl)
 
 # the gm/ID tables that the specification needs, as files; a specification that cannot be read
@@ -32,7 +33,7 @@ endif
 # specifications of tests/cases that are sized, drawn and judged by drc, lvs and pex
 CASES = $(basename $(notdir $(wildcard tests/cases/spec_*.tcl)))
 
-.PHONY: all gmid size schematic layout allowance extracted op doc test unit signoff cases clean
+.PHONY: all gmid size schematic layout allowance extracted op bench doc test unit signoff cases clean
 .DELETE_ON_ERROR:
 
 all: gmid size layout allowance extracted op
@@ -42,13 +43,13 @@ gmid: $(TABLES)
 $(TABLES) &: $(SPEC) flow/gmid.tcl flow/common.tcl tcl/litlna/gmid.tcl tcl/litlna/kit.tcl tcl/litlna/spec.tcl
 	$(TCLSH) flow/gmid.tcl $(FLOWARGS) -workers $(GMID_WORKERS)
 
-# sizing and the schematic written from it
+# sizing and the schematics of lna_amp and lna written from it
 size: $(SIZING)
 
-$(SIZING) $(NETLIST) &: $(SPEC) flow/size.tcl flow/common.tcl $(PACKAGE) $(TABLES) layout/allowance.tcl
+$(SIZING) $(NETLIST) $(TOP) &: $(SPEC) flow/size.tcl flow/common.tcl $(PACKAGE) $(TABLES) layout/allowance.tcl
 	$(TCLSH) flow/size.tcl $(FLOWARGS)
 
-schematic: $(NETLIST)
+schematic: $(NETLIST) $(TOP)
 
 layout: $(GDS)
 
@@ -87,6 +88,13 @@ op: $(SIZING) $(NETLIST)
 	$(TCLSH) benches/run_p1db.tcl $(FLOWARGS) tt ss ff
 	$(TCLSH) benches/run_span.tcl $(FLOWARGS) tt ss ff
 
+# the long form of the signoff benches (lit::bench) at tt, ss, ff, sf and fs, each with 30
+# mismatch samples from seed 7, into $(BUILD)/bench/table.md; outside CI
+BENCH_WORKERS ?= 2
+
+bench: $(SIZING) $(NETLIST) $(TOP)
+	$(TCLSH) flow/bench.tcl $(FLOWARGS) -corners all -mc 30 -seed 7 -workers $(BENCH_WORKERS)
+
 # the generated tables of the design notes, written from the sizing
 doc: $(SIZING)
 	$(TCLSH) doc/tables.tcl $(FLOWARGS)
@@ -96,7 +104,7 @@ unit:
 
 test: unit all signoff cases
 
-signoff: $(SIZING) $(NETLIST) $(GDS)
+signoff: $(SIZING) $(NETLIST) $(TOP) $(GDS)
 	$(SIGNOFF) run signoff/lna.toml
 
 # each case in its own build folder, with its own sign-off folder

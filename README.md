@@ -13,7 +13,7 @@ make          # gm/ID tables, sizing, schematic, layout and operating point of t
 make test     # unit tests, the whole build, sign-off, then the specifications of tests/cases
 ```
 
-`make gmid`, `make size` (sizing and schematic), `make layout`, `make allowance`, `make extracted`, `make op`, `make doc` and `make signoff` run one step each, and each builds what it needs first, so any of them works on a fresh clone. `make op` also runs the sized schematic's benches against the sizer's prediction: the small-signal response (it fails when the band centre is more than 5 % off), the noise terms of every device, the one-tone P1dB (it fails when it is more than 1.5 dB from the swing model) and the gain-control sweep (it fails when the range or S11 misses its row, or the span model is more than 1 dB from the sweep at vctl_min). `make layout` draws lna_amp and the tank spirals spiral_l1 and spiral_l2, adds the inductor marker to each spiral's GDS and reads each spiral back from it, and fails when the read-back differs from the sizing (`flow/readback.tcl`). `make allowance` extracts lna_amp with resistance (`signoff extract`), writes the layout's capacitance and route resistance at the nodes the sizer models, and fails when they differ from the committed `layout/allowance.tcl` by more than 10 % (`tclsh flow/allowance.tcl -write` replaces it). `make extracted` runs the AC and noise deck on that extraction beside the schematic and the prediction. `make doc` writes the device table of `doc/lna_amp.md` from the sizing, and `tclsh doc/pads.tcl` the pad tables of `doc/pads.md` from the kit's files.
+`make gmid`, `make size` (sizing and the schematics of lna_amp and lna), `make layout`, `make allowance`, `make extracted`, `make op`, `make doc` and `make signoff` run one step each, and each builds what it needs first, so any of them works on a fresh clone. `make op` also runs the sized schematic's benches against the sizer's prediction: the small-signal response (it fails when the band centre is more than 5 % off), the noise terms of every device, the one-tone P1dB (it fails when it is more than 1.5 dB from the swing model) and the gain-control sweep (it fails when the range or S11 misses its row, or the span model is more than 1 dB from the sweep at vctl_min). `make layout` draws lna_amp and the tank spirals spiral_l1 and spiral_l2, adds the inductor marker to each spiral's GDS and reads each spiral back from it, and fails when the read-back differs from the sizing (`flow/readback.tcl`). `make allowance` extracts lna_amp with resistance (`signoff extract`), writes the layout's capacitance and route resistance at the nodes the sizer models, and fails when they differ from the committed `layout/allowance.tcl` by more than 10 % (`tclsh flow/allowance.tcl -write` replaces it). `make extracted` runs the AC and noise deck on that extraction beside the schematic and the prediction. `make bench` runs the long form of the signoff benches (below) at tt, ss, ff, sf and fs, each with 30 mismatch samples from seed 7, and writes `build/bench/table.md`; it is not part of `make test`. `make doc` writes the device table of `doc/lna_amp.md` from the sizing, and `tclsh doc/pads.tcl` the pad tables of `doc/pads.md` from the kit's files.
 
 Another specification is built in its own folder with `make SPEC=FILE BUILD=DIR`, for example `make SPEC=tests/cases/spec_current4.tcl BUILD=build/cases/spec_current4 layout`. `make cases` does that for every `tests/cases/spec_*.tcl` and judges each drawn cell with signoff's drc, lvs and pex (`signoff run signoff/lna.toml --only drc,lvs,pex -D build=DIR -D variant=-NAME`). `make test` runs it too. A specification that cannot be read, a missing or garbled gm/ID table, and an option that is not a number each stop the command with one message that names it, and leave no partial output. In tclsh, the package is found with `lappend auto_path tcl` (or `TCLLIBPATH=tcl`):
 
@@ -26,11 +26,16 @@ lit::gmid lookup -device nfet_01v8 -corner tt -l 0.15 -vds 0.6 -gmid 10 -quantit
 lit::spiral -L 6n -layers {met4 met5} -report q
 lit::size -topology folded -f0 2.44e9 -vdd 1.2 -idd 6e-3
 lit::netlist -out build/netlist/lna_amp.spice
+lit::bench {s11 gain nf idd} -corners all -mc 30 -seed 7 -workers 4
 ```
 
 `lit::gmid build` runs one ngspice process per corner, each in its own folder under `build/gmid/run`, and writes `build/gmid/DEVICE_CORNER.tsv`. A table holds id, gm, gds, cgg, cgs, cgd, cdd, vth and the drain noise current density (A/sqrt(Hz) at 1 GHz) of a reference device of 10 fingers of 1 um, for VGS from 0 to 1.8 V in 10 mV steps, VDS of 0.3, 0.6, 0.9 and 1.2 V and L of 0.15, 0.18, 0.25, 0.35 and 0.5 um (lengths under the device's minimum are left out). Values are magnitudes, and cgs, cgd and cdd are the ones that ngspice's BSIM4 reports. A lookup interpolates along the falling branch of gm/ID at a length of the table, linearly between the two nearest VDS values, and refuses anything outside the table.
 
 `lit::spiral` gives the square spiral of best Q at f0 for an inductance, in met5 alone or in met4 and met5 in parallel, within the specification's bounds on outer size, inner hole and self-resonance, with its stated model (L, R at DC and at f0 at each corner, capacitance to substrate, Q and self-resonance). Every kit value comes from the kit's files. The sizer builds both tanks from it, and [doc/spirals.md](doc/spirals.md) gives the model, a hand check and the study of met5 against met4+met5.
+
+## Benches
+
+The cell `lna` (lna_amp with its two spirals, `schematic/lna.spice`) is measured by the op, sp, ac and noise benches, each a deck template under `benches/` that one runner fills for a corner: `tclsh benches/run.tcl [-corner NAME] [-seed N] [-form short|long] BENCH` prints the bench's figures as `name = number` lines, and fails with one message when a run fails or a figure is missing or garbled. signoff calls it as a command bench, and `lit::bench` (`flow/bench.tcl`) for the long form. [doc/benches.md](doc/benches.md) describes the benches and gives their figures.
 
 ## Sign-off
 
@@ -44,8 +49,8 @@ Sign-off needs the `signoff` command of this machine, which judges the build aga
 | `specs` | the default specification |
 | `flow` | the scripts behind `make gmid` and `make size`, and the spiral read-back check of `make layout` |
 | `layout` | Magic Tcl for every cell, and the KLayout Python that adds the inductor marker and reads a spiral back |
-| `schematic` | the committed schematic of `lna_amp`, as `lit::netlist` writes it, and the device-free schematics of the spirals |
-| `benches` | ngspice decks and their runners |
+| `schematic` | the committed schematics of `lna_amp` and `lna`, as `lit::netlist` writes them, and the device-free schematics of the spirals |
+| `benches` | ngspice deck templates, the bench runner `run.tcl` and the comparison runners of `make op` |
 | `signoff` | sign-off configuration, the locked limits and the pending list |
 | `models` | `inductor.spice`, the spiral subcircuit that every bench deck instantiates |
 | `doc` | design notes and the design review |

@@ -1,0 +1,92 @@
+# Benches of lna
+
+The block is judged by four benches at this step: op, sp, ac and noise. Each is a plain ngspice deck template under `benches/`, and one runner fills it for a corner and runs it. signoff calls that runner as a `command` bench on the cell `lna` (`tclsh benches/run.tcl BENCH`, see `signoff/lna.toml`), and `lit::bench` calls the same runner for the long form, so both judge the same decks.
+
+## The cell lna and its fixture
+
+Until lna_core and lna_bias are drawn, the cell `lna` is lna_amp with its two tank spirals as the `inductor` model (`schematic/lna.spice`, written by `lit::netlist` from the sizing). It has no layout, so signoff holds its rows on this schematic (the items `ROW/schematic`). The spirals' resistance at f0 and at DC follows the corner, so it is a parameter of the subcircuit that the runner sets from the sizing file.
+
+Every deck includes `benches/lna_fixture.sp`, which holds what sits around the block on a board and at its pins:
+
+| Part | Value | Source |
+|---|---|---|
+| Lg, chip inductor, with its loss | 9.746 nH, 4.98 ohm | sizing, Q of 30 at f0 |
+| Ls, bond wire to ground, with its loss | 1.794 nH, 1.38 ohm | sizing, Q of 20 at f0 |
+| pad and routing at rf_in | 160 fF | specification (doc/pads.md) |
+| pad and routing at rf_src | 80 fF | specification (doc/pads.md) |
+| load on rf_out | 150 fF | specification |
+| vctl | vdd (maximum gain) | op sweeps it |
+| vg1 and vbn | ideal currents into replica devices, 100 kohm and 100 pF on vg1 | stand-in for lna_bias |
+
+The stand-in references scale with the specification's placeholder for the bias cell's spread, as the sizer assumes. They go when lna_bias exists.
+
+## The runner
+
+`benches/run.tcl` (`lit::bench::one`) reads the sizing, fills the fixture and the bench's decks with numbers only, and runs each deck in its own folder with one ngspice thread. The noise source's `dtemp` is always written as a number for the corner's temperature, because ngspice 45 gives a resistor no noise, with no warning, when its dtemp is an expression of `temper`. Under signoff the corner, supply, temperature, model header and cells come from `SIGNOFF_*`, and the header already holds the inductor model. Outside signoff the runner writes its own header with the same model files and, with `-seed`, mismatch on.
+
+A deck prints its raw figures between `BEGIN FIGURES` and `END FIGURES`, one `name = number` a line. The runner refuses a missing or repeated figure, a line it cannot read, an ngspice error, and a log that shows an operating point found only by ngspice's fall-backs (a singular matrix or failed gmin stepping). It then works out the figures that it prints, for example the worst over a sweep, and exits non-zero before printing anything when a run fails.
+
+| Bench | Runs | Prints |
+|---|---|---|
+| op | `.dc` of vctl from vctl_min to vdd, 8 steps (29 in the long form), with the 50 ohm source at rest | idd_ma (greatest over the span), idd_maxgain_ma, idd_mingain_ma |
+| sp | one-port `.sp` at the source side of Lg over 2.40 to 2.48 GHz, 9 points (33), with only the 150 fF on rf_out; a second two-port run with a 50 ohm port on rf_out | s11_max_db, s12_max_db, s11_mid_db and s11_2port_mid_db at 2.44 GHz |
+| ac | `.ac` from 2.0 to 2.9 GHz, 181 points (901), gain from half the source's EMF into the load | gain_db at 2.44 GHz, f0_ghz, f0_predicted_ghz, f0_err_pct |
+| noise | `.noise` at 2.44 GHz with the source at 290 K and at 2900 K, then over the band, 5 points (17) | nf_max_db, nf_mid_db, nf_y_db, nf_gap_db, te_k, t_source_k |
+
+ngspice's `.sp` needs at least two ports, so the one-port run puts port 2 on a node that nothing else touches. The band centre f0 is the vertex of the parabola through the largest gain sample and its neighbours, and f0_err_pct is its distance from the sizer's schematic prediction for the corner, as a magnitude. nf_gap_db is the magnitude of the difference between the two noise figures at 2.44 GHz.
+
+The second NF method works from output noise alone. With the source at T_hot = 2900 K and T_cold = 290 K, Y = N_hot / N_cold, Te = (T_hot - Y T_cold) / (Y - 1) and F = 1 + Te / 290 K. The deck also measures each source temperature from the source resistor's own share of the output noise, T = N_rs / (4 k R |A|^2), where |A| is the gain from the source's EMF, and the runner fails unless the cold source is 290 K within 0.5 K and the hot one is the temperature written within 0.5 K. The hot run changes dtemp with `alter`, so this check also catches an `alter` that did not take.
+
+## Short form in signoff
+
+`signoff run signoff/lna.toml` on the committed sizing (this step's run, 22 s on four cores):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| s11_max_db | -15.00 | -11.31 | -15.33 |
+| s12_max_db | -76.47 | -78.17 | -73.89 |
+| gain_db | 28.69 | 25.82 | 30.76 |
+| f0_ghz (prediction) | 2.4292 (2.452) | 2.3522 (2.368) | 2.5078 (2.538) |
+| f0_err_pct | 0.93 | 0.67 | 1.19 |
+| nf_max_db | 2.62 | 3.68 | 1.77 |
+| nf_gap_db | 1.9e-05 | 2.9e-06 | 1.7e-05 |
+| t_source_k | 290.0 | 290.0 | 290.0 |
+| idd_ma | 3.54 | 4.15 | 2.88 |
+
+The source temperature holds at 290 K at 27 C (tt), 85 C (ss) and -40 C (ff), where the written dtemp is -10.15, -68.15 and 56.85 K. The rows with mismatch samples (s11, gain and idd) are judged by signoff on the 30 samples at tt only: -13.11 dB, 28.06 dB and 3.84 mA at worst. The other rows are judged at tt, ss and ff without mismatch. Every binding row that these benches measure is met on the schematic. The stretch row nf_stretch is missed at ss (3.68 dB against 3 dB).
+
+## Long form
+
+`make bench` (`tclsh flow/bench.tcl -corners all -mc 30 -seed 7`) runs the long form at tt, ss, ff, sf and fs, each without mismatch and with 30 samples at seeds 7 to 36, and writes `build/bench/table.md`. The run of this step took 48 s with six workers. Worst over the 30 samples at each corner:
+
+| Row | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| s11 (dB) | -13.11 | -10.81 | -13.65 | -12.57 | -13.59 |
+| gain (dB) | 28.06 | 25.55 | 29.89 | 27.86 | 28.21 |
+| nf (dB) | 2.82 | 3.81 | 1.94 | 2.87 | 2.79 |
+| nf_methods (dB) | 2.1e-05 | 1.9e-05 | 1.4e-05 | 2.5e-05 | 2.4e-05 |
+| idd (mA) | 3.84 | 4.42 | 3.18 | 3.62 | 4.09 |
+| f0_prediction (%) | 1.08 | 0.80 | 1.34 | 1.10 | 1.06 |
+| s12 (dB) | -75.93 | -77.06 | -73.11 | -76.52 | -75.18 |
+
+Every binding row holds in every sample at the five corners. S11 at ss has the least margin (-10.81 dB). f0_err_pct of the long form is 0.03 % above the short form's at tt (0.958 against 0.931 %), because the parabola through 1 MHz and 5 MHz samples of an asymmetric peak lands 0.7 MHz apart.
+
+## Checks by hand and by a second run
+
+f0_err_pct at tt: the ac bench finds f0 = 2.42917 GHz against the predicted 2.452 GHz, and 100 (2.452 - 2.42917) / 2.452 = 0.931 %, as printed (0.931213).
+
+Y-factor at tt: the noise deck gives N_cold = 2.64367e-16 V^2/Hz and N_hot = 1.59771e-15 V^2/Hz at 2.44 GHz. Y = 6.04353, Te = (2900 - 6.04353 x 290) / 5.04353 = 227.49 K, and NF = 10 log10(1 + 227.49 / 290) = 2.5151 dB. The `.noise` result is 2.51506 dB. The unit tests hold the arithmetic to a worked case with Te = 100 K (NF 1.2870 dB), and a swapped hot and cold source fails.
+
+S11 with and without a 50 ohm port on rf_out, at 2.44 GHz and maximum gain:
+
+| Corner | one-port, 150 fF only (dB) | two-port, 50 ohm on rf_out (dB) |
+|---|---|---|
+| tt | -16.71 | -16.79 |
+| ss | -12.65 | -12.68 |
+| ff | -16.35 | -16.46 |
+
+At the maximum-gain end the 50 ohm port reads S11 only 0.03 to 0.11 dB better, because M2's common gate isolates the input from the output at this setting (S12 is near -76 dB). The design review saw 1.6 dB at mid-span, which the gain-control bench will cover with the one-port run.
+
+## The wide_input fault
+
+`tests/cases/wide_input.patch` doubles M1's width (48 fingers in place of 24) in a copy of the schematic. signoff's fault run of the row s11 simulates its 30 samples at tt, where S11 stays at -13.40 dB at worst, so the fault is not caught and stays on the pending list. The same patched schematic gives -15.16 dB at tt, -9.61 dB at ss and -17.44 dB at ff without mismatch (`benches/run.tcl -corner C sp` on a build folder that holds the patched schematic). A wider M1 raises both gm and Cgs, so the real part of the input impedance, gm Ls / Ct, moves much less than the device size.
