@@ -123,7 +123,7 @@ proc lit::bench::simulate {dir name text {ngspice ngspice} {where {}}} {
     if {$status && ([lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] in {126 127})} {
         error "ngspice cannot be started at $where: [lindex [split $log \n] 0]"
     }
-    if {$status && ![string match "*END FIGURES*" $log]} {
+    if {$status} {
         set first [expr {[regexp -line {^\s*(Error.*)$} $log -> line] ? $line : "no error line, exit status non-zero"}]
         error "ngspice failed at $where: $first; see [file join $dir $name.log]"
     }

@@ -1,0 +1,392 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+lit::spec load [file join $::root specs ism24.tcl]
+set sizing [file join $::root tests cases lna_sizes.tcl]
+set netlists [list [file join $::root schematic lna_amp.spice] [file join $::root schematic lna.spice]]
+
+# a deck log as ngspice prints it
+set deck_log [join {
+    "Circuit: * ac bench of lna"
+    "No. of Data Rows : 3"
+    "BEGIN FIGURES"
+    "gain_db = 28.6925"
+    "t_source_k = 290.02"
+    "ac_f_hz = 2.4E+09"
+    "ac_gain_db = 27.9"
+    "ac_f_hz = 2.44E+09"
+    "ac_gain_db = 28.69"
+    "ac_f_hz = 2.48E+09"
+    "ac_gain_db = 28.1"
+    "END FIGURES"
+    "Note: Simulation executed from .control section"
+} \n]
+set once {gain_db t_source_k}
+set series {ac_f_hz ac_gain_db}
+
+proc parse_edited {map} {
+    lit::bench::parse [string map $map $::deck_log] $::once $::series
+}
+
+# even sweep points from start to stop
+proc grid {start stop count} {
+    set points {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend points [expr {$start + $k * ($stop - $start) / ($count - 1)}]
+    }
+    return $points
+}
+
+# a gain curve in dB with its vertex at the given frequency
+proc parabola {vertex freqs} {
+    lmap f $freqs { expr {30.0 - (($f - $vertex) / 1e8) ** 2} }
+}
+
+proc context {args} {
+    dict merge {NSTEP 8 NSP 9 NNOISE 5 NAC 181 temp 27 vdd 1.2 vctl_min 0.49
+        DTEMP -10.15 DTEMPHOT 2599.85 f0_predicted 2.44e9} $args
+}
+
+proc run_bench {bench args} {
+    lit::bench::one $bench -corner tt -sizing $::sizing -netlist $::netlists -out [scratch] {*}$args
+}
+
+# a run that must fail before its folder is made: {message folder-exists}
+proc refused {bench args} {
+    set out [file join [scratch] run]
+    catch {run_bench $bench -out $out {*}$args} message
+    return [list $message [file exists $out]]
+}
+
+# a copy of every deck template, edited by a map on one of them
+proc decks_with {deck map} {
+    set dir [scratch]
+    foreach path [glob [file join $::root benches *.sp]] { file copy $path $dir }
+    set path [file join $dir $deck.sp]
+    set text [read_file $path]
+    set edited [string map $map $text]
+    if {$edited eq $text} { error "the map left $deck.sp as it was" }
+    write_file $path $edited
+    return $dir
+}
+
+# parse
+
+test bench-1.1 {a deck log with once and series figures parses} -body {
+    lsort -stride 2 -index 0 [lit::bench::parse $deck_log $once $series]
+} -result {ac_f_hz {2.4E+09 2.44E+09 2.48E+09} ac_gain_db {27.9 28.69 28.1} gain_db 28.6925 t_source_k 290.02}
+
+test bench-1.2 {a log without the figures fails} -body {
+    parse_edited {"BEGIN FIGURES" "" "END FIGURES" ""}
+} -returnCodes error -result {the figures are missing (no BEGIN FIGURES)}
+
+test bench-1.3 {a log cut before the end marker fails} -body {
+    lit::bench::parse [string range $deck_log 0 [string first "END FIGURES" $deck_log]-1] $once $series
+} -returnCodes error -result {the figures end early (no END FIGURES)}
+
+test bench-1.4 {a figure that is not a number fails} -body {
+    parse_edited {"gain_db = 28.6925" "gain_db = abc"}
+} -returnCodes error -result {unparsed line in the figures: 'gain_db = abc'}
+
+test bench-1.5 {a figure line without an equals sign fails} -body {
+    parse_edited {"gain_db = 28.6925" "gain_db 28.6925"}
+} -returnCodes error -result {unparsed line in the figures: 'gain_db 28.6925'}
+
+test bench-1.6 {a missing once figure fails} -body {
+    parse_edited {"t_source_k = 290.02\n" ""}
+} -returnCodes error -result {figure t_source_k is missing}
+
+test bench-1.7 {a missing series fails} -body {
+    lit::bench::parse [regsub -all -line {^ac_gain_db = .*\n} $deck_log ""] $once $series
+} -returnCodes error -result {figure ac_gain_db is missing}
+
+test bench-1.8 {a once figure printed twice fails} -body {
+    parse_edited {"gain_db = 28.6925" "gain_db = 28.6925\ngain_db = 28.7"}
+} -returnCodes error -result {figure gain_db is printed twice}
+
+test bench-1.9 {a figure that the deck does not print fails} -body {
+    parse_edited {"gain_db = 28.6925" "gain_db = 28.6925\ns11_db = -20.5"}
+} -returnCodes error -result {figure s11_db is not one that the deck prints}
+
+test bench-1.10 {series of unequal length fail} -body {
+    parse_edited {"ac_gain_db = 28.1\n" ""}
+} -returnCodes error -result {the series ac_f_hz and ac_gain_db have 3 and 2 points}
+
+# worst
+
+test bench-2.1 {the greatest value is found in both orders} -body {
+    list [lit::bench::worst {-17 -15} max] [lit::bench::worst {-15 -17} max]
+} -result {-15 -15}
+
+test bench-2.2 {the least value is found in both orders} -body {
+    list [lit::bench::worst {-17 -15} min] [lit::bench::worst {-15 -17} min]
+} -result {-17 -17}
+
+test bench-2.3 {an empty list fails} -body {
+    lit::bench::worst {} max
+} -returnCodes error -result {worst: no values}
+
+test bench-2.4 {a sense other than min or max fails} -body {
+    lit::bench::worst {1 2} most
+} -returnCodes error -result {worst: sense must be min or max}
+
+# peak
+
+set band_grid [grid 2.40e9 2.48e9 17]
+
+test bench-3.1 {the vertex right of the largest sample is found within 1 kHz} -body {
+    set vertex 2.4417e9
+    expr {abs([lit::bench::peak $band_grid [parabola $vertex $band_grid]] - $vertex) < 1e3}
+} -result 1
+
+test bench-3.2 {the vertex left of the largest sample is found within 1 kHz} -body {
+    set vertex 2.4383e9
+    expr {abs([lit::bench::peak $band_grid [parabola $vertex $band_grid]] - $vertex) < 1e3}
+} -result 1
+
+test bench-3.3 {a peak on the first point fails} -body {
+    lit::bench::peak $band_grid [parabola 2.30e9 $band_grid]
+} -returnCodes error -result {the gain peaks at the sweep's edge (2.4e+09 Hz), so its band centre is not found}
+
+test bench-3.4 {a peak on the last point fails} -body {
+    lit::bench::peak $band_grid [parabola 2.60e9 $band_grid]
+} -returnCodes error -result {the gain peaks at the sweep's edge (2.48e+09 Hz), so its band centre is not found}
+
+# f0_error
+
+test bench-4.1 {the error below and above the prediction is the same magnitude} -body {
+    lmap f0 {2.40e9 2.48e9} { expr {abs([lit::bench::f0_error $f0 2.44e9] - 1.6393) < 1e-3} }
+} -result {1 1}
+
+test bench-4.2 {a factor-of-2 slip is caught and an exact match gives zero} -body {
+    list [lit::bench::f0_error 2.44e9 2.44e9] [lit::bench::f0_error 4.88e9 2.44e9]
+} -result {0.0 100.0}
+
+test bench-4.3 {a prediction of zero fails} -body {
+    lit::bench::f0_error 2.44e9 0
+} -returnCodes error -result {the predicted f0 0 is not positive}
+
+# yfactor
+
+test bench-5.1 {Te of 100 K comes back from hot and cold noise at any scale} -body {
+    set out {}
+    foreach scale {1.0 1e-17} {
+        lassign [lit::bench::yfactor [expr {3000 * $scale}] [expr {390 * $scale}] 2900 290] te f nf
+        lappend out [expr {abs($te - 100) < 1e-6}] [expr {abs($nf - 1.2867) < 1e-4}]
+    }
+    set out
+} -result {1 1 1 1}
+
+test bench-5.2 {hot and cold swapped fail} -body {
+    lit::bench::yfactor 390 3000 290 2900
+} -returnCodes error -result {the hot source (290 K) must be hotter than the cold one (2900 K)}
+
+test bench-5.3 {a Y of exactly 1 fails} -body {
+    lit::bench::yfactor 390 390 2900 290
+} -returnCodes error -result {the output noise does not rise with the source's temperature (Y = 1.0)}
+
+test bench-5.4 {a Y under 1 fails} -body {
+    lit::bench::yfactor 390 3000 2900 290
+} -returnCodes error -match glob -result {the output noise does not rise with the source's temperature (Y = 0.13*)}
+
+test bench-5.5 {a zero or negative noise fails} -body {
+    list [catch {lit::bench::yfactor 3000 0 2900 290} m1] $m1 [catch {lit::bench::yfactor -3000 390 2900 290} m2] $m2
+} -result {1 {the output noise must be positive, not 3000 and 0} 1 {the output noise must be positive, not -3000 and 390}}
+
+# temperature
+
+test bench-6.1 {a noise temperature within 0.5 K passes} -body {
+    lit::bench::temperature 290.49 290 "source resistor"
+} -result {}
+
+test bench-6.2 {a noise temperature just past 0.5 K above fails} -body {
+    lit::bench::temperature 290.51 290 "source resistor"
+} -returnCodes error -result {the source resistor's noise temperature is 290.51 K, not 290.0 K within 0.5 K}
+
+test bench-6.3 {a noise temperature just past 0.5 K below fails} -body {
+    lit::bench::temperature 289.49 290 "source resistor"
+} -returnCodes error -result {the source resistor's noise temperature is 289.49 K, not 290.0 K within 0.5 K}
+
+# post, op bench
+
+set vctl_grid [grid 0.49 1.2 8]
+set idd_steps {2.0 2.4 2.9 3.3 3.6 3.5 3.4 3.0}
+
+test bench-7.1 {op takes the greatest current in both orders} -body {
+    lmap idd [list $idd_steps [lreverse $idd_steps]] {
+        lit::bench::post op [dict create lna_op [dict create vctl_v $::vctl_grid idd_step_ma $idd]] [context]
+    }
+} -result {{idd_ma 3.6 idd_maxgain_ma 3.0 idd_mingain_ma 2.0} {idd_ma 3.6 idd_maxgain_ma 2.0 idd_mingain_ma 3.0}}
+
+test bench-7.2 {op fails on a vctl sweep with the wrong count} -body {
+    lit::bench::post op [dict create lna_op [dict create vctl_v $vctl_grid idd_step_ma $idd_steps]] [context NSTEP 9]
+} -returnCodes error -result {the sweep of vctl has 8 points, not 9}
+
+test bench-7.3 {op fails on a vctl sweep that does not end at vdd} -body {
+    set short [grid 0.49 1.1 8]
+    lit::bench::post op [dict create lna_op [dict create vctl_v $short idd_step_ma $idd_steps]] [context]
+} -returnCodes error -match glob -result {the sweep of vctl runs from 0.49 to 1.1*, not 0.49 to 1.2}
+
+# post, sp bench
+
+proc sp_raw {freqs s11 s12} {
+    dict create lna_sp1 [dict create sp_f_hz $freqs s11_db $s11] \
+        lna_sp2 [dict create sp2_f_hz $freqs s12_db $s12 s11_2port_db [lmap v $s11 { expr {$v - 0.5} }]]
+}
+
+set sp_grid [grid 2.40e9 2.48e9 9]
+set s11_steps {-14.0 -16.0 -18.0 -20.0 -22.0 -21.0 -19.0 -17.0 -15.0}
+set s12_steps {-70.0 -72.0 -74.0 -76.0 -78.0 -77.0 -75.0 -73.0 -71.0}
+
+test bench-7.4 {sp takes the worst S11 and S12 in both orders} -body {
+    lmap s11 [list $s11_steps [lreverse $s11_steps]] s12 [list $s12_steps [lreverse $s12_steps]] {
+        lit::bench::post sp [sp_raw $::sp_grid $s11 $s12] [context]
+    }
+} -result {{s11_max_db -14.0 s12_max_db -70.0 s11_mid_db -22.0 s11_2port_mid_db -22.5} {s11_max_db -14.0 s12_max_db -70.0 s11_mid_db -22.0 s11_2port_mid_db -22.5}}
+
+test bench-7.5 {sp fails when 2.44 GHz is not a sweep point} -body {
+    set freqs [grid 2.40e9 2.48e9 8]
+    lit::bench::post sp [sp_raw $freqs [lrange $s11_steps 0 7] [lrange $s12_steps 0 7]] [context NSP 8]
+} -returnCodes error -result {the sweep of the one-port S11 has no point at 2.44e+09 Hz}
+
+# post, noise bench
+
+proc noise_raw {te args} {
+    set freqs [grid 2.40e9 2.48e9 5]
+    set nf_mid [expr {10 * log10(1 + $te / 290.0)}]
+    dict create lna_noise [dict merge [dict create nf_noise_mid_db $nf_mid \
+        n_cold [expr {(290.0 + $te) * 1e-17}] t_source_k 290.0 \
+        n_hot [expr {(2900.0 + $te) * 1e-17}] t_hot_k 2900.0 \
+        noise_f_hz $freqs nf_db [list 1.9 1.8 $nf_mid 1.85 2.1]] $args]
+}
+
+test bench-7.6 {noise: the Y-factor agrees with the noise figure of consistent figures} -body {
+    set r [lit::bench::post noise [noise_raw 150.0] [context]]
+    list [dict keys $r] [expr {[dict get $r nf_gap_db] < 1e-6}] [expr {abs([dict get $r te_k] - 150) < 1e-3}] \
+        [dict get $r nf_max_db]
+} -result {{nf_max_db nf_mid_db nf_y_db nf_gap_db te_k t_source_k} 1 1 2.1}
+
+test bench-7.7 {noise fails when the source resistor is at 291 K} -body {
+    lit::bench::post noise [noise_raw 150.0 t_source_k 291.0] [context]
+} -returnCodes error -result {the source resistor's noise temperature is 291.00 K, not 290.0 K within 0.5 K}
+
+# post, ac bench
+
+test bench-7.8 {ac finds the band centre and its error from a parabola over the AC span} -body {
+    set freqs [grid {*}$lit::bench::ac_span [dict get [context] NAC]]
+    set raw [dict create lna_ac [dict create gain_db 29.9 ac_f_hz $freqs ac_gain_db [parabola 2.4417e9 $freqs]]]
+    set r [lit::bench::post ac $raw [context]]
+    list [dict get $r gain_db] [dict get $r f0_ghz] [dict get $r f0_predicted_ghz] \
+        [expr {abs([dict get $r f0_err_pct] - 100.0 * 1.7e6 / 2.44e9) < 1e-4}]
+} -result {29.9 2.4417 2.44 1}
+
+# one, with ngspice
+
+foreach bench {op sp ac} {
+    test bench-8.$bench "the $bench bench at tt prints its figures" -body {
+        dict keys [run_bench $bench]
+    } -result [dict get $lit::bench::prints $bench]
+}
+
+test bench-8.noise {the noise bench at tt prints its figures, with the source at 290 K} -body {
+    set r [run_bench noise]
+    list [dict keys $r] [expr {abs([dict get $r t_source_k] - 290) <= 0.5}] [expr {[dict get $r nf_gap_db] < 0.05}]
+} -result [list [dict get $lit::bench::prints noise] 1 1]
+
+# Deliberate test bug: the source resistor's dtemp is written as an expression of temper, the
+# ngspice 45 trap where such a resistor gets no noise. ngspice 45 also drops rs from the noise
+# sources and from alter, so the deck's own error lines stop the run before the temperature check.
+test bench-8.trap {a source resistor without noise fails the noise bench} -body {
+    run_bench noise -benches [decks_with lna_noise {"rs src p 50 dtemp={DTEMP}" "rs src p 50 dtemp={290-(temper+273.15)}"}]
+} -returnCodes error -match regexp -result {^(the source resistor's noise temperature is |ngspice reported an error at deck lna_noise, corner tt: .*onoise_rs)}
+
+# Deliberate test bug: the source resistor is left at the simulator's 27 C, so the runner must
+# find 300.15 K in place of 290 K.
+test bench-8.warm {a source resistor at the wrong temperature fails the noise bench} -body {
+    run_bench noise -benches [decks_with lna_noise {"rs src p 50 dtemp={DTEMP}" "rs src p 50 dtemp=0"}]
+} -returnCodes error -result {the source resistor's noise temperature is 300.15 K, not 290.0 K within 0.5 K}
+
+test bench-8.subckt {a deck with an unknown subcircuit fails with ngspice's error} -body {
+    run_bench op -benches [decks_with lna_op {"rs p vss 50" "rs p vss 50\nxbad a b nosuchcell"}]
+} -returnCodes error -match regexp -result {^ngspice (failed|reported an error) at deck lna_op, corner tt: .*nosuchcell}
+
+# one, refused inputs
+
+test bench-9.1 {a missing netlist fails before the run folder is made} -body {
+    set missing [file join [scratch] none.spice]
+    lassign [refused op -netlist [list $missing]] message made
+    list [expr {$message eq "the netlist $missing cannot be read"}] $made
+} -result {1 0}
+
+test bench-9.2 {a missing deck template fails before the run folder is made} -body {
+    set dir [scratch]
+    foreach path [glob [file join $::root benches *.sp]] { file copy $path $dir }
+    file delete [file join $dir lna_ac.sp]
+    lassign [refused ac -benches $dir] message made
+    list [expr {$message eq "the deck template [file join $dir lna_ac.sp] cannot be read"}] $made
+} -result {1 0}
+
+test bench-9.3 {an unknown bench fails before the run folder is made} -body {
+    refused gain
+} -result {{no bench named 'gain' (one of op, sp, ac, noise)} 0}
+
+test bench-9.4 {an unknown corner fails before the run folder is made} -body {
+    lassign [refused op -corner xx] message made
+    list [string match "the specification has no corner 'xx' (one of *)" $message] $made
+} -result {1 0}
+
+test bench-9.5 {a sizing without vctl_min fails before the run folder is made} -body {
+    set text [read_file $sizing]
+    set edited [string map {"\n    vctl_min 0.490 vctl_max 1.2" "\n    vctl_max 1.2"} $text]
+    set path [write_file [file join [scratch] lna_sizes.tcl] $edited]
+    lassign [refused op -sizing $path] message made
+    list [expr {$edited ne $text}] [expr {$message eq "sizing file $path: the design has no vctl_min"}] $made
+} -result {1 1 0}
+
+test bench-9.6 {a seed that is not a positive count fails before the run folder is made} -body {
+    list [refused op -seed 0] [refused op -seed x7]
+} -result {{{the seed '0' is not a positive count} 0} {{the seed 'x7' is not a positive count} 0}}
+
+# benches/run.tcl as a command
+
+# run.tcl with the caller's SIGNOFF_* variables removed: {kind status message}
+proc runner {args} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    try {
+        set status [catch {exec {*}$args} message options]
+    } finally {
+        array set ::env $saved
+    }
+    if {!$status} { return [list 0 $message] }
+    lassign [dict get $options -errorcode] kind pid code
+    return [list $kind $code $message]
+}
+
+set run_tcl [list [info nameofexecutable] [file join $::root benches run.tcl]]
+
+test bench-10.1 {the runner without a bench name exits non-zero} -body {
+    runner {*}$run_tcl
+} -result {CHILDSTATUS 1 {run.tcl: name one bench (one of op, sp, ac, noise)}}
+
+test bench-10.2 {the runner under signoff without SIGNOFF_HEADER exits non-zero} -body {
+    runner env SIGNOFF_DIR=[scratch] SIGNOFF_CORNER=tt SIGNOFF_VDD=1.20 SIGNOFF_TEMP=27 \
+        SIGNOFF_NETLIST=[lindex $netlists 1] {*}$run_tcl op
+} -result {CHILDSTATUS 1 {run.tcl: signoff set SIGNOFF_DIR but not SIGNOFF_HEADER}}
+
+# printed and stats
+
+test bench-11.1 {the runner's lines parse} -body {
+    lit::bench::printed "a = 1\nb = 2"
+} -result {a 1 b 2}
+
+test bench-11.2 {a garbled line from the runner fails} -body {
+    lit::bench::printed "a = 1\nb: 2"
+} -returnCodes error -result {unparsed line from the bench runner: 'b: 2'}
+
+test bench-11.3 {mean and sigma of three values} -body {
+    lit::bench::stats {1 2 3}
+} -result {2.0 1.0}
+
+cleanupTests

@@ -22,7 +22,7 @@ The stand-in references scale with the specification's placeholder for the bias 
 
 ## The runner
 
-`benches/run.tcl` (`lit::bench::one`) reads the sizing, fills the fixture and the bench's decks with numbers only, and runs each deck in its own folder with one ngspice thread. The noise source's `dtemp` is always written as a number for the corner's temperature, because ngspice 45 gives a resistor no noise, with no warning, when its dtemp is an expression of `temper`. Under signoff the corner, supply, temperature, model header and cells come from `SIGNOFF_*`, and the header already holds the inductor model. Outside signoff the runner writes its own header with the same model files and, with `-seed`, mismatch on.
+`benches/run.tcl` (`lit::bench::one`) reads the sizing, fills the fixture and the bench's decks with numbers only, and runs each deck in its own folder with one ngspice thread. The noise source's `dtemp` is always written as a number for the corner's temperature, because ngspice 45 gives a resistor no noise, with no warning, when its dtemp is an expression of `temper`. In the noise deck that resistor's noise vector is then missing, so the run stops with ngspice's error, and a source at any other temperature fails the runner's temperature check. Under signoff the corner, supply, temperature, model header and cells come from `SIGNOFF_*`, and the header already holds the inductor model. Outside signoff the runner writes its own header with the same model files and, with `-seed`, mismatch on.
 
 A deck prints its raw figures between `BEGIN FIGURES` and `END FIGURES`, one `name = number` a line. The runner refuses a missing or repeated figure, a line it cannot read, an ngspice error, and a log that shows an operating point found only by ngspice's fall-backs (a singular matrix or failed gmin stepping). It then works out the figures that it prints, for example the worst over a sweep, and exits non-zero before printing anything when a run fails.
 
@@ -75,7 +75,7 @@ Every binding row holds in every sample at the five corners. S11 at ss has the l
 
 f0_err_pct at tt: the ac bench finds f0 = 2.42917 GHz against the predicted 2.452 GHz, and 100 (2.452 - 2.42917) / 2.452 = 0.931 %, as printed (0.931213).
 
-Y-factor at tt: the noise deck gives N_cold = 2.64367e-16 V^2/Hz and N_hot = 1.59771e-15 V^2/Hz at 2.44 GHz. Y = 6.04353, Te = (2900 - 6.04353 x 290) / 5.04353 = 227.49 K, and NF = 10 log10(1 + 227.49 / 290) = 2.5151 dB. The `.noise` result is 2.51506 dB. The unit tests hold the arithmetic to a worked case with Te = 100 K (NF 1.2870 dB), and a swapped hot and cold source fails.
+Y-factor at tt: the noise deck gives N_cold = 2.64367e-16 V^2/Hz and N_hot = 1.59771e-15 V^2/Hz at 2.44 GHz. Y = 6.04353, Te = (2900 - 6.04353 x 290) / 5.04353 = 227.49 K, and NF = 10 log10(1 + 227.49 / 290) = 2.5151 dB. The `.noise` result is 2.51506 dB. The unit tests hold the arithmetic to a worked case with Te = 100 K (NF 1.2867 dB), and a swapped hot and cold source fails.
 
 S11 with and without a 50 ohm port on rf_out, at 2.44 GHz and maximum gain:
 
