@@ -281,6 +281,71 @@ test bench-7.8 {ac finds the band centre and its error from a parabola over the 
         [expr {abs([dict get $r f0_err_pct] - 100.0 * 1.7e6 / 2.44e9) < 1e-4}]
 } -result {29.9 2.4417 2.44 1}
 
+# post, gainctl bench
+
+proc gainctl_raw {gains s11 rezin {steps 8}} {
+    set freqs {}
+    for {set k 0} {$k < $steps} {incr k} { lappend freqs {*}[grid 2.40e9 2.48e9 9] }
+    dict create lna_gainctl [dict create gc_vctl_v [lreverse [grid 0.49 1.2 $steps]] gc_gain_db $gains \
+        gc_f_hz $freqs gc_rezin_ohm $rezin gc_s11_db $s11]
+}
+
+set span_gains {28.7 27.0 25.1 23.0 20.6 18.1 16.0 14.7}
+set span_s11 [lrepeat 72 -16.0]
+lset span_s11 40 -12.5
+set span_rezin [lrepeat 72 40.0]
+lset span_rezin 17 31.0
+
+test bench-7.9 {gainctl: the range, worst S11 and least Re(Zin), in both orders} -body {
+    set forward [lit::bench::post gainctl [gainctl_raw $span_gains $span_s11 $span_rezin] [context NSPAN 8]]
+    # the least gain first in the list, where the greatest S11 and the least Re(Zin) also move
+    set gains [lreplace $span_gains 1 1 14.0]
+    set backward [lit::bench::post gainctl [gainctl_raw $gains [lreverse $span_s11] [lreverse $span_rezin]] [context NSPAN 8]]
+    list $forward $backward
+} -result {{range_db 14 s11_max_db -12.5 rezin_min_ohm 31.0 gain_max_db 28.7 gain_min_db 14.7} {range_db 14.7 s11_max_db -12.5 rezin_min_ohm 31.0 gain_max_db 28.7 gain_min_db 14.0}}
+
+test bench-7.10 {gainctl fails when Re(Zin) is not positive somewhere in the band} -body {
+    lset span_rezin 50 -0.2
+    lit::bench::post gainctl [gainctl_raw $span_gains $span_s11 $span_rezin] [context NSPAN 8]
+} -returnCodes error -result {the input resistance at rf_in falls to -0.2 ohm in the band, so the input is not stable over the span}
+
+test bench-7.11 {gainctl fails on a span with the wrong count of steps} -body {
+    lit::bench::post gainctl [gainctl_raw $span_gains $span_s11 $span_rezin] [context NSPAN 9]
+} -returnCodes error -result {the control sweep has 8 steps, not 9}
+
+# post, p1db bench
+
+test bench-7.12 {p1db interpolates the level 1 dB under the lowest level's gain} -body {
+    set levels {-32 -30 -28 -26 -24}
+    set gains {28.70 28.69 28.50 28.00 27.40}
+    set raw [dict create lna_p1db [dict create p1_ac_gain_db 28.72 p1_pin_dbm $levels p1_gain_db $gains]]
+    lit::bench::post p1db $raw [context PIN_COUNT 5]
+} -result {p1db_dbm -25 ac_gain_db 28.72 gain_low_db 28.70}
+
+test bench-7.13 {p1db fails on a sweep with the wrong count of levels} -body {
+    set raw [dict create lna_p1db [dict create p1_ac_gain_db 28.72 p1_pin_dbm {-32 -30} p1_gain_db {28.7 28.6}]]
+    lit::bench::post p1db $raw [context PIN_COUNT 14]
+} -returnCodes error -result {the one-tone sweep has 2 levels, not 14}
+
+# iip3, a hand case: at -44 dBm a tone the tones leave at -25 dB and the products at -95 dB, so
+# IIP3 = -44 + (-25 - -95) / 2 = -9 dBm on that side; 5 dB up, the products rise 15 dB. With the
+# other side's products at -93 dB, that side gives -10 dBm, which counts.
+
+test bench-7.14 {the intercept of a 3 to 1 case by hand, the lesser side in both orders} -body {
+    list [lit::bench::intercept {-44 -39} {-25 -20} {-25 -20} {-95 -80} {-93 -78}] \
+        [lit::bench::intercept {-44 -39} {-25 -20} {-25 -20} {-93 -78} {-95 -80}]
+} -result {{-10.0 3 -68.0} {-10.0 3 -68.0}}
+
+test bench-7.15 {a product slope just inside 0.3 of 3 passes and one just past fails} -body {
+    list [format %.3f [lindex [lit::bench::intercept {-44 -39} {-25 -20} {-25 -20} {-95 -81.45} {-95 -81.45}] 1]] \
+        [catch {lit::bench::intercept {-44 -39} {-25 -20} {-25 -20} {-95 -81.55} {-95 -81.55}} message] $message
+} -result {2.710 1 {the third-order products rise 2.690 times as fast as the tones from -44 to -39 dBm, not 3.0 within 0.3 (IIP3 at each level: -9.00, -8.23 dBm)}}
+
+test bench-7.16 {an intercept with a level that does not rise or a missing value fails} -body {
+    list [catch {lit::bench::intercept {-39 -44} {-25 -20} {-25 -20} {-95 -80} {-95 -80}} a] $a \
+        [catch {lit::bench::intercept {-44 -39} {-25 -20} {-25} {-95 -80} {-95 -80}} b] $b
+} -result {1 {level -44 dBm does not rise from -39 dBm} 1 {the two-tone figures do not have one value at each of 2 levels}}
+
 # one, with ngspice
 
 foreach bench {op sp ac} {
@@ -329,7 +394,7 @@ test bench-9.2 {a missing deck template fails before the run folder is made} -bo
 
 test bench-9.3 {an unknown bench fails before the run folder is made} -body {
     refused gain
-} -result {{no bench named 'gain' (one of op, sp, ac, noise)} 0}
+} -result {{no bench named 'gain' (one of op, sp, ac, noise, gainctl, p1db, iip3)} 0}
 
 test bench-9.4 {an unknown corner fails before the run folder is made} -body {
     lassign [refused op -corner xx] message made
@@ -368,7 +433,7 @@ set run_tcl [list [info nameofexecutable] [file join $::root benches run.tcl]]
 
 test bench-10.1 {the runner without a bench name exits non-zero} -body {
     runner {*}$run_tcl
-} -result {CHILDSTATUS 1 {run.tcl: name one bench (one of op, sp, ac, noise)}}
+} -result {CHILDSTATUS 1 {run.tcl: name one bench (one of op, sp, ac, noise, gainctl, p1db, iip3)}}
 
 test bench-10.2 {the runner under signoff without SIGNOFF_HEADER exits non-zero} -body {
     runner env SIGNOFF_DIR=[scratch] SIGNOFF_CORNER=tt SIGNOFF_VDD=1.20 SIGNOFF_TEMP=27 \

@@ -14,6 +14,10 @@ namespace eval lit::bench {
                lna_sp2 {once {} series {sp2_f_hz s12_db s11_2port_db}}}
         ac    {lna_ac {once {gain_db} series {ac_f_hz ac_gain_db}}}
         noise {lna_noise {once {nf_noise_mid_db n_cold t_source_k n_hot t_hot_k} series {noise_f_hz nf_db}}}
+        gainctl {lna_gainctl {once {} series {gc_vctl_v gc_gain_db gc_f_hz gc_rezin_ohm gc_s11_db}
+                 groups {{gc_vctl_v gc_gain_db} {gc_f_hz gc_rezin_ohm gc_s11_db}}}}
+        p1db  {lna_p1db {once {p1_ac_gain_db} series {p1_pin_dbm p1_gain_db}}}
+        iip3  {lna_iip3 {once {} series {im_pin_dbm im_f1_db im_f2_db im_low_db im_high_db}}}
     }
     # the figures that each bench prints (lit::bench::post)
     variable prints {
@@ -21,12 +25,18 @@ namespace eval lit::bench {
         sp    {s11_max_db s12_max_db s11_mid_db s11_2port_mid_db}
         ac    {gain_db f0_ghz f0_predicted_ghz f0_err_pct}
         noise {nf_max_db nf_mid_db nf_y_db nf_gap_db te_k t_source_k}
+        gainctl {range_db s11_max_db rezin_min_ohm gain_max_db gain_min_db}
+        p1db  {p1db_dbm ac_gain_db gain_low_db}
+        iip3  {iip3_dbm im3_slope im3_dbc}
     }
+    # the third-order products must rise this many times as fast as the tones, within slope_tolerance
+    variable slope 3.0
+    variable slope_tolerance 0.3
     # points of each form: S-parameters and noise over 2.40 to 2.48 GHz, AC over ac_span, and
     # vctl steps over the gain-control span; the short form is signoff's
     variable forms {
-        short {NSP 9 NNOISE 5 NAC 181 NSTEP 8}
-        long  {NSP 33 NNOISE 17 NAC 901 NSTEP 29}
+        short {NSP 9 NNOISE 5 NAC 181 NSTEP 8 NSPAN 8 PIN_LOW -32 PIN_STEP 2 PIN_COUNT 14 IM_LOW -44 IM_STEP 5 IM_COUNT 2}
+        long  {NSP 33 NNOISE 17 NAC 901 NSTEP 29 NSPAN 29 PIN_LOW -34 PIN_STEP 1 PIN_COUNT 29 IM_LOW -49 IM_STEP 5 IM_COUNT 3}
     }
     variable ac_span {2.0e9 2.9e9}
     variable band {2.40e9 2.48e9}
@@ -52,9 +62,10 @@ proc lit::bench::fill {template values} {
 }
 
 # figures between a deck's BEGIN FIGURES and END FIGURES lines. Each line there is NAME = NUMBER
-# of a figure of the deck: those of 'once' exactly once, those of 'series' once a point, all the
-# series the same length. Returns a dict: a value for each 'once', a list for each series.
-proc lit::bench::parse {text once series} {
+# of a figure of the deck: those of 'once' exactly once, those of 'series' once a point. The series
+# of a group have the same length; without groups, all the series are one group. Returns a dict:
+# a value for each 'once', a list for each series.
+proc lit::bench::parse {text once series {groups {}}} {
     set inside 0
     set seen 0
     set result [dict create]
@@ -92,14 +103,17 @@ proc lit::bench::parse {text once series} {
     foreach name $once {
         if {![dict exists $result $name]} { error "figure $name is missing" }
     }
-    set length {}
     foreach name $series {
-        set n [llength [dict get $result $name]]
-        if {$n == 0} { error "figure $name is missing" }
-        if {$length eq {}} {
-            set length $n
-        } elseif {$n != $length} {
-            error "the series [lindex $series 0] and $name have [expr {$length}] and $n points"
+        if {[llength [dict get $result $name]] == 0} { error "figure $name is missing" }
+    }
+    if {$groups eq {}} { set groups [list $series] }
+    foreach group $groups {
+        set length [llength [dict get $result [lindex $group 0]]]
+        foreach name $group {
+            set n [llength [dict get $result $name]]
+            if {$n != $length} {
+                error "the series [lindex $group 0] and $name have $length and $n points"
+            }
         }
     }
     return $result
@@ -132,7 +146,7 @@ proc lit::bench::simulate {dir name text {ngspice ngspice} {where {}}} {
     }
     # an operating point that ngspice found only by its fall-backs, or a run that gave up a step, is
     # no result
-    if {[regexp -line -nocase {^.*(singular matrix|stepping failed|timestep too small|no convergence).*$} $log line]} {
+    if {[regexp -line -nocase {^.*(singular matrix|stepping failed|timestep too small|no convergence|not available or has zero length).*$} $log line]} {
         error "ngspice did not converge at $where: [string trim $line]; see [file join $dir $name.log]"
     }
     return $log
@@ -285,6 +299,54 @@ proc lit::bench::yfactor {n_hot n_cold t_hot t_cold} {
     return [list $te $f [expr {10.0 * log10($f)}]]
 }
 
+# input-referred third-order intercept from two-tone levels (dBm a tone) and the output amplitudes
+# in dB of the tones (f1 at 2.43, f2 at 2.45 GHz) and of the products at 2f1 - f2 and 2f2 - f1.
+# At each level IIP3 = Pin + (tone - product) / 2 on each side, and the lesser side counts.
+# Between each pair of levels the products must rise slope times as fast as the tones, within
+# slope_tolerance, or the levels are outside the range where the intercept holds. Returns
+# {IIP3 at the lowest level, the slope ratio farthest from slope, products under the tones at the
+# lowest level in dB}.
+proc lit::bench::intercept {levels f1 f2 low high} {
+    variable slope
+    variable slope_tolerance
+    set n [llength $levels]
+    foreach list [list $f1 $f2 $low $high] {
+        if {[llength $list] != $n} { error "the two-tone figures do not have one value at each of $n levels" }
+    }
+    for {set k 1} {$k < $n} {incr k} {
+        if {[lindex $levels $k] <= [lindex $levels $k-1]} {
+            error "level [lindex $levels $k] dBm does not rise from [lindex $levels $k-1] dBm"
+        }
+    }
+    # IIP3 at each level, the lesser side
+    set intercepts {}
+    for {set k 0} {$k < $n} {incr k} {
+        set below [expr {min([lindex $f1 $k] - [lindex $low $k], [lindex $f2 $k] - [lindex $high $k])}]
+        lappend intercepts [expr {[lindex $levels $k] + $below / 2.0}]
+    }
+    set ratio $slope
+    set pair {}
+    for {set k 1} {$k < $n} {incr k} {
+        set step [expr {[lindex $levels $k] - [lindex $levels $k-1]}]
+        foreach tone [list $f1 $f2] product [list $low $high] {
+            set tone_slope [expr {([lindex $tone $k] - [lindex $tone $k-1]) / $step}]
+            if {$tone_slope <= 0} { error "the tones at rf_out do not rise with the source from [lindex $levels $k-1] dBm" }
+            set r [expr {([lindex $product $k] - [lindex $product $k-1]) / $step / $tone_slope}]
+            if {$pair eq {} || abs($r - $slope) > abs($ratio - $slope)} {
+                set ratio $r
+                set pair [lrange $levels $k-1 $k]
+            }
+        }
+    }
+    if {abs($ratio - $slope) > $slope_tolerance} {
+        error [format "the third-order products rise %.3f times as fast as the tones from %g to %g dBm, not %.1f within %.1f (IIP3 at each level: %s dBm)" \
+            $ratio {*}$pair $slope $slope_tolerance [join [lmap v $intercepts {format %.2f $v}] {, }]]
+    }
+    set pin [lindex $levels 0]
+    set below [expr {2.0 * ([lindex $intercepts 0] - $pin)}]
+    return [list [expr {$pin + $below / 2.0}] $ratio [expr {-$below}]]
+}
+
 # a noise temperature held to the one that the deck wrote, within t_tolerance
 proc lit::bench::temperature {measured wanted what} {
     variable t_tolerance
@@ -346,6 +408,60 @@ proc lit::bench::post {bench raw context} {
             dict set out nf_gap_db [format %.6g [expr {abs($nf_y - [dict get $r nf_noise_mid_db])}]]
             dict set out te_k [format %.6g $te]
             dict set out t_source_k [dict get $r t_source_k]
+        }
+        gainctl {
+            set r [dict get $raw lna_gainctl]
+            set steps [dict get $context NSPAN]
+            set points [dict get $context NSP]
+            set vctl [dict get $r gc_vctl_v]
+            if {[llength $vctl] != $steps} { error "the control sweep has [llength $vctl] steps, not $steps" }
+            set ends [list [lindex $vctl 0] [dict get $context vdd] [lindex $vctl end] [dict get $context vctl_min]]
+            foreach {got want} $ends {
+                if {abs($got - $want) > 1e-6} {
+                    error "the control sweep runs from [lindex $vctl 0] to [lindex $vctl end] V, not [dict get $context vdd] to [dict get $context vctl_min] V"
+                }
+            }
+            set freqs [dict get $r gc_f_hz]
+            if {[llength $freqs] != $steps * $points} {
+                error "the band sweeps hold [llength $freqs] points, not $points at each of $steps steps"
+            }
+            for {set k 0} {$k < $steps} {incr k} {
+                sweep [lrange $freqs [expr {$k * $points}] [expr {($k + 1) * $points - 1}]] $points {*}$band \
+                    "the band at step $k"
+            }
+            set gains [dict get $r gc_gain_db]
+            set rezin [worst [dict get $r gc_rezin_ohm] min]
+            if {$rezin <= 0} {
+                error [format "the input resistance at rf_in falls to %.3g ohm in the band, so the input is not stable over the span" $rezin]
+            }
+            dict set out range_db [format %.6g [expr {[lindex $gains 0] - [worst $gains min]}]]
+            dict set out s11_max_db [worst [dict get $r gc_s11_db] max]
+            dict set out rezin_min_ohm $rezin
+            dict set out gain_max_db [lindex $gains 0]
+            dict set out gain_min_db [worst $gains min]
+        }
+        p1db {
+            set r [dict get $raw lna_p1db]
+            set levels [dict get $r p1_pin_dbm]
+            set gains [dict get $r p1_gain_db]
+            if {[llength $levels] != [dict get $context PIN_COUNT]} {
+                error "the one-tone sweep has [llength $levels] levels, not [dict get $context PIN_COUNT]"
+            }
+            dict set out p1db_dbm [format %.6g [lit::p1db::compression $levels $gains [dict get $r p1_ac_gain_db]]]
+            dict set out ac_gain_db [dict get $r p1_ac_gain_db]
+            dict set out gain_low_db [lindex $gains 0]
+        }
+        iip3 {
+            set r [dict get $raw lna_iip3]
+            set levels [dict get $r im_pin_dbm]
+            if {[llength $levels] != [dict get $context IM_COUNT] || [llength $levels] < 2} {
+                error "the two-tone sweep has [llength $levels] levels, not [dict get $context IM_COUNT] (two at least)"
+            }
+            lassign [intercept $levels [dict get $r im_f1_db] [dict get $r im_f2_db] [dict get $r im_low_db] \
+                [dict get $r im_high_db]] iip3 slope dbc
+            dict set out iip3_dbm [format %.6g $iip3]
+            dict set out im3_slope [format %.6g $slope]
+            dict set out im3_dbc [format %.6g $dbc]
         }
         default { error "no bench named '$bench' (one of [join [dict keys $lit::bench::decks] {, }])" }
     }
@@ -445,7 +561,8 @@ proc lit::bench::one {bench args} {
     set raw [dict create]
     dict for {deck figures} [dict get $decks $bench] {
         set log [simulate $dir $deck [fill [dict get $texts $deck] $values] [dict get $options -ngspice] "deck $deck, corner $corner"]
-        if {[catch {parse $log [dict get $figures once] [dict get $figures series]} got]} {
+        set groups [expr {[dict exists $figures groups] ? [dict get $figures groups] : {}}]
+        if {[catch {parse $log [dict get $figures once] [dict get $figures series] $groups} got]} {
             error "deck $deck at corner $corner: $got; see [file join $dir $deck.log]"
         }
         dict set raw $deck $got

@@ -1,0 +1,52 @@
+* gainctl bench of lna: at each step of the control span, from vdd down to vctl_min, the gain at
+* 2.44 GHz, the one-port S11 over the band and the input impedance at rf_in; filled in by the
+* bench runner. The port source acts as a 50 ohm source of 1 V EMF in the ac runs.
+.include {HEADER}
+{NETLIST}
+.include {FIXTURE}
+
+vp1 p vss dc 0 ac 1 portnum 1 z0 50
+vp2 idle vss dc 0 ac 0 portnum 2 z0 50
+
+.control
+* the figures are kept in a string list, because every plot is destroyed after its step
+set figures = ( )
+set k = 0
+repeat {NSPAN}
+  let vc = {VDD} - $k * ({VDD} - {VCTLMIN}) / ({NSPAN} - 1)
+  alter vctl dc = $&vc
+  ac lin 1 2.44g 2.44g
+  let gain = db(2 * v(rf_out))
+  let vc = {VDD} - $k * ({VDD} - {VCTLMIN}) / ({NSPAN} - 1)
+  set figures = ( $figures gc_vctl_v=$&vc gc_gain_db=$&gain )
+  ac lin {NSP} 2.40g 2.48g
+  let rezin = real(v(rf_in) / i(vlg))
+  let fa = real(frequency)
+  let n = length(rezin)
+  let j = 0
+  while j < n
+    let a = fa[j]
+    let b = rezin[j]
+    set figures = ( $figures gc_f_hz=$&a gc_rezin_ohm=$&b )
+    let j = j + 1
+  end
+  sp lin {NSP} 2.40g 2.48g
+  let s11 = db(s_1_1)
+  let m = length(s11)
+  let j = 0
+  while j < m
+    let b = s11[j]
+    set figures = ( $figures gc_s11_db=$&b )
+    let j = j + 1
+  end
+  let next = $k + 1
+  set k = "$&next"
+  destroy all
+end
+echo BEGIN FIGURES
+foreach line $figures
+  echo $line
+end
+echo END FIGURES
+.endc
+.end

@@ -1,0 +1,57 @@
+* iip3 bench of lna: two tones of equal available power at 2.43 and 2.45 GHz, from {IM_LOW} dBm a
+* tone in {IM_COUNT} levels of {IM_STEP} dB; the tones and the third-order products at 2.41 and
+* 2.47 GHz by a DFT over one whole 100 ns period of the 10 MHz spacing, after 5 ns of settling;
+* filled in by the bench runner
+.include {HEADER}
+{NETLIST}
+.include {FIXTURE}
+
+* tight tolerances: at 1e-5 the products under about -90 dB moved by several dB with the step
+.option reltol=1e-7 abstol=1e-15 vntol=1e-9
+vs1 src1 vss dc 0 sin(0 0 2.43g)
+vs2 src src1 dc 0 sin(0 0 2.45g)
+rs src p 50
+
+.control
+save rf_out
+set figures = ( )
+set level = 0
+repeat {IM_COUNT}
+  let pin = {IM_LOW} + $level * {IM_STEP}
+  let emf = sqrt(8 * 50 * 1e-3 * 10^(pin / 10))
+  alter @vs1[sin] = [ 0 $&emf 2.43g ]
+  alter @vs2[sin] = [ 0 $&emf 2.45g ]
+  * 16384 points over the 100 ns window
+  tran 6.103515625p 105n 5n 6.103515625p
+  linearize rf_out
+
+  let pin = {IM_LOW} + $level * {IM_STEP}
+  let last = length(time) - 1
+  let tw = time[last - 16383, last]
+  let out = v(rf_out)[last - 16383, last]
+  let i1 = mean(out * cos(2 * pi * 2.43e9 * tw))
+  let q1 = mean(out * sin(2 * pi * 2.43e9 * tw))
+  let i2 = mean(out * cos(2 * pi * 2.45e9 * tw))
+  let q2 = mean(out * sin(2 * pi * 2.45e9 * tw))
+  let il = mean(out * cos(2 * pi * 2.41e9 * tw))
+  let ql = mean(out * sin(2 * pi * 2.41e9 * tw))
+  let ih = mean(out * cos(2 * pi * 2.47e9 * tw))
+  let qh = mean(out * sin(2 * pi * 2.47e9 * tw))
+  let f1 = 20 * log10(2 * sqrt(i1^2 + q1^2))
+  let f2 = 20 * log10(2 * sqrt(i2^2 + q2^2))
+  let lo = 20 * log10(2 * sqrt(il^2 + ql^2))
+  let hi = 20 * log10(2 * sqrt(ih^2 + qh^2))
+  set figures = ( $figures im_pin_dbm=$&pin im_f1_db=$&f1 im_f2_db=$&f2 im_low_db=$&lo im_high_db=$&hi )
+
+  let next = $level + 1
+  set level = "$&next"
+  destroy all
+end
+
+echo BEGIN FIGURES
+foreach line $figures
+  echo $line
+end
+echo END FIGURES
+.endc
+.end
