@@ -35,7 +35,7 @@ lit::bench {s11 gain nf idd} -corners all -mc 30 -seed 7 -workers 4
 
 ## Benches
 
-The cell `lna` (lna_amp with its two spirals, `schematic/lna.spice`) is measured by the op, sp, ac and noise benches, each a deck template under `benches/` that one runner fills for a corner: `tclsh benches/run.tcl [-corner NAME] [-seed N] [-form short|long] BENCH` prints the bench's figures as `name = number` lines, and fails with one message when a run fails or a figure is missing or garbled. signoff calls it as a command bench, and `lit::bench` (`flow/bench.tcl`) for the long form. [doc/benches.md](doc/benches.md) describes the benches and gives their figures.
+The cell `lna` (lna_amp with its two spirals, `schematic/lna.spice`) is measured by the op, sp, ac, noise, gainctl, p1db and iip3 benches, each a deck template under `benches/` that one runner fills for a corner: `tclsh benches/run.tcl [-corner NAME] [-seed N] [-form short|long] BENCH` prints the bench's figures as `name = number` lines, and fails with one message when a run fails or a figure is missing or garbled. signoff calls it as a command bench, and `lit::bench` (`flow/bench.tcl`) for the long form. [doc/benches.md](doc/benches.md) describes the benches and gives their figures.
 
 ## Sign-off
 

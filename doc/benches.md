@@ -1,6 +1,6 @@
 # Benches of lna
 
-The block is judged by four benches at this step: op, sp, ac and noise. Each is a plain ngspice deck template under `benches/`, and one runner fills it for a corner and runs it. signoff calls that runner as a `command` bench on the cell `lna` (`tclsh benches/run.tcl BENCH`, see `signoff/lna.toml`), and `lit::bench` calls the same runner for the long form, so both judge the same decks.
+The block is judged by seven benches: op, sp, ac, noise, gainctl, p1db and iip3. Each is a plain ngspice deck template under `benches/`, and one runner fills it for a corner and runs it. signoff calls that runner as a `command` bench on the cell `lna` (`tclsh benches/run.tcl BENCH`, see `signoff/lna.toml`), and `lit::bench` calls the same runner for the long form, so both judge the same decks.
 
 ## The cell lna and its fixture
 
@@ -32,14 +32,23 @@ A deck prints its raw figures between `BEGIN FIGURES` and `END FIGURES`, one `na
 | sp | one-port `.sp` at the source side of Lg over 2.40 to 2.48 GHz, 9 points (33), with only the 150 fF on rf_out; a second two-port run with a 50 ohm port on rf_out | s11_max_db, s12_max_db, s11_mid_db and s11_2port_mid_db at 2.44 GHz |
 | ac | `.ac` from 2.0 to 2.9 GHz, 181 points (901), gain from half the source's EMF into the load | gain_db at 2.44 GHz, f0_ghz, f0_predicted_ghz, f0_err_pct |
 | noise | `.noise` at 2.44 GHz with the source at 290 K and at 2900 K, then over the band, 5 points (17) | nf_max_db, nf_mid_db, nf_y_db, nf_gap_db, te_k, t_source_k |
+| gainctl | at 8 steps (29) of vctl from vdd down to vctl_min: `.ac` at 2.44 GHz, `.ac` and one-port `.sp` over the band | range_db, s11_max_db, rezin_min_ohm, gain_max_db, gain_min_db |
+| p1db | `.ac` at 2.44 GHz, then one tone at 2.44 GHz from -32 dBm in 14 levels of 2 dB (-34 dBm, 29 levels of 1 dB), 18 periods a level | p1db_dbm, ac_gain_db, gain_low_db |
+| iip3 | two tones at 2.43 and 2.45 GHz, at -44 and -39 dBm a tone (-49, -44 and -39 dBm) | iip3_dbm, im3_slope, im3_dbc |
 
 ngspice's `.sp` needs at least two ports, so the one-port run puts port 2 on a node that nothing else touches. The band centre f0 is the vertex of the parabola through the largest gain sample and its neighbours, and f0_err_pct is its distance from the sizer's schematic prediction for the corner, as a magnitude. nf_gap_db is the magnitude of the difference between the two noise figures at 2.44 GHz.
 
 The second NF method works from output noise alone. With the source at T_hot = 2900 K and T_cold = 290 K, Y = N_hot / N_cold, Te = (T_hot - Y T_cold) / (Y - 1) and F = 1 + Te / 290 K. The deck also measures each source temperature from the source resistor's own share of the output noise, T = N_rs / (4 k R |A|^2), where |A| is the gain from the source's EMF, and the runner fails unless the cold source is 290 K within 0.5 K and the hot one is the temperature written within 0.5 K. The hot run changes dtemp with `alter`, so this check also catches an `alter` that did not take.
 
+The gainctl bench drives the input through the same port in its `.ac` and `.sp` runs, because a port source acts as a 50 ohm source of 1 V EMF in `.ac`. Re(Zin) is taken at rf_in, pad included, as v(rf_in) over the current through Lg, and the bench fails when it is not positive anywhere in the band at any step. range_db is the gain at the vdd end less the least gain of the span.
+
+The p1db bench takes the fundamental at rf_out by a DFT over the last 10 of 18 periods on a grid of 64 points a period, and finds P1dB by linear interpolation between the two levels where the gain first falls 1 dB under its value at the lowest level. That lowest-level gain must lie within 0.1 dB of the `.ac` gain of the same deck, or the bench fails.
+
+The iip3 bench runs 105 ns a level and takes the tones and the products at 2.41 and 2.47 GHz by a DFT over the last 100 ns, one whole period of the 10 MHz spacing, on 16384 points. IIP3 is Pin + (P_tone - P_product) / 2 at the lowest level, from the side with the larger product. Between each pair of levels the products must rise 3 dB per dB of the tones within 0.3, or the bench refuses to print IIP3. The deck runs at reltol 1e-7, because at 1e-5 the products under about -90 dB moved by several dB when the step was halved.
+
 ## Short form in signoff
 
-`signoff run signoff/lna.toml` on the committed sizing (this step's run, 22 s on four cores):
+`signoff run signoff/lna.toml` on the committed sizing (37 s on six cores):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -52,8 +61,13 @@ The second NF method works from output noise alone. With the source at T_hot = 2
 | nf_gap_db | 1.9e-05 | 2.9e-06 | 1.7e-05 |
 | t_source_k | 290.0 | 290.0 | 290.0 |
 | idd_ma | 3.54 | 4.15 | 2.88 |
+| range_db | 13.98 | 12.63 | 18.09 |
+| gainctl s11_max_db | -14.67 | -11.13 | -14.74 |
+| rezin_min_ohm | 33.2 | 31.9 | 31.1 |
+| p1db_dbm | -15.96 | -15.82 | -16.56 |
+| iip3_dbm | refused (slope 2.50) | -5.79 (slope 2.84) | refused (slope 4.53) |
 
-The source temperature holds at 290 K at 27 C (tt), 85 C (ss) and -40 C (ff), where the written dtemp is -10.15, -68.15 and 56.85 K. The rows with mismatch samples (s11, gain and idd) are judged by signoff on the 30 samples at tt only: -13.11 dB, 28.06 dB and 3.84 mA at worst. The other rows are judged at tt, ss and ff without mismatch. Every binding row that these benches measure is met on the schematic. The stretch row nf_stretch is missed at ss (3.68 dB against 3 dB).
+The source temperature holds at 290 K at 27 C (tt), 85 C (ss) and -40 C (ff), where the written dtemp is -10.15, -68.15 and 56.85 K. The rows with mismatch samples (s11, gain and idd) are judged by signoff on the 30 samples at tt only: -13.11 dB, 28.06 dB and 3.84 mA at worst. The other rows are judged at tt, ss and ff without mismatch. Every binding row is met on the schematic. The stretch row nf_stretch is missed at ss (3.68 dB against 3 dB), and iip3 is measured at ss only (see below).
 
 ## Long form
 
@@ -86,6 +100,18 @@ S11 with and without a 50 ohm port on rf_out, at 2.44 GHz and maximum gain:
 | ff | -16.35 | -16.46 |
 
 At the maximum-gain end the 50 ohm port reads S11 only 0.03 to 0.11 dB better, because M2's common gate isolates the input from the output at this setting (S12 is near -76 dB). The design review saw 1.6 dB at mid-span, which the gain-control bench will cover with the one-port run.
+
+P1dB against the sizer's swing model at tt: the transient gives -15.96 dBm and the schematic prediction is -15.86 dBm, 0.10 dB apart. The span against the sizer's span table at vctl_min 0.490 V: 13.98, 12.63 and 18.09 dB from the bench against 13.96, 12.44 and 18.88 dB from the model at tt, ss and ff.
+
+IIP3 at ss worked by hand from the printed DFT at -44 dBm a tone: the tone at 2.43 GHz leaves at -28.135 dB and the product at 2.41 GHz at -104.564 dB (the larger of the two products). IIP3 = -44 + (104.564 - 28.135) / 2 = -5.786 dBm, as printed (-5.7856).
+
+## IIP3 and the 3 to 1 slope
+
+The products of this block do not follow a 3 to 1 line over any span of levels that the transient resolves. At tt with reltol 1e-7 the products lie at -109.6, -100.7, -88.2 and -66.6 dB for -49, -44, -39 and -34 dBm a tone, so the slope runs 1.8, 2.5 and 4.3 from pair to pair. At ff they rise 4.5 times as fast as the tones between -44 and -39 dBm. The low-level values are near the transient's floor (they moved by 3 to 9 dB between reltol 1e-5 and 1e-7), and the steep rise above -40 dBm is the onset of higher-order terms well before compression. The bench therefore refuses IIP3 at tt and ff. IIP3 taken at a single level is -6.35 and -5.15 dBm at tt and -9.05 and -12.79 dBm at ff. The stretch row is on the pending list with these figures.
+
+## The half_pmos fault
+
+`tests/cases/half_pmos.patch` halves M2's width (30 fingers in place of 60) with its replica unchanged, so gm2 halves at every setting. As the design review foresaw, the minimum-gain end falls further than the maximum-gain end and the range widens: 18.62, 17.51 and 22.57 dB at tt, ss and ff against 13.98, 12.63 and 18.09 dB. The worst S11 over the span moves by under 0.05 dB, because the cascode isolates the input. No gain-control row breaks, so the fault stays listed as a miss.
 
 ## The wide_input fault
 
