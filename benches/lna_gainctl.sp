@@ -9,7 +9,9 @@ vp1 p vss dc 0 ac 1 portnum 1 z0 50
 vp2 idle vss dc 0 ac 0 portnum 2 z0 50
 
 .control
-* the figures are kept in a string list, because every plot is destroyed after its step
+* the figures are kept in a string list, because every plot is destroyed after its step. A step
+* gives only its worst over the band: a list of every point (some 2900 words in the long form)
+* came back cut short.
 set figures = ( )
 set k = 0
 repeat {NSPAN}
@@ -21,24 +23,17 @@ repeat {NSPAN}
   set figures = ( $figures gc_vctl_v=$&vc gc_gain_db=$&gain )
   ac lin {NSP} 2.40g 2.48g
   let rezin = real(v(rf_in) / i(vlg))
+  let rezin_min = vecmin(rezin)
+  let points = length(rezin)
   let fa = real(frequency)
-  let n = length(rezin)
-  let j = 0
-  while j < n
-    let a = fa[j]
-    let b = rezin[j]
-    set figures = ( $figures gc_f_hz=$&a gc_rezin_ohm=$&b )
-    let j = j + 1
-  end
+  let f_first = fa[0]
+  let f_last = fa[length(fa) - 1]
+  set figures = ( $figures gc_points=$&points gc_f_first_hz=$&f_first gc_f_last_hz=$&f_last gc_rezin_min_ohm=$&rezin_min )
   sp lin {NSP} 2.40g 2.48g
   let s11 = db(s_1_1)
-  let m = length(s11)
-  let j = 0
-  while j < m
-    let b = s11[j]
-    set figures = ( $figures gc_s11_db=$&b )
-    let j = j + 1
-  end
+  let s11_max = vecmax(s11)
+  let sp_points = length(s11)
+  set figures = ( $figures gc_sp_points=$&sp_points gc_s11_max_db=$&s11_max )
   let next = $k + 1
   set k = "$&next"
   destroy all

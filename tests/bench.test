@@ -283,35 +283,33 @@ test bench-7.8 {ac finds the band centre and its error from a parabola over the 
 
 # post, gainctl bench
 
-proc gainctl_raw {gains s11 rezin {steps 8}} {
-    set freqs {}
-    for {set k 0} {$k < $steps} {incr k} { lappend freqs {*}[grid 2.40e9 2.48e9 9] }
+proc gainctl_raw {gains s11 rezin {steps 8} {points 9}} {
     dict create lna_gainctl [dict create gc_vctl_v [lreverse [grid 0.49 1.2 $steps]] gc_gain_db $gains \
-        gc_f_hz $freqs gc_rezin_ohm $rezin gc_s11_db $s11]
+        gc_points [lrepeat $steps $points] gc_f_first_hz [lrepeat $steps 2.40e9] gc_f_last_hz [lrepeat $steps 2.48e9] \
+        gc_rezin_min_ohm $rezin gc_sp_points [lrepeat $steps $points] gc_s11_max_db $s11]
 }
 
 set span_gains {28.7 27.0 25.1 23.0 20.6 18.1 16.0 14.7}
-set span_s11 [lrepeat 72 -16.0]
-lset span_s11 40 -12.5
-set span_rezin [lrepeat 72 40.0]
-lset span_rezin 17 31.0
+set span_s11 {-16.0 -15.0 -14.0 -12.5 -13.0 -14.5 -15.5 -16.5}
+set span_rezin {40.0 38.0 31.0 33.0 35.0 36.0 37.0 39.0}
 
 test bench-7.9 {gainctl: the range, worst S11 and least Re(Zin), in both orders} -body {
     set forward [lit::bench::post gainctl [gainctl_raw $span_gains $span_s11 $span_rezin] [context NSPAN 8]]
-    # the least gain first in the list, where the greatest S11 and the least Re(Zin) also move
+    # the least gain second in the list, with S11 and Re(Zin) reversed
     set gains [lreplace $span_gains 1 1 14.0]
     set backward [lit::bench::post gainctl [gainctl_raw $gains [lreverse $span_s11] [lreverse $span_rezin]] [context NSPAN 8]]
     list $forward $backward
 } -result {{range_db 14 s11_max_db -12.5 rezin_min_ohm 31.0 gain_max_db 28.7 gain_min_db 14.7} {range_db 14.7 s11_max_db -12.5 rezin_min_ohm 31.0 gain_max_db 28.7 gain_min_db 14.0}}
 
 test bench-7.10 {gainctl fails when Re(Zin) is not positive somewhere in the band} -body {
-    lset span_rezin 50 -0.2
+    lset span_rezin 5 -0.2
     lit::bench::post gainctl [gainctl_raw $span_gains $span_s11 $span_rezin] [context NSPAN 8]
 } -returnCodes error -result {the input resistance at rf_in falls to -0.2 ohm in the band, so the input is not stable over the span}
 
-test bench-7.11 {gainctl fails on a span with the wrong count of steps} -body {
-    lit::bench::post gainctl [gainctl_raw $span_gains $span_s11 $span_rezin] [context NSPAN 9]
-} -returnCodes error -result {the control sweep has 8 steps, not 9}
+test bench-7.11 {gainctl fails on a span with the wrong count of steps or band points} -body {
+    list [catch {lit::bench::post gainctl [gainctl_raw $span_gains $span_s11 $span_rezin] [context NSPAN 9]} a] $a \
+        [catch {lit::bench::post gainctl [gainctl_raw $span_gains $span_s11 $span_rezin 8 7] [context NSPAN 8]} b] $b
+} -result {1 {the control sweep has 8 steps, not 9} 1 {a band sweep of the span holds 7 points, not 9}}
 
 # post, p1db bench
 

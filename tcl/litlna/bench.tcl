@@ -14,8 +14,8 @@ namespace eval lit::bench {
                lna_sp2 {once {} series {sp2_f_hz s12_db s11_2port_db}}}
         ac    {lna_ac {once {gain_db} series {ac_f_hz ac_gain_db}}}
         noise {lna_noise {once {nf_noise_mid_db n_cold t_source_k n_hot t_hot_k} series {noise_f_hz nf_db}}}
-        gainctl {lna_gainctl {once {} series {gc_vctl_v gc_gain_db gc_f_hz gc_rezin_ohm gc_s11_db}
-                 groups {{gc_vctl_v gc_gain_db} {gc_f_hz gc_rezin_ohm gc_s11_db}}}}
+        gainctl {lna_gainctl {once {} series {gc_vctl_v gc_gain_db gc_points gc_f_first_hz gc_f_last_hz
+                 gc_rezin_min_ohm gc_sp_points gc_s11_max_db}}}
         p1db  {lna_p1db {once {p1_ac_gain_db} series {p1_pin_dbm p1_gain_db}}}
         iip3  {lna_iip3 {once {} series {im_pin_dbm im_f1_db im_f2_db im_low_db im_high_db}}}
     }
@@ -421,21 +421,21 @@ proc lit::bench::post {bench raw context} {
                     error "the control sweep runs from [lindex $vctl 0] to [lindex $vctl end] V, not [dict get $context vdd] to [dict get $context vctl_min] V"
                 }
             }
-            set freqs [dict get $r gc_f_hz]
-            if {[llength $freqs] != $steps * $points} {
-                error "the band sweeps hold [llength $freqs] points, not $points at each of $steps steps"
+            foreach points [concat [dict get $r gc_points] [dict get $r gc_sp_points]] {
+                if {$points != [dict get $context NSP]} {
+                    error "a band sweep of the span holds $points points, not [dict get $context NSP]"
+                }
             }
-            for {set k 0} {$k < $steps} {incr k} {
-                sweep [lrange $freqs [expr {$k * $points}] [expr {($k + 1) * $points - 1}]] $points {*}$band \
-                    "the band at step $k"
+            foreach first [dict get $r gc_f_first_hz] last [dict get $r gc_f_last_hz] {
+                sweep [list $first $last] 2 {*}$band "the band at a step of the span"
             }
             set gains [dict get $r gc_gain_db]
-            set rezin [worst [dict get $r gc_rezin_ohm] min]
+            set rezin [worst [dict get $r gc_rezin_min_ohm] min]
             if {$rezin <= 0} {
                 error [format "the input resistance at rf_in falls to %.3g ohm in the band, so the input is not stable over the span" $rezin]
             }
             dict set out range_db [format %.6g [expr {[lindex $gains 0] - [worst $gains min]}]]
-            dict set out s11_max_db [worst [dict get $r gc_s11_db] max]
+            dict set out s11_max_db [worst [dict get $r gc_s11_max_db] max]
             dict set out rezin_min_ohm $rezin
             dict set out gain_max_db [lindex $gains 0]
             dict set out gain_min_db [worst $gains min]
