@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Sizing and schematic of a specification: tclsh flow/size.tcl [-spec FILE] [-build DIR] [-allowance FILE]
-# writes DIR/size/lna.tcl, DIR/netlist/lna_amp.spice and DIR/netlist/lna.spice from the tables in DIR/gmid
+# writes DIR/size/lna.tcl and the schematics DIR/netlist/lna_amp.spice, lna.spice and lna_bias.spice
+# from the tables in DIR/gmid
 source [file join [file dirname [info script]] common.tcl]
 
 flow::main {
@@ -10,16 +11,17 @@ flow::main {
     set sizing [file join $build size lna.tcl]
     set netlist [file join $build netlist lna_amp.spice]
     set top [file join $build netlist lna.spice]
+    set bias [file join $build netlist lna_bias.spice]
 
     # no output is left from a failed run
-    file delete -force $sizing $netlist $top
+    file delete -force $sizing $netlist $top $bias
     try {
         lit::spec load [dict get $options -spec]
         set result [lit::size -topology [lit::spec get topology] -f0 [lit::spec get f0] -vdd [lit::spec get vdd] \
             -idd [lit::spec get idd_max] -tables [file join $build gmid] -out $sizing -allowance [dict get $options -allowance]]
-        lit::netlist -sizing $sizing -out $netlist -top $top
+        lit::netlist -sizing $sizing -out $netlist -top $top -bias $bias
     } on error {message options} {
-        file delete -force $sizing $netlist $top
+        file delete -force $sizing $netlist $top $bias
         return -options $options $message
     }
     foreach miss [dict get $result misses] { puts "predicted miss: $miss" }
@@ -28,5 +30,5 @@ flow::main {
             [expr {[dict get $p f0] / 1e9}] [dict get $p gain_db] [dict get $p s11_max_db] [dict get $p nf_max_db] \
             [expr {[dict get $p idd] * 1e3}]]
     }
-    puts "wrote $sizing, $netlist and $top"
+    puts "wrote $sizing, $netlist, $top and $bias"
 }

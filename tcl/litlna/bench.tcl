@@ -18,7 +18,18 @@ namespace eval lit::bench {
                  gc_rezin_min_ohm gc_sp_points gc_s11_max_db}}}
         p1db  {lna_p1db {once {p1_ac_gain_db} series {p1_pin_dbm p1_gain_db}}}
         iip3  {lna_iip3 {once {} series {im_pin_dbm im_f1_db im_f2_db im_low_db im_high_db}}}
+        bias  {lna_bias_op {once {i_unit_a i_m1_a i_ref_a idd_a margin_p1_v margin_p2_v margin_p3_v
+                 margin_high_v margin_low_v margin_tail_v v_ea v_eb v_pg v_start v_vg1 v_vbn} series {}}}
+        loop  {lna_bias_loop {once {} series {loop_f_hz loop_db loop_deg}}}
+        powerup {lna_bias_powerup {once {pu_i_op_a} series {pu_fast_t_s pu_fast_i_a pu_slow_t_s pu_slow_i_a}
+                 groups {{pu_fast_t_s pu_fast_i_a} {pu_slow_t_s pu_slow_i_a}}}}
     }
+    # the benches of lna_bias alone, which need no fixture and may run at any temperature
+    variable bias_benches {bias loop powerup}
+    # power-up: the current must end within settle_pct of the operating point's, and never rise
+    # more than overshoot_pct over it
+    variable settle_pct 1.0
+    variable overshoot_pct 10.0
     # the figures that each bench prints (lit::bench::post)
     variable prints {
         op    {idd_ma idd_maxgain_ma idd_mingain_ma}
@@ -28,6 +39,9 @@ namespace eval lit::bench {
         gainctl {range_db s11_max_db rezin_min_ohm gain_max_db gain_min_db}
         p1db  {p1db_dbm ac_gain_db gain_low_db}
         iip3  {iip3_dbm im3_slope im3_dbc}
+        bias  {ibias_dev_pct ibias_ua ibias_nominal_ua iunit_ua iref_ua idd_ua margin_min_v margin_high_v margin_low_v}
+        loop  {phase_margin_deg crossover_hz loop_dc_db}
+        powerup {error_fast_pct error_slow_pct settle_fast_us settle_slow_us overshoot_fast_pct overshoot_slow_pct}
     }
     # the third-order products must rise this many times as fast as the tones, within slope_tolerance
     variable slope 3.0
@@ -108,6 +122,7 @@ proc lit::bench::parse {text once series {groups {}}} {
     }
     if {$groups eq {}} { set groups [list $series] }
     foreach group $groups {
+        if {$group eq {}} continue
         set length [llength [dict get $result [lindex $group 0]]]
         foreach name $group {
             set n [llength [dict get $result $name]]
@@ -347,6 +362,55 @@ proc lit::bench::intercept {levels f1 f2 low high} {
     return [list [expr {$pin + $below / 2.0}] $ratio [expr {-$below}]]
 }
 
+# phase margin of a loop gain given in dB and continuous phase (degrees) over rising frequency:
+# at the first fall through 0 dB, interpolated in log frequency, 180 degrees plus the phase.
+# Returns {margin crossover-Hz dc-dB}; a loop gain that starts at or under 0 dB, or never falls
+# through it, fails.
+proc lit::bench::phase_margin {freqs gains phases} {
+    set n [llength $freqs]
+    if {$n < 2 || [llength $gains] != $n || [llength $phases] != $n} {
+        error "the loop gain needs two or more points with a gain and a phase each"
+    }
+    set dc [lindex $gains 0]
+    if {$dc <= 0} { error [format "the loop gain is %.2f dB at %g Hz, so the loop does not hold the reference" $dc [lindex $freqs 0]] }
+    for {set k 1} {$k < $n} {incr k} {
+        set g0 [lindex $gains $k-1]
+        set g1 [lindex $gains $k]
+        if {$g0 > 0 && $g1 <= 0} {
+            set x [expr {$g0 / ($g0 - $g1)}]
+            set f0 [lindex $freqs $k-1]
+            set fc [expr {$f0 * pow([lindex $freqs $k] / $f0, $x)}]
+            set phase [expr {[lindex $phases $k-1] + $x * ([lindex $phases $k] - [lindex $phases $k-1])}]
+            return [list [expr {180.0 + $phase}] $fc $dc]
+        }
+    }
+    error [format "the loop gain does not fall through 0 dB up to %g Hz" [lindex $freqs end]]
+}
+
+# the end of a power-up run against the operating point's current: {error-% settling-time-s
+# overshoot-%}. The settling time is the last time the current lies more than settle_pct from
+# i_op. An end more than settle_pct away, or a peak over overshoot_pct above i_op, fails.
+proc lit::bench::settling {times currents i_op what} {
+    variable settle_pct
+    variable overshoot_pct
+    if {[llength $times] < 2 || [llength $times] != [llength $currents]} { error "$what has no waveform" }
+    if {$i_op <= 0} { error "the operating point gives no current into the copy of M1 ($i_op A)" }
+    set end [lindex $currents end]
+    set err [expr {100.0 * abs($end - $i_op) / $i_op}]
+    if {$err > $settle_pct} {
+        error [format "%s ends %.2f %% from the operating point's current, over %.1f %%" $what $err $settle_pct]
+    }
+    set settle 0.0
+    foreach t $times i $currents {
+        if {100.0 * abs($i - $i_op) / $i_op > $settle_pct} { set settle $t }
+    }
+    set over [expr {max(0.0, 100.0 * ([worst $currents max] - $i_op) / $i_op)}]
+    if {$over > $overshoot_pct} {
+        error [format "%s rises %.1f %% over the operating point's current, past the bound of %.0f %%" $what $over $overshoot_pct]
+    }
+    return [list $err $settle $over]
+}
+
 # a noise temperature held to the one that the deck wrote, within t_tolerance
 proc lit::bench::temperature {measured wanted what} {
     variable t_tolerance
@@ -463,6 +527,45 @@ proc lit::bench::post {bench raw context} {
             dict set out im3_slope [format %.6g $slope]
             dict set out im3_dbc [format %.6g $dbc]
         }
+        bias {
+            set r [dict get $raw lna_bias_op]
+            set nominal [dict get $context i_nominal]
+            set i [dict get $r i_m1_a]
+            dict set out ibias_dev_pct [format %.6g [expr {100.0 * abs($i - $nominal) / $nominal}]]
+            dict set out ibias_ua [format %.6g [expr {$i * 1e6}]]
+            dict set out ibias_nominal_ua [format %.6g [expr {$nominal * 1e6}]]
+            dict set out iunit_ua [format %.6g [expr {[dict get $r i_unit_a] * 1e6}]]
+            dict set out iref_ua [format %.6g [expr {[dict get $r i_ref_a] * 1e6}]]
+            dict set out idd_ua [format %.6g [expr {[dict get $r idd_a] * 1e6}]]
+            set margins {}
+            foreach name {margin_p1_v margin_p2_v margin_p3_v margin_high_v margin_low_v margin_tail_v} {
+                lappend margins [dict get $r $name]
+                if {[dict get $r $name] <= 0} {
+                    error [format "%s of lna_bias is %.3f V, so a device of the reference leaves saturation" $name [dict get $r $name]]
+                }
+            }
+            dict set out margin_min_v [worst $margins min]
+            dict set out margin_high_v [dict get $r margin_high_v]
+            dict set out margin_low_v [dict get $r margin_low_v]
+        }
+        loop {
+            set r [dict get $raw lna_bias_loop]
+            lassign [phase_margin [dict get $r loop_f_hz] [dict get $r loop_db] [dict get $r loop_deg]] pm fc dc
+            dict set out phase_margin_deg [format %.4g $pm]
+            dict set out crossover_hz [format %.4g $fc]
+            dict set out loop_dc_db [format %.4g $dc]
+        }
+        powerup {
+            set r [dict get $raw lna_bias_powerup]
+            set i_op [dict get $r pu_i_op_a]
+            foreach run {fast slow} {
+                lassign [settling [dict get $r pu_${run}_t_s] [dict get $r pu_${run}_i_a] $i_op "the $run power-up"] err t over
+                dict set result $run [list $err $t $over]
+            }
+            foreach run {fast slow} { dict set out error_${run}_pct [format %.4g [lindex [dict get $result $run] 0]] }
+            foreach run {fast slow} { dict set out settle_${run}_us [format %.4g [expr {[lindex [dict get $result $run] 1] * 1e6}]] }
+            foreach run {fast slow} { dict set out overshoot_${run}_pct [format %.4g [lindex [dict get $result $run] 2]] }
+        }
         default { error "no bench named '$bench' (one of [join [dict keys $lit::bench::decks] {, }])" }
     }
     if {[dict keys $out] ne [dict get $lit::bench::prints $bench]} {
@@ -501,14 +604,21 @@ proc lit::bench::one {bench args} {
         error "the specification has no corner '$corner' (one of [join [dict keys $corners] {, }])"
     }
     set settings [dict get $corners $corner]
+    variable bias_benches
     foreach key {vdd temp} {
         set given [dict get $options -$key]
-        if {$given ne {} && (![string is double -strict $given] || abs($given - [dict get $settings $key]) > 1e-9)} {
+        if {$given eq {}} continue
+        if {![string is double -strict $given]} { error "the $key '$given' is not a number" }
+        # the cell lna_bias alone runs at any temperature; lna's spirals hold the corner's
+        if {$key eq "temp" && $bench in $bias_benches} {
+            dict set settings temp $given
+        } elseif {abs($given - [dict get $settings $key]) > 1e-9} {
             error "the $key '$given' is not corner $corner's [dict get $settings $key]"
         }
     }
     set seed [dict get $options -seed]
     if {$seed ne {} && (![string is integer -strict $seed] || $seed < 1)} { error "the seed '$seed' is not a positive count" }
+    if {$bench in $bias_benches} { return [one_bias $bench $options $settings] }
     set prediction [dict get $options -prediction]
     if {$prediction ni {schematic layout}} { error "-prediction must be schematic or layout, not '$prediction'" }
     set sizing [dict get $options -sizing]
@@ -569,6 +679,72 @@ proc lit::bench::one {bench args} {
     }
     set context [dict merge $values [dict create temp [dict get $settings temp] vdd [dict get $settings vdd] \
         vctl_min [dict get $data design vctl_min] f0_predicted [dict get $predictions $corner f0]]]
+    return [post $bench $raw $context]
+}
+
+# a bench of lna_bias alone: the netlist holds lna_bias, and the loop bench opens its loop in a copy
+# of the netlist's lna_bias
+proc lit::bench::one_bias {bench options settings} {
+    variable decks
+    set sizing [dict get $options -sizing]
+    set bias [lit::bias::load $sizing]
+    set paths [dict get $options -netlist]
+    foreach path $paths {
+        if {![file readable $path]} { error "the netlist $path cannot be read" }
+    }
+    set header [dict get $options -header]
+    if {$header ne {} && ![file readable $header]} { error "the model header $header cannot be read" }
+    set templates [dict get $options -benches]
+    set texts [dict create]
+    foreach deck [dict keys [dict get $decks $bench]] {
+        set path [file join $templates $deck.sp]
+        if {![file readable $path]} { error "the deck template $path cannot be read" }
+        set fh [open $path]
+        dict set texts $deck [read $fh]
+        close $fh
+    }
+    set k sky130_fd_pr__
+    set values [dict create VDD [dict get $settings vdd] TEMP [dict get $settings temp] \
+        PSOURCE $k[dict get $bias source device] PLOAD $k[dict get $bias load device] \
+        NPAIR $k[dict get $bias pair device] NTAIL $k[dict get $bias tail device]]
+
+    set dir [file normalize [dict get $options -out]]
+    if {![dict get $options -keep]} { file delete -force $dir }
+    file mkdir $dir
+    if {$header eq {}} {
+        set header [file join $dir header.spice]
+        set fh [open $header w]
+        puts -nonewline $fh [header [dict get $settings process] [dict get $settings res] [dict get $settings cap] \
+            [dict get $settings temp] [dict get $settings vdd] [dict get $options -seed]]
+        close $fh
+    }
+    # the loop is opened in the netlist that the bench was given, so that it judges that circuit
+    set text {}
+    foreach path $paths {
+        set fh [open $path]
+        append text [read $fh] \n
+        close $fh
+    }
+    set probed [file join $dir lna_bias_probe.spice]
+    set probe_text [expr {$bench eq "loop" ? [lit::bias::open_loop $text] : "* the loop is not opened for this bench\n"}]
+    set fh [open $probed w]
+    puts -nonewline $fh $probe_text
+    close $fh
+    dict set values HEADER [file normalize $header]
+    dict set values NETLIST [join [lmap path $paths {string cat ".include " [file normalize $path]}] \n]
+    dict set values PROBED $probed
+
+    set raw [dict create]
+    set where "corner [dict get $options -corner], [dict get $settings temp] C"
+    dict for {deck figures} [dict get $decks $bench] {
+        set log [simulate $dir $deck [fill [dict get $texts $deck] $values] [dict get $options -ngspice] "deck $deck, $where"]
+        set groups [expr {[dict exists $figures groups] ? [dict get $figures groups] : {}}]
+        if {[catch {parse $log [dict get $figures once] [dict get $figures series] $groups} got]} {
+            error "deck $deck at $where: $got; see [file join $dir $deck.log]"
+        }
+        dict set raw $deck $got
+    }
+    set context [dict create i_nominal [expr {[dict get $bias unit] * [dict get $bias n_m1]}]]
     return [post $bench $raw $context]
 }
 

@@ -1,17 +1,19 @@
 # lit::netlist: the schematic of every drawn cell from the sizing file
 
-# -out names lna_amp's schematic and -top the schematic of lna (lna_amp with its spirals); -top
-# defaults to lna.spice beside -out
+# -out names lna_amp's schematic, -top the schematic of lna (lna_amp with its spirals) and -bias
+# that of lna_bias; the last two default to lna.spice and lna_bias.spice beside -out
 proc lit::netlist {args} {
     set options [dict merge {-sizing build/size/lna.tcl -out build/lna_amp.spice} $args]
     foreach key [dict keys $options] {
-        if {$key ni {-sizing -out -top}} { error "lit::netlist: unknown option '$key'" }
+        if {$key ni {-sizing -out -top -bias}} { error "lit::netlist: unknown option '$key'" }
     }
     set sizing [dict get $options -sizing]
     set data [lit::amp::load $sizing]
     set out [dict get $options -out]
     set top [expr {[dict exists $options -top] ? [dict get $options -top] : [file join [file dirname $out] lna.spice]}]
-    set texts [list $out [lit::amp::spice $data $sizing] $top [lit::amp::spice_lna $data $sizing]]
+    set cell [expr {[dict exists $options -bias] ? [dict get $options -bias] : [file join [file dirname $out] lna_bias.spice]}]
+    set texts [list $out [lit::amp::spice $data $sizing] $top [lit::amp::spice_lna $data $sizing] \
+        $cell [lit::bias::spice [lit::bias::load $sizing] $sizing]]
     foreach {path text} $texts {
         file mkdir [file dirname $path]
         set fh [open $path.part w]

@@ -1354,6 +1354,13 @@ proc lit::size::write {path sizes predictions} {
     lappend lines "    gain_i [fmt [dict get $sizes gain_i]] gmid_m1 [dict get $sizes gmid1_tt] gmid_m2 [dict get $sizes gmid2] split [dict get $sizes split] k [dict get $ch k]"
     lappend lines "    vctl_min [format %.3f [dict get $first vctl_min]] vctl_max [lit::spec get vdd] range_db [dict get $first range_db]"
     lappend lines "\}" ""
+    set bias [lit::bias::size [dict get $sizes i1] [dict get $sizes nf1] $fw [dict get $ch l_in] $iref \
+        [dict get $ch ref_w] [dict get $ch ref_l]]
+    lappend lines "# the bias cell lna_bias from lit::bias: the unit current (A) and its multiples into the copy of a" \
+        "# finger of M1 and into Mcap's reference, the reference resistor, and every device's W and L in um"
+    lappend lines "set bias \{"
+    dict for {key value} $bias { lappend lines "    [format %-9s $key] [list $value]" }
+    lappend lines "\}" ""
     foreach {var set about} [list span $span "the model's gain-control span at the signed-off corners with the layout allowance, each step {vctl range_db s11_db}" \
             schematic_span [dict get $sizes schematic_span] "the same without the layout allowance, down to the same vctl_min, for the schematic's sweep"] {
         lappend lines "# $about"

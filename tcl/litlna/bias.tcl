@@ -1,0 +1,169 @@
+# lit::bias: the constant-gm bias cell lna_bias. Two pnp_05v5 emitters at 1 to 8 set the unit
+# current VT ln 8 / R; pfet_01v8_lvt sources copy it, an NMOS-input loop holds the two emitter
+# nodes equal, and the outputs feed a diode copy of one finger of M1 (whose gate voltage reaches
+# vg1 through an RC low-pass) and Mcap's reference diode.
+
+namespace eval lit::bias {
+    # unit current aimed at; the outputs are whole multiples of the one chosen
+    variable unit_target 3.0e-6
+    # the emitter ratio, and the reference resistor's device and width
+    variable ratio 8
+    variable resistor res_xhigh_po_0p69
+    variable resistor_w 0.69
+    # fixed device sizes: W and L of one unit finger (um)
+    variable fixed {
+        source   {device pfet_01v8_lvt w 4 l 1}
+        load     {device pfet_01v8_lvt w 2 l 1}
+        pair     {device nfet_01v8_lvt w 16 l 1}
+        tail     {device nfet_01v8 w 8 l 2}
+        start_p  {device pfet_01v8_lvt w 0.42 l 8}
+        start_n  {device nfet_01v8 w 4 l 1}
+        start_k  {device nfet_01v8 w 0.42 l 6}
+        cc       {device cap_mim_m3_1 w 22 l 22}
+        rf       {device res_xhigh_po_0p35 w 0.35 l 7}
+        cf       {device cap_mim_m3_1 w 32 l 32}
+    }
+    variable ports {vg1 vbn vdd vss}
+}
+
+# the kit's xhigh_po resistance of a body l um long and w um wide at a resistor corner, from the
+# sheet resistance and head equations of the kit's model files (body and heads, no temperature term)
+proc lit::bias::resistance {l w {res typical}} {
+    set lib [lit::kit::library]
+    set files [dict create typical nom high high low low]
+    if {![dict exists $files $res]} { error "the resistor corner '$res' is not typical, high or low" }
+    set params [file join $lib continuous parameters_res_[dict get $files $res].spice]
+    set model [file join $lib continuous models_resistors.spice]
+    foreach path [list $params $model] {
+        if {![file readable $path]} { error "model file $path is missing" }
+    }
+    set fh [open $params]
+    set text [read $fh]
+    close $fh
+    if {![regexp {sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{([0-9.]+)\+corner_factor\*(-?[0-9.]+)\}} $text -> rs0 drs]
+        || ![regexp {sw_poly_head_res\s*=\s*\{([0-9.]+)\+corner_factor\*(-?[0-9.]+)\}} $text -> head0 dhead]} {
+        error "$params: the xhigh_po sheet resistance or head factor is not found"
+    }
+    set fh [open $model]
+    set text [read $fh]
+    close $fh
+    set start [string first ".subckt  sky130_fd_pr__res_xhigh_po r0" $text]
+    if {$start < 0} { error "$model: no subcircuit sky130_fd_pr__res_xhigh_po" }
+    set body [string range $text $start [string first ".ends sky130_fd_pr__res_xhigh_po" $text $start]]
+    if {![regexp {leff = \{l-([0-9.]+)\}} $body -> dl] || ![regexp {weff = \{w-([0-9.]+)\+2\*sw_polycd\}} $body -> dw]
+        || ![regexp {rhead0 = \{([0-9.]+)/\(weff-[0-9.]+\*max\(0\.69-w,0\)\+([0-9.]+)\)\}} $body -> hn hd]} {
+        error "$model: the xhigh_po length, width or head equations are not in the form expected"
+    }
+    set rs [expr {$rs0 + $drs}]
+    set head [expr {$head0 + $dhead}]
+    set leff [expr {$l - $dl}]
+    set weff [expr {$w - $dw}]
+    set crowd [expr {0.0672 * max(0.69 - $w, 0)}]
+    return [expr {$rs * $leff / ($weff - $crowd) + 2.0 * $head * $hn / ($weff - $crowd + $hd)}]
+}
+
+# body length (um, to 0.01) of the xhigh_po resistor that gives resistance r
+proc lit::bias::length_for {r w} {
+    set r1 [resistance 1.0 $w]
+    set r2 [resistance 2.0 $w]
+    set l [expr {1.0 + ($r - $r1) / ($r2 - $r1)}]
+    if {$l < 1.0} { error [format "a %.0f ohm reference resistor would be shorter than 1 um" $r] }
+    return [format %.2f $l]
+}
+
+# the cell's sizes from the block's sizing: the unit current and the whole multiples n_m1 (into
+# the copy of one finger of M1, which carries i_m1 / nf) and n_ref (into Mcap's reference diode,
+# which carries i_ref), chosen so that both land nearest their sized currents
+proc lit::bias::size {i_m1 nf w1 l1 i_ref ref_w ref_l} {
+    variable unit_target
+    variable ratio
+    variable resistor
+    variable resistor_w
+    variable fixed
+    set finger [expr {double($i_m1) / $nf}]
+    set best {}
+    for {set n [expr {max(1, int(0.5 * $finger / $unit_target))}]} {$n <= int(2.0 * $finger / $unit_target) + 1} {incr n} {
+        set unit [expr {$finger / $n}]
+        set m [expr {max(1, round($i_ref / $unit))}]
+        set miss [expr {abs($m * $unit - $i_ref) / $i_ref}]
+        if {$best eq {} || $miss < [lindex $best 2] - 1e-9} { set best [list $n $m $miss $unit] }
+    }
+    lassign $best n_m1 n_ref miss unit
+    set vt [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set r [expr {$vt * log($ratio) / $unit}]
+    set sizes [dict create unit [format %.6g $unit] n_m1 $n_m1 n_ref $n_ref ratio $ratio \
+        r [dict create device $resistor w $resistor_w l [length_for $r $resistor_w] ohm [format %.0f $r]] \
+        replica [dict create device nfet_01v8 w $w1 l $l1] reference [dict create device nfet_01v8 w $ref_w l $ref_l]]
+    return [dict merge $sizes $fixed]
+}
+
+# the bias section of a sizing file
+proc lit::bias::load {path} {
+    set bias [lit::size::sizing_var $path bias]
+    if {[catch {dict size $bias}]} { error "sizing file $path: 'bias' is not a dictionary" }
+    foreach key {unit n_m1 n_ref ratio r replica reference source load pair tail start_p start_n start_k cc rf cf} {
+        if {![dict exists $bias $key]} { error "sizing file $path: the bias cell has no '$key'" }
+    }
+    return $bias
+}
+
+# the cell's schematic; multiples are repeated fingers of one device, PNP units repeated instances
+proc lit::bias::spice {bias {source {}}} {
+    variable ports
+    set k sky130_fd_pr__
+    set lines [list "* lna_bias schematic, written by lit::netlist from $source; do not edit" ".subckt lna_bias [join $ports]"]
+    set out pg
+    foreach {name pins role count} [list \
+            MP1 {ea pg vdd vdd} source 1  MP2 {eb pg vdd vdd} source 1 \
+            MP3 {vgd pg vdd vdd} source [dict get $bias n_m1]  MP4 {vbn pg vdd vdd} source [dict get $bias n_ref] \
+            MP5 {nt pg vdd vdd} source 1 \
+            MN6 {nt nt vss vss} tail 1  MN5 {cs nt vss vss} tail 1 \
+            MN1 {dl eb cs vss} pair 1  MN2 [list $out ea cs vss] pair 1 \
+            ML1 {dl dl vdd vdd} load 1  ML2 [list $out dl vdd vdd] load 1 \
+            MPS {st vss vdd vdd} start_p 1  MNS1 {st ea vss vss} start_n 1  MNS2 {pg st vss vss} start_k 1 \
+            MCD {vgd vdd dd vss} replica 1  MD {dd vgd vss vss} replica 1 \
+            MR {vbn vbn vss vss} reference 1] {
+        set d [dict get $bias $role]
+        lappend lines "X$name [join $pins] $k[dict get $d device] W=[lit::amp::fmt [expr {[dict get $d w] * $count}]] L=[lit::amp::fmt [dict get $d l]] nf=$count"
+    }
+    lappend lines "XQ1 vss vss ea ${k}pnp_05v5_W3p40L3p40"
+    for {set i 1} {$i <= [dict get $bias ratio]} {incr i} {
+        lappend lines "XQ2_$i vss vss eb2 ${k}pnp_05v5_W3p40L3p40"
+    }
+    lappend lines "XR0 eb eb2 vss $k[dict get $bias r device] L=[dict get $bias r l]"
+    lappend lines "XRF vgd vg1 vss $k[dict get $bias rf device] L=[lit::amp::fmt [dict get $bias rf l]]"
+    foreach {name pins role} {XCC {pg vdd} cc XCF {vg1 vss} cf} {
+        set d [dict get $bias $role]
+        lappend lines "$name [join $pins] $k[dict get $d device] W=[lit::amp::fmt [dict get $d w]] L=[lit::amp::fmt [dict get $d l]]"
+    }
+    lappend lines ".ends lna_bias"
+    return "[join $lines \n]\n"
+}
+
+# a copy of the lna_bias subcircuit of a netlist with its loop opened: lna_bias_probe, whose loop
+# amplifier's output devices MN2 and ML2 drive the new port pgo in place of pg. A netlist where
+# those two devices are not found on pg fails.
+proc lit::bias::open_loop {text} {
+    set lines [split $text \n]
+    set start [lsearch -regexp -nocase $lines {^\.subckt\s+lna_bias\s}]
+    if {$start < 0} { error "the netlist holds no subcircuit lna_bias" }
+    set end [lsearch -start $start -regexp -nocase $lines {^\.ends}]
+    if {$end < 0} { error "the subcircuit lna_bias has no .ends" }
+    set body [lrange $lines $start $end]
+    set out {}
+    set moved 0
+    foreach line $body {
+        if {[regexp -nocase {^\.subckt\s+lna_bias\s+(.*)$} $line -> ports]} {
+            lappend out ".subckt lna_bias_probe $ports pgo pg"
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            lappend out ".ends lna_bias_probe"
+        } elseif {[regexp -nocase {^(x?(mn2|ml2))\s+pg\s+(.*)$} $line -> name - rest]} {
+            lappend out "$name pgo $rest"
+            incr moved
+        } else {
+            lappend out $line
+        }
+    }
+    if {$moved != 2} { error "the loop amplifier's output devices MN2 and ML2 are not both found on net pg ($moved found)" }
+    return "[join $out \n]\n"
+}
