@@ -1,8 +1,9 @@
 * noise bench of lna, filled in by the bench runner for one corner. The source resistor's dtemp is
 * written as a number for the corner's temperature, because ngspice 45 gives a resistor no noise
-* when dtemp is an expression of temper. Three runs: at 2.44 GHz with the source at 290 K (the
+* when dtemp is an expression of temper. Four runs: at 2.44 GHz with the source at 290 K (the
 * .noise NF, the source's own noise temperature and the cold output noise), at 2.44 GHz with the
-* source at {THOT} K (the hot output noise), and over the band at 290 K.
+* source at {THOT} K (the hot output noise), over the band at 290 K, and at 2.44 GHz with vg1 and
+* vbn held by noiseless sources at their operating point in place of lna_bias.
 .include {HEADER}
 {NETLIST}
 .include {FIXTURE}
@@ -10,8 +11,21 @@
 vs src vss dc 0 ac 1
 rs src p 50 dtemp={DTEMP}
 
+* ideal references for the last run, open until then
+rfg vg1 vga 1e12
+vfg vga vss dc 0
+rfb vbn vbna 1e12
+vfb vbna vss dc 0
+
 .control
 * 4 k T0 R of the 50 ohm source at T0 = 290 K
+let kt0r4 = 4 * 1.380649e-23 * 290 * 50
+op
+let vg1_op = v(vg1)
+let vbn_op = v(vbn)
+set vg1_op = "$&vg1_op"
+set vbn_op = "$&vbn_op"
+destroy all
 let kt0r4 = 4 * 1.380649e-23 * 290 * 50
 noise v(rf_out) vs lin 1 2.44g 2.44g 1
 let n_cold = onoise_spectrum^2
@@ -37,7 +51,16 @@ setplot noise3
 let nf = 10 * log10(inoise_spectrum^2 / kt0r4)
 let f = real(frequency)
 let n = length(nf)
+alter vfg dc = $vg1_op
+alter vfb dc = $vbn_op
+alter rfg = 1e-3
+alter rfb = 1e-3
+noise v(rf_out) vs lin 1 2.44g 2.44g 1
+let nf_ideal = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+set nf_ideal = "$&nf_ideal"
+setplot noise3
 echo BEGIN FIGURES
+echo nf_ideal_mid_db = $nf_ideal
 echo nf_noise_mid_db = $nf_mid
 echo n_cold = $n_cold
 echo t_source_k = $t_cold

@@ -4,7 +4,8 @@ source [file join [file dirname [info script]] helpers.tcl]
 
 lit::spec load [file join $::root specs ism24.tcl]
 set sizing [file join $::root tests cases lna_sizes.tcl]
-set netlists [list [file join $::root schematic lna_amp.spice] [file join $::root schematic lna.spice]]
+set netlists [list [file join $::root schematic lna_amp.spice] [file join $::root schematic lna_bias.spice] \
+    [file join $::root schematic lna.spice]]
 
 # a deck log as ngspice prints it
 set deck_log [join {
@@ -255,7 +256,7 @@ test bench-7.5 {sp fails when 2.44 GHz is not a sweep point} -body {
 proc noise_raw {te args} {
     set freqs [grid 2.40e9 2.48e9 5]
     set nf_mid [expr {10 * log10(1 + $te / 290.0)}]
-    dict create lna_noise [dict merge [dict create nf_noise_mid_db $nf_mid \
+    dict create lna_noise [dict merge [dict create nf_ideal_mid_db [expr {$nf_mid - 0.02}] nf_noise_mid_db $nf_mid \
         n_cold [expr {(290.0 + $te) * 1e-17}] t_source_k 290.0 \
         n_hot [expr {(2900.0 + $te) * 1e-17}] t_hot_k 2900.0 \
         noise_f_hz $freqs nf_db [list 1.9 1.8 $nf_mid 1.85 2.1]] $args]
@@ -265,7 +266,7 @@ test bench-7.6 {noise: the Y-factor agrees with the noise figure of consistent f
     set r [lit::bench::post noise [noise_raw 150.0] [context]]
     list [dict keys $r] [expr {[dict get $r nf_gap_db] < 1e-6}] [expr {abs([dict get $r te_k] - 150) < 1e-3}] \
         [dict get $r nf_max_db]
-} -result {{nf_max_db nf_mid_db nf_y_db nf_gap_db te_k t_source_k} 1 1 2.1}
+} -result {{nf_max_db nf_mid_db nf_y_db nf_gap_db te_k t_source_k nf_bias_add_db} 1 1 2.1}
 
 test bench-7.7 {noise fails when the source resistor is at 291 K} -body {
     lit::bench::post noise [noise_raw 150.0 t_source_k 291.0] [context]
@@ -392,7 +393,7 @@ test bench-9.2 {a missing deck template fails before the run folder is made} -bo
 
 test bench-9.3 {an unknown bench fails before the run folder is made} -body {
     refused gain
-} -result {{no bench named 'gain' (one of op, sp, ac, noise, gainctl, p1db, iip3)} 0}
+} -result {{no bench named 'gain' (one of op, sp, ac, noise, gainctl, p1db, iip3, bias, loop, powerup)} 0}
 
 test bench-9.4 {an unknown corner fails before the run folder is made} -body {
     lassign [refused op -corner xx] message made
@@ -431,7 +432,7 @@ set run_tcl [list [info nameofexecutable] [file join $::root benches run.tcl]]
 
 test bench-10.1 {the runner without a bench name exits non-zero} -body {
     runner {*}$run_tcl
-} -result {CHILDSTATUS 1 {run.tcl: name one bench (one of op, sp, ac, noise, gainctl, p1db, iip3)}}
+} -result {CHILDSTATUS 1 {run.tcl: name one bench (one of op, sp, ac, noise, gainctl, p1db, iip3, bias, loop, powerup)}}
 
 test bench-10.2 {the runner under signoff without SIGNOFF_HEADER exits non-zero} -body {
     runner env SIGNOFF_DIR=[scratch] SIGNOFF_CORNER=tt SIGNOFF_VDD=1.20 SIGNOFF_TEMP=27 \
@@ -451,5 +452,21 @@ test bench-11.2 {a garbled line from the runner fails} -body {
 test bench-11.3 {mean and sigma of three values} -body {
     lit::bench::stats {1 2 3}
 } -result {2.0 1.0}
+
+
+# taps, the copy of lna with vg1 and vbn as ports
+
+test bench-12.1 {the copy of lna has vg1 and vbn after its ports and keeps its parameters} -body {
+    set text [lit::amp::taps [read_file [file join $::root schematic lna.spice]]]
+    list [lindex [split $text \n] 0] [llength [split [string trim $text] \n]]
+} -match glob -result {{.subckt lna_taps rf_in rf_src rf_out vctl vdd vss vg1 vbn rt1=* rdc1=* rt2=* rdc2=*} 6}
+
+test bench-12.2 {a netlist without lna, or with other ports or without vbn, fails} -body {
+    set text [read_file [file join $::root schematic lna.spice]]
+    lmap map [list {.subckt lna .subckt other} {{vctl vdd vss rt1} {vctl vdd rt1}} {{vg1 vbn vdd} {vg1 vbx vdd} { vbn } { vbx }}] {
+        catch {lit::amp::taps [string map $map $text]} message
+        set message
+    }
+} -result {{the netlist holds no subcircuit lna} {the subcircuit lna has the ports 'rf_in rf_src rf_out vctl vdd'} {the subcircuit lna has no net vbn}}
 
 cleanupTests

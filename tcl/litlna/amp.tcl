@@ -18,8 +18,7 @@ namespace eval lit::amp {
         RG   {kind res pins {vg1 g1 vss}}
     }
     variable ports {rf_in rf_src rf_out x vg1 vbn vctl vdd vss}
-    # lna until lna_bias exists: the gate-bias line vg1 and the reference vbn come from the bench
-    variable lna_ports {rf_in rf_src rf_out vg1 vbn vctl vdd vss}
+    variable lna_ports {rf_in rf_src rf_out vctl vdd vss}
     variable operating_keys {i_m1 i_m2 i_ref ref_w ref_l lg ls}
     variable spiral_keys {layers w s d nr_r l cs cox rsub q r rdc}
     variable mos_models {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
@@ -205,13 +204,13 @@ proc lit::amp::spice {data {source {}}} {
     return "[join $lines \n]\n"
 }
 
-# SPICE subcircuit of lna: lna_amp with its two tank spirals as the inductor model of
-# models/inductor.spice. The spirals' resistance at f0 and at DC follows the corner, so it is a
+# SPICE subcircuit of lna: lna_amp with its bias cell lna_bias, which feeds the gate-bias line vg1
+# and Mcap's reference vbn, and its two tank spirals as the inductor model of models/inductor.spice. The spirals' resistance at f0 and at DC follows the corner, so it is a
 # parameter of the subcircuit (rt1, rdc1, rt2, rdc2) with the sizing's typical values as defaults;
 # the bench runner passes the corner's values.
 proc lit::amp::spice_lna {data {source {}}} {
     variable lna_ports
-    set lines [list "* lna schematic: lna_amp with the tank spirals, written by lit::netlist from $source; do not edit"]
+    set lines [list "* lna schematic: lna_amp, lna_bias and the tank spirals, written by lit::netlist from $source; do not edit"]
     set params {}
     foreach n {1 2} {
         set sp [dict get $data spirals l$n]
@@ -222,6 +221,7 @@ proc lit::amp::spice_lna {data {source {}}} {
     }
     lappend lines ".subckt lna [join $lna_ports] [join $params]"
     lappend lines "xamp rf_in rf_src rf_out x vg1 vbn vctl vdd vss lna_amp"
+    lappend lines "xbias vg1 vbn vdd vss lna_bias"
     # L1 from x to vdd, L2 from rf_out to vss; both substrate ends on vss
     foreach n {1 2} pins {{x vdd vss} {rf_out vss vss}} {
         set sp [dict get $data spirals l$n]
@@ -298,4 +298,26 @@ proc lit::amp::splice {text begin end body} {
     if {$first < 0 || $last < $first} { error "the document has no '$begin' ... '$end' section" }
     set head [string range $text 0 [expr {$first + [string length $begin] - 1}]]
     return "$head\n$body\n[string range $text $last end]"
+}
+
+# a copy of the lna subcircuit of a netlist, lna_taps, whose inner nets vg1 and vbn are also ports
+# (after the others, before the parameters), for a bench that holds the bias lines
+proc lit::amp::taps {text} {
+    set lines [split $text \n]
+    set start [lsearch -regexp -nocase $lines {^\.subckt\s+lna\s}]
+    if {$start < 0} { error "the netlist holds no subcircuit lna" }
+    set end [lsearch -start $start -regexp -nocase $lines {^\.ends}]
+    if {$end < 0} { error "the subcircuit lna has no .ends" }
+    set body [lrange $lines $start $end]
+    set words [lrange [regexp -all -inline {\S+} [lindex $body 0]] 2 end]
+    set first [lsearch -regexp $words {=}]
+    if {$first < 0} { set first [llength $words] }
+    set ports [lrange $words 0 $first-1]
+    if {$ports ne {rf_in rf_src rf_out vctl vdd vss}} { error "the subcircuit lna has the ports '$ports'" }
+    set inner [join [lrange $body 1 end-1] \n]
+    foreach net {vg1 vbn} {
+        if {![regexp -nocase "(^|\\s)${net}(\\s|\$)" $inner]} { error "the subcircuit lna has no net $net" }
+    }
+    set head ".subckt lna_taps [join $ports] vg1 vbn [join [lrange $words $first end]]"
+    return "$head\n$inner\n.ends lna_taps\n"
 }

@@ -13,7 +13,7 @@ namespace eval lit::bench {
         sp    {lna_sp1 {once {} series {sp_f_hz s11_db}}
                lna_sp2 {once {} series {sp2_f_hz s12_db s11_2port_db}}}
         ac    {lna_ac {once {gain_db} series {ac_f_hz ac_gain_db}}}
-        noise {lna_noise {once {nf_noise_mid_db n_cold t_source_k n_hot t_hot_k} series {noise_f_hz nf_db}}}
+        noise {lna_noise {once {nf_ideal_mid_db nf_noise_mid_db n_cold t_source_k n_hot t_hot_k} series {noise_f_hz nf_db}}}
         gainctl {lna_gainctl {once {} series {gc_vctl_v gc_gain_db gc_points gc_f_first_hz gc_f_last_hz
                  gc_rezin_min_ohm gc_sp_points gc_s11_max_db}}}
         p1db  {lna_p1db {once {p1_ac_gain_db} series {p1_pin_dbm p1_gain_db}}}
@@ -35,7 +35,7 @@ namespace eval lit::bench {
         op    {idd_ma idd_maxgain_ma idd_mingain_ma}
         sp    {s11_max_db s12_max_db s11_mid_db s11_2port_mid_db}
         ac    {gain_db f0_ghz f0_predicted_ghz f0_err_pct}
-        noise {nf_max_db nf_mid_db nf_y_db nf_gap_db te_k t_source_k}
+        noise {nf_max_db nf_mid_db nf_y_db nf_gap_db te_k t_source_k nf_bias_add_db}
         gainctl {range_db s11_max_db rezin_min_ohm gain_max_db gain_min_db}
         p1db  {p1db_dbm ac_gain_db gain_low_db}
         iip3  {iip3_dbm im3_slope im3_dbc}
@@ -224,22 +224,17 @@ proc lit::bench::values {data corner settings form} {
     set vdd [dict get $settings vdd]
     set vmin [dict get $data design vctl_min]
     if {$vmin >= $vdd} { error "vctl_min $vmin V is not under vdd $vdd V" }
-    set iscale [lit::size::spread_at [dict get $settings res] $temp]
     set f0 [lit::spec get f0]
     set pi 3.141592653589793
     set kelvin [expr {$temp + 273.15}]
     return [dict merge $values [dict create \
         VDD $vdd TEMP $temp \
-        IB1 [expr {[dict get $op i_m1] / [dict get $sizes M1 nf] * $iscale}] \
-        W1F [dict get $sizes M1 w] L1 [dict get $sizes M1 l] \
-        IREF [expr {[dict get $op i_ref] * $iscale}] \
-        REFW [dict get $op ref_w] REFL [dict get $op ref_l] \
         LG [dict get $op lg] LS [dict get $op ls] \
         RLG [expr {2 * $pi * $f0 * [dict get $op lg] / [lit::spec get package lg q]}] \
         RLS [expr {2 * $pi * $f0 * [dict get $op ls] / [lit::spec get package ls q]}] \
         CPIN [expr {[lit::spec get pad rf_in] + [lit::spec get routing rf_in]}] \
         CPSRC [expr {[lit::spec get pad rf_src] + [lit::spec get routing rf_src]}] \
-        CL [lit::spec get load] \
+        CL [lit::spec get load] DUT lna TAPS {} \
         DTEMP [format %.2f [expr {$t0 - $kelvin}]] \
         DTEMPHOT [format %.2f [expr {$t_hot - $kelvin}]] THOT [format %.1f $t_hot] \
         VCTLMIN $vmin VCTLSTEP [format %.9g [expr {($vdd - $vmin) / ([dict get $values NSTEP] - 1)}]] \
@@ -472,6 +467,7 @@ proc lit::bench::post {bench raw context} {
             dict set out nf_gap_db [format %.6g [expr {abs($nf_y - [dict get $r nf_noise_mid_db])}]]
             dict set out te_k [format %.6g $te]
             dict set out t_source_k [dict get $r t_source_k]
+            dict set out nf_bias_add_db [format %.6g [expr {[dict get $r nf_noise_mid_db] - [dict get $r nf_ideal_mid_db]}]]
         }
         gainctl {
             set r [dict get $raw lna_gainctl]
@@ -589,7 +585,7 @@ proc lit::bench::one {bench args} {
     variable decks
     variable root
     set options [dict merge [list -corner tt -sizing build/size/lna.tcl \
-        -netlist {build/netlist/lna_amp.spice build/netlist/lna.spice} -header {} -seed {} \
+        -netlist {build/netlist/lna_amp.spice build/netlist/lna_bias.spice build/netlist/lna.spice} -header {} -seed {} \
         -out build/bench/run -form short -prediction schematic -vdd {} -temp {} -ngspice ngspice -keep 0 \
         -inductor [file join $root models inductor.spice] -benches [file join $root benches]] $args]
     foreach key [dict keys $options] {
@@ -648,6 +644,18 @@ proc lit::bench::one {bench args} {
         dict set texts $deck [read $fh]
         close $fh
     }
+    # the noise bench holds vg1 and vbn in its last run, so it takes a copy of lna with both as ports
+    if {$bench eq "noise"} {
+        set text {}
+        foreach path $paths {
+            set fh [open $path]
+            append text [read $fh] \n
+            close $fh
+        }
+        set taps [lit::amp::taps $text]
+        dict set values DUT lna_taps
+        dict set values TAPS {vg1 vbn}
+    }
     set fixture_text [fill [dict get $texts lna_fixture] $values]
 
     set dir [file normalize [dict get $options -out]]
@@ -664,6 +672,13 @@ proc lit::bench::one {bench args} {
     set fh [open $fixture w]
     puts -nonewline $fh $fixture_text
     close $fh
+    if {$bench eq "noise"} {
+        set tapped [file join $dir lna_taps.spice]
+        set fh [open $tapped w]
+        puts -nonewline $fh $taps
+        close $fh
+        lappend paths $tapped
+    }
     dict set values HEADER [file normalize $header]
     dict set values NETLIST [join [lmap path $paths {string cat ".include " [file normalize $path]}] \n]
     dict set values FIXTURE $fixture
