@@ -21,6 +21,7 @@ GDS = $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING = $(BUILD)/size/lna.tcl
 NETLIST = $(BUILD)/netlist/lna_amp.spice
 TOP = $(BUILD)/netlist/lna.spice
+BIASNET = $(BUILD)/netlist/lna_bias.spice
 PACKAGE = $(wildcard tcl/litlna/*.tcl)
 
 # the gm/ID tables that the specification needs, as files; a specification that cannot be read
@@ -33,7 +34,7 @@ endif
 # specifications of tests/cases that are sized, drawn and judged by drc, lvs and pex
 CASES = $(basename $(notdir $(wildcard tests/cases/spec_*.tcl)))
 
-.PHONY: all gmid size schematic layout allowance extracted op bench doc test unit signoff cases clean
+.PHONY: all gmid size schematic layout allowance extracted op bench bias-table doc test unit signoff cases clean
 .DELETE_ON_ERROR:
 
 all: gmid size layout allowance extracted op
@@ -46,7 +47,7 @@ $(TABLES) &: $(SPEC) flow/gmid.tcl flow/common.tcl tcl/litlna/gmid.tcl tcl/litln
 # sizing and the schematics of lna_amp and lna written from it
 size: $(SIZING)
 
-$(SIZING) $(NETLIST) $(TOP) &: $(SPEC) flow/size.tcl flow/common.tcl $(PACKAGE) $(TABLES) layout/allowance.tcl
+$(SIZING) $(NETLIST) $(TOP) $(BIASNET) &: $(SPEC) flow/size.tcl flow/common.tcl $(PACKAGE) $(TABLES) layout/allowance.tcl models/lna_bias_table.tcl
 	$(TCLSH) flow/size.tcl $(FLOWARGS)
 
 schematic: $(NETLIST) $(TOP)
@@ -87,6 +88,11 @@ op: $(SIZING) $(NETLIST)
 	$(TCLSH) benches/run_noise.tcl $(FLOWARGS) tt ss
 	$(TCLSH) benches/run_p1db.tcl $(FLOWARGS) tt ss ff
 	$(TCLSH) benches/run_span.tcl $(FLOWARGS) tt ss ff
+
+# the characterisation of lna_bias that the sizer reads, from the bias bench at every corner of the
+# specification; run it after a change of the bias cell, then make size
+bias-table: $(SIZING) $(BIASNET)
+	$(TCLSH) flow/bias_table.tcl $(FLOWARGS)
 
 # the long form of the signoff benches (lit::bench) at tt, ss, ff, sf and fs, each with 30
 # mismatch samples from seed 7, into $(BUILD)/bench/table.md; outside CI

@@ -168,7 +168,7 @@ test spec-3.10 {every unit of the unit table scales to SI} -body {
         [dict get [spec_with "centre 2.44 GHz" "centre 2440 MHz"] f0] \
         [dict get [spec_with "band 2.40 2.48 GHz" "band 2400e6 2480e6 Hz"] band] \
         [dict get [spec_with "load 150 fF" "load 0.15 pF"] load] \
-        [dict get [spec_with "placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 100 uA" \
+        [dict get [spec_with "reference table ../models/lna_bias_table.tcl" \
             "placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 0.1 mA"] placeholder reference core]
 } -result {1.2 0.006 0.006 2440000000.0 {2400000000.0 2480000000.0} 1.5e-13 0.0001}
 

@@ -18,7 +18,7 @@ namespace eval lit::bias {
         tail     {device nfet_01v8 w 8 l 2}
         start_p  {device pfet_01v8_lvt w 0.42 l 8}
         start_n  {device nfet_01v8 w 4 l 1}
-        start_k  {device nfet_01v8 w 0.42 l 6}
+        start_k  {device nfet_01v8 w 0.42 l 8}
         cc       {device cap_mim_m3_1 w 22 l 22}
         rf       {device res_xhigh_po_0p35 w 0.35 l 7}
         cf       {device cap_mim_m3_1 w 32 l 32}
@@ -166,4 +166,55 @@ proc lit::bias::open_loop {text} {
     }
     if {$moved != 2} { error "the loop amplifier's output devices MN2 and ML2 are not both found on net pg ($moved found)" }
     return "[join $out \n]\n"
+}
+
+# the characterisation table that flow/bias_table.tcl writes: {spread {CORNER RATIO ...} core A}
+proc lit::bias::table {path} {
+    variable tables
+    if {![file readable $path]} { error "the bias table $path cannot be read (make bias-table)" }
+    set key [list $path [file mtime $path]]
+    if {[info exists tables($key)]} { return $tables($key) }
+    set child [interp create -safe]
+    try {
+        set fh [open $path]
+        set text [read $fh]
+        close $fh
+        if {[catch {$child eval $text} message]} { error "the bias table $path: $message" }
+        foreach var {spread core} {
+            if {![$child eval [list info exists $var]]} { error "the bias table $path: '$var' is not set" }
+        }
+        set spread [$child eval {set spread}]
+        set core [$child eval {set core}]
+    } finally {
+        interp delete $child
+    }
+    if {[catch {dict size $spread}]} { error "the bias table $path: 'spread' is not a list of corners and ratios" }
+    dict for {corner ratio} $spread {
+        if {![string is double -strict $ratio] || $ratio <= 0} {
+            error "the bias table $path: the ratio '$ratio' at corner $corner is not a positive number"
+        }
+    }
+    if {![dict exists $spread tt] || abs([dict get $spread tt] - 1.0) > 1e-9} {
+        error "the bias table $path: the ratio at tt must be 1"
+    }
+    if {![string is double -strict $core] || $core < 0} { error "the bias table $path: the core current '$core' is not a number of amperes" }
+    set tables($key) [dict create spread $spread core $core]
+    return $tables($key)
+}
+
+# the table's text from the bias bench's figures at every corner (corner -> figures)
+proc lit::bias::table_text {results source} {
+    if {![dict exists $results tt]} { error "the bias table needs the corner tt" }
+    set tt [dict get $results tt ibias_ua]
+    set lines [list "# the characterisation of lna_bias, written by flow/bias_table.tcl from $source; do not edit" \
+        "# the output current into the copy of M1 against its value at tt, at every corner of the specification"]
+    set spread {}
+    dict for {corner figures} $results {
+        lappend spread $corner [format %.5f [expr {[dict get $figures ibias_ua] / $tt}]]
+    }
+    lappend lines "set spread [list $spread]"
+    lappend lines "# the cell's own supply current at tt beside that output (A); it follows the same ratio"
+    set tt_figures [dict get $results tt]
+    lappend lines "set core [format %.4g [expr {([dict get $tt_figures idd_ua] - [dict get $tt_figures ibias_ua]) * 1e-6}]]"
+    return "[join $lines \n]\n"
 }

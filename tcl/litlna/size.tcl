@@ -71,10 +71,32 @@ proc lit::size::cabs {a} { expr {sqrt([cabs2 $a])} }
 proc lit::size::jw {w x} { c 0 [expr {$w * $x}] }
 proc lit::size::cap {w cval} { cinv [jw $w $cval] }
 
-# reference current against tt: T / R(T), with the resistor's corner factor
+# reference current against tt at a corner: from the bias cell's characterisation table when the
+# specification names one, or else T / R(T) with the placeholder's resistor corner factor
 proc lit::size::spread {corner} {
+    if {[table_path] ne {}} {
+        set table [lit::bias::table [table_path]]
+        if {![dict exists $table spread $corner]} {
+            error "the bias table [table_path] has no corner '$corner' (make bias-table)"
+        }
+        return [dict get $table spread $corner]
+    }
     set settings [lit::spec get corners $corner]
     return [spread_at [dict get $settings res] [dict get $settings temp]]
+}
+
+# the characterisation table that the specification names, or nothing
+proc lit::size::table_path {} {
+    if {[catch {lit::spec get reference table} path]} { return {} }
+    return $path
+}
+
+# the bias cell's own current at tt beside its output into the copy of M1
+proc lit::size::core {} {
+    if {[table_path] ne {}} {
+        return [dict get [lit::bias::table [table_path]] core]
+    }
+    return [lit::spec get placeholder reference core]
 }
 
 # the same at a resistor corner (typical, high or low) and a temperature in C
@@ -521,7 +543,7 @@ proc lit::size::budget {choices idd_max split nf1} {
     foreach corner [dict keys [lit::spec get corners]] { dict set spreads $corner [spread $corner] }
     lassign [pick $spreads max] worst smax
     set total [expr {$idd_max / ($smax * (1 + [dict get $choices mismatch]))}]
-    set core [lit::spec get placeholder reference core]
+    set core [core]
     set k [dict get $choices k]
     set i [expr {($total - $core) / (1 + $split + $split / double($k) + 1.0 / $nf1)}]
     if {$i <= 0} {
@@ -1022,7 +1044,7 @@ proc lit::size::idd {sizes corner} {
     set s [spread $corner]
     set i1 [dict get $sizes i1]
     set i2 [dict get $sizes i2]
-    set core [lit::spec get placeholder reference core]
+    set core [core]
     set typical [expr {$i1 + $i2 + $i2 / [dict get $choices k] + $i1 / [dict get $sizes nf1] + $core}]
     return [expr {$typical * $s * (1 + [dict get $choices mismatch])}]
 }

@@ -18,7 +18,7 @@ namespace eval lit::spec {
     variable roles {signoff characterisation crossing}
     variable required {kit topology band centre supply current load temperature
         {package lg} {package ls} {pad rf_in} {pad rf_src} {routing rf_in} {routing rf_src}
-        {placeholder reference} {spiral outer} {spiral hole} {spiral srf} {spiral substrate} {spiral via_tc}}
+        {spiral outer} {spiral hole} {spiral srf} {spiral substrate} {spiral via_tc}}
 }
 
 proc lit::spec::number {where value} {
@@ -210,6 +210,16 @@ proc lit::spec::sourced_spiral {specvar key low high settings} {
     dict set spec spiral ${key}_source $text
 }
 
+# the bias cell's characterisation, a table file of lit::bias (path from the specification's folder)
+proc lit::spec::kw_reference {specvar args} {
+    upvar 1 $specvar spec
+    arity "reference" $args 2 "table FILE"
+    lassign $args part path
+    if {$part ne "table"} { error "reference: expected 'reference table FILE'" }
+    once [list reference table]
+    dict set spec reference table $path
+}
+
 proc lit::spec::kw_placeholder {specvar args} {
     upvar 1 $specvar spec
     set part [lindex $args 0]
@@ -313,7 +323,7 @@ proc lit::spec::parse {text {source specification}} {
         foreach command [$interp eval {info commands}] {
             if {$command ni {if expr set list}} { catch {$interp hide $command} }
         }
-        foreach keyword {kit topology band centre supply current load temperature package pad routing placeholder spiral corner limit} {
+        foreach keyword {kit topology band centre supply current load temperature package pad routing placeholder reference spiral corner limit} {
             $interp alias $keyword lit::spec::collect $keyword
         }
         variable collecting {}
@@ -348,6 +358,10 @@ proc lit::spec::parse {text {source specification}} {
         }
         if {![dict exists $spec {*}$path]} { error "$source: '[join $key]' is missing" }
     }
+    set sources [expr {[dict exists $spec placeholder reference] + [dict exists $spec reference table]}]
+    if {$sources != 1} {
+        error "$source: give the bias reference once, as 'reference table FILE' or as 'placeholder reference ...'"
+    }
     lassign [dict get $spec band] low high
     set f0 [dict get $spec f0]
     if {$f0 <= $low || $f0 >= $high} { error "$source: centre [expr {$f0 / 1e9}] GHz is outside the band" }
@@ -381,6 +395,10 @@ proc lit::spec::load {path} {
     set text [read $fh]
     close $fh
     set current [parse $text $path]
+    # a table that the specification names is found from the specification's own folder
+    if {[dict exists $current reference table]} {
+        dict set current reference table [file normalize [file join [file dirname $path] [dict get $current reference table]]]
+    }
     return $current
 }
 
