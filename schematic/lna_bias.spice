@@ -2,8 +2,8 @@
 .subckt lna_bias vg1 vbn vdd vss
 XMP1 ea pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
 XMP2 eb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XMP3 vgd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=244 L=1 nf=61
-XMP4 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=15
+XMP3 vgd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=25
+XMP4 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=6
 XMP5 nt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
 XMN6 nt nt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
 XMN5 cs nt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
@@ -26,7 +26,7 @@ XQ2_5 vss vss eb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_6 vss vss eb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_7 vss vss eb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_8 vss vss eb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XR0 eb eb2 vss sky130_fd_pr__res_xhigh_po_0p69 L=10.99
+XR0 eb eb2 vss sky130_fd_pr__res_xhigh_po_0p69 L=5.41
 XRF vgd vg1 vss sky130_fd_pr__res_xhigh_po_0p35 L=7
 XCC pg vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCF vg1 vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32

@@ -20,9 +20,9 @@ pad rf_src 40 fF
 routing rf_in 40 fF
 routing rf_src 40 fF
 
-# the bias cell's output current at every corner against tt, and its own current, from the
-# characterisation of lna_bias (make bias-table writes it)
-reference table ../models/lna_bias_table.tcl
+# stand-in until the bias cell exists: the reference current follows T / R(T) with this
+# resistor temperature coefficient and corner factors
+placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 100 uA
 
 # spiral inductors: the largest outer size, the least inner hole as a share of it, and the
 # least self-resonance as a multiple of the centre frequency

@@ -20,15 +20,15 @@ The table below is written from the sizing by `doc/tables.tcl` (`make doc`), and
 <!-- device table: written by doc/tables.tcl from the sizing (make doc); do not edit -->
 | Part | Device | Size | Role |
 |---|---|---|---|
-| M1 | nfet_01v8 | 22 x 4 / 0.15 um | input device, poly and met1 gate bars at both ends of every finger |
-| M1c | nfet_01v8 | 22 x 4 / 0.15 um | cascode, gate on vdd, stacked on M1 with shared drain straps |
+| M1 | nfet_01v8 | 24 x 4 / 0.15 um | input device, poly and met1 gate bars at both ends of every finger |
+| M1c | nfet_01v8 | 24 x 4 / 0.15 um | cascode, gate on vdd, stacked on M1 with shared drain straps |
 | M2 | pfet_01v8_lvt | 60 x 4 / 0.35 um | common gate, n-well and guard ring on vdd |
 | M2r | pfet_01v8_lvt | 6 x 4 / 0.35 um | diode replica of M2 (K = 10) |
 | Mctl | nfet_01v8 | 8 x 4 / 0.15 um | gain-control device, gate on vctl |
 | Mcap | nfet_01v8 | 8 x 4 / 0.5 um | caps the replica current at a copy of the bias cell's reference |
-| Cb | cap_mim_m3_1 | 22.49 um square, 1.03 pF | DC block |
-| Cex | cap_mim_m3_1 | 11.54 um square, 0.273 pF | gate-source capacitor |
-| C1 | cap_mim_m3_1 | 9.61 um square, 0.191 pF | interstage tank, x to vdd |
+| Cb | cap_mim_m3_1 | 23.09 um square, 1.08 pF | DC block |
+| Cex | cap_mim_m3_1 | 11.82 um square, 0.287 pF | gate-source capacitor |
+| C1 | cap_mim_m3_1 | 9.32 um square, 0.179 pF | interstage tank, x to vdd |
 | C2 | cap_mim_m3_1 | 6.32 um square, 0.0837 pF | output tank, rf_out to vss |
 | Cg2 | cap_mim_m3_1 | 29.85 um square, 1.8 pF | RF ground at the gate of M2 |
 | Cd | cap_mim_m3_1 | 15.66 um square, 0.5 pF | vdd to vss decoupling inside the cell |

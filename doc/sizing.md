@@ -4,7 +4,7 @@
 
 ## Method
 
-1. **Current budget.** Every branch is a multiple of the bias cell's reference. The spread of that reference over the corners comes from the characterisation of lna_bias (`models/lna_bias_table.tcl`, written by `make bias-table`), which gives x1.01 at ss, x0.92 at ff and x1.34 at the hot low-resistor crossing ff_hot. The typical total is held to 6 mA / (1.34 x 1.05), with 5 % for mismatch. It feeds M1, M2 = split x M1, the replica M2 / K, M1's mirror M1 / N and the bias cell's own 30 uA. The table is made from the sized bias cell, so a change of the cell calls for a new table and a new sizing; two passes settled the committed sizing to within 0.01 % of its current.
+1. **Current budget.** Every branch is a multiple of the bias cell's reference. Until that cell exists, the specification states its spread as a ΔVEB/R reference, I ∝ T / R(T), with a resistor coefficient of -2.3e-3 per K and corner factors of 1.1 and 0.9. That gives x1.25 at ss, x0.75 at ff and x1.53 at the hot low-resistor crossings. The typical total is held to 6 mA / (1.53 x 1.05), with 5 % for mismatch. It feeds M1, M2 = split x M1, the replica M2 / K, M1's mirror M1 / N and 0.1 mA for the bias core.
 2. **Candidates.** The sizer tries every split from 0.5 to 1.0, every gm/ID of M1 from 5 to 16 and current gains gm / (w0 Ct) from 1.5 to 6. M1's width follows from the table's current density (fingers of 4 um, an even count). Ct = gm / (gain x w0) sets Cex = Ct - Cgg. M2 runs at gm/ID = 6 with K = 10.
 3. **Input match.** The model carries the pad and routing capacitance at rf_in and rf_src (from the kit's values, see [pads.md](pads.md)), Cb = 3 Ct, R_G as a shunt at the gate, and Lg and Ls with the loss of their stated Q. Ls is the first value from 0.1 to 12 nH at which Re(Zin) = 50 ohm once Lg has tuned out the reactance, and Lg must come out positive.
 4. **Headroom.** At every corner, crossings included, M1 must keep 50 mV over VDSAT under the cascode (vdd - VGS - 1.2 / (gm/ID)), and Mcap must keep 50 mV under M2r and Mctl.
@@ -23,13 +23,13 @@ These are the thesis's own equations for the inductively degenerated input (*The
 
 | Quantity | Hand | Sizer |
 |---|---|---|
-| worst spread, ff_hot | 121.69 uA / 90.87 uA of lna_bias's output at ff_hot against tt = 1.339 | 1.339 |
-| current of M1, split 0.9, K = 10, N = 22 | (4.267 - 0.030) / (1 + 0.9 + 0.09 + 1/22) = 2.082 mA | 2.082 mA, M2 1.873 mA |
-| Ct from gm = 10.06 x 2.082 mA and a current gain of 4 | 20.95 mS / (4 x 1.533e10) = 0.342 pF | 0.342 pF (Cex and Cgg) |
-| Ls and Lg with 160 fF at rf_in, 80 fF at rf_src and the losses of Lg and Ls | Re Zin = 50 ohm at Ls = 1.77 nH, Lg = 10.17 nH | Ls = 1.75 nH, Lg = 10.13 nH |
-| input P1dB at tt from the swing | clip 0.954 V, 10 + 20 log10(0.954 / 0.6686) - 29.57 = -16.49 dBm | -16.49 dBm |
+| worst spread, ff_hot | (358.15 / 300.15) / (0.9 x 0.8666) = 1.530 | 1.530 |
+| current of M1, split 0.8, K = 10, N = 24 | (3.735 - 0.1) / (1 + 0.8 + 0.08 + 1/24) = 1.892 mA | 1.892 mA, M2 1.513 mA |
+| Ct from gm = 10.95 x 1.892 mA and a current gain of 3.75 | 20.7 mS / (3.75 x 1.533e10) = 0.360 pF | 0.360 pF (Cex 0.30 pF and Cgg) |
+| Ls and Lg with 160 fF at rf_in, 80 fF at rf_src and the losses of Lg and Ls | Re Zin = 50 ohm at Ls = 1.81 nH, Lg = 9.78 nH | Ls = 1.79 nH, Lg = 9.75 nH |
+| input P1dB at tt from the swing | clip 0.976 V, 10 + 20 log10(0.976 / 0.6686) - 29.14 = -15.85 dBm | -15.86 dBm |
 
-The spread in the first row is the ratio of the bias bench's output current at the two corners (`tclsh flow/bias_table.tcl`, which writes the table). For the match, the hand value of Zin is worked outwards from the source of M1. Ls (1.77 nH with 1.36 ohm of loss at Q = 20) in parallel with the 80 fF at rf_src gives 1.45 + j28.1 ohm, so Ls looks like 1.83 nH. The core, Cb = 3 Ct, Ct and that source impedance fed back by gm, with the 160 fF at rf_in in parallel, comes to 44.8 - j156.0 ohm. Lg = 156.0 ohm / w0 = 10.17 nH cancels the reactance, and its own loss at Q = 30 (5.2 ohm) brings Re(Zin) to 50.0 ohm. The sizer also carries R_G as a shunt at the gate, which the hand leaves out, and lands on 50.0 ohm with about 1 % less Ls.
+For the match, the hand value of Zin is worked outwards from the source of M1. Ls (1.79 nH with 1.38 ohm of loss at Q = 20) in parallel with the 80 fF at rf_src gives 1.47 + j28.5 ohm, so Ls looks like 1.86 nH. The core, Cb, Ct and that source impedance fed back by gm, is then 108.2 - j218.6 ohm, and with the 160 fF at rf_in in parallel it becomes 44.5 - j150.0 ohm. Lg = 150.0 ohm / w0 = 9.78 nH cancels the reactance, and its own loss at Q = 30 (5.0 ohm) brings Re(Zin) to 49.5 ohm. The sizer also carries R_G as a shunt at the gate, which the hand leaves out, and lands on 50.0 ohm with about 1 % less Ls.
 
 `tests/size.test` holds the sizer's Ls and Lg at tt to these hand figures within 2 %, the sized match to Re(Zin) = 50 ohm within 0.05 ohm, and the P1dB formula to a hand figure. It also holds the model to closed forms on an ideal input stage: Zin = 50 ohm and Gm = gm / (2 Rs w0 Ct) at resonance, Ls and Lg from Re(Zin) = Ls w0 / Qs + gm Ls / Ct + w0 Lg / Qg = 50 ohm, and M1's drain noise reaching the output halved.
 
