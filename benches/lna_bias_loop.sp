@@ -10,6 +10,9 @@ vss vss 0 0
 xdut vg1 vbn vdd vss pgo pg lna_bias_probe
 vz pg pgo dc 0 ac 1
 iz vss pg dc 0 ac 0
+* the sources on, so that the operating point is not the zero-current state that the start-up
+* branch leaves only in a transient
+.nodeset v(pg)=0.5 v(xdut.ea)=0.7 v(xdut.eb)=0.7 v(xdut.eb2)=0.65
 
 .control
 ac dec 10 1 1g

@@ -6,6 +6,9 @@
 vdd vdd 0 {VDD}
 vss vss 0 0
 xdut vg1 vbn vdd vss lna_bias
+* the sources on, so that the operating point is not the zero-current state that the start-up
+* branch leaves only in a transient
+.nodeset v(xdut.pg)=0.5 v(xdut.ea)=0.7 v(xdut.eb)=0.7 v(xdut.eb2)=0.65
 
 .control
 op

@@ -8,19 +8,25 @@
 rs p vss 50
 
 .control
-* the stop lies a thousandth of a step past vdd, so that rounding keeps vdd as the last step
-dc vctl {VCTLMIN} {VCTLSTOP} {VCTLSTEP}
-let idd = -i(vdd) * 1e3
-let vc = v(vctl)
-let n = length(idd)
+* one operating point a step: a .dc sweep carries each solution into the next step, and under
+* mismatch it once jumped to a false solution of lna_bias's loop (16 mA) without a warning
+set figures = ( )
+set k = 0
+repeat {NSTEP}
+  let vc = {VCTLMIN} + $k * {VCTLSTEP}
+  alter vctl dc = $&vc
+  op
+  let vc = {VCTLMIN} + $k * {VCTLSTEP}
+  let idd = -i(vdd) * 1e3
+  let eb = v(xdut.xbias.eb)
+  set figures = ( $figures vctl_v=$&vc idd_step_ma=$&idd bias_eb_v=$&eb )
+  let next = $k + 1
+  set k = "$&next"
+  destroy all
+end
 echo BEGIN FIGURES
-let k = 0
-while k < n
-  let a = vc[k]
-  let b = idd[k]
-  echo vctl_v = $&a
-  echo idd_step_ma = $&b
-  let k = k + 1
+foreach line $figures
+  echo $line
 end
 echo END FIGURES
 .endc

@@ -216,18 +216,23 @@ set idd_steps {2.0 2.4 2.9 3.3 3.6 3.5 3.4 3.0}
 
 test bench-7.1 {op takes the greatest current in both orders} -body {
     lmap idd [list $idd_steps [lreverse $idd_steps]] {
-        lit::bench::post op [dict create lna_op [dict create vctl_v $::vctl_grid idd_step_ma $idd]] [context]
+        lit::bench::post op [dict create lna_op [dict create vctl_v $::vctl_grid idd_step_ma $idd bias_eb_v [lrepeat 8 0.71]]] [context]
     }
 } -result {{idd_ma 3.6 idd_maxgain_ma 3.0 idd_mingain_ma 2.0} {idd_ma 3.6 idd_maxgain_ma 2.0 idd_mingain_ma 3.0}}
 
 test bench-7.2 {op fails on a vctl sweep with the wrong count} -body {
-    lit::bench::post op [dict create lna_op [dict create vctl_v $vctl_grid idd_step_ma $idd_steps]] [context NSTEP 9]
+    lit::bench::post op [dict create lna_op [dict create vctl_v $vctl_grid idd_step_ma $idd_steps bias_eb_v [lrepeat 8 0.71]]] [context NSTEP 9]
 } -returnCodes error -result {the sweep of vctl has 8 points, not 9}
 
 test bench-7.3 {op fails on a vctl sweep that does not end at vdd} -body {
     set short [grid 0.49 1.1 8]
-    lit::bench::post op [dict create lna_op [dict create vctl_v $short idd_step_ma $idd_steps]] [context]
+    lit::bench::post op [dict create lna_op [dict create vctl_v $short idd_step_ma $idd_steps bias_eb_v [lrepeat 8 0.71]]] [context]
 } -returnCodes error -match glob -result {the sweep of vctl runs from 0.49 to 1.1*, not 0.49 to 1.2}
+
+test bench-7.3b {op fails on a step where lna_bias's emitter node lies outside the rails} -body {
+    set eb [lreplace [lrepeat 8 0.71] 5 5 -358.6]
+    lit::bench::post op [dict create lna_op [dict create vctl_v $vctl_grid idd_step_ma $idd_steps bias_eb_v $eb]] [context]
+} -returnCodes error -result {at vctl 0.997 V lna_bias's emitter node sits at -358.6 V, so the operating point is false}
 
 # post, sp bench
 

@@ -9,7 +9,7 @@ namespace eval lit::bench {
     # the decks of each bench, with the figures that each prints once and those that it prints
     # once for every point of a sweep (series, in the sweep's order)
     variable decks {
-        op    {lna_op {once {} series {vctl_v idd_step_ma}}}
+        op    {lna_op {once {} series {vctl_v idd_step_ma bias_eb_v}}}
         sp    {lna_sp1 {once {} series {sp_f_hz s11_db}}
                lna_sp2 {once {} series {sp2_f_hz s12_db s11_2port_db}}}
         ac    {lna_ac {once {gain_db} series {ac_f_hz ac_gain_db}}}
@@ -429,6 +429,12 @@ proc lit::bench::post {bench raw context} {
             set vctl [dict get $r vctl_v]
             set idd [dict get $r idd_step_ma]
             sweep $vctl [dict get $context NSTEP] [dict get $context vctl_min] [dict get $context vdd] vctl
+            # a solution with lna_bias's emitter node outside the rails is a false operating point
+            foreach v $vctl eb [dict get $r bias_eb_v] {
+                if {$eb <= 0 || $eb >= [dict get $context vdd]} {
+                    error [format "at vctl %.3f V lna_bias's emitter node sits at %.4g V, so the operating point is false" $v $eb]
+                }
+            }
             dict set out idd_ma [worst $idd max]
             dict set out idd_maxgain_ma [lindex $idd end]
             dict set out idd_mingain_ma [lindex $idd 0]

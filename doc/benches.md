@@ -4,7 +4,7 @@ The block is judged by seven benches: op, sp, ac, noise, gainctl, p1db and iip3.
 
 ## The cell lna and its fixture
 
-Until lna_core and lna_bias are drawn, the cell `lna` is lna_amp with its two tank spirals as the `inductor` model (`schematic/lna.spice`, written by `lit::netlist` from the sizing). It has no layout, so signoff holds its rows on this schematic (the items `ROW/schematic`). The spirals' resistance at f0 and at DC follows the corner, so it is a parameter of the subcircuit that the runner sets from the sizing file.
+Until lna_core and lna are drawn, the cell `lna` is lna_amp with its bias cell lna_bias ([lna_bias.md](lna_bias.md)) and its two tank spirals as the `inductor` model (`schematic/lna.spice`, written by `lit::netlist` from the sizing). It has no layout, so signoff holds its rows on this schematic (the items `ROW/schematic`). The spirals' resistance at f0 and at DC follows the corner, so it is a parameter of the subcircuit that the runner sets from the sizing file.
 
 Every deck includes `benches/lna_fixture.sp`, which holds what sits around the block on a board and at its pins:
 
@@ -16,9 +16,8 @@ Every deck includes `benches/lna_fixture.sp`, which holds what sits around the b
 | pad and routing at rf_src | 80 fF | specification (doc/pads.md) |
 | load on rf_out | 150 fF | specification |
 | vctl | vdd (maximum gain) | op sweeps it |
-| vg1 and vbn | ideal currents into replica devices, 100 kohm and 100 pF on vg1 | stand-in for lna_bias |
 
-The stand-in references scale with the specification's placeholder for the bias cell's spread, as the sizer assumes. They go when lna_bias exists.
+vg1 and vbn come from lna_bias inside lna. A `.nodeset` on lna_bias's gate line keeps every operating point off its zero-current state. The noise bench takes a copy of lna with vg1 and vbn as ports (`lit::amp::taps`), so that its last run can hold both lines with noiseless sources at their operating point.
 
 ## The runner
 
@@ -31,10 +30,11 @@ A deck prints its raw figures between `BEGIN FIGURES` and `END FIGURES`, one `na
 | op | `.dc` of vctl from vctl_min to vdd, 8 steps (29 in the long form), with the 50 ohm source at rest | idd_ma (greatest over the span), idd_maxgain_ma, idd_mingain_ma |
 | sp | one-port `.sp` at the source side of Lg over 2.40 to 2.48 GHz, 9 points (33), with only the 150 fF on rf_out; a second two-port run with a 50 ohm port on rf_out | s11_max_db, s12_max_db, s11_mid_db and s11_2port_mid_db at 2.44 GHz |
 | ac | `.ac` from 2.0 to 2.9 GHz, 181 points (901), gain from half the source's EMF into the load | gain_db at 2.44 GHz, f0_ghz, f0_predicted_ghz, f0_err_pct |
-| noise | `.noise` at 2.44 GHz with the source at 290 K and at 2900 K, then over the band, 5 points (17) | nf_max_db, nf_mid_db, nf_y_db, nf_gap_db, te_k, t_source_k |
+| noise | `.noise` at 2.44 GHz with the source at 290 K and at 2900 K, then over the band, 5 points (17), then at 2.44 GHz with vg1 and vbn held by noiseless sources | nf_max_db, nf_mid_db, nf_y_db, nf_gap_db, te_k, t_source_k, nf_bias_add_db |
 | gainctl | at 8 steps (29) of vctl from vdd down to vctl_min: `.ac` at 2.44 GHz, `.ac` and one-port `.sp` over the band | range_db, s11_max_db, rezin_min_ohm, gain_max_db, gain_min_db |
 | p1db | `.ac` at 2.44 GHz, then one tone at 2.44 GHz from -32 dBm in 14 levels of 2 dB (-34 dBm, 29 levels of 1 dB), 18 periods a level | p1db_dbm, ac_gain_db, gain_low_db |
 | iip3 | two tones at 2.43 and 2.45 GHz, at -44 and -39 dBm a tone (-49, -44 and -39 dBm) | iip3_dbm, im3_slope, im3_dbc |
+| bias, loop, powerup | on lna_bias alone, see [lna_bias.md](lna_bias.md) | ibias_dev_pct and the reference's currents and margins; phase_margin_deg; the power-up settling |
 
 ngspice's `.sp` needs at least two ports, so the one-port run puts port 2 on a node that nothing else touches. The band centre f0 is the vertex of the parabola through the largest gain sample and its neighbours, and f0_err_pct is its distance from the sizer's schematic prediction for the corner, as a magnitude. nf_gap_db is the magnitude of the difference between the two noise figures at 2.44 GHz.
 
