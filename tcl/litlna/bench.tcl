@@ -576,6 +576,61 @@ proc lit::bench::post {bench raw context} {
     return $out
 }
 
+# the text of every deck template that a bench needs, read before any run folder is touched
+proc lit::bench::templates {folder decks} {
+    set texts [dict create]
+    foreach deck $decks {
+        set path [file join $folder $deck.sp]
+        if {![file readable $path]} { error "the deck template $path cannot be read" }
+        set fh [open $path]
+        dict set texts $deck [read $fh]
+        close $fh
+    }
+    return $texts
+}
+
+# the run folder, emptied unless -keep, with the model header written into it when none is given;
+# returns {folder header}
+proc lit::bench::folder {options settings header} {
+    set dir [file normalize [dict get $options -out]]
+    if {![dict get $options -keep]} { file delete -force $dir }
+    file mkdir $dir
+    if {$header eq {}} {
+        set header [file join $dir header.spice]
+        set fh [open $header w]
+        puts -nonewline $fh [header [dict get $settings process] [dict get $settings res] [dict get $settings cap] \
+            [dict get $settings temp] [dict get $settings vdd] [dict get $options -seed]]
+        close $fh
+    }
+    return [list $dir $header]
+}
+
+# the netlists' text, one after the other
+proc lit::bench::netlist_text {paths} {
+    set text {}
+    foreach path $paths {
+        set fh [open $path]
+        append text [read $fh] \n
+        close $fh
+    }
+    return $text
+}
+
+# every deck of a bench, filled and run in the folder; returns deck -> raw figures
+proc lit::bench::run_decks {bench dir texts values ngspice where} {
+    variable decks
+    set raw [dict create]
+    dict for {deck figures} [dict get $decks $bench] {
+        set log [simulate $dir $deck [fill [dict get $texts $deck] $values] $ngspice "deck $deck, $where"]
+        set groups [expr {[dict exists $figures groups] ? [dict get $figures groups] : {}}]
+        if {[catch {parse $log [dict get $figures once] [dict get $figures series] $groups} got]} {
+            error "deck $deck at $where: $got; see [file join $dir $deck.log]"
+        }
+        dict set raw $deck $got
+    }
+    return $raw
+}
+
 # one bench at one corner (and sample); returns its figures. Options:
 #   -corner NAME      a corner of the loaded specification
 #   -sizing FILE      the sizing file (predictions, spirals, stand-in references)
@@ -640,40 +695,16 @@ proc lit::bench::one {bench args} {
     set values [values $data $corner $settings [dict get $options -form]]
     set header [dict get $options -header]
     if {$header ne {} && ![file readable $header]} { error "the model header $header cannot be read" }
-    # every template is read before the run folder is touched
-    set templates [dict get $options -benches]
-    set texts [dict create]
-    foreach deck [concat lna_fixture [dict keys [dict get $decks $bench]]] {
-        set path [file join $templates $deck.sp]
-        if {![file readable $path]} { error "the deck template $path cannot be read" }
-        set fh [open $path]
-        dict set texts $deck [read $fh]
-        close $fh
-    }
+    set texts [templates [dict get $options -benches] [concat lna_fixture [dict keys [dict get $decks $bench]]]]
     # the noise bench holds vg1 and vbn in its last run, so it takes a copy of lna with both as ports
     if {$bench eq "noise"} {
-        set text {}
-        foreach path $paths {
-            set fh [open $path]
-            append text [read $fh] \n
-            close $fh
-        }
-        set taps [lit::amp::taps $text]
+        set taps [lit::amp::taps [netlist_text $paths]]
         dict set values DUT lna_taps
         dict set values TAPS {vg1 vbn}
     }
     set fixture_text [fill [dict get $texts lna_fixture] $values]
 
-    set dir [file normalize [dict get $options -out]]
-    if {![dict get $options -keep]} { file delete -force $dir }
-    file mkdir $dir
-    if {$header eq {}} {
-        set header [file join $dir header.spice]
-        set fh [open $header w]
-        puts -nonewline $fh [header [dict get $settings process] [dict get $settings res] [dict get $settings cap] \
-            [dict get $settings temp] [dict get $settings vdd] [dict get $options -seed]]
-        close $fh
-    }
+    lassign [folder $options $settings $header] dir header
     set fixture [file join $dir fixture.spice]
     set fh [open $fixture w]
     puts -nonewline $fh $fixture_text
@@ -689,15 +720,7 @@ proc lit::bench::one {bench args} {
     dict set values NETLIST [join [lmap path $paths {string cat ".include " [file normalize $path]}] \n]
     dict set values FIXTURE $fixture
 
-    set raw [dict create]
-    dict for {deck figures} [dict get $decks $bench] {
-        set log [simulate $dir $deck [fill [dict get $texts $deck] $values] [dict get $options -ngspice] "deck $deck, corner $corner"]
-        set groups [expr {[dict exists $figures groups] ? [dict get $figures groups] : {}}]
-        if {[catch {parse $log [dict get $figures once] [dict get $figures series] $groups} got]} {
-            error "deck $deck at corner $corner: $got; see [file join $dir $deck.log]"
-        }
-        dict set raw $deck $got
-    }
+    set raw [run_decks $bench $dir $texts $values [dict get $options -ngspice] "corner $corner"]
     set context [dict merge $values [dict create temp [dict get $settings temp] vdd [dict get $settings vdd] \
         vctl_min [dict get $data design vctl_min] f0_predicted [dict get $predictions $corner f0]]]
     return [post $bench $raw $context]
@@ -715,37 +738,15 @@ proc lit::bench::one_bias {bench options settings} {
     }
     set header [dict get $options -header]
     if {$header ne {} && ![file readable $header]} { error "the model header $header cannot be read" }
-    set templates [dict get $options -benches]
-    set texts [dict create]
-    foreach deck [dict keys [dict get $decks $bench]] {
-        set path [file join $templates $deck.sp]
-        if {![file readable $path]} { error "the deck template $path cannot be read" }
-        set fh [open $path]
-        dict set texts $deck [read $fh]
-        close $fh
-    }
+    set texts [templates [dict get $options -benches] [dict keys [dict get $decks $bench]]]
     set k sky130_fd_pr__
     set values [dict create VDD [dict get $settings vdd] TEMP [dict get $settings temp] \
         PSOURCE $k[dict get $bias source device] PLOAD $k[dict get $bias load device] \
         NPAIR $k[dict get $bias pair device] NTAIL $k[dict get $bias tail device]]
 
-    set dir [file normalize [dict get $options -out]]
-    if {![dict get $options -keep]} { file delete -force $dir }
-    file mkdir $dir
-    if {$header eq {}} {
-        set header [file join $dir header.spice]
-        set fh [open $header w]
-        puts -nonewline $fh [header [dict get $settings process] [dict get $settings res] [dict get $settings cap] \
-            [dict get $settings temp] [dict get $settings vdd] [dict get $options -seed]]
-        close $fh
-    }
+    lassign [folder $options $settings $header] dir header
     # the loop is opened in the netlist that the bench was given, so that it judges that circuit
-    set text {}
-    foreach path $paths {
-        set fh [open $path]
-        append text [read $fh] \n
-        close $fh
-    }
+    set text [netlist_text $paths]
     set probed [file join $dir lna_bias_probe.spice]
     set probe_text [expr {$bench eq "loop" ? [lit::bias::open_loop $text] : "* the loop is not opened for this bench\n"}]
     set fh [open $probed w]
@@ -755,16 +756,8 @@ proc lit::bench::one_bias {bench options settings} {
     dict set values NETLIST [join [lmap path $paths {string cat ".include " [file normalize $path]}] \n]
     dict set values PROBED $probed
 
-    set raw [dict create]
     set where "corner [dict get $options -corner], [dict get $settings temp] C"
-    dict for {deck figures} [dict get $decks $bench] {
-        set log [simulate $dir $deck [fill [dict get $texts $deck] $values] [dict get $options -ngspice] "deck $deck, $where"]
-        set groups [expr {[dict exists $figures groups] ? [dict get $figures groups] : {}}]
-        if {[catch {parse $log [dict get $figures once] [dict get $figures series] $groups} got]} {
-            error "deck $deck at $where: $got; see [file join $dir $deck.log]"
-        }
-        dict set raw $deck $got
-    }
+    set raw [run_decks $bench $dir $texts $values [dict get $options -ngspice] $where]
     set context [dict create i_nominal [expr {[dict get $bias unit] * [dict get $bias n_m1]}]]
     return [post $bench $raw $context]
 }

@@ -48,30 +48,33 @@ The iip3 bench runs 105 ns a level and takes the tones and the products at 2.41 
 
 ## Short form in signoff
 
-`signoff run signoff/lna.toml` on the committed sizing (37 s on six cores):
+`signoff run signoff/lna.toml` on the committed sizing, with lna_bias inside lna (65 s on six cores):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| s11_max_db | -15.00 | -11.31 | -15.33 |
-| s12_max_db | -76.47 | -78.17 | -73.89 |
-| gain_db | 28.69 | 25.82 | 30.76 |
-| f0_ghz (prediction) | 2.4292 (2.452) | 2.3522 (2.368) | 2.5078 (2.538) |
-| f0_err_pct | 0.93 | 0.67 | 1.19 |
-| nf_max_db | 2.62 | 3.68 | 1.77 |
-| nf_gap_db | 1.9e-05 | 2.9e-06 | 1.7e-05 |
+| s11_max_db | -14.72 | -10.46 | -16.25 |
+| s12_max_db | -76.56 | -80.44 | -72.67 |
+| gain_db | 28.61 | 25.30 | 31.43 |
+| f0_ghz (prediction) | 2.4288 (2.452) | 2.3534 (2.368) | 2.5042 (2.538) |
+| f0_err_pct | 0.95 | 0.62 | 1.33 |
+| nf_max_db | 2.65 | 3.91 | 1.66 |
+| nf_gap_db | 5.2e-06 | 1.5e-05 | 4.6e-06 |
 | t_source_k | 290.0 | 290.0 | 290.0 |
-| idd_ma | 3.54 | 4.15 | 2.88 |
-| range_db | 13.98 | 12.63 | 18.09 |
-| gainctl s11_max_db | -14.67 | -11.13 | -14.74 |
-| rezin_min_ohm | 33.2 | 31.9 | 31.1 |
-| p1db_dbm | -15.96 | -15.82 | -16.56 |
-| iip3_dbm | refused (slope 2.50) | -5.79 (slope 2.84) | refused (slope 4.53) |
+| nf_bias_add_db | 0.0008 | 0.0005 | 0.0012 |
+| idd_ma | 3.51 | 3.44 | 3.42 |
+| range_db | 13.91 | 11.72 | 18.51 |
+| gainctl s11_max_db | -14.41 | -10.32 | -15.47 |
+| rezin_min_ohm | 32.9 | 30.4 | 33.5 |
+| p1db_dbm | -15.89 | -15.52 | -17.12 |
+| iip3_dbm | refused (slope 2.49) | -5.55 (slope 2.77) | refused (slope 5.15) |
 
-The source temperature holds at 290 K at 27 C (tt), 85 C (ss) and -40 C (ff), where the written dtemp is -10.15, -68.15 and 56.85 K. The rows with mismatch samples (s11, gain and idd) are judged by signoff on the 30 samples at tt only: -13.11 dB, 28.06 dB and 3.84 mA at worst. The other rows are judged at tt, ss and ff without mismatch. Every binding row is met on the schematic. The stretch row nf_stretch is missed at ss (3.68 dB against 3 dB), and iip3 is measured at ss only (see below).
+idd_ma at ss and ff is from `benches/run.tcl -corner C op`, because signoff runs the op bench only for its mismatch samples at tt. The source temperature holds at 290 K at 27 C (tt), 85 C (ss) and -40 C (ff), where the written dtemp is -10.15, -68.15 and 56.85 K. The rows with mismatch samples (s11, gain and idd) are judged by signoff on the 30 samples at tt only: -12.23 dB, 27.65 dB and 4.28 mA at worst. The other rows are judged at tt, ss and ff without mismatch. Every binding row is met on the schematic, NF at ss by only 0.09 dB: lna_bias gives M1 1 % more current at ss (85 C) than at tt, where the sizer's placeholder assumed 25 %. The stretch row nf_stretch is missed at ss (3.91 dB against 3 dB), and iip3 is measured at ss only (see below).
+
+Before lna_bias went in, with the stand-in references that follow the placeholder, the same runs gave NF of 2.62, 3.68 and 1.77 dB, S11 at ss of -11.31 dB and P1dB at ff of -16.56 dBm.
 
 ## Long form
 
-`make bench` (`tclsh flow/bench.tcl -corners all -mc 30 -seed 7`) runs the long form at tt, ss, ff, sf and fs, each without mismatch and with 30 samples at seeds 7 to 36, and writes `build/bench/table.md`. The run of this step took 48 s with six workers. Worst over the 30 samples at each corner:
+`make bench` (`tclsh flow/bench.tcl -corners all -mc 30 -seed 7`) runs the long form at tt, ss, ff, sf and fs, each without mismatch and with 30 samples at seeds 7 to 36, and writes `build/bench/table.md`. The table below is from a run on the block before lna_bias went in (48 s with six workers), with the stand-in references. Worst over the 30 samples at each corner:
 
 | Row | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -86,6 +89,8 @@ The source temperature holds at 290 K at 27 C (tt), 85 C (ss) and -40 C (ff), wh
 Every binding row holds in every sample at the five corners. S11 at ss has the least margin (-10.81 dB). f0_err_pct of the long form is 0.03 % above the short form's at tt (0.958 against 0.931 %), because the parabola through 1 MHz and 5 MHz samples of an asymmetric peak lands 0.7 MHz apart.
 
 ## Checks by hand and by a second run
+
+These checks were worked on the runs before lna_bias went in (stand-in references). The arithmetic that they check does not depend on the bias.
 
 f0_err_pct at tt: the ac bench finds f0 = 2.42917 GHz against the predicted 2.452 GHz, and 100 (2.452 - 2.42917) / 2.452 = 0.931 %, as printed (0.931213).
 
@@ -107,12 +112,12 @@ IIP3 at ss worked by hand from the printed DFT at -44 dBm a tone: the tone at 2.
 
 ## IIP3 and the 3 to 1 slope
 
-The products of this block do not follow a 3 to 1 line over any span of levels that the transient resolves. At tt with reltol 1e-7 the products lie at -109.6, -100.7, -88.2 and -66.6 dB for -49, -44, -39 and -34 dBm a tone, so the slope runs 1.8, 2.5 and 4.3 from pair to pair. At ff they rise 4.5 times as fast as the tones between -44 and -39 dBm. The low-level values are near the transient's floor (they moved by 3 to 9 dB between reltol 1e-5 and 1e-7), and the steep rise above -40 dBm is the onset of higher-order terms well before compression. The bench therefore refuses IIP3 at tt and ff. IIP3 taken at a single level is -6.35 and -5.15 dBm at tt and -9.05 and -12.79 dBm at ff. The stretch row is on the pending list with these figures.
+The products of this block do not follow a 3 to 1 line over any span of levels that the transient resolves. At tt with reltol 1e-7 the products lie at -109.6, -100.7, -88.2 and -66.6 dB for -49, -44, -39 and -34 dBm a tone, so the slope runs 1.8, 2.5 and 4.3 from pair to pair. At ff they rise 4.5 times as fast as the tones between -44 and -39 dBm. The low-level values are near the transient's floor (they moved by 3 to 9 dB between reltol 1e-5 and 1e-7), and the steep rise above -40 dBm is the onset of higher-order terms well before compression. The bench therefore refuses IIP3 at tt and ff. With lna_bias in the block, IIP3 taken at a single level (-44 and -39 dBm) is -6.29 and -5.08 dBm at tt and -7.18 and -12.40 dBm at ff, and ss passes the check with -5.55 dBm (slope 2.77). The stretch row is on the pending list with these figures.
 
 ## The half_pmos fault
 
-`tests/cases/half_pmos.patch` halves M2's width (30 fingers in place of 60) with its replica unchanged, so gm2 halves at every setting. As the design review foresaw, the minimum-gain end falls further than the maximum-gain end and the range widens: 18.62, 17.51 and 22.57 dB at tt, ss and ff against 13.98, 12.63 and 18.09 dB. The worst S11 over the span moves by under 0.05 dB, because the cascode isolates the input. No gain-control row breaks, so the fault stays listed as a miss.
+`tests/cases/half_pmos.patch` halves M2's width (30 fingers in place of 60) with its replica unchanged, so gm2 halves at every setting. As the design review foresaw, the minimum-gain end falls further than the maximum-gain end and the range widens: 18.55, 16.39 and 23.15 dB at tt, ss and ff against 13.91, 11.72 and 18.51 dB (`benches/run.tcl gainctl` on a build folder that holds the patched schematic, lna_bias included). The worst S11 over the span moves by under 0.05 dB, because the cascode isolates the input. No gain-control row breaks, so the fault stays listed as a miss.
 
 ## The wide_input fault
 
-`tests/cases/wide_input.patch` doubles M1's width (48 fingers in place of 24) in a copy of the schematic. signoff's fault run of the row s11 simulates its 30 samples at tt, where S11 stays at -13.40 dB at worst, so the fault is not caught and stays on the pending list. The same patched schematic gives -15.16 dB at tt, -9.61 dB at ss and -17.44 dB at ff without mismatch (`benches/run.tcl -corner C sp` on a build folder that holds the patched schematic). A wider M1 raises both gm and Cgs, so the real part of the input impedance, gm Ls / Ct, moves much less than the device size.
+`tests/cases/wide_input.patch` doubles M1's width (48 fingers in place of 24) in a copy of the schematic. signoff's fault run of the row s11 simulates its 30 samples at tt, where S11 stays under -10 dB, so the fault is not caught and stays on the pending list. Without mismatch the patched schematic gives -14.93 dB at tt, -10.21 dB at ss and -20.37 dB at ff (`benches/run.tcl -corner C sp`). A wider M1 raises both gm and Cgs, so the real part of the input impedance, gm Ls / Ct, moves much less than the device size. Before lna_bias went in, the same patch gave -9.61 dB at ss.
