@@ -16,12 +16,12 @@ GMID_WORKERS ?= 2
 FLOWARGS = -spec $(SPEC) -build $(BUILD)
 
 SPIRALS = spiral_l1 spiral_l2
-CELLS = lna_amp $(SPIRALS)
+CELLS = lna_amp bias_pnp $(SPIRALS)
 GDS = $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING = $(BUILD)/size/lna.tcl
 NETLIST = $(BUILD)/netlist/lna_amp.spice
 TOP = $(BUILD)/netlist/lna.spice
-BIASNET = $(BUILD)/netlist/lna_bias.spice
+BIASNET = $(BUILD)/netlist/lna_bias.spice $(BUILD)/netlist/bias_pnp.spice
 PACKAGE = $(wildcard tcl/litlna/*.tcl)
 
 # the gm/ID tables that the specification needs, as files; a specification that cannot be read

@@ -31,7 +31,7 @@ flow::main {
     } else {
         set out [dict get $options -out]
         if {$out eq {}} { set out [file join $build bench run $bench [dict get $options -corner]] }
-        set cells [expr {$bench in $lit::bench::bias_benches ? {lna_bias} : {lna_amp lna_bias lna}}]
+        set cells [expr {$bench in $lit::bench::bias_benches ? {bias_pnp lna_bias} : {lna_amp bias_pnp lna_bias lna}}]
         lappend run -corner [dict get $options -corner] -seed [dict get $options -seed] -out $out \
             -temp [dict get $options -temp] -netlist [lmap cell $cells {file join $build netlist $cell.spice}]
     }

@@ -10,10 +10,10 @@ flow::main {
     set build [dict get $options -build]
     lit::spec load [dict get $options -spec]
     set sizing [file join $build size lna.tcl]
-    set netlist [file join $build netlist lna_bias.spice]
+    set netlist [list [file join $build netlist bias_pnp.spice] [file join $build netlist lna_bias.spice]]
     set results [dict create]
     foreach corner [dict keys [lit::spec get corners]] {
-        dict set results $corner [lit::bench::one bias -corner $corner -sizing $sizing -netlist [list $netlist] \
+        dict set results $corner [lit::bench::one bias -corner $corner -sizing $sizing -netlist $netlist \
             -out [file join $build bench table $corner]]
     }
     set out [dict get $options -out]

@@ -12,16 +12,17 @@ flow::main {
     set netlist [file join $build netlist lna_amp.spice]
     set top [file join $build netlist lna.spice]
     set bias [file join $build netlist lna_bias.spice]
+    set pnp [file join $build netlist bias_pnp.spice]
 
     # no output is left from a failed run
-    file delete -force $sizing $netlist $top $bias
+    file delete -force $sizing $netlist $top $bias $pnp
     try {
         lit::spec load [dict get $options -spec]
         set result [lit::size -topology [lit::spec get topology] -f0 [lit::spec get f0] -vdd [lit::spec get vdd] \
             -idd [lit::spec get idd_max] -tables [file join $build gmid] -out $sizing -allowance [dict get $options -allowance]]
         lit::netlist -sizing $sizing -out $netlist -top $top -bias $bias
     } on error {message options} {
-        file delete -force $sizing $netlist $top $bias
+        file delete -force $sizing $netlist $top $bias $pnp
         return -options $options $message
     }
     foreach miss [dict get $result misses] { puts "predicted miss: $miss" }
@@ -30,5 +31,5 @@ flow::main {
             [expr {[dict get $p f0] / 1e9}] [dict get $p gain_db] [dict get $p s11_max_db] [dict get $p nf_max_db] \
             [expr {[dict get $p idd] * 1e3}]]
     }
-    puts "wrote $sizing, $netlist, $top and $bias"
+    puts "wrote $sizing, $netlist, $top, $bias and $pnp"
 }

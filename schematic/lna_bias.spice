@@ -17,15 +17,7 @@ XMNS2 pg st vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1
 XMCD vgd vdd dd vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 XMD dd vgd vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 XMR vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1
-XQ1 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_1 vss vss eb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_2 vss vss eb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_3 vss vss eb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_4 vss vss eb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_5 vss vss eb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_6 vss vss eb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_7 vss vss eb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_8 vss vss eb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XPNP ea eb2 vss bias_pnp
 XR0 eb eb2 vss sky130_fd_pr__res_xhigh_po_0p69 L=5.41
 XRF vgd vg1 vss sky130_fd_pr__res_xhigh_po_0p35 L=7
 XCC pg vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22

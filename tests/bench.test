@@ -4,7 +4,8 @@ source [file join [file dirname [info script]] helpers.tcl]
 
 lit::spec load [file join $::root specs ism24.tcl]
 set sizing [file join $::root tests cases lna_sizes.tcl]
-set netlists [list [file join $::root schematic lna_amp.spice] [file join $::root schematic lna_bias.spice] \
+set netlists [list [file join $::root schematic lna_amp.spice] [file join $::root schematic bias_pnp.spice] \
+    [file join $::root schematic lna_bias.spice] \
     [file join $::root schematic lna.spice]]
 
 # a deck log as ngspice prints it

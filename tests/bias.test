@@ -6,6 +6,7 @@ lit::spec load [file join $::root specs ism24.tcl]
 set bias_sizing [file join $::root tests cases lna_sizes.tcl]
 set bias_netlist [file join $::root schematic lna_bias.spice]
 set bias_schematic [read_file $bias_netlist]
+set pnp_netlist [file join $::root schematic bias_pnp.spice]
 set thermal_voltage [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
 
 # the kit's xhigh_po equation, written out for a sheet resistance and a head factor
@@ -64,7 +65,7 @@ proc bias_raw {args} {
 }
 
 proc bias_bench {bench args} {
-    lit::bench::one $bench -corner tt -sizing $::bias_sizing -netlist [list $::bias_netlist] -out [scratch] {*}$args
+    lit::bench::one $bench -corner tt -sizing $::bias_sizing -netlist [list $::pnp_netlist $::bias_netlist] -out [scratch] {*}$args
 }
 
 # a copy of every deck template, edited by a map on one of them
@@ -143,10 +144,13 @@ test bias-4.1 {the schematic from the committed sizing equals the committed one 
     expr {[lrange [split $text \n] 1 end] eq [lrange [split $bias_schematic \n] 1 end]}
 } -result 1
 
-test bias-4.2 {the schematic has 1 + 8 PNP instances and no multiplier} -body {
+test bias-4.2 {the emitter pair has 1 + 8 PNP instances and no multiplier, and lna_bias places it once} -body {
+    set pair [lit::bias::pnp_spice [lit::bias::load $bias_sizing] $bias_sizing]
     set text [lit::bias::spice [lit::bias::load $bias_sizing] $bias_sizing]
-    list [regexp -all -line {^XQ\S* .*pnp_05v5} $text] [regexp -nocase {\mm=} $text]
-} -result {9 0}
+    list [regexp -all -line {^XQ\S* .*pnp_05v5} $pair] [regexp -nocase {\mm=} $pair] \
+        [expr {[lrange [split $pair \n] 1 end] eq [lrange [split [read_file $pnp_netlist] \n] 1 end]}] \
+        [regexp -all -line {^XPNP ea eb2 vss bias_pnp$} $text]
+} -result {9 0 1 1}
 
 # open_loop
 
@@ -306,7 +310,7 @@ test bias-9.3 {the power-up bench at tt ends within 1 % after the fast ramp} -bo
 test bias-9.4 {the bias bench runs at -40 and 85 C at corner tt} -body {
     lmap temp {-40 85} {
         set out [scratch]
-        set r [lit::bench::one bias -corner tt -temp $temp -sizing $bias_sizing -netlist [list $bias_netlist] -out $out]
+        set r [lit::bench::one bias -corner tt -temp $temp -sizing $bias_sizing -netlist [list $pnp_netlist $bias_netlist] -out $out]
         list [expr {[dict keys $r] eq [dict get $lit::bench::prints bias]}] \
             [regexp -line "^\\.temp $temp\$" [read_file [file join $out header.spice]]]
     }

@@ -646,7 +646,7 @@ proc lit::bench::one {bench args} {
     variable decks
     variable root
     set options [dict merge [list -corner tt -sizing build/size/lna.tcl \
-        -netlist {build/netlist/lna_amp.spice build/netlist/lna_bias.spice build/netlist/lna.spice} -header {} -seed {} \
+        -netlist {build/netlist/lna_amp.spice build/netlist/bias_pnp.spice build/netlist/lna_bias.spice build/netlist/lna.spice} -header {} -seed {} \
         -out build/bench/run -form short -prediction schematic -vdd {} -temp {} -ngspice ngspice -keep 0 \
         -inductor [file join $root models inductor.spice] -benches [file join $root benches]] $args]
     foreach key [dict keys $options] {

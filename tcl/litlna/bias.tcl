@@ -97,6 +97,19 @@ proc lit::bias::size {i_m1 nf w1 l1 i_ref ref_w ref_l} {
     return [dict merge $sizes $fixed]
 }
 
+# the emitter pair as its own cell bias_pnp: Q1 on ea, the ratio's units of Q2 on eb2, bases and
+# collectors on vss
+proc lit::bias::pnp_spice {bias {source {}}} {
+    set k sky130_fd_pr__
+    set lines [list "* bias_pnp schematic, written by lit::netlist from $source; do not edit" ".subckt bias_pnp ea eb2 vss"]
+    lappend lines "XQ1 vss vss ea ${k}pnp_05v5_W3p40L3p40"
+    for {set i 1} {$i <= [dict get $bias ratio]} {incr i} {
+        lappend lines "XQ2_$i vss vss eb2 ${k}pnp_05v5_W3p40L3p40"
+    }
+    lappend lines ".ends bias_pnp"
+    return "[join $lines \n]\n"
+}
+
 # the bias section of a sizing file
 proc lit::bias::load {path} {
     set bias [lit::size::sizing_var $path bias]
@@ -126,10 +139,7 @@ proc lit::bias::spice {bias {source {}}} {
         set d [dict get $bias $role]
         lappend lines "X$name [join $pins] $k[dict get $d device] W=[lit::amp::fmt [expr {[dict get $d w] * $count}]] L=[lit::amp::fmt [dict get $d l]] nf=$count"
     }
-    lappend lines "XQ1 vss vss ea ${k}pnp_05v5_W3p40L3p40"
-    for {set i 1} {$i <= [dict get $bias ratio]} {incr i} {
-        lappend lines "XQ2_$i vss vss eb2 ${k}pnp_05v5_W3p40L3p40"
-    }
+    lappend lines "XPNP ea eb2 vss bias_pnp"
     lappend lines "XR0 eb eb2 vss $k[dict get $bias r device] L=[dict get $bias r l]"
     lappend lines "XRF vgd vg1 vss $k[dict get $bias rf device] L=[lit::amp::fmt [dict get $bias rf l]]"
     foreach {name pins role} {XCC {pg vdd} cc XCF {vg1 vss} cf} {

@@ -1,7 +1,8 @@
 # lit::netlist: the schematic of every drawn cell from the sizing file
 
 # -out names lna_amp's schematic, -top the schematic of lna (lna_amp with its spirals) and -bias
-# that of lna_bias; the last two default to lna.spice and lna_bias.spice beside -out
+# that of lna_bias; the last two default to lna.spice and lna_bias.spice beside -out, and the
+# emitter pair bias_pnp is written beside lna_bias
 proc lit::netlist {args} {
     set options [dict merge {-sizing build/size/lna.tcl -out build/lna_amp.spice} $args]
     foreach key [dict keys $options] {
@@ -12,8 +13,9 @@ proc lit::netlist {args} {
     set out [dict get $options -out]
     set top [expr {[dict exists $options -top] ? [dict get $options -top] : [file join [file dirname $out] lna.spice]}]
     set cell [expr {[dict exists $options -bias] ? [dict get $options -bias] : [file join [file dirname $out] lna_bias.spice]}]
+    set bias [lit::bias::load $sizing]
     set texts [list $out [lit::amp::spice $data $sizing] $top [lit::amp::spice_lna $data $sizing] \
-        $cell [lit::bias::spice [lit::bias::load $sizing] $sizing]]
+        $cell [lit::bias::spice $bias $sizing] [file join [file dirname $cell] bias_pnp.spice] [lit::bias::pnp_spice $bias $sizing]]
     foreach {path text} $texts {
         file mkdir [file dirname $path]
         set fh [open $path.part w]
