@@ -8,12 +8,18 @@ vs src vss dc 0 ac 1
 rs src p 50
 
 .control
+* lna_bias's state at the operating point, which the runner holds inside the rails
+op
+let bias_eb = v(xdut.xbias.eb)
+set bias_eb_v = "$&bias_eb"
+destroy all
 ac lin {NAC} {ACSTART} {ACSTOP}
 let gain = db(2 * v(rf_out))
 let f = real(frequency)
 meas ac gain_mid find gain at=2.44g
 let n = length(gain)
 echo BEGIN FIGURES
+echo bias_eb_v = $bias_eb_v
 echo gain_db = $&gain_mid
 let k = 0
 while k < n

@@ -11,6 +11,9 @@ xdut rf_in rf_src rf_out vctl vdd vss {TAPS} {DUT} rt1={RT1} rdc1={RDC1} rt2={RT
 * lna_bias on, so that the operating point is not the zero-current state that its start-up branch
 * leaves only in a transient
 .nodeset v(xdut.xbias.pg)=0.5 v(xdut.xbias.ea)=0.7 v(xdut.xbias.eb)=0.7 v(xdut.xbias.eb2)=0.65
+* a 1 Gohm path from every node to ground (1 nA at 1 V) keeps Newton off the false solutions of the
+* kit's voltage-dependent xhigh_po resistor, where an emitter node ran to hundreds of volts
+.option rshunt=1e9
 
 * Ls, the bond wire to ground, and Lg, the chip inductor at the input, each with its loss at f0
 lls rf_src s1 {LS}

@@ -9,6 +9,11 @@ vp1 p vss dc 0 ac 1 portnum 1 z0 50
 vp2 idle vss dc 0 ac 0 portnum 2 z0 50
 
 .control
+* lna_bias's state at the operating point, which the runner holds inside the rails
+op
+let bias_eb = v(xdut.xbias.eb)
+set bias_eb_v = "$&bias_eb"
+destroy all
 * the figures are kept in a string list, because every plot is destroyed after its step. A step
 * gives only its worst over the band: a list of every point (some 2900 words in the long form)
 * came back cut short.
@@ -39,6 +44,7 @@ repeat {NSPAN}
   destroy all
 end
 echo BEGIN FIGURES
+echo bias_eb_v = $bias_eb_v
 foreach line $figures
   echo $line
 end

@@ -13,6 +13,11 @@ vs2 src src1 dc 0 sin(0 0 2.45g)
 rs src p 50
 
 .control
+* lna_bias's state at the operating point, which the runner holds inside the rails
+op
+let bias_eb = v(xdut.xbias.eb)
+set bias_eb_v = "$&bias_eb"
+destroy all
 save rf_out
 set figures = ( )
 set level = 0
@@ -49,6 +54,7 @@ repeat {IM_COUNT}
 end
 
 echo BEGIN FIGURES
+echo bias_eb_v = $bias_eb_v
 foreach line $figures
   echo $line
 end

@@ -18,6 +18,11 @@ rfb vbn vbna 1e12
 vfb vbna vss dc 0
 
 .control
+* lna_bias's state at the operating point, which the runner holds inside the rails
+op
+let bias_eb = v(xdut.xbias.eb)
+set bias_eb_v = "$&bias_eb"
+destroy all
 * 4 k T0 R of the 50 ohm source at T0 = 290 K
 let kt0r4 = 4 * 1.380649e-23 * 290 * 50
 op
@@ -60,6 +65,7 @@ let nf_ideal = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 set nf_ideal = "$&nf_ideal"
 setplot noise3
 echo BEGIN FIGURES
+echo bias_eb_v = $bias_eb_v
 echo nf_ideal_mid_db = $nf_ideal
 echo nf_noise_mid_db = $nf_mid
 echo n_cold = $n_cold

@@ -9,6 +9,11 @@ vs src vss dc 0 sin(0 0 2.44g) ac 1
 rs src p 50
 
 .control
+* lna_bias's state at the operating point, which the runner holds inside the rails
+op
+let bias_eb = v(xdut.xbias.eb)
+set bias_eb_v = "$&bias_eb"
+destroy all
 save rf_out
 
 * small-signal gain of the same circuit, as the ac bench defines it
@@ -41,6 +46,7 @@ repeat {PIN_COUNT}
 end
 
 echo BEGIN FIGURES
+echo bias_eb_v = $bias_eb_v
 foreach line $figures
   echo $line
 end

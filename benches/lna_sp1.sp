@@ -9,11 +9,17 @@ vp1 p vss dc 0 ac 1 portnum 1 z0 50
 vp2 idle vss dc 0 ac 0 portnum 2 z0 50
 
 .control
+* lna_bias's state at the operating point, which the runner holds inside the rails
+op
+let bias_eb = v(xdut.xbias.eb)
+set bias_eb_v = "$&bias_eb"
+destroy all
 sp lin {NSP} 2.40g 2.48g
 let s11 = db(s_1_1)
 let f = real(frequency)
 let n = length(s11)
 echo BEGIN FIGURES
+echo bias_eb_v = $bias_eb_v
 let k = 0
 while k < n
   let a = f[k]

@@ -235,6 +235,12 @@ test bench-7.3b {op fails on a step where lna_bias's emitter node lies outside t
     lit::bench::post op [dict create lna_op [dict create vctl_v $vctl_grid idd_step_ma $idd_steps bias_eb_v $eb]] [context]
 } -returnCodes error -result {at vctl 0.997 V lna_bias's emitter node sits at -358.6 V, so the operating point is false}
 
+test bench-7.3c {any deck whose operating point puts lna_bias's emitter node outside the rails fails} -body {
+    set freqs [grid {*}$lit::bench::ac_span [dict get [context] NAC]]
+    set raw [dict create lna_ac [dict create bias_eb_v 2.241 gain_db -65.1 ac_f_hz $freqs ac_gain_db [parabola 2.44e9 $freqs]]]
+    lit::bench::post ac $raw [context]
+} -returnCodes error -result {deck lna_ac: lna_bias's emitter node sits at 2.241 V, so the operating point is false}
+
 # post, sp bench
 
 proc sp_raw {freqs s11 s12} {

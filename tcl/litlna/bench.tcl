@@ -10,14 +10,14 @@ namespace eval lit::bench {
     # once for every point of a sweep (series, in the sweep's order)
     variable decks {
         op    {lna_op {once {} series {vctl_v idd_step_ma bias_eb_v}}}
-        sp    {lna_sp1 {once {} series {sp_f_hz s11_db}}
-               lna_sp2 {once {} series {sp2_f_hz s12_db s11_2port_db}}}
-        ac    {lna_ac {once {gain_db} series {ac_f_hz ac_gain_db}}}
-        noise {lna_noise {once {nf_ideal_mid_db nf_noise_mid_db n_cold t_source_k n_hot t_hot_k} series {noise_f_hz nf_db}}}
-        gainctl {lna_gainctl {once {} series {gc_vctl_v gc_gain_db gc_points gc_f_first_hz gc_f_last_hz
+        sp    {lna_sp1 {once {bias_eb_v} series {sp_f_hz s11_db}}
+               lna_sp2 {once {bias_eb_v} series {sp2_f_hz s12_db s11_2port_db}}}
+        ac    {lna_ac {once {bias_eb_v gain_db} series {ac_f_hz ac_gain_db}}}
+        noise {lna_noise {once {bias_eb_v nf_ideal_mid_db nf_noise_mid_db n_cold t_source_k n_hot t_hot_k} series {noise_f_hz nf_db}}}
+        gainctl {lna_gainctl {once {bias_eb_v} series {gc_vctl_v gc_gain_db gc_points gc_f_first_hz gc_f_last_hz
                  gc_rezin_min_ohm gc_sp_points gc_s11_max_db}}}
-        p1db  {lna_p1db {once {p1_ac_gain_db} series {p1_pin_dbm p1_gain_db}}}
-        iip3  {lna_iip3 {once {} series {im_pin_dbm im_f1_db im_f2_db im_low_db im_high_db}}}
+        p1db  {lna_p1db {once {bias_eb_v p1_ac_gain_db} series {p1_pin_dbm p1_gain_db}}}
+        iip3  {lna_iip3 {once {bias_eb_v} series {im_pin_dbm im_f1_db im_f2_db im_low_db im_high_db}}}
         bias  {lna_bias_op {once {i_unit_a i_m1_a i_ref_a idd_a margin_p1_v margin_p2_v margin_p3_v
                  margin_high_v margin_low_v margin_tail_v v_ea v_eb v_pg v_start v_vg1 v_vbn} series {}}}
         loop  {lna_bias_loop {once {} series {loop_f_hz loop_db loop_deg}}}
@@ -423,6 +423,14 @@ proc lit::bench::post {bench raw context} {
     variable t0
     variable t_hot
     set out [dict create]
+    # a solution with lna_bias's emitter node outside the rails is a false operating point
+    dict for {deck figures} $raw {
+        if {![dict exists $figures bias_eb_v]} continue
+        set eb [dict get $figures bias_eb_v]
+        if {$eb <= 0 || $eb >= [dict get $context vdd]} {
+            error [format "deck %s: lna_bias's emitter node sits at %.4g V, so the operating point is false" $deck $eb]
+        }
+    }
     switch $bench {
         op {
             set r [dict get $raw lna_op]

@@ -17,7 +17,7 @@ Every deck includes `benches/lna_fixture.sp`, which holds what sits around the b
 | load on rf_out | 150 fF | specification |
 | vctl | vdd (maximum gain) | op sweeps it |
 
-vg1 and vbn come from lna_bias inside lna. A `.nodeset` on lna_bias's gate line keeps every operating point off its zero-current state. The noise bench takes a copy of lna with vg1 and vbn as ports (`lit::amp::taps`), so that its last run can hold both lines with noiseless sources at their operating point.
+vg1 and vbn come from lna_bias inside lna. A `.nodeset` on lna_bias's gate line and emitter nodes keeps every operating point off its zero-current state. Under mismatch, Newton also found false solutions of the kit's voltage-dependent xhigh_po resistor (an emitter node at hundreds of volts) with no warning, so the fixture adds a 1 Gohm shunt from every node to ground (`rshunt`), which moves idd by 0.04 % and gain, NF and S11 by under 0.01 dB at tt, and every deck of lna checks after its `.op` that the bias cell's emitter node lies inside the rails. The noise bench takes a copy of lna with vg1 and vbn as ports (`lit::amp::taps`), so that its last run can hold both lines with noiseless sources at their operating point.
 
 ## The runner
 
