@@ -425,7 +425,8 @@ proc lit::bench::post {bench raw context} {
     set out [dict create]
     # a solution with lna_bias's emitter node outside the rails is a false operating point
     dict for {deck figures} $raw {
-        if {![dict exists $figures bias_eb_v]} continue
+        # the op bench checks its own steps, with the control voltage in the message
+        if {![dict exists $figures bias_eb_v] || [llength [dict get $figures bias_eb_v]] != 1} continue
         set eb [dict get $figures bias_eb_v]
         if {$eb <= 0 || $eb >= [dict get $context vdd]} {
             error [format "deck %s: lna_bias's emitter node sits at %.4g V, so the operating point is false" $deck $eb]

@@ -74,19 +74,25 @@ Before lna_bias went in, with the stand-in references that follow the placeholde
 
 ## Long form
 
-`make bench` (`tclsh flow/bench.tcl -corners all -mc 30 -seed 7`) runs the long form at tt, ss, ff, sf and fs, each without mismatch and with 30 samples at seeds 7 to 36, and writes `build/bench/table.md`. The table below is from a run on the block before lna_bias went in (48 s with six workers), with the stand-in references. Worst over the 30 samples at each corner:
+`make bench` (`tclsh flow/bench.tcl -corners all -mc 30 -seed 7`) runs the long form at tt, ss, ff, sf and fs, each without mismatch and with 30 samples at seeds 7 to 36, and writes `build/bench/table.md`. The table below is from a run on the committed block with lna_bias, on a clean clone with six workers (25.5 min). Worst over the 30 samples at each corner:
 
 | Row | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| s11 (dB) | -13.11 | -10.81 | -13.65 | -12.57 | -13.59 |
-| gain (dB) | 28.06 | 25.55 | 29.89 | 27.86 | 28.21 |
-| nf (dB) | 2.82 | 3.81 | 1.94 | 2.87 | 2.79 |
-| nf_methods (dB) | 2.1e-05 | 1.9e-05 | 1.4e-05 | 2.5e-05 | 2.4e-05 |
-| idd (mA) | 3.84 | 4.42 | 3.18 | 3.62 | 4.09 |
-| f0_prediction (%) | 1.08 | 0.80 | 1.34 | 1.10 | 1.06 |
-| s12 (dB) | -75.93 | -77.06 | -73.11 | -76.52 | -75.18 |
+| s11 (dB) | -12.65 | -9.551 | -14.75 | -12.37 | -12.89 |
+| gain (dB) | 27.8 | 24.64 | 30.43 | 27.68 | 27.88 |
+| nf (dB) | 2.88 | 4.168 | 1.826 | 2.897 | 2.876 |
+| nf_methods (dB) | 2.809e-05 | 2.196e-05 | 1.649e-05 | 2.577e-05 | 2.597e-05 |
+| idd (mA) | 4.055 | 3.885 | 4.094 | 3.976 | 4.137 |
+| f0_prediction (%) | 1.081 | 0.739 | 1.517 | 1.123 | 1.038 |
+| gainctl_range (dB) | 13.09 | 11.03 | 17.45 | 10.6 | 13.91 |
+| gainctl_s11 (dB) | -12.43 | -9.444 | -2.148 | -12.15 | -12.66 |
+| p1db (dBm) | -16.38 | -15.8 | -17.63 | -16.36 | -16.43 |
+| s12 (dB) | -75.63 | -79.14 | -71.34 | -75.97 | -75.19 |
+| bias_noise (dB) | 0.00118 | 0.0007 | 0.00189 | 0.00138 | 0.00109 |
 
-Every binding row holds in every sample at the five corners. S11 at ss has the least margin (-10.81 dB). f0_err_pct of the long form is 0.03 % above the short form's at tt (0.958 against 0.931 %), because the parabola through 1 MHz and 5 MHz samples of an asymmetric peak lands 0.7 MHz apart.
+Under mismatch the block misses two binding rows at ss, where signoff judges no samples: S11 reaches -9.55 dB and NF 4.17 dB in the worst sample. Both come from the low M1 current at ss that lna_bias gives. The gain-control row holds at every corner (10.6 dB at worst at sf).
+
+15 runs of the 930 other than IIP3 stopped on a false operating point of lna_bias (an emitter node near -330 V or at 2.24 V), each at ff or at tt. Every bench catches them after its `.op`, so they count as failed runs and not as figures. Their samples are missing, so the table marks the rows of those benches at ff (and idd at tt) as incomplete. One false point inside a gain-control step, which the bench does not check, gave the -2.15 dB of gainctl_s11 at ff. Every IIP3 run was refused by the slope check.
 
 ## Checks by hand and by a second run
 
