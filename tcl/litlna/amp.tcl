@@ -303,12 +303,7 @@ proc lit::amp::splice {text begin end body} {
 # a copy of the lna subcircuit of a netlist, lna_taps, whose inner nets vg1 and vbn are also ports
 # (after the others, before the parameters), for a bench that holds the bias lines
 proc lit::amp::taps {text} {
-    set lines [split $text \n]
-    set start [lsearch -regexp -nocase $lines {^\.subckt\s+lna\s}]
-    if {$start < 0} { error "the netlist holds no subcircuit lna" }
-    set end [lsearch -start $start -regexp -nocase $lines {^\.ends}]
-    if {$end < 0} { error "the subcircuit lna has no .ends" }
-    set body [lrange $lines $start $end]
+    set body [lit::netlist::subckt $text lna]
     set words [lrange [regexp -all -inline {\S+} [lindex $body 0]] 2 end]
     set first [lsearch -regexp $words {=}]
     if {$first < 0} { set first [llength $words] }

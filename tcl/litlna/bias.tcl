@@ -154,12 +154,7 @@ proc lit::bias::spice {bias {source {}}} {
 # amplifier's output devices MN2 and ML2 drive the new port pgo in place of pg. A netlist where
 # those two devices are not found on pg fails.
 proc lit::bias::open_loop {text} {
-    set lines [split $text \n]
-    set start [lsearch -regexp -nocase $lines {^\.subckt\s+lna_bias\s}]
-    if {$start < 0} { error "the netlist holds no subcircuit lna_bias" }
-    set end [lsearch -start $start -regexp -nocase $lines {^\.ends}]
-    if {$end < 0} { error "the subcircuit lna_bias has no .ends" }
-    set body [lrange $lines $start $end]
+    set body [lit::netlist::subckt $text lna_bias]
     set out {}
     set moved 0
     foreach line $body {

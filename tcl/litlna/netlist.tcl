@@ -1,5 +1,7 @@
 # lit::netlist: the schematic of every drawn cell from the sizing file
 
+namespace eval lit::netlist {}
+
 # -out names lna_amp's schematic, -top the schematic of lna (lna_amp with its spirals) and -bias
 # that of lna_bias; the last two default to lna.spice and lna_bias.spice beside -out, and the
 # emitter pair bias_pnp is written beside lna_bias
@@ -24,4 +26,14 @@ proc lit::netlist {args} {
     }
     foreach {path text} $texts { file rename -force $path.part $path }
     return $out
+}
+
+# the lines of one subcircuit of a netlist's text, from its .subckt line to its .ends
+proc lit::netlist::subckt {text name} {
+    set lines [split $text \n]
+    set start [lsearch -regexp -nocase $lines "^\\.subckt\\s+$name\\s"]
+    if {$start < 0} { error "the netlist holds no subcircuit $name" }
+    set end [lsearch -start $start -regexp -nocase $lines {^\.ends}]
+    if {$end < 0} { error "the subcircuit $name has no .ends" }
+    return [lrange $lines $start $end]
 }
