@@ -16,7 +16,7 @@ GMID_WORKERS ?= 2
 FLOWARGS = -spec $(SPEC) -build $(BUILD)
 
 SPIRALS = spiral_l1 spiral_l2
-CELLS = lna_amp bias_pnp $(SPIRALS)
+CELLS = lna_amp bias_pnp lna_bias $(SPIRALS)
 GDS = $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING = $(BUILD)/size/lna.tcl
 NETLIST = $(BUILD)/netlist/lna_amp.spice
@@ -58,6 +58,9 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/lib.tcl layout/run.tcl $(SIZING)
 	rm -rf $(BUILD)/mag $@
 	BUILD=$(BUILD) CELL=$* $(MAGIC) layout/run.tcl </dev/null
 	test -s $@
+
+# lna_bias places the emitter pair from its GDS
+$(BUILD)/gds/lna_bias.gds: $(BUILD)/gds/bias_pnp.gds
 
 # tank spirals, with the inductor marker added to the GDS that Magic writes, each read back and
 # held to the sizing

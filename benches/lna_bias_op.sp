@@ -12,18 +12,20 @@ xdut vg1 vbn vdd vss lna_bias
 
 .control
 op
-let i_unit = @m.xdut.xmp1.m{PSOURCE}[id]
-let i_m1 = @m.xdut.xmp3.m{PSOURCE}[id]
-let i_ref = @m.xdut.xmp4.m{PSOURCE}[id]
+* each probe is one device of its role; ngspice gives a device with drain and source swapped the
+* same [id] but its [vds] as wired, so only vds takes the sign
+let i_unit = {P_UNIT}[id]
+let i_m1 = {P_M1}[id]
+let i_ref = {P_REF}[id]
 let idd = -i(vdd)
 * saturation margins: the reference sources, the output source into M1's copy, and the loop's
 * output devices toward each rail
-let m_p1 = @m.xdut.xmp1.m{PSOURCE}[vds] - abs(@m.xdut.xmp1.m{PSOURCE}[vdsat])
-let m_p2 = @m.xdut.xmp2.m{PSOURCE}[vds] - abs(@m.xdut.xmp2.m{PSOURCE}[vdsat])
-let m_p3 = @m.xdut.xmp3.m{PSOURCE}[vds] - abs(@m.xdut.xmp3.m{PSOURCE}[vdsat])
-let m_hi = @m.xdut.xml2.m{PLOAD}[vds] - abs(@m.xdut.xml2.m{PLOAD}[vdsat])
-let m_lo = @m.xdut.xmn2.m{NPAIR}[vds] - @m.xdut.xmn2.m{NPAIR}[vdsat]
-let m_tail = @m.xdut.xmn5.m{NTAIL}[vds] - @m.xdut.xmn5.m{NTAIL}[vdsat]
+let m_p1 = {S_UNIT} * {P_UNIT}[vds] - abs({P_UNIT}[vdsat])
+let m_p2 = {S_UNIT2} * {P_UNIT2}[vds] - abs({P_UNIT2}[vdsat])
+let m_p3 = {S_OUT} * {P_OUT}[vds] - abs({P_OUT}[vdsat])
+let m_hi = {S_HIGH} * {P_HIGH}[vds] - abs({P_HIGH}[vdsat])
+let m_lo = {S_LOW} * {P_LOW}[vds] - {P_LOW}[vdsat]
+let m_tail = {S_TAIL} * {P_TAIL}[vds] - {P_TAIL}[vdsat]
 let v_ea = v(xdut.ea)
 let v_eb = v(xdut.eb)
 let v_pg = v(xdut.pg)

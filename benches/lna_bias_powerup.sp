@@ -1,6 +1,6 @@
 * power-up bench of lna_bias: vdd ramps from 0 V in 1 ns and in 1 ms with no initial operating
-* point, and the current into the copy of M1 is followed to the end of each run; filled in by the
-* bench runner
+* point, and the current into the copy of M1 (MD's drain) is followed to the end of each run;
+* filled in by the bench runner
 .include {HEADER}
 {NETLIST}
 
@@ -14,15 +14,15 @@ xdut vg1 vbn vdd vss lna_bias
 
 .control
 op
-let i_op = @m.xdut.xmp3.m{PSOURCE}[id]
+let i_op = {P_M1}[id]
 set i_op = "$&i_op"
-save @m.xdut.xmp3.m{PSOURCE}[id] vg1
+save {P_M1}[id] vg1
 tran 2n 20u 0 20n uic
-let i_fast = @m.xdut.xmp3.m{PSOURCE}[id]
+let i_fast = {P_M1}[id]
 let t_fast = time
 alter @vdd[pwl] = [ 0 0 1m {VDD} ]
 tran 1u 1.05m 0 1u uic
-let i_slow = @m.xdut.xmp3.m{PSOURCE}[id]
+let i_slow = {P_M1}[id]
 let t_slow = time
 echo BEGIN FIGURES
 echo pu_i_op_a = $i_op

@@ -13,6 +13,8 @@ if {![file readable $sizing]} { error "no sizing file $sizing (make size)" }
 source $sizing
 if {![info exists bias] || [dict get $bias ratio] != 8} { error "the sizing's emitter ratio is not the 1 to 8 that this array draws" }
 
+file mkdir [file join $build mag] [file join $build gds]
+cd [file join $build mag]
 snap internal
 drc off
 load bias_pnp -force
@@ -86,18 +88,27 @@ dict for {key pad} $pads {
     lassign [split $key ,] row col
     lay::stack [expr {$col * $pitch}] [expr {$row * $pitch}] m1 m2 [um 0.8]
 }
-# Q1's emitter rises to met3 and leaves over the array's top edge
-lay::stack $pitch $pitch m1 m3 [um 0.8]
-lay::vwire m3 $pitch $pitch [expr {3 * $pitch}] [um 1.0]
-
-# pins: ea on met3 above the array, eb2 on met2 at the left column, vss on met1 over the bottom
-# left collector ring
-set top [expr {3 * $pitch}]
-lay::pin ea m3 [expr {$pitch - [um 0.5]}] [expr {$top - [um 1.0]}] [expr {$pitch + [um 0.5]}] $top
-lay::pin eb2 m2 [expr {-[um 0.5]}] [expr {$pitch - [um 0.5]}] [um 0.5] [expr {$pitch + [um 0.5]}]
+# Q1's emitter rises to met3 and leaves under the array's bottom edge, over row 0's middle unit
 set lo [expr {-[um 3.84]}]
+set foot [expr {$lo - [um 1.5]}]
+lay::stack $pitch $pitch m1 m3 [um 0.8]
+lay::vwire m3 $pitch $foot $pitch [um 1.0]
+
+# Q2's emitters leave from the west end of row 0's met2, and the collector ring from its bottom
+# side near the east corner; every pin sits on met3 at the bottom edge, where lna_bias meets it
+set x2 [expr {-[um 1.4]}]
+lay::stack [expr {$x2 + [um 0.4]}] 0 m2 m3 [um 0.8]
+lay::vwire m3 [expr {$x2 + [um 0.4]}] $foot 0 [um 0.8]
+set xv [expr {2 * $pitch + [um 2.6]}]
 lay::rect viali [expr {$lo + [um 0.4]}] [expr {$lo + [um 0.1]}] [expr {2 * $pitch - $lo - [um 0.4]}] [expr {$lo + [um 0.32]}]
-lay::pin vss m1 [expr {$lo + [um 0.3]}] $lo [expr {2 * $pitch - $lo - [um 0.3]}] [expr {$lo + [um 0.42]}]
+lay::rect m1 [expr {$lo + [um 0.3]}] $lo [expr {2 * $pitch - $lo - [um 0.3]}] [expr {$lo + [um 0.42]}]
+lay::rect m1 [expr {$xv - [um 0.45]}] $lo [expr {$xv + [um 0.45]}] [expr {$lo + [um 0.9]}]
+lay::stack $xv [expr {$lo + [um 0.45]}] m1 m3 [um 0.5]
+lay::vwire m3 $xv $foot [expr {$lo + [um 0.45]}] [um 0.8]
+
+lay::pin ea m3 [expr {$pitch - [um 0.5]}] $foot [expr {$pitch + [um 0.5]}] [expr {$foot + [um 0.6]}]
+lay::pin eb2 m3 [expr {$x2}] $foot [expr {$x2 + [um 0.8]}] [expr {$foot + [um 0.6]}]
+lay::pin vss m3 [expr {$xv - [um 0.4]}] $foot [expr {$xv + [um 0.4]}] [expr {$foot + [um 0.6]}]
 
 select top cell
 save bias_pnp

@@ -176,9 +176,10 @@ proc lay::extent {gencell args} {
 # options: busw and gatew, the widths of the buses and gate pads; viasrc and viadrn, the share in
 # percent of each even and odd stripe that carries met1 (centred); odd, the layer of the odd stripes' straps and bus:
 # m2, or m3 through a via1 and via2 column on the met1 share, which keeps the odd straps off the
-# even ones' met2 and so lowers the coupling between the two nets
+# even ones' met2 and so lowers the coupling between the two nets; ringvias 0 leaves out the via1
+# at the guard ring's corners, which an odd finger count's last strap would crowd
 proc lay::mos {name gencell x y w l nf updir gateside {options {}}} {
-    set options [dict merge {busw 120 gatew 60 viasrc 100 viadrn 100 odd m2} $options]
+    set options [dict merge {busw 120 gatew 60 viasrc 100 viadrn 100 odd m2 ringvias 1} $options]
     set odd_layer [dict get $options odd]
     if {$odd_layer ni {m2 m3}} { error "lay::mos $name: odd straps in '$odd_layer', not m2 or m3" }
     set cell [device $name $gencell $x $y w $w l $l nf $nf guard 1 \
@@ -284,7 +285,7 @@ proc lay::mos {name gencell x y w l nf updir gateside {options {}}} {
     lassign $side sx1 sy1 sx2 sy2
     set cy [expr {($sy1 + $sy2) / 2}]
     set ring {}
-    foreach cx [list [expr {$sx1 + 50}] [expr {$sx2 - 50}]] {
+    foreach cx [expr {[dict get $options ringvias] ? [list [expr {$sx1 + 50}] [expr {$sx2 - 50}]] : {}}] {
         via via1 [expr {$cx - 26}] [expr {$cy - 26}] [expr {$cx + 26}] [expr {$cy + 26}]
         lappend ring [list $cx $cy]
     }
@@ -297,7 +298,7 @@ proc lay::mos {name gencell x y w l nf updir gateside {options {}}} {
 }
 
 # MIM capacitor: returns the bottom (met3) plate groups, the top plate (the largest met4
-# group) and the met4 strip that the generator draws onto the bottom plate
+# group), every unit's top plate, and the met4 strips that the generator draws onto the bottom plates
 proc lay::mim {name x y w l nx ny {mirror 0}} {
     set flag [expr {$mirror ? "-mirror" : ""}]
     set cell [device $name sky130_fd_pr__cap_mim_m3_1 $x $y {*}$flag w $w l $l nx $nx ny $ny]
@@ -312,10 +313,17 @@ proc lay::mim {name x y w l nx ny {mirror 0}} {
     set top [lindex $area 0 1]
     set strips {}
     foreach a [lrange $area 1 end] { lappend strips [lindex $a 1] }
+    # every unit's top plate of an array, west to east; the strips onto the bottom plates are
+    # under 2 um wide
+    set tops {}
+    foreach g $groups {
+        lassign $g x1 y1 x2 y2
+        if {$x2 - $x1 > 400 && $y2 - $y1 > 400} { lappend tops $g }
+    }
     select cell $name
     set bbox [box values]
     select clear
-    return [dict create cell $cell bbox $bbox bottom $bottom top $top strips $strips]
+    return [dict create cell $cell bbox $bbox bottom $bottom top $top tops [lsort -integer -index 0 $tops] strips $strips]
 }
 
 # xhigh_po resistor without guard ring: returns its two met1 terminals, lower first

@@ -21,5 +21,6 @@ XPNP ea eb2 vss bias_pnp
 XR0 eb eb2 vss sky130_fd_pr__res_xhigh_po_0p69 L=5.41
 XRF vgd vg1 vss sky130_fd_pr__res_xhigh_po_0p35 L=7
 XCC pg vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XCF vg1 vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+XCF_1 vg1 vss sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
+XCF_2 vg1 vss sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6
 .ends lna_bias

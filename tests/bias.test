@@ -165,22 +165,75 @@ proc changed_lines {before after} {
 
 test bias-5.1 {the committed schematic opens at pgo, on MN2 and ML2 alone} -body {
     set body [join [lrange [split $bias_schematic \n] 1 end] \n]
-    changed_lines $body [lit::bias::open_loop $bias_schematic]
+    changed_lines $body [lit::bias::open_loop $bias_schematic [lit::bias::load $bias_sizing]]
 } -result {{.subckt lna_bias_probe vg1 vbn vdd vss pgo pg} {XMN2 pgo ea cs vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1} {XML2 pgo dl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1} {.ends lna_bias_probe}}
 
 test bias-5.2 {the lower-case form that signoff writes opens too} -body {
     set lower [string tolower $bias_schematic]
     set body [join [lrange [split $lower \n] 1 end] \n]
-    changed_lines $body [lit::bias::open_loop $lower]
+    changed_lines $body [lit::bias::open_loop $lower [lit::bias::load $bias_sizing]]
 } -result {{.subckt lna_bias_probe vg1 vbn vdd vss pgo pg} {xmn2 pgo ea cs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1} {xml2 pgo dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1} {.ends lna_bias_probe}}
 
 test bias-5.3 {a netlist without lna_bias fails} -body {
-    lit::bias::open_loop [string map {".subckt lna_bias " ".subckt lna_other "} $bias_schematic]
+    lit::bias::open_loop [string map {".subckt lna_bias " ".subckt lna_other "} $bias_schematic] [lit::bias::load $bias_sizing]
 } -returnCodes error -result {the netlist holds no subcircuit lna_bias}
 
 test bias-5.4 {a netlist whose ML2 is not on pg fails} -body {
-    lit::bias::open_loop [string map {"XML2 pg dl" "XML2 pg2 dl"} $bias_schematic]
-} -returnCodes error -result {the loop amplifier's output devices MN2 and ML2 are not both found on net pg (1 found)}
+    lit::bias::open_loop [string map {"XML2 pg dl" "XML2 pg2 dl"} $bias_schematic] [lit::bias::load $bias_sizing]
+} -returnCodes error -result {the loop amplifier's output devices are not both found on net pg (1 found: sky130_fd_pr__nfet_01v8_lvt)}
+
+# an extraction's form of the loop amplifier: renumbered devices, MN2 in two halves with drain
+# and source swapped on one, every other device dropped
+set extracted_amp {.subckt lna_bias vg1 vbn vdd vss
+X3 pg ea cs vss sky130_fd_pr__nfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=1
+X7 cs ea pg vss sky130_fd_pr__nfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=1
+X9 vdd dl pg vdd sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1
+X11 pg st vss vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=8
+.ends}
+
+test bias-5.5 {an extraction opens on every half of MN2 and on ML2, whichever side is on pg, and not on MNS2} -body {
+    changed_lines $extracted_amp [lit::bias::open_loop $extracted_amp [lit::bias::load $bias_sizing]]
+} -result {{.subckt lna_bias_probe vg1 vbn vdd vss pgo pg} {X3 pgo ea cs vss sky130_fd_pr__nfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=1} {X7 cs ea pgo vss sky130_fd_pr__nfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=1} {X9 vdd dl pgo vdd sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1} {.ends lna_bias_probe}}
+
+# probes
+
+test bias-5.6 {the probes of the committed schematic are its named devices, none swapped} -body {
+    lit::bias::probes $bias_schematic [lit::bias::load $bias_sizing]
+} -result {unit {xmp1 1} unit2 {xmp2 1} out {xmp3 1} m1 {xmd 1} ref {xmr 1} high {xml2 1} low {xmn2 1} tail {xmn5 1}}
+
+test bias-5.7 {a device with drain and source swapped is found with the sign -1} -body {
+    set text [string map {"XMP1 ea pg vdd vdd" "XMP1 vdd pg ea vdd" "XMD dd vgd vss vss" "XMD vss vgd dd vss"} $bias_schematic]
+    set probes [lit::bias::probes $text [lit::bias::load $bias_sizing]]
+    list [dict get $probes unit] [dict get $probes m1] [dict get $probes unit2]
+} -result {{xmp1 -1} {xmd -1} {xmp2 1}}
+
+test bias-5.8 {a device of the wrong model is not taken for its role} -body {
+    lit::bias::probes [string map {"XMD dd vgd vss vss sky130_fd_pr__nfet_01v8 " "XMD dd vgd vss vss sky130_fd_pr__nfet_01v8_lvt "} $bias_schematic] \
+        [lit::bias::load $bias_sizing]
+} -returnCodes error -result {lna_bias holds no nfet_01v8 with its gate on vgd between dd and vss (the probe 'm1')}
+
+test bias-5.9 {continuation lines are joined before the nets are read} -body {
+    set text [string map {"XMR vbn vbn vss vss sky130_fd_pr__nfet_01v8" "XMR vbn vbn\n+ vss vss sky130_fd_pr__nfet_01v8"} $bias_schematic]
+    dict get [lit::bias::probes $text [lit::bias::load $bias_sizing]] ref
+} -result {xmr 1}
+
+test bias-5.10 {the bias and power-up benches read a netlist with swapped devices as the schematic, within 0.05 %} -body {
+    set dir [scratch]
+    set swapped [string map {"XMP1 ea pg vdd vdd" "XMP1 vdd pg ea vdd" "XMD dd vgd vss vss" "XMD vss vgd dd vss"
+        "XMN2 pg ea cs vss" "XMN2 cs ea pg vss" "XMP3 vgd pg vdd vdd" "XMP3 vdd pg vgd vdd"} $bias_schematic]
+    set path [write_file [file join $dir lna_bias.spice] $swapped]
+    set out {}
+    foreach netlist [list $bias_netlist $path] tag {plain swapped} {
+        set f [lit::bench::one bias -sizing $bias_sizing -corner tt -netlist [list $pnp_netlist $netlist] -out [file join $dir $tag]]
+        lappend out $f
+    }
+    lassign $out a b
+    set checks {}
+    foreach key {ibias_ua iunit_ua iref_ua margin_min_v margin_low_v margin_high_v} {
+        lappend checks [expr {abs([dict get $b $key] - [dict get $a $key]) <= 5e-4 * abs([dict get $a $key])}]
+    }
+    set checks
+} -result {1 1 1 1 1 1}
 
 # phase_margin
 

@@ -749,15 +749,20 @@ proc lit::bench::one_bias {bench options settings} {
     if {$header ne {} && ![file readable $header]} { error "the model header $header cannot be read" }
     set texts [templates [dict get $options -benches] [dict keys [dict get $decks $bench]]]
     set k sky130_fd_pr__
-    set values [dict create VDD [dict get $settings vdd] TEMP [dict get $settings temp] \
-        PSOURCE $k[dict get $bias source device] PLOAD $k[dict get $bias load device] \
-        NPAIR $k[dict get $bias pair device] NTAIL $k[dict get $bias tail device]]
+    set values [dict create VDD [dict get $settings vdd] TEMP [dict get $settings temp]]
 
     lassign [folder $options $settings $header] dir header
     # the loop is opened in the netlist that the bench was given, so that it judges that circuit
     set text [netlist_text $paths]
+    dict for {role found} [lit::bias::probes $text $bias] {
+        lassign $found name sign
+        set device [dict get $bias [dict get {unit source unit2 source out source m1 replica ref reference
+            high load low pair tail tail} $role] device]
+        dict set values P_[string toupper $role] "@m.xdut.$name.m$k$device"
+        dict set values S_[string toupper $role] $sign
+    }
     set probed [file join $dir lna_bias_probe.spice]
-    set probe_text [expr {$bench eq "loop" ? [lit::bias::open_loop $text] : "* the loop is not opened for this bench\n"}]
+    set probe_text [expr {$bench eq "loop" ? [lit::bias::open_loop $text $bias] : "* the loop is not opened for this bench\n"}]
     set fh [open $probed w]
     puts -nonewline $fh $probe_text
     close $fh

@@ -19,9 +19,9 @@ namespace eval lit::bias {
         start_p  {device pfet_01v8_lvt w 0.42 l 8}
         start_n  {device nfet_01v8 w 4 l 1}
         start_k  {device nfet_01v8 w 0.42 l 8}
-        cc       {device cap_mim_m3_1 w 22 l 22}
+        cc       {device cap_mim_m3_1 w 22 l 22 nx 1 ny 1}
         rf       {device res_xhigh_po_0p35 w 0.35 l 7}
-        cf       {device cap_mim_m3_1 w 32 l 32}
+        cf       {device cap_mim_m3_1 w 22.6 l 22.6 nx 2 ny 1}
     }
     variable ports {vg1 vbn vdd vss}
 }
@@ -142,34 +142,111 @@ proc lit::bias::spice {bias {source {}}} {
     lappend lines "XPNP ea eb2 vss bias_pnp"
     lappend lines "XR0 eb eb2 vss $k[dict get $bias r device] L=[dict get $bias r l]"
     lappend lines "XRF vgd vg1 vss $k[dict get $bias rf device] L=[lit::amp::fmt [dict get $bias rf l]]"
+    # a MIM larger than the kit's 30 um side is an array of equal units, an instance each
     foreach {name pins role} {XCC {pg vdd} cc XCF {vg1 vss} cf} {
         set d [dict get $bias $role]
-        lappend lines "$name [join $pins] $k[dict get $d device] W=[lit::amp::fmt [dict get $d w]] L=[lit::amp::fmt [dict get $d l]]"
+        set count [expr {[dict get $d nx] * [dict get $d ny]}]
+        for {set i 1} {$i <= $count} {incr i} {
+            set suffix [expr {$count > 1 ? "_$i" : ""}]
+            lappend lines "$name$suffix [join $pins] $k[dict get $d device] W=[lit::amp::fmt [dict get $d w]] L=[lit::amp::fmt [dict get $d l]]"
+        }
     }
     lappend lines ".ends lna_bias"
     return "[join $lines \n]\n"
 }
 
-# a copy of the lna_bias subcircuit of a netlist with its loop opened: lna_bias_probe, whose loop
-# amplifier's output devices MN2 and ML2 drive the new port pgo in place of pg. A netlist where
-# those two devices are not found on pg fails.
-proc lit::bias::open_loop {text} {
-    set body [lit::netlist::subckt $text lna_bias]
+# The transistors of a netlist's lna_bias, as {name drain gate source bulk model}, with the model's
+# kit prefix dropped. A schematic and an extraction (whose devices are renumbered and may have
+# drain and source swapped) read alike.
+proc lit::bias::transistors {text} {
+    set body {}
+    foreach line [lit::netlist::subckt $text lna_bias] {
+        if {[string match +* $line] && $body ne {}} {
+            lset body end "[lindex $body end] [string range $line 1 end]"
+        } else {
+            lappend body $line
+        }
+    }
     set out {}
-    set moved 0
     foreach line $body {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] < 6 || ![string match x* [lindex $words 0]]} continue
+        set model [lindex $words 5]
+        if {![regexp {^sky130_fd_pr__([pn]fet_\S+)$} $model -> short]} continue
+        lappend out [list [lindex $words 0] {*}[lrange $words 1 4] $short]
+    }
+    return $out
+}
+
+# The device that each probe of the bias benches reads, found by its model and nets: {role
+# {instance sign}}, where the sign is -1 for a device whose drain and source are swapped, so that
+# its drain-source voltage is read with its schematic's sense.
+#   unit  MP1, a source on ea     unit2 MP2, a source on eb     out  one finger of MP3, on vgd
+#   m1    MD, the copy of M1      ref   MR, Mcap's reference    high ML2 on pg
+#   low   MN2 on pg               tail  MN5 on cs
+proc lit::bias::probes {text bias} {
+    set roles [list \
+        unit  source    pg  ea  vdd \
+        unit2 source    pg  eb  vdd \
+        out   source    pg  vgd vdd \
+        m1    replica   vgd dd  vss \
+        ref   reference vbn vbn vss \
+        high  load      dl  pg  vdd \
+        low   pair      ea  pg  cs \
+        tail  tail      nt  cs  vss]
+    set devices [transistors $text]
+    set found [dict create]
+    foreach {role part gate drain source} $roles {
+        set model [dict get $bias $part device]
+        foreach d $devices {
+            lassign $d name dn gn sn bn m
+            if {$m ne $model || $gn ne $gate} continue
+            if {$dn eq $drain && $sn eq $source} {
+                dict set found $role [list $name 1]
+            } elseif {$dn eq $source && $sn eq $drain} {
+                dict set found $role [list $name -1]
+            } else {
+                continue
+            }
+            break
+        }
+        if {![dict exists $found $role]} {
+            error "lna_bias holds no $model with its gate on $gate between $drain and $source (the probe '$role')"
+        }
+    }
+    return $found
+}
+
+# a copy of the lna_bias subcircuit of a netlist with its loop opened: lna_bias_probe, whose loop
+# amplifier's output devices (every pair and load device with its drain or source on pg) drive the
+# new port pgo in place of pg. A netlist where not both kinds are found on pg fails.
+proc lit::bias::open_loop {text bias} {
+    set body [lit::netlist::subckt $text lna_bias]
+    set pair sky130_fd_pr__[dict get $bias pair device]
+    set load sky130_fd_pr__[dict get $bias load device]
+    set out {}
+    set moved {}
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
         if {[regexp -nocase {^\.subckt\s+lna_bias\s+(.*)$} $line -> ports]} {
             lappend out ".subckt lna_bias_probe $ports pgo pg"
         } elseif {[regexp -nocase {^\.ends} $line]} {
             lappend out ".ends lna_bias_probe"
-        } elseif {[regexp -nocase {^(x?(mn2|ml2))\s+pg\s+(.*)$} $line -> name - rest]} {
-            lappend out "$name pgo $rest"
-            incr moved
+        } elseif {[llength $words] >= 6 && [string match -nocase x* [lindex $words 0]]
+                && [string tolower [lindex $words 5]] in [list $pair $load]
+                && ([string equal -nocase [lindex $words 1] pg] || [string equal -nocase [lindex $words 3] pg])} {
+            foreach k {1 3} {
+                if {[string equal -nocase [lindex $words $k] pg]} { lset words $k pgo }
+            }
+            lappend out [join $words]
+            lappend moved [string tolower [lindex $words 5]]
         } else {
             lappend out $line
         }
     }
-    if {$moved != 2} { error "the loop amplifier's output devices MN2 and ML2 are not both found on net pg ($moved found)" }
+    if {$pair ni $moved || $load ni $moved} {
+        error "the loop amplifier's output devices are not both found on net pg ([llength $moved] found: [join [lsort -unique $moved] {, }])"
+    }
     return "[join $out \n]\n"
 }
 

@@ -82,9 +82,9 @@ set bias {
     start_p   {device pfet_01v8_lvt w 0.42 l 8}
     start_n   {device nfet_01v8 w 4 l 1}
     start_k   {device nfet_01v8 w 0.42 l 8}
-    cc        {device cap_mim_m3_1 w 22 l 22}
+    cc        {device cap_mim_m3_1 w 22 l 22 nx 1 ny 1}
     rf        {device res_xhigh_po_0p35 w 0.35 l 7}
-    cf        {device cap_mim_m3_1 w 32 l 32}
+    cf        {device cap_mim_m3_1 w 22.6 l 22.6 nx 2 ny 1}
 }
 
 # the model's gain-control span at the signed-off corners with the layout allowance, each step {vctl range_db s11_db}

@@ -17,7 +17,7 @@ The cell is sized by `lit::bias` into the `bias` section of the sizing file, and
 | CC | cap_mim_m3_1 | 22 x 22 | compensation, pg to vdd |
 | MPS, MNS1, MNS2 | pfet_01v8_lvt, nfet_01v8 | 0.42 / 8, 4 / 1, 0.42 / 8 | start-up: MPS lifts st, MNS1 (gate on Q1's node) lowers it once current flows, MNS2 pulls pg down while st is high |
 | MCD, MD | nfet_01v8 | 4 / 0.15 | one finger of M1 under one of M1c |
-| RF, CF | res_xhigh_po_0p35, cap_mim_m3_1 | 0.35 / 7, 32 x 32 | the low-pass of the gate-bias line |
+| RF, CF | res_xhigh_po_0p35, cap_mim_m3_1 | 0.35 / 7, 2 x 22.6 x 22.6 | the low-pass of the gate-bias line |
 | MR | nfet_01v8 | 4 / 0.5 | Mcap's reference diode |
 
 The emitter pair is its own cell, bias_pnp, and the only part of lna_bias that is drawn so far. `layout/bias_pnp.tcl` paints each PNP itself, because the kit's generator only places its fixed cell. Each unit has a 3.40 um emitter in a 5.94 um n-base with a contacted base ring, inside a contacted p-tap ring for the collector. The units sit in a 3 by 3 array at a 7.68 um pitch, so that neighbouring collector rings merge, with Q1 at the centre and the eight units of Q2 around it. Q2's emitters are joined in met2, and Q1's leaves in met3. Magic extracts every unit as pnp_05v5_W3p40L3p40, and bias_pnp passes drc, lvs and pex in signoff (629 um2, 23.0 by 27.3 um with the met3 lead of ea). The rest of lna_bias is not drawn, so drc, lvs and pex are not run on it, and the power-up bench runs on the schematic.
