@@ -4,18 +4,13 @@
 .include {HEADER}
 {NETLIST}
 
-* the dc value is the operating point's supply; the transients follow the ramp
-vdd vdd 0 dc {VDD} pwl(0 0 1n {VDD})
+* every node starts at 0 V (uic); the deck holds no .nodeset, because ngspice would start the
+* transients from its values, and the operating point comes from lna_bias_powerup_op
+vdd vdd 0 dc 0 pwl(0 0 1n {VDD})
 vss vss 0 0
 xdut vg1 vbn vdd vss lna_bias
-* the sources on, so that the operating point is not the zero-current state that the start-up
-* branch leaves only in a transient
-.nodeset v(xdut.pg)=0.5 v(xdut.ea)=0.7 v(xdut.eb)=0.7 v(xdut.eb2)=0.65
 
 .control
-op
-let i_op = {P_M1}[id]
-set i_op = "$&i_op"
 save {P_M1}[id] vg1
 tran 2n 20u 0 20n uic
 let i_fast = {P_M1}[id]
@@ -25,7 +20,6 @@ tran 1u 1.05m 0 1u uic
 let i_slow = {P_M1}[id]
 let t_slow = time
 echo BEGIN FIGURES
-echo pu_i_op_a = $i_op
 let k = 0
 let n = length(tran1.i_fast)
 while k < n

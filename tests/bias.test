@@ -333,12 +333,18 @@ test bias-8.5 {the loop bench gives the margin, crossover and DC gain} -body {
 test bias-8.6 {the power-up bench judges both runs and names the one that fails} -body {
     set fast [waveform {0 0.5 1.05 0.98 1.005 1.0}]
     set slow [waveform {0 0.2 0.7 0.95 1.0 1.0}]
-    set raw [dict create lna_bias_powerup [dict create pu_i_op_a $i_op pu_fast_t_s $pu_times pu_fast_i_a $fast \
-        pu_slow_t_s $pu_times pu_slow_i_a $slow]]
+    set raw [dict create lna_bias_powerup_op [dict create pu_i_op_a $i_op] \
+        lna_bias_powerup [dict create pu_fast_t_s $pu_times pu_fast_i_a $fast pu_slow_t_s $pu_times pu_slow_i_a $slow]]
     set r [lit::bench::post powerup $raw {}]
     dict set raw lna_bias_powerup pu_slow_i_a [waveform {0 0.2 0.7 0.95 1.0 1.03}]
     list $r [catch {lit::bench::post powerup $raw {}} message] $message
 } -result {{error_fast_pct 0 error_slow_pct 0 settle_fast_us 3 settle_slow_us 3 overshoot_fast_pct 5 overshoot_slow_pct 0} 1 {the slow power-up ends 3.00 % from the operating point's current, over 1.0 %}}
+
+test bias-8.7 {the power-up transients start from 0 V: their deck holds no .nodeset, which ngspice would start a uic run from} -body {
+    set texts [lit::bench::templates [file join $::root benches] {lna_bias_powerup lna_bias_powerup_op}]
+    list [regexp -nocase {\n\s*\.nodeset} [dict get $texts lna_bias_powerup]] [regexp -nocase {\n\s*\.nodeset} [dict get $texts lna_bias_powerup_op]] \
+        [regexp {uic} [dict get $texts lna_bias_powerup]]
+} -result {0 1 1}
 
 # one, with ngspice
 

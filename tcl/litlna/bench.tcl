@@ -21,7 +21,8 @@ namespace eval lit::bench {
         bias  {lna_bias_op {once {i_unit_a i_m1_a i_ref_a idd_a margin_p1_v margin_p2_v margin_p3_v
                  margin_high_v margin_low_v margin_tail_v v_ea v_eb v_pg v_start v_vg1 v_vbn} series {}}}
         loop  {lna_bias_loop {once {} series {loop_f_hz loop_db loop_deg}}}
-        powerup {lna_bias_powerup {once {pu_i_op_a} series {pu_fast_t_s pu_fast_i_a pu_slow_t_s pu_slow_i_a}
+        powerup {lna_bias_powerup_op {once {pu_i_op_a} series {}}
+                 lna_bias_powerup {once {} series {pu_fast_t_s pu_fast_i_a pu_slow_t_s pu_slow_i_a}
                  groups {{pu_fast_t_s pu_fast_i_a} {pu_slow_t_s pu_slow_i_a}}}}
     }
     # the benches of lna_bias alone, which need no fixture and may run at any temperature
@@ -568,7 +569,7 @@ proc lit::bench::post {bench raw context} {
         }
         powerup {
             set r [dict get $raw lna_bias_powerup]
-            set i_op [dict get $r pu_i_op_a]
+            set i_op [dict get $raw lna_bias_powerup_op pu_i_op_a]
             foreach run {fast slow} {
                 lassign [settling [dict get $r pu_${run}_t_s] [dict get $r pu_${run}_i_a] $i_op "the $run power-up"] err t over
                 dict set result $run [list $err $t $over]

@@ -2,7 +2,7 @@
 
 litlna-sizer is a Tcl package (`package require litlna`) that sizes low-voltage, inductively degenerated CMOS LNAs on SKY130. Its first block is a folded-cascode LNA for 2.40 to 2.48 GHz at 1.2 V. An NMOS input device M1 with its cascode M1c feeds an interstage tank at node x, and a common-gate PMOS M2 passes the signal current into the output tank that drives a 150 fF mixer input. The gate voltage of M2 comes from a replica and sets the gain. A constant-gm cell biases the block.
 
-The amplifier cell `lna_amp` (every transistor and capacitor of the amplifier, without the spirals and the bias cell) is sized by `lit::size`, drawn in Magic from that sizing and passes DRC, LVS and extraction in sign-off. The sizing method and its check against simulation are in [doc/sizing.md](doc/sizing.md), and the cell and its operating point in [doc/lna_amp.md](doc/lna_amp.md). The constant-gm bias cell `lna_bias` is sized by `lit::bias`, simulated with its own benches and described in [doc/lna_bias.md](doc/lna_bias.md); of its layout, only its emitter pair `bias_pnp` is drawn so far, and it passes DRC, LVS and extraction in sign-off. Everything else of the first release is listed in `signoff/pending`.
+The amplifier cell `lna_amp` (every transistor and capacitor of the amplifier, without the spirals and the bias cell) is sized by `lit::size`, drawn in Magic from that sizing and passes DRC, LVS and extraction in sign-off. The sizing method and its check against simulation are in [doc/sizing.md](doc/sizing.md), and the cell and its operating point in [doc/lna_amp.md](doc/lna_amp.md). The constant-gm bias cell `lna_bias` is sized by `lit::bias`, simulated with its own benches and described in [doc/lna_bias.md](doc/lna_bias.md). It is drawn in Magic with its emitter pair `bias_pnp` as a cell of its own; both pass DRC, LVS and extraction in sign-off, and sign-off runs its bias, loop and power-up benches on its extraction. Everything else of the first release is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make          # gm/ID tables, sizing, schematic, layout and operating point of t
 make test     # unit tests, the whole build, sign-off, then the specifications of tests/cases
 ```
 
-`make gmid`, `make size` (sizing and the schematics of lna_amp, lna_bias, bias_pnp and lna), `make layout`, `make allowance`, `make extracted`, `make op`, `make doc` and `make signoff` run one step each, and each builds what it needs first, so any of them works on a fresh clone. `make op` also runs the sized schematic's benches against the sizer's prediction: the small-signal response (it fails when the band centre is more than 5 % off), the noise terms of every device, the one-tone P1dB (it fails when it is more than 1.5 dB from the swing model) and the gain-control sweep (it fails when the range or S11 misses its row, or the span model is more than 1 dB from the sweep at vctl_min). `make layout` draws lna_amp, bias_pnp and the tank spirals spiral_l1 and spiral_l2, adds the inductor marker to each spiral's GDS and reads each spiral back from it, and fails when the read-back differs from the sizing (`flow/readback.tcl`). `make allowance` extracts lna_amp with resistance (`signoff extract`), writes the layout's capacitance and route resistance at the nodes the sizer models, and fails when they differ from the committed `layout/allowance.tcl` by more than 10 % (`tclsh flow/allowance.tcl -write` replaces it). `make extracted` runs the AC and noise deck on that extraction beside the schematic and the prediction. `make bias-table` characterises lna_bias at every corner into `models/lna_bias_table.tcl`, which a specification can name in place of its placeholder reference (`reference table FILE`). `make bench` runs the long form of the signoff benches (below) at tt, ss, ff, sf and fs, each with 30 mismatch samples from seed 7, and writes `build/bench/table.md`; it is not part of `make test`. `make doc` writes the device table of `doc/lna_amp.md` from the sizing, and `tclsh doc/pads.tcl` the pad tables of `doc/pads.md` from the kit's files.
+`make gmid`, `make size` (sizing and the schematics of lna_amp, lna_bias, bias_pnp and lna), `make layout`, `make allowance`, `make extracted`, `make op`, `make doc` and `make signoff` run one step each, and each builds what it needs first, so any of them works on a fresh clone. `make op` also runs the sized schematic's benches against the sizer's prediction: the small-signal response (it fails when the band centre is more than 5 % off), the noise terms of every device, the one-tone P1dB (it fails when it is more than 1.5 dB from the swing model) and the gain-control sweep (it fails when the range or S11 misses its row, or the span model is more than 1 dB from the sweep at vctl_min). `make layout` draws lna_amp, bias_pnp, lna_bias and the tank spirals spiral_l1 and spiral_l2, adds the inductor marker to each spiral's GDS and reads each spiral back from it, and fails when the read-back differs from the sizing (`flow/readback.tcl`). `make allowance` extracts lna_amp with resistance (`signoff extract`), writes the layout's capacitance and route resistance at the nodes the sizer models, and fails when they differ from the committed `layout/allowance.tcl` by more than 10 % (`tclsh flow/allowance.tcl -write` replaces it). `make extracted` runs the AC and noise deck on that extraction beside the schematic and the prediction. `make bias-table` characterises lna_bias at every corner into `models/lna_bias_table.tcl`, which a specification can name in place of its placeholder reference (`reference table FILE`). `make bench` runs the long form of the signoff benches (below) at tt, ss, ff, sf and fs, each with 30 mismatch samples from seed 7, and writes `build/bench/table.md`; it is not part of `make test`. `make doc` writes the device table of `doc/lna_amp.md` from the sizing, and `tclsh doc/pads.tcl` the pad tables of `doc/pads.md` from the kit's files.
 
 Another specification is built in its own folder with `make SPEC=FILE BUILD=DIR`, for example `make SPEC=tests/cases/spec_current4.tcl BUILD=build/cases/spec_current4 layout`. `make cases` does that for every `tests/cases/spec_*.tcl` and judges each drawn cell with signoff's drc, lvs and pex (`signoff run signoff/lna.toml --only drc,lvs,pex -D build=DIR -D variant=-NAME`). `make test` runs it too. A specification that cannot be read, a missing or garbled gm/ID table, and an option that is not a number each stop the command with one message that names it, and leave no partial output. In tclsh, the package is found with `lappend auto_path tcl` (or `TCLLIBPATH=tcl`):
 
@@ -35,7 +35,7 @@ lit::bench {s11 gain nf idd} -corners all -mc 30 -seed 7 -workers 4
 
 ## Benches
 
-The cell `lna` (lna_amp with its two spirals, `schematic/lna.spice`) is measured by the op, sp, ac, noise, gainctl, p1db and iip3 benches, each a deck template under `benches/` that one runner fills for a corner: `tclsh benches/run.tcl [-corner NAME] [-seed N] [-form short|long] BENCH` prints the bench's figures as `name = number` lines, and fails with one message when a run fails or a figure is missing or garbled. signoff calls it as a command bench, and `lit::bench` (`flow/bench.tcl`) for the long form. [doc/benches.md](doc/benches.md) describes the benches and gives their figures.
+The cell `lna` (lna_amp with lna_bias and its two spirals, `schematic/lna.spice`) is measured by the op, sp, ac, noise, gainctl, p1db and iip3 benches, and lna_bias alone by the bias, loop and powerup benches, each a deck template under `benches/` that one runner fills for a corner: `tclsh benches/run.tcl [-corner NAME] [-seed N] [-form short|long] [-temp C] [-netlist FILES] BENCH` prints the bench's figures as `name = number` lines, and fails with one message when a run fails or a figure is missing or garbled. signoff calls it as a command bench, and `lit::bench` (`flow/bench.tcl`) for the long form. [doc/benches.md](doc/benches.md) describes the benches and gives their figures.
 
 ## Sign-off
 
