@@ -12,6 +12,12 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 SIGNOFF ?= signoff
 SPEC ?= specs/ism24.tcl
 BUILD ?= build
+# a specification that cannot be read stops every target with one message (make clean aside)
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(wildcard $(SPEC)),)
+$(error specification $(SPEC) cannot be read)
+endif
+endif
 GMID_WORKERS ?= 2
 FLOWARGS = -spec $(SPEC) -build $(BUILD)
 
@@ -34,7 +40,7 @@ endif
 # specifications of tests/cases that are sized, drawn and judged by drc, lvs and pex
 CASES = $(basename $(notdir $(wildcard tests/cases/spec_*.tcl)))
 
-.PHONY: all gmid size schematic layout allowance extracted op bench bias-table doc test unit signoff cases clean
+.PHONY: all gmid size schematic layout allowance extracted op bench bias-table doc test unit signoff cases tracked clean
 .DELETE_ON_ERROR:
 
 all: gmid size layout allowance extracted op
@@ -111,7 +117,12 @@ doc: $(SIZING)
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: unit all signoff cases
+test: unit all signoff cases tracked
+
+# no target may change a file of the checkout: every output belongs under build/
+tracked: unit all signoff cases
+	@changed="$$(git status --porcelain)"; \
+	if [ -n "$$changed" ]; then echo "the build changed the checkout:" >&2; echo "$$changed" >&2; exit 1; fi
 
 signoff: $(SIZING) $(NETLIST) $(TOP) $(GDS)
 	$(SIGNOFF) run signoff/lna.toml

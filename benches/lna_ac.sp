@@ -8,6 +8,7 @@ vs src vss dc 0 ac 1
 rs src p 50
 
 .control
+{OPMODE}
 * lna_bias's state at the operating point, which the runner holds inside the rails
 op
 let bias_eb = v(xdut.xbias.eb)

@@ -8,9 +8,7 @@ vctl vctl 0 {VDD}
 * the block, with the spirals' resistance of this corner
 * (the noise bench takes lna_taps, a copy whose inner nets vg1 and vbn are also ports)
 xdut rf_in rf_src rf_out vctl vdd vss {TAPS} {DUT} rt1={RT1} rdc1={RDC1} rt2={RT2} rdc2={RDC2}
-* lna_bias on, so that the operating point is not the zero-current state that its start-up branch
-* leaves only in a transient
-.nodeset v(xdut.xbias.pg)=0.5 v(xdut.xbias.ea)=0.7 v(xdut.xbias.eb)=0.7 v(xdut.xbias.eb2)=0.65
+{OPSTART}
 * a 1 Gohm path from every node to ground (1 nA at 1 V) keeps Newton off the false solutions of the
 * kit's voltage-dependent xhigh_po resistor, where an emitter node ran to hundreds of volts
 .option rshunt=1e9

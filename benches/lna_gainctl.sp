@@ -9,6 +9,7 @@ vp1 p vss dc 0 ac 1 portnum 1 z0 50
 vp2 idle vss dc 0 ac 0 portnum 2 z0 50
 
 .control
+{OPMODE}
 * lna_bias's state at the operating point, which the runner holds inside the rails
 op
 let bias_eb = v(xdut.xbias.eb)
@@ -22,6 +23,12 @@ set k = 0
 repeat {NSPAN}
   let vc = {VDD} - $k * ({VDD} - {VCTLMIN}) / ({NSPAN} - 1)
   alter vctl dc = $&vc
+  * the step's operating point, which the ac and sp runs of the step find again (the same circuit
+  * from the same start), with lna_bias's emitter node for the runner
+  op
+  let eb = v(xdut.xbias.eb)
+  set figures = ( $figures gc_eb_v=$&eb )
+  destroy all
   ac lin 1 2.44g 2.44g
   let gain = db(2 * v(rf_out))
   let vc = {VDD} - $k * ({VDD} - {VCTLMIN}) / ({NSPAN} - 1)

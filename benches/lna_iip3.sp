@@ -6,19 +6,20 @@
 {NETLIST}
 .include {FIXTURE}
 
-* tight tolerances: at 1e-5 the products under about -90 dB moved by several dB with the step
-.option reltol=1e-7 abstol=1e-15 vntol=1e-9
 vs1 src1 vss dc 0 sin(0 0 2.43g)
 vs2 src src1 dc 0 sin(0 0 2.45g)
 rs src p 50
 
 .control
+{OPMODE}
+* tight tolerances: at 1e-5 the products under about -90 dB moved by several dB with the step
+option reltol=1e-7 abstol=1e-15 vntol=1e-9
 * lna_bias's state at the operating point, which the runner holds inside the rails
 op
 let bias_eb = v(xdut.xbias.eb)
 set bias_eb_v = "$&bias_eb"
 destroy all
-save rf_out
+save rf_out xdut.xbias.eb
 set figures = ( )
 set level = 0
 repeat {IM_COUNT}
@@ -28,6 +29,9 @@ repeat {IM_COUNT}
   alter @vs2[sin] = [ 0 $&emf 2.45g ]
   * 16384 points over the 100 ns window
   tran 6.103515625p 105n 5n 6.103515625p
+  * lna_bias's emitter node at the first saved point (5 ns), which a false starting point would hold
+  let eb0 = v(xdut.xbias.eb)[0]
+  set eb0 = "$&eb0"
   linearize rf_out
 
   let pin = {IM_LOW} + $level * {IM_STEP}
@@ -46,7 +50,7 @@ repeat {IM_COUNT}
   let f2 = 20 * log10(2 * sqrt(i2^2 + q2^2))
   let lo = 20 * log10(2 * sqrt(il^2 + ql^2))
   let hi = 20 * log10(2 * sqrt(ih^2 + qh^2))
-  set figures = ( $figures im_pin_dbm=$&pin im_f1_db=$&f1 im_f2_db=$&f2 im_low_db=$&lo im_high_db=$&hi )
+  set figures = ( $figures im_pin_dbm=$&pin im_f1_db=$&f1 im_f2_db=$&f2 im_low_db=$&lo im_high_db=$&hi im_eb_v=$eb0 )
 
   let next = $level + 1
   set level = "$&next"

@@ -18,6 +18,7 @@ rfb vbn vbna 1e12
 vfb vbna vss dc 0
 
 .control
+{OPMODE}
 * lna_bias's state at the operating point, which the runner holds inside the rails
 op
 let bias_eb = v(xdut.xbias.eb)

@@ -9,12 +9,13 @@ vs src vss dc 0 sin(0 0 2.44g) ac 1
 rs src p 50
 
 .control
+{OPMODE}
 * lna_bias's state at the operating point, which the runner holds inside the rails
 op
 let bias_eb = v(xdut.xbias.eb)
 set bias_eb_v = "$&bias_eb"
 destroy all
-save rf_out
+save rf_out xdut.xbias.eb
 
 * small-signal gain of the same circuit, as the ac bench defines it
 ac lin 1 2.44g 2.44g
@@ -28,6 +29,9 @@ repeat {PIN_COUNT}
   let emf = sqrt(8 * 50 * 1e-3 * 10^(pin / 10))
   alter @vs[sin] = [ 0 $&emf 2.44g ]
   tran 6.403689p 7.377049n 0 6.403689p
+  * lna_bias's emitter node at the transient's starting point
+  let eb0 = v(xdut.xbias.eb)[0]
+  set eb0 = "$&eb0"
   linearize rf_out
 
   let pin = {PIN_LOW} + $level * {PIN_STEP}
@@ -38,7 +42,7 @@ repeat {PIN_COUNT}
   let in_phase = mean(out * cos(2 * pi * 2.44e9 * tw))
   let quadrature = mean(out * sin(2 * pi * 2.44e9 * tw))
   let gain = 20 * log10(4 * sqrt(in_phase^2 + quadrature^2) / emf)
-  set figures = ( $figures p1_pin_dbm=$&pin p1_gain_db=$&gain )
+  set figures = ( $figures p1_pin_dbm=$&pin p1_gain_db=$&gain p1_eb_v=$eb0 )
 
   let next = $level + 1
   set level = "$&next"

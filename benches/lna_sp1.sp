@@ -9,6 +9,7 @@ vp1 p vss dc 0 ac 1 portnum 1 z0 50
 vp2 idle vss dc 0 ac 0 portnum 2 z0 50
 
 .control
+{OPMODE}
 * lna_bias's state at the operating point, which the runner holds inside the rails
 op
 let bias_eb = v(xdut.xbias.eb)

@@ -17,10 +17,7 @@ flow::main {
             -out [file join $build bench table $corner]]
     }
     set out [dict get $options -out]
-    set fh [open $out.tmp w]
-    puts -nonewline $fh [lit::bias::table_text $results $sizing]
-    close $fh
-    file rename -force $out.tmp $out
+    lit::write_files [list $out [lit::bias::table_text $results $sizing]]
     dict for {corner figures} $results {
         puts [format "%-11s %8.2f uA  %6.2f %%" $corner [dict get $figures ibias_ua] [dict get $figures ibias_dev_pct]]
     }

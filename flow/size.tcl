@@ -20,7 +20,7 @@ flow::main {
         lit::spec load [dict get $options -spec]
         set result [lit::size -topology [lit::spec get topology] -f0 [lit::spec get f0] -vdd [lit::spec get vdd] \
             -idd [lit::spec get idd_max] -tables [file join $build gmid] -out $sizing -allowance [dict get $options -allowance]]
-        lit::netlist -sizing $sizing -out $netlist -top $top -bias $bias
+        lit::netlist -sizing $sizing -out $top -amp $netlist -bias $bias -pnp $pnp
     } on error {message options} {
         file delete -force $sizing $netlist $top $bias $pnp
         return -options $options $message

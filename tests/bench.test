@@ -233,13 +233,59 @@ test bench-7.3 {op fails on a vctl sweep that does not end at vdd} -body {
 test bench-7.3b {op fails on a step where lna_bias's emitter node lies outside the rails} -body {
     set eb [lreplace [lrepeat 8 0.71] 5 5 -358.6]
     lit::bench::post op [dict create lna_op [dict create vctl_v $vctl_grid idd_step_ma $idd_steps bias_eb_v $eb]] [context]
-} -returnCodes error -result {at vctl 0.997 V lna_bias's emitter node sits at -358.6 V, so the operating point is false}
+} -returnCodes error -result {deck lna_op at vctl 0.997 V: lna_bias's emitter node sits at -358.6 V, so the operating point is false}
 
 test bench-7.3c {any deck whose operating point puts lna_bias's emitter node outside the rails fails} -body {
     set freqs [grid {*}$lit::bench::ac_span [dict get [context] NAC]]
     set raw [dict create lna_ac [dict create bias_eb_v 2.241 gain_db -65.1 ac_f_hz $freqs ac_gain_db [parabola 2.44e9 $freqs]]]
     lit::bench::post ac $raw [context]
 } -returnCodes error -result {deck lna_ac: lna_bias's emitter node sits at 2.241 V, so the operating point is false}
+
+test bench-7.3d {an emitter node just under the floor or at vdd is false, just inside it is not} -body {
+    lmap eb {0.29 0.31 1.19 1.2 0.0} { lit::bench::false_point lna_ac [dict create bias_eb_v $eb] 1.2 }
+} -result {{deck lna_ac: lna_bias's emitter node sits at 0.29 V, so the operating point is false} {} {}\
+    {deck lna_ac: lna_bias's emitter node sits at 1.2 V, so the operating point is false}\
+    {deck lna_ac: lna_bias's emitter node sits at 0 V, so the operating point is false}}
+
+test bench-7.3e {a false point in one step of gainctl, or at the start of one transient of p1db or iip3, is named} -body {
+    list [lit::bench::false_point lna_gainctl [dict create bias_eb_v 0.71 gc_vctl_v {1.2 0.9 0.49} gc_eb_v {0.71 -339.6 0.71}] 1.2] \
+        [lit::bench::false_point lna_p1db [dict create bias_eb_v 0.71 p1_pin_dbm {-30 -28} p1_eb_v {0.71 2.24}] 1.2] \
+        [lit::bench::false_point lna_iip3 [dict create bias_eb_v 0.71 im_pin_dbm {-44 -39} im_eb_v {2.24 0.71}] 1.2]
+} -result {{deck lna_gainctl at vctl 0.900 V: lna_bias's emitter node sits at -339.6 V, so the operating point is false}\
+    {deck lna_p1db at -28.0 dBm: lna_bias's emitter node sits at 2.24 V, so the operating point is false}\
+    {deck lna_iip3 at -44.0 dBm a tone: lna_bias's emitter node sits at 2.24 V, so the operating point is false}}
+
+test bench-7.3f {a deck's own operating point is checked beside its steps, and the first false one is named} -body {
+    lit::bench::false_point lna_gainctl [dict create bias_eb_v -330 gc_vctl_v {1.2} gc_eb_v {0.71}] 1.2
+} -result {deck lna_gainctl: lna_bias's emitter node sits at -330 V, so the operating point is false}
+
+test bench-7.3g {a missing or garbled emitter node fails} -body {
+    list [lit::bench::false_point lna_p1db [dict create bias_eb_v 0.71 p1_pin_dbm {-30}] 1.2] \
+        [lit::bench::false_point lna_ac [dict create bias_eb_v nan] 1.2]
+} -result {{deck lna_p1db: lna_bias's emitter node is missing from its figures} {deck lna_ac: lna_bias's emitter node 'nan' is not a number}}
+
+# a simulator that gives the deck's figures with lna_bias's emitter node at -342.6 V when the deck
+# finds its operating points by Newton's method (no optran in it), or always when 'always' is given
+proc false_newton {{always 0}} {
+    set condition [expr {$always ? "true" : "! grep -q '^optran' \"\$2\""}]
+    set wrapper [write_file [file join [scratch] ngspice-false] \
+        "#!/bin/sh\nif $condition; then\n  ngspice \"\$@\" | sed 's/^bias_eb_v = .*/bias_eb_v = -342.6/'\n  exit 0\nfi\nexec ngspice \"\$@\"\n"]
+    file attributes $wrapper -permissions 0755
+    return $wrapper
+}
+
+test bench-7.3h {a deck whose Newton point is false runs again from the transient and gives the true figures} -body {
+    set true [run_bench ac]
+    set out [scratch]
+    set again [run_bench ac -out $out -ngspice [false_newton]]
+    set log [read_file [file join $out transient_op lna_ac.log]]
+    list [expr {abs([dict get $again gain_db] - [dict get $true gain_db]) < 0.01}] \
+        [expr {abs([dict get $again f0_ghz] - [dict get $true f0_ghz]) < 0.001}] [regexp {Transient op finished} $log]
+} -result {1 1 1}
+
+test bench-7.3i {a deck that stays false with the transient fails and names it} -body {
+    run_bench ac -ngspice [false_newton 1]
+} -returnCodes error -result {deck lna_ac: lna_bias's emitter node sits at -342.6 V, so the operating point is false, even with its operating points from a transient}
 
 # post, sp bench
 
@@ -299,7 +345,7 @@ test bench-7.8 {ac finds the band centre and its error from a parabola over the 
 proc gainctl_raw {gains s11 rezin {steps 8} {points 9}} {
     dict create lna_gainctl [dict create gc_vctl_v [lreverse [grid 0.49 1.2 $steps]] gc_gain_db $gains \
         gc_points [lrepeat $steps $points] gc_f_first_hz [lrepeat $steps 2.40e9] gc_f_last_hz [lrepeat $steps 2.48e9] \
-        gc_rezin_min_ohm $rezin gc_sp_points [lrepeat $steps $points] gc_s11_max_db $s11]
+        gc_rezin_min_ohm $rezin gc_sp_points [lrepeat $steps $points] gc_s11_max_db $s11 gc_eb_v [lrepeat $steps 0.71]]
 }
 
 set span_gains {28.7 27.0 25.1 23.0 20.6 18.1 16.0 14.7}
@@ -329,12 +375,12 @@ test bench-7.11 {gainctl fails on a span with the wrong count of steps or band p
 test bench-7.12 {p1db interpolates the level 1 dB under the lowest level's gain} -body {
     set levels {-32 -30 -28 -26 -24}
     set gains {28.70 28.69 28.50 28.00 27.40}
-    set raw [dict create lna_p1db [dict create p1_ac_gain_db 28.72 p1_pin_dbm $levels p1_gain_db $gains]]
+    set raw [dict create lna_p1db [dict create p1_ac_gain_db 28.72 p1_pin_dbm $levels p1_gain_db $gains p1_eb_v [lrepeat 5 0.71]]]
     lit::bench::post p1db $raw [context PIN_COUNT 5]
 } -result {p1db_dbm -25 ac_gain_db 28.72 gain_low_db 28.70}
 
 test bench-7.13 {p1db fails on a sweep with the wrong count of levels} -body {
-    set raw [dict create lna_p1db [dict create p1_ac_gain_db 28.72 p1_pin_dbm {-32 -30} p1_gain_db {28.7 28.6}]]
+    set raw [dict create lna_p1db [dict create p1_ac_gain_db 28.72 p1_pin_dbm {-32 -30} p1_gain_db {28.7 28.6} p1_eb_v {0.71 0.71}]]
     lit::bench::post p1db $raw [context PIN_COUNT 14]
 } -returnCodes error -result {the one-tone sweep has 2 levels, not 14}
 

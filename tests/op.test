@@ -106,7 +106,7 @@ test op-5.3 {a corner without a prediction fails} -body {
 
 test op-5.4 {the AC deck's band centre agrees with the current sizer's prediction at tt} -body {
     set sizing [dict get [default_sizing] path]
-    set netlist [lit::netlist -sizing $sizing -out [file join [scratch] lna_amp.spice]]
+    set netlist [dict get [lit::netlist -sizing $sizing -out [file join [scratch] lna.spice]] lna_amp]
     set figures {f0_ghz gain_db s11_lo_db s11_hi_db nf_mid_db nf_max_db}
     set r [lit::op::run -deck [file join $::root benches lna_amp_ac.sp] -out [scratch] -corners {tt} -figures $figures \
         -sizing $sizing -schematic $netlist]

@@ -118,7 +118,7 @@ test p1db-5.1 {the deck at tt agrees with the AC gain at the lowest level and re
     lit::spec load [file join $::root specs ism24.tcl]
 } -body {
     set sizing [dict get [default_sizing] path]
-    set netlist [lit::netlist -sizing $sizing -out [file join [scratch] lna_amp.spice]]
+    set netlist [dict get [lit::netlist -sizing $sizing -out [file join [scratch] lna.spice]] lna_amp]
     set count [dict get $lit::p1db::sweep count]
     set figures [dict get [lit::op::run -deck [file join $::root benches lna_amp_p1db.sp] -out [scratch] \
         -corners {tt} -sizing $sizing -schematic $netlist -values [lit::p1db::values] \

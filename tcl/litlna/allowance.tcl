@@ -237,11 +237,7 @@ proc lit::allowance::write {path allowance source} {
         "# moves the figures to its own sizes (lit::allowance::move)" "set allowance \{"]
     foreach key $keys { lappend lines [format "    %-9s %.6g" $key [dict get $allowance $key]] }
     lappend lines "\}"
-    file mkdir [file dirname $path]
-    set fh [open $path.tmp w]
-    puts $fh [join $lines \n]
-    close $fh
-    file rename -force $path.tmp $path
+    lit::write_files [list $path "[join $lines \n]\n"]
     return $path
 }
 

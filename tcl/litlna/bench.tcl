@@ -14,10 +14,10 @@ namespace eval lit::bench {
                lna_sp2 {once {bias_eb_v} series {sp2_f_hz s12_db s11_2port_db}}}
         ac    {lna_ac {once {bias_eb_v gain_db} series {ac_f_hz ac_gain_db}}}
         noise {lna_noise {once {bias_eb_v nf_ideal_mid_db nf_noise_mid_db n_cold t_source_k n_hot t_hot_k} series {noise_f_hz nf_db}}}
-        gainctl {lna_gainctl {once {bias_eb_v} series {gc_vctl_v gc_gain_db gc_points gc_f_first_hz gc_f_last_hz
+        gainctl {lna_gainctl {once {bias_eb_v} series {gc_eb_v gc_vctl_v gc_gain_db gc_points gc_f_first_hz gc_f_last_hz
                  gc_rezin_min_ohm gc_sp_points gc_s11_max_db}}}
-        p1db  {lna_p1db {once {bias_eb_v p1_ac_gain_db} series {p1_pin_dbm p1_gain_db}}}
-        iip3  {lna_iip3 {once {bias_eb_v} series {im_pin_dbm im_f1_db im_f2_db im_low_db im_high_db}}}
+        p1db  {lna_p1db {once {bias_eb_v p1_ac_gain_db} series {p1_pin_dbm p1_gain_db p1_eb_v}}}
+        iip3  {lna_iip3 {once {bias_eb_v} series {im_pin_dbm im_f1_db im_f2_db im_low_db im_high_db im_eb_v}}}
         bias  {lna_bias_op {once {i_unit_a i_m1_a i_ref_a idd_a margin_p1_v margin_p2_v margin_p3_v
                  margin_high_v margin_low_v margin_tail_v v_ea v_eb v_pg v_start v_vg1 v_vbn} series {}}}
         loop  {lna_bias_loop {once {} series {loop_f_hz loop_db loop_deg}}}
@@ -27,6 +27,36 @@ namespace eval lit::bench {
     }
     # the benches of lna_bias alone, which need no fixture and may run at any temperature
     variable bias_benches {bias loop powerup}
+    # names that users write for a row of the default specification
+    variable aliases {f0 f0_prediction}
+    # lna_bias's emitter node in the operating points of a deck's steps: the figure, the figure of
+    # the step and how a step is named; every deck's one operating point is its bias_eb_v
+    variable emitters {
+        lna_op      {bias_eb_v vctl_v {vctl %.3f V}}
+        lna_gainctl {gc_eb_v gc_vctl_v {vctl %.3f V}}
+        lna_p1db    {p1_eb_v p1_pin_dbm {%.1f dBm}}
+        lna_iip3    {im_eb_v im_pin_dbm {%.1f dBm a tone}}
+    }
+    # An emitter node that conducts sits well above this; the zero-current state and the false
+    # solutions of the kit's voltage-dependent xhigh_po resistor (hundreds of volts below vss, or
+    # over vdd) do not.
+    variable emitter_floor 0.3
+    # How each deck's operating points are found. Newton's method first, from a .nodeset that turns
+    # lna_bias on; a deck in which any of them is false runs again with every operating point taken
+    # from a transient from 0 V with the supplies on (ngspice's optran: no Newton iteration, no gmin
+    # or source stepping), which is the state that the block powers up into. The transient runs at
+    # a reltol of 1e-5, which puts it within 1e-4 of Newton's solution where that one is true.
+    variable opmodes {
+        newton {OPSTART {* lna_bias on, so that Newton does not settle in the zero-current state that its
+* start-up branch leaves only in a transient
+.nodeset v(xdut.xbias.pg)=0.5 v(xdut.xbias.ea)=0.7 v(xdut.xbias.eb)=0.7 v(xdut.xbias.eb2)=0.65}
+                OPMODE {* operating points by Newton's method}}
+        transient {OPSTART {* no .nodeset: the operating points come from a transient that starts at 0 V}
+                OPMODE {* every operating point is the state that a transient from 0 V settles into, with the
+* supplies on from the start: 10 us in 100 ns steps at a reltol of 1e-5
+option reltol=1e-5
+optran 0 0 0 100n 10u 0}}
+    }
     # power-up: the current must end within settle_pct of the operating point's, and never rise
     # more than overshoot_pct over it
     variable settle_pct 1.0
@@ -415,6 +445,36 @@ proc lit::bench::temperature {measured wanted what} {
     }
 }
 
+# The first operating point of a deck in which lna_bias's emitter node is not on a conducting
+# junction inside the rails, as a message; empty when every one is true
+proc lit::bench::false_point {deck figures vdd} {
+    variable emitters
+    variable emitter_floor
+    set points {}
+    if {[dict exists $emitters $deck]} {
+        lassign [dict get $emitters $deck] figure step label
+        if {![dict exists $figures $figure] || ![dict exists $figures $step]} {
+            return "deck $deck: lna_bias's emitter node is missing from its figures"
+        }
+        foreach s [dict get $figures $step] eb [dict get $figures $figure] {
+            lappend points "deck $deck at [format $label $s]" $eb
+        }
+    }
+    if {$deck ne "lna_op" && [dict exists $figures bias_eb_v]} {
+        lappend points "deck $deck" [dict get $figures bias_eb_v]
+    }
+    foreach {where eb} $points {
+        # a finite number only: Tcl takes nan and inf as doubles
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $eb]} {
+            return "$where: lna_bias's emitter node '$eb' is not a number"
+        }
+        if {!($eb >= $emitter_floor && $eb < $vdd)} {
+            return [format "%s: lna_bias's emitter node sits at %.4g V, so the operating point is false" $where $eb]
+        }
+    }
+    return {}
+}
+
 # the figures of one bench from its decks' raw figures; context holds the form's counts, the
 # corner's temperature, vdd and vctl_min, and the predicted f0 (Hz)
 proc lit::bench::post {bench raw context} {
@@ -424,14 +484,9 @@ proc lit::bench::post {bench raw context} {
     variable t0
     variable t_hot
     set out [dict create]
-    # a solution with lna_bias's emitter node outside the rails is a false operating point
     dict for {deck figures} $raw {
-        # the op bench checks its own steps, with the control voltage in the message
-        if {![dict exists $figures bias_eb_v] || [llength [dict get $figures bias_eb_v]] != 1} continue
-        set eb [dict get $figures bias_eb_v]
-        if {$eb <= 0 || $eb >= [dict get $context vdd]} {
-            error [format "deck %s: lna_bias's emitter node sits at %.4g V, so the operating point is false" $deck $eb]
-        }
+        set message [false_point $deck $figures [dict get $context vdd]]
+        if {$message ne {}} { error $message }
     }
     switch $bench {
         op {
@@ -439,12 +494,6 @@ proc lit::bench::post {bench raw context} {
             set vctl [dict get $r vctl_v]
             set idd [dict get $r idd_step_ma]
             sweep $vctl [dict get $context NSTEP] [dict get $context vctl_min] [dict get $context vdd] vctl
-            # a solution with lna_bias's emitter node outside the rails is a false operating point
-            foreach v $vctl eb [dict get $r bias_eb_v] {
-                if {$eb <= 0 || $eb >= [dict get $context vdd]} {
-                    error [format "at vctl %.3f V lna_bias's emitter node sits at %.4g V, so the operating point is false" $v $eb]
-                }
-            }
             dict set out idd_ma [worst $idd max]
             dict set out idd_maxgain_ma [lindex $idd end]
             dict set out idd_mingain_ma [lindex $idd 0]
@@ -631,12 +680,51 @@ proc lit::bench::run_decks {bench dir texts values ngspice where} {
     variable decks
     set raw [dict create]
     dict for {deck figures} [dict get $decks $bench] {
-        set log [simulate $dir $deck [fill [dict get $texts $deck] $values] $ngspice "deck $deck, $where"]
-        set groups [expr {[dict exists $figures groups] ? [dict get $figures groups] : {}}]
-        if {[catch {parse $log [dict get $figures once] [dict get $figures series] $groups} got]} {
-            error "deck $deck at $where: $got; see [file join $dir $deck.log]"
+        dict set raw $deck [run_deck $deck $figures $dir [dict get $texts $deck] $values $ngspice $where]
+    }
+    return $raw
+}
+
+proc lit::bench::run_deck {deck figures dir text values ngspice where} {
+    set log [simulate $dir $deck [fill $text $values] $ngspice "deck $deck, $where"]
+    set groups [expr {[dict exists $figures groups] ? [dict get $figures groups] : {}}]
+    if {[catch {parse $log [dict get $figures once] [dict get $figures series] $groups} got]} {
+        error "deck $deck at $where: $got; see [file join $dir $deck.log]"
+    }
+    return $got
+}
+
+# The decks of a bench of lna, each run again with its operating points from the transient when
+# Newton's method gave a false one (opmodes); the fixture of each mode is written into its folder.
+# Returns deck -> raw figures; a deck that is run again says so on stderr.
+proc lit::bench::run_lna_decks {bench dir texts values ngspice where vdd} {
+    variable decks
+    variable opmodes
+    set raw [dict create]
+    foreach mode {newton transient} {
+        set folder [expr {$mode eq "newton" ? $dir : [file join $dir transient_op]}]
+        file mkdir $folder
+        set filled [dict merge $values [dict get $opmodes $mode]]
+        set fixture [file join $folder fixture.spice]
+        lit::write_files [list $fixture [fill [dict get $texts lna_fixture] $filled]]
+        dict set filled FIXTURE $fixture
+        set again {}
+        dict for {deck figures} [dict get $decks $bench] {
+            if {$mode eq "transient" && ![dict exists $false $deck]} continue
+            dict set raw $deck [run_deck $deck $figures $folder [dict get $texts $deck] $filled $ngspice $where]
+            set message [false_point $deck [dict get $raw $deck] $vdd]
+            if {$message ne {}} { dict set again $deck $message }
         }
-        dict set raw $deck $got
+        if {$mode eq "transient" && [dict size $again] > 0} {
+            dict for {deck message} $again { error "$message, even with its operating points from a transient" }
+        }
+        if {$mode eq "newton"} {
+            if {[dict size $again] == 0} break
+            set false $again
+            dict for {deck message} $false {
+                puts stderr "lit::bench: at $where with Newton's method, $message; the deck runs again with its operating points from a transient from 0 V"
+            }
+        }
     }
     return $raw
 }
@@ -712,13 +800,10 @@ proc lit::bench::one {bench args} {
         dict set values DUT lna_taps
         dict set values TAPS {vg1 vbn}
     }
-    set fixture_text [fill [dict get $texts lna_fixture] $values]
-
+    # a fixture that cannot be filled stops the bench before its folder is touched
+    variable opmodes
+    fill [dict get $texts lna_fixture] [dict merge $values [dict get $opmodes newton]]
     lassign [folder $options $settings $header] dir header
-    set fixture [file join $dir fixture.spice]
-    set fh [open $fixture w]
-    puts -nonewline $fh $fixture_text
-    close $fh
     if {$bench eq "noise"} {
         set tapped [file join $dir lna_taps.spice]
         set fh [open $tapped w]
@@ -728,9 +813,9 @@ proc lit::bench::one {bench args} {
     }
     dict set values HEADER [file normalize $header]
     dict set values NETLIST [join [lmap path $paths {string cat ".include " [file normalize $path]}] \n]
-    dict set values FIXTURE $fixture
 
-    set raw [run_decks $bench $dir $texts $values [dict get $options -ngspice] "corner $corner"]
+    set raw [run_lna_decks $bench $dir $texts $values [dict get $options -ngspice] \
+        "corner $corner[expr {$seed ne {} ? ", seed $seed" : ""}]" [dict get $settings vdd]]
     set context [dict merge $values [dict create temp [dict get $settings temp] vdd [dict get $settings vdd] \
         vctl_min [dict get $data design vctl_min] f0_predicted [dict get $predictions $corner f0]]]
     return [post $bench $raw $context]
@@ -783,12 +868,27 @@ proc lit::bench::one_bias {bench options settings} {
 proc lit::bench::rows {names} {
     variable decks
     variable prints
+    variable aliases
     set rows [dict create]
     set limits [lit::spec get limits]
+    # a name is a row of the specification, a bench (every row that it measures) or an alias
+    set wanted {}
     foreach name $names {
-        if {![dict exists $limits $name]} {
-            error "the specification has no row '$name' (one of [join [dict keys $limits] {, }])"
+        if {[dict exists $aliases $name] && ![dict exists $limits $name]} { set name [dict get $aliases $name] }
+        if {[dict exists $limits $name]} {
+            lappend wanted $name
+        } elseif {[dict exists $decks $name]} {
+            set found [lmap {row entry} $limits {
+                expr {[lindex [split [dict get $entry figure] .] 0] eq $name ? $row : [continue]}
+            }]
+            if {$found eq {}} { error "the $name bench measures no row of the specification" }
+            lappend wanted {*}$found
+        } else {
+            error "'$name' is neither a row of the specification nor a bench (rows: [join [dict keys $limits] {, }];\
+                benches: [join [dict keys $decks] {, }]; also [join [dict keys $aliases] {, }])"
         }
+    }
+    foreach name [lsort -unique $wanted] {
         set row [dict get $limits $name]
         lassign [split [dict get $row figure] .] bench figure
         if {![dict exists $decks $bench]} {
@@ -823,10 +923,11 @@ proc lit::bench::corner_list {corners} {
 }
 
 # run jobs {key command stderr-file} with at most 'workers' at once; returns key -> {status stdout}
-proc lit::bench::pool {jobs workers} {
+proc lit::bench::pool {jobs workers {progress {}}} {
     variable pool_running 0
     variable pool_out
     variable pool_status
+    variable pool_progress [list $progress [llength $jobs] 0 0]
     array unset pool_out
     array unset pool_status
     set queue $jobs
@@ -858,8 +959,22 @@ proc lit::bench::collect {ch key} {
     if {[eof $ch]} {
         fconfigure $ch -blocking 1
         set pool_status($key) [catch {close $ch}]
+        variable pool_progress
+        lassign $pool_progress report total done failures
+        incr done
+        if {$pool_status($key)} { incr failures }
+        set pool_progress [list $report $total $done $failures]
+        if {$report ne {}} { {*}$report $key $done $total $failures }
         incr pool_running -1
     }
+}
+
+# the progress line of the long form, as each run ends
+proc lit::bench::progress {key done total failures} {
+    lassign $key bench corner sample
+    puts [format "lit::bench: %d of %d runs done, %d failed; last %s at %s%s" $done $total $failures $bench $corner \
+        [expr {$sample ? " seed $sample" : ""}]]
+    flush stdout
 }
 
 # the "name = number" lines that the runner printed, every line of them
@@ -901,7 +1016,7 @@ proc lit::bench::meets {value sense bound} {
 # the table names it.
 proc lit::bench::long {names args} {
     variable root
-    set options [dict merge {-corners all -mc 0 -seed 7 -workers 2 -form long -spec specs/ism24.tcl
+    set options [dict merge {-corners all -mc 0 -seed 7 -workers 2 -form long -spec {}
         -build build -sizing {} -prediction schematic -out {}} $args]
     foreach key [dict keys $options] {
         if {$key ni {-corners -mc -seed -workers -form -spec -build -sizing -prediction -out}} {
@@ -912,8 +1027,10 @@ proc lit::bench::long {names args} {
         set v [dict get $options $key]
         if {![string is integer -strict $v] || $v < $low} { error "lit::bench: $key '$v' is not a count of at least $low" }
     }
+    # the specification that is loaded, or the one that -spec names
     set spec [dict get $options -spec]
-    lit::spec load $spec
+    if {$spec ne {}} { lit::spec load $spec }
+    set spec [lit::spec file]
     set rows [rows $names]
     set corners [corner_list [dict get $options -corners]]
     set build [dict get $options -build]
@@ -927,6 +1044,10 @@ proc lit::bench::long {names args} {
     set samples [list 0]
     for {set i 0} {$i < $mc} {incr i} { lappend samples [expr {$seed + $i}] }
     set benches [lsort -unique [lmap {name row} $rows {dict get $row bench}]]
+    puts "lit::bench: rows [join [dict keys $rows] {, }] from the benches [join $benches {, }]\
+        at [join $corners {, }], [llength $samples] runs each ([expr {$mc ? "nominal and $mc mismatch samples" : "nominal"}]):\
+        [expr {[llength $benches] * [llength $corners] * [llength $samples]}] runs on [dict get $options -workers] workers"
+    flush stdout
 
     file delete -force [file join $out runs] [file join $out table.md] [file join $out values.tsv]
     set jobs {}
@@ -943,7 +1064,7 @@ proc lit::bench::long {names args} {
             }
         }
     }
-    set results [pool $jobs [dict get $options -workers]]
+    set results [pool $jobs [dict get $options -workers] lit::bench::progress]
 
     # every run's figures, and the failures
     set figures [dict create]
@@ -1018,12 +1139,8 @@ proc lit::bench::long {names args} {
     if {$failed ne {}} {
         lappend lines "" "Runs that failed:" {*}[lmap f $failed {string cat "- " $f}]
     }
-    set fh [open [file join $out table.md] w]
-    puts $fh [join [concat $header $lines] \n]
-    close $fh
-    set fh [open [file join $out values.tsv] w]
-    puts $fh [join $tsv \n]
-    close $fh
+    lit::write_files [list [file join $out table.md] "[join [concat $header $lines] \n]\n" \
+        [file join $out values.tsv] "[join $tsv \n]\n"]
     if {$failed ne {}} {
         error "[llength $failed] runs failed, listed in [file join $out table.md]; the first: [lindex $failed 0]"
     }

@@ -250,11 +250,10 @@ proc lit::gmid::build {args} {
         file delete -force $table
         forget $table
         if {!$ok} continue
-        set tmp $table.tmp
-        set fh [open $tmp w]
-        puts -nonewline $fh [format_table $device $corner [dict get $parts models] $rows]
-        close $fh
-        file rename -force $tmp $table
+        if {[catch {lit::write_files [list $table [format_table $device $corner [dict get $parts models] $rows]]} message]} {
+            lappend problems $message
+            continue
+        }
         lappend written $table
     }
     if {$problems ne {}} {

@@ -2,30 +2,32 @@
 
 namespace eval lit::netlist {}
 
-# -out names lna_amp's schematic, -top the schematic of lna (lna_amp with its spirals) and -bias
-# that of lna_bias; the last two default to lna.spice and lna_bias.spice beside -out, and the
-# emitter pair bias_pnp is written beside lna_bias
+# -out names the schematic of the top cell lna (lna_amp, lna_bias and the tank spirals). The cells
+# that it instantiates go beside it as ROOT.lna_amp.spice, ROOT.lna_bias.spice and
+# ROOT.bias_pnp.spice, ROOT being -out without its extension, so that no name can be -out's own;
+# -amp, -bias and -pnp name them elsewhere. Every file is written whole or not at all. Returns
+# a dictionary of cell and path.
 proc lit::netlist {args} {
-    set options [dict merge {-sizing build/size/lna.tcl -out build/lna_amp.spice} $args]
+    if {[llength $args] % 2} { error "lit::netlist: an option without its value" }
+    set options [dict merge {-sizing build/size/lna.tcl -out build/netlist/lna.spice} $args]
     foreach key [dict keys $options] {
-        if {$key ni {-sizing -out -top -bias}} { error "lit::netlist: unknown option '$key'" }
+        if {$key ni {-sizing -out -amp -bias -pnp}} { error "lit::netlist: unknown option '$key'" }
     }
     set sizing [dict get $options -sizing]
-    set data [lit::amp::load $sizing]
     set out [dict get $options -out]
-    set top [expr {[dict exists $options -top] ? [dict get $options -top] : [file join [file dirname $out] lna.spice]}]
-    set cell [expr {[dict exists $options -bias] ? [dict get $options -bias] : [file join [file dirname $out] lna_bias.spice]}]
-    set bias [lit::bias::load $sizing]
-    set texts [list $out [lit::amp::spice $data $sizing] $top [lit::amp::spice_lna $data $sizing] \
-        $cell [lit::bias::spice $bias $sizing] [file join [file dirname $cell] bias_pnp.spice] [lit::bias::pnp_spice $bias $sizing]]
-    foreach {path text} $texts {
-        file mkdir [file dirname $path]
-        set fh [open $path.part w]
-        puts -nonewline $fh $text
-        close $fh
+    if {$out eq {}} { error "lit::netlist: -out names no file" }
+    set paths [dict create lna $out]
+    foreach {cell key} {lna_amp -amp lna_bias -bias bias_pnp -pnp} {
+        dict set paths $cell [expr {[dict exists $options $key] ? [dict get $options $key] : "[file rootname $out].$cell.spice"}]
     }
-    foreach {path text} $texts { file rename -force $path.part $path }
-    return $out
+    set data [lit::amp::load $sizing]
+    set bias [lit::bias::load $sizing]
+    set texts [dict create lna [lit::amp::spice_lna $data $sizing] lna_amp [lit::amp::spice $data $sizing] \
+        lna_bias [lit::bias::spice $bias $sizing] bias_pnp [lit::bias::pnp_spice $bias $sizing]]
+    set pairs {}
+    dict for {cell path} $paths { lappend pairs $path [dict get $texts $cell] }
+    lit::write_files $pairs
+    return $paths
 }
 
 # the lines of one subcircuit of a netlist's text, from its .subckt line to its .ends

@@ -1398,11 +1398,7 @@ proc lit::size::write {path sizes predictions} {
     }
     lappend lines "" "# binding rows that the model predicts to miss at a signed-off corner"
     lappend lines "set misses [list [dict get $sizes misses]]"
-    file mkdir [file dirname $path]
-    set fh [open $path.tmp w]
-    puts $fh [join $lines \n]
-    close $fh
-    file rename -force $path.tmp $path
+    lit::write_files [list $path "[join $lines \n]\n"]
     return $path
 }
 

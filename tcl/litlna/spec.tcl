@@ -2,6 +2,8 @@
 
 namespace eval lit::spec {
     variable current {}
+    # the file that the loaded specification came from
+    variable path {}
     variable kits {sky130}
     variable topologies {folded}
     variable units {
@@ -390,6 +392,7 @@ proc lit::spec::load {path} {
 
     # a failed load leaves no specification, so that later commands refuse to run
     set current {}
+    set lit::spec::path {}
     if {![file readable $path]} { error "specification $path cannot be read" }
     set fh [open $path]
     set text [read $fh]
@@ -399,7 +402,15 @@ proc lit::spec::load {path} {
     if {[dict exists $current reference table]} {
         dict set current reference table [file normalize [file join [file dirname $path] [dict get $current reference table]]]
     }
+    set lit::spec::path [file normalize $path]
     return $current
+}
+
+# the file of the loaded specification
+proc lit::spec::origin {} {
+    variable current
+    if {$current eq {}} { error "no specification is loaded (lit::spec load FILE)" }
+    return $lit::spec::path
 }
 
 proc lit::spec::get {args} {
@@ -414,6 +425,7 @@ proc lit::spec {subcommand args} {
     switch -- $subcommand {
         load { return [lit::spec::load {*}$args] }
         get { return [lit::spec::get {*}$args] }
-        default { error "lit::spec: unknown subcommand '$subcommand' (load or get)" }
+        file { return [lit::spec::origin {*}$args] }
+        default { error "lit::spec: unknown subcommand '$subcommand' (load, get or file)" }
     }
 }

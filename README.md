@@ -25,7 +25,7 @@ lit::gmid build -device nfet_01v8 -corners {tt ss ff sf fs} -workers 2
 lit::gmid lookup -device nfet_01v8 -corner tt -l 0.15 -vds 0.6 -gmid 10 -quantity ft
 lit::spiral -L 6n -layers {met4 met5} -report q
 lit::size -topology folded -f0 2.44e9 -vdd 1.2 -idd 6e-3
-lit::netlist -out build/netlist/lna_amp.spice
+lit::netlist -out build/lna.spice
 lit::bench {s11 gain nf idd} -corners all -mc 30 -seed 7 -workers 4
 ```
 
