@@ -107,6 +107,62 @@ test bias-1.5 {a resistance under that of a 1 um body fails} -body {
     list [expr {[lit::bias::resistance 1.0 0.69] > 3000}] [catch {lit::bias::length_for 3000 0.69} message] $message
 } -result {1 1 {a 3000 ohm reference resistor would be shorter than 1 um}}
 
+# a copy of the kit's resistor model files with one edit of the model file
+proc kit_with {old new} {
+    set fake [scratch]
+    set lib [file join $fake sky130A libs.tech combined continuous]
+    file mkdir $lib
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    file copy [file join $kit parameters_res_nom.spice] $lib
+    write_file [file join $lib models_resistors.spice] [string map [list $old $new] [read_file [file join $kit models_resistors.spice]]]
+    return $fake
+}
+
+test bias-1.6 {a model file without the xhigh_po subcircuit fails with its name} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [kit_with {.subckt  sky130_fd_pr__res_xhigh_po r0} {.subckt  sky130_fd_pr__res_nokit_po r0}]
+} -body {
+    lit::bias::resistance 5.9 0.69
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {*/models_resistors.spice: no subcircuit sky130_fd_pr__res_xhigh_po}
+
+test bias-1.7 {a model file whose xhigh_po equations have another form fails with its name} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [kit_with {leff = {l-0.0592}} {leff = {l-lcut}}]
+} -body {
+    lit::bias::resistance 5.9 0.69
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {*/models_resistors.spice: the xhigh_po length, width or head equations are not in the form expected}
+
+# table
+
+test bias-1.8 {the committed table reads, with the ratio 1 at tt} -body {
+    set t [lit::bias::table [file join $::root models lna_bias_table.tcl]]
+    list [dict get $t spread tt] [expr {[dict get $t core] > 0}]
+} -result {1.00000 1}
+
+test bias-1.9 {a bias table that cannot be read, is garbled or holds a bad ratio or current fails with its name} -body {
+    set dir [scratch]
+    set cases [list nofile {} \
+        garbled "set spread \{tt 1" \
+        nospread {set core 3e-5} \
+        odd {set spread {tt 1 ss}; set core 3e-5} \
+        ratio {set spread {tt 1 ss -0.5}; set core 3e-5} \
+        notone {set spread {tt 1.1}; set core 3e-5} \
+        core {set spread {tt 1}; set core x}]
+    lmap {name text} $cases {
+        set path [file join $dir $name.tcl]
+        if {$name ne "nofile"} { write_file $path $text }
+        catch {lit::bias::table $path} message
+        string map [list $path FILE] $message
+    }
+} -result {{the bias table FILE cannot be read (make bias-table)} {the bias table FILE: missing close-brace}\
+    {the bias table FILE: 'spread' is not set} {the bias table FILE: 'spread' is not a list of corners and ratios}\
+    {the bias table FILE: the ratio '-0.5' at corner ss is not a positive number} {the bias table FILE: the ratio at tt must be 1}\
+    {the bias table FILE: the core current 'x' is not a number of amperes}}
+
 # size
 
 test bias-2.1 {the committed sizing's currents give 25 and 6 units of i_m1 / 24 / 25} -body {
@@ -122,6 +178,18 @@ test bias-2.2 {a reference current of 7/30 of a finger picks 30 and 7 units} -bo
     set sizes [lit::bias::size 1.89161e-3 24 4 0.15 [expr {$finger * 7 / 30}] 4 0.5]
     list [dict get $sizes n_m1] [dict get $sizes n_ref] [within [dict get $sizes unit] [expr {$finger / 30}] [expr {1e-5 * $finger / 30}]]
 } -result {30 7 1}
+
+test bias-2.3 {the cell's fixed devices have the sizes of the device table of the cell's note} -body {
+    set sizes [lit::bias::size 1.89161e-3 24 4 0.15 1.89161e-5 4 0.5]
+    set text [lit::bias::spice $sizes]
+    set lines [split $text \n]
+    lmap name {XMP1 XMP2 XMP3 XMP4 XMP5 XMN5 XMN6 XMN1 XMN2 XML1 XML2 XMPS XMNS1 XMNS2 XMCD XMD XMR XCC XCF_1 XCF_2 XRF} {
+        set line [lindex $lines [lsearch -glob $lines "$name *"]]
+        string cat $name " " [join [regexp -all -inline {\m[WL]=\S+} $line]]
+    }
+} -result {{XMP1 W=4 L=1} {XMP2 W=4 L=1} {XMP3 W=100 L=1} {XMP4 W=24 L=1} {XMP5 W=4 L=1} {XMN5 W=8 L=2} {XMN6 W=8 L=2}\
+    {XMN1 W=16 L=1} {XMN2 W=16 L=1} {XML1 W=2 L=1} {XML2 W=2 L=1} {XMPS W=0.42 L=8} {XMNS1 W=4 L=1} {XMNS2 W=0.42 L=8}\
+    {XMCD W=4 L=0.15} {XMD W=4 L=0.15} {XMR W=4 L=0.5} {XCC W=22 L=22} {XCF_1 W=22.6 L=22.6} {XCF_2 W=22.6 L=22.6} {XRF L=7}}
 
 # load
 

@@ -116,6 +116,13 @@ test extracted-3.4 {a fresh extraction is accepted} -body {
     file tail [lit::extracted::require $netlist [list layout $gds schematic $schematic] $command]
 } -result lna_amp.spice
 
+test extracted-3.4b {an extraction written in the same second as its layout and schematic is accepted} -body {
+    # file times count whole seconds, and signoff extract can finish within the second of make layout
+    set dir [scratch]
+    lassign [dated $dir lna_amp.gds 30 netlist.spice 30 lna_amp.spice 30] gds schematic netlist
+    file tail [lit::extracted::require $netlist [list layout $gds schematic $schematic] $command]
+} -result lna_amp.spice
+
 test extracted-3.5 {an extraction without its layout cannot be dated} -body {
     set dir [scratch]
     lassign [dated $dir netlist.spice 0 lna_amp.spice 30] schematic netlist

@@ -158,6 +158,13 @@ test noise-4.4 {a missing noise prediction leaves the predicted column empty} -b
     lrange [split [lit::noise::table tt $result {}] \n] 2 3
 } -result {{| lg | 0.0500 | - |} {| ls | none | - |}}
 
+test noise-4.5 {the predicted column sums the terms into F and NF by hand} -body {
+    # terms of 0.25 and 0.75 give F = 2 and NF = 3.010 dB
+    set result {rg_ohm 1000 kit {nf_db 3.2} linear {shares {lg 0.25 m1 0.75} f 2.0 nf_sum_db 3.0103 nf_db 3.0103}}
+    set predicted {lg 0.25 ls 0.0 rg 0.0 m1 0.75 m1c 0.0 tank1 0.0 m2 0.0 tank2 0.0 routes 0.0}
+    lrange [split [lit::noise::table tt $result $predicted] \n] end-3 end-2
+} -result {{| F, 1 + the terms | 2.0000 | 2.0000 |} {| NF from the terms, dB | 3.010 | 3.010 |}}
+
 # simulation at tt on the committed sizing
 test noise-5.1 {the generators' sum matches the analysis at tt} -setup {
     set saved $lit::spec::current

@@ -110,6 +110,10 @@ test readback-2.3 {stray metal and a loose via under the marker are refused} -bo
     list [refusal [written met5 6 1.6 180 4.5 stray=inside]] [refusal [written met5 6 1.6 180 4.5 stray=via]]
 } -result {{stray metal: met4 at (87.500, 87.500) under the inductor marker is not connected to the path from p to n} {stray metal: via4 at (89.600, 89.600) under the inductor marker is not connected to the path from p to n}}
 
+test readback-2.3b {a conductor under the marker that is not Manhattan is refused} -body {
+    refusal [written met5 6 1.6 180 4.5 stray=diagonal]
+} -result {met4 at (87.500, 87.500) is not Manhattan}
+
 test readback-2.4 {metal across the marker's edge is refused} -body {
     refusal [written met5 6 1.6 180 4.5 crossing=1]
 } -result {met3 at (193.600, 89.000) lies partly under the inductor marker 82/24 and partly outside it}

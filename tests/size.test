@@ -140,6 +140,17 @@ test size-3.2 {M1's drain noise reaches the output halved, as the closed form sa
     near [dict get $r noise m1] $hand 1e-6
 } -result 1
 
+test size-3.2b {a finite gate resistor's noise is 4kT/rg at g1, which the source sees through Rs and Lg} -body {
+    # with Cb a short, g1 and rf_in are one node, and a current there counts as the source's own
+    # Norton current: the term is (T / 290 K) |Rs + j w0 Lg|^2 / (Rs rg)
+    set d [dict replace [ideal] rg 20000.0]
+    set r [lit::size::response $d 2.44e9]
+    set w0 [expr {2 * 3.141592653589793 * 2.44e9}]
+    set xlg [expr {$w0 * [dict get $d lg]}]
+    set hand [expr {(50.0 * 50.0 + $xlg * $xlg) / (50.0 * 20000.0)}]
+    list [near [dict get $r noise rg] $hand 1e-6] [format %.4f $hand]
+} -result {1 0.0032}
+
 test size-3.3 {the match on an ideal stage lands on the closed form, with the losses of Lg and Ls} -body {
     set d [ideal]
     set w0 [expr {2 * 3.141592653589793 * 2.44e9}]
@@ -336,6 +347,12 @@ test size-6.3 {M2's current in the span model falls with vctl, by more than ten 
     set mid [lit::size::control_current $sizes $d tt 0.6]
     list [expr {$top > $mid && $mid > $low}] [expr {$low < 0.1 * $top}]
 } -result {1 1}
+
+test size-6.4 {the table current holds VDS inside the grid at each end and interpolates its log between rows} -body {
+    set small [file join $::root tests cases gmid_small.tsv]
+    set w [lit::gmid::reference_width]
+    lmap vds {0.1 0.3 0.45 0.6 0.9} { format %.4e [lit::size::table_current $small 0.15 $vds 0.6 $w] }
+} -result {1.0000e-05 1.0000e-05 1.0488e-05 1.1000e-05 1.1000e-05}
 
 test size-7.1 {each tank, with its spiral's winding, underpass, substrate branch and device capacitance, resonates within 0.5 % of f0 at tt} -body {
     set d [lit::size::corner_model $sizes tt]

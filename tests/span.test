@@ -61,6 +61,10 @@ test span-2.2 {a sizing file without the span fails and names it} -body {
     lit::span::model [sizes_with {}] tt
 } -returnCodes error -match glob -result {sizing file */sizes.tcl: 'schematic_span' is not set}
 
+test span-2.2b {a span that is not a dictionary of corners fails and names it} -body {
+    lit::span::model [sizing_with_span {tt {vctl_min 0.7} ss}] tt
+} -returnCodes error -match glob -result {sizing file *: 'schematic_span' is not a dictionary of corners}
+
 test span-2.3 {a span without the corner fails} -body {
     lit::span::model [sizing_with_span [list tt $model]] ff
 } -returnCodes error -match glob -result {sizing file *: 'schematic_span' has no corner ff}
@@ -109,6 +113,12 @@ test span-3.6 {the vctl of a range is interpolated, and a range never reached gi
     set steps [sweep $vctls $gains]
     list [format %.3f [lit::span::reach $steps 10]] [lit::span::reach $steps 16]
 } -result {0.543 {}}
+
+test span-3.7 {a vctl or a range in the last segment of the sweep is found there} -body {
+    set steps [sweep $vctls $gains]
+    list [lit::span::segment $steps 0.5] [format %.3f [lit::span::slope $steps 0.5]] \
+        [format %.4f [lit::span::reach $steps 14]] [lit::span::segment $steps 0.4]
+} -result {4 0.350 0.4286 4}
 
 proc verdicts {args} {
     set result [dict merge {range_db 12 s11_max_db -15 rezin_min 40 gap_db 0} $args]

@@ -483,10 +483,14 @@ proc lit::bench::post {bench raw context} {
     variable ac_span
     variable t0
     variable t_hot
+    variable bias_benches
     set out [dict create]
-    dict for {deck figures} $raw {
-        set message [false_point $deck $figures [dict get $context vdd]]
-        if {$message ne {}} { error $message }
+    # lna_bias alone has no emitter check here: its bias bench holds every device in saturation
+    if {$bench ni $bias_benches} {
+        dict for {deck figures} $raw {
+            set message [false_point $deck $figures [dict get $context vdd]]
+            if {$message ne {}} { error $message }
+        }
     }
     switch $bench {
         op {

@@ -154,6 +154,8 @@ def draw(values):
         shapes.append(("met4", (centre - 2.5, centre - 2.5, centre + 2.5, centre + 2.5)))
     if values["stray"] == "outside":
         shapes.append(("met4", (mark[2] + 5, centre - 2.5, mark[2] + 10, centre + 2.5)))
+    if values["stray"] == "diagonal":
+        shapes.append(("met4", ("polygon", [(centre - 2.5, centre - 2.5), (centre + 2.5, centre - 2.5), (centre, centre + 2.5)])))
     if values["stray"] == "via":
         shapes.append(("via4", (centre - 0.4, centre - 0.4, centre + 0.4, centre + 0.4)))
     if values["crossing"] == "1":
@@ -175,6 +177,10 @@ def write(path, cell_name, values, shapes, labels):
             layer, rect = item
             spec = LAYERS[layer] if isinstance(layer, str) else layer
             target = vias if isinstance(layer, str) and layer.startswith("via") else top
+            if rect[0] == "polygon":
+                points = [db.Point(round((x + shift[0]) * 1000), round((y + shift[1]) * 1000)) for x, y in rect[1]]
+                target.shapes(layout.layer(*spec)).insert(db.Polygon(points))
+                continue
             corners = [round((rect[0] + shift[0]) * 1000), round((rect[1] + shift[1]) * 1000),
                        round((rect[2] + shift[0]) * 1000), round((rect[3] + shift[1]) * 1000)]
             target.shapes(layout.layer(*spec)).insert(db.Box(*corners))

@@ -57,7 +57,7 @@ The stretch row bias_spread (10 %) is missed, as the plan expected of a ΔVEB/R 
 
 Hand check of the unit at tt and 27 C: VT ln 8 = 25.865 mV x 2.0794 = 53.78 mV, and the kit's R for 5.41 um is 17.06 kohm, so the unit is 3.152 uA against 3.170 uA simulated (0.6 % high). The unit tests hold this within 5 %.
 
-In ngspice 45 the kit's xhigh_po resistor keeps the same value from -40 to 85 C (26.90 kohm at -40 C and 26.89 kohm at 85 C against 26.91 kohm at 27 C for 8.53 um), although its model carries tc1 = -1.47e-3 per K. The unit current therefore follows T alone (2.450, 3.170 and 3.797 uA at -40, 27 and 85 C, in the ratio of the absolute temperatures). R_G and RF use the same model. It is on the pending list.
+In ngspice 45 the kit's xhigh_po resistor keeps the same value from -40 to 85 C (26.90 kohm at -40 C and 26.89 kohm at 85 C against 26.91 kohm at 27 C for 8.53 um), although the combined model set that the benches include gives its body tc1 = -1.47e-3 - 5e-7 rs per K, about -2.47e-3 per K at the nominal sheet value rs of about 2 kohm (`resbody` in the kit's combined `models_resistors.spice`; the kit's ngspice set gives -1.47e-3 per K). The unit current therefore follows T alone (2.450, 3.170 and 3.797 uA at -40, 27 and 85 C, in the ratio of the absolute temperatures). R_G and RF use the same model. It is on the pending list.
 
 ## Loop stability
 
