@@ -287,6 +287,19 @@ test bench-7.3i {a deck that stays false with the transient fails and names it} 
     run_bench ac -ngspice [false_newton 1]
 } -returnCodes error -result {deck lna_ac: lna_bias's emitter node sits at -342.6 V, so the operating point is false, even with its operating points from a transient}
 
+source [file join $::root tests cases false_op.tcl]
+
+test bench-7.3j {the runs that once met a false operating point end on the true one} -body {
+    lmap case $false_op_cases {
+        lassign $case bench corner seed form
+        set r [lit::bench::one $bench -corner $corner -seed $seed -form $form -sizing $::sizing -netlist $::netlists -out [scratch]]
+        switch $bench {
+            gainctl { expr {[dict get $r range_db] > 5 && [dict get $r range_db] < 30 && [dict get $r s11_max_db] < -8} }
+            op { expr {[dict get $r idd_ma] > 2 && [dict get $r idd_ma] < 6} }
+        }
+    }
+} -result {1 1}
+
 # post, sp bench
 
 proc sp_raw {freqs s11 s12} {

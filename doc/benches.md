@@ -17,7 +17,9 @@ Every deck includes `benches/lna_fixture.sp`, which holds what sits around the b
 | load on rf_out | 150 fF | specification |
 | vctl | vdd (maximum gain) | op sweeps it |
 
-vg1 and vbn come from lna_bias inside lna. A `.nodeset` on lna_bias's gate line and emitter nodes keeps every operating point off its zero-current state. Under mismatch, Newton also found false solutions of the kit's voltage-dependent xhigh_po resistor (an emitter node at hundreds of volts) with no warning, so the fixture adds a 1 Gohm shunt from every node to ground (`rshunt`), which moves idd by 0.04 % and gain, NF and S11 by under 0.01 dB at tt, and every deck of lna checks after its `.op` that the bias cell's emitter node lies inside the rails. The noise bench takes a copy of lna with vg1 and vbn as ports (`lit::amp::taps`), so that its last run can hold both lines with noiseless sources at their operating point.
+vg1 and vbn come from lna_bias inside lna. Its operating point is found by Newton's method first, from a `.nodeset` on lna_bias's gate line and emitter nodes that keeps it off the zero-current state, with a 1 Gohm shunt from every node to ground (`rshunt`, which moves idd by 0.04 % and gain, NF and S11 by under 0.01 dB at tt). Under mismatch Newton still finds false solutions of the kit's voltage-dependent xhigh_po resistor now and then, with an emitter node at hundreds of volts below vss or above vdd, and ngspice gives no warning. Every deck therefore prints lna_bias's emitter node at each operating point that it uses: its own `.op`, each step of the op and gainctl benches, and the first point of each transient of p1db and iip3. The runner takes a node under 0.3 V or at vdd and over as false. A deck with a false point runs again in a folder of its own (`transient_op`) in which every operating point is the state that a transient from 0 V settles into, with the supplies on from the start: ngspice's `optran 0 0 0 100n 10u 0` at a reltol of 1e-5, without the `.nodeset`. That is the state the block powers up into. The runner says so on stderr, and fails only when the second run is false as well. In a copy of the op deck at ff seed 7 (both without `rshunt`), the transient's operating point lay within 2e-5 of Newton's idd and gave the same emitter node to 1 uV, and at the default reltol of 1e-3 it was 0.1 % off. The ac, sp and noise analyses of a deck find the operating point of the deck's `.op` again, because they solve the same circuit from the same start. `tests/cases/false_op.tcl` lists runs that once met a false point, and the unit tests hold each to a true one.
+
+The noise bench takes a copy of lna with vg1 and vbn as ports (`lit::amp::taps`), so that its last run can hold both lines with noiseless sources at their operating point.
 
 ## The runner
 

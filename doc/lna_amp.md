@@ -39,21 +39,21 @@ Every MOSFET sits in its own guard ring and has an even finger count, so that bo
 
 ## Operating point
 
-`make op` runs `benches/run_op.tcl` (and then the AC comparison of [sizing.md](sizing.md)), which fills `benches/lna_amp_op.sp` for each corner of the specification and runs ngspice once per corner. The ideal references stand in for the bias cell and are scaled by the specification's stand-in spread, vctl is at vdd, and the tanks are the sizer's spirals as the `inductor` subcircuit of `models/inductor.spice` (see [spirals.md](spirals.md)). These figures are from that run on the committed sizing.
+`make op` runs `benches/run_op.tcl` (and then the AC comparison of [sizing.md](sizing.md)), which fills `benches/lna_amp_op.sp` for each corner of the specification and runs ngspice once per corner. The ideal references stand in for the bias cell and are scaled by the specification's stand-in spread, vctl is at vdd, and the tanks are the sizer's spirals as the `inductor` subcircuit of `models/inductor.spice` (see [spirals.md](spirals.md)). These figures are from that run on the committed sizing (`make op` of this step).
 
 | Corner | idd | M1 | M2 | replica | v(x) | v(d1) | v(vg2) | v(nc) | M1 margin | Mcap margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.67 mA | 1.73 mA | 1.69 mA | 0.162 mA | 1.169 V | 0.352 V | 0.593 V | 0.388 V | 0.239 V | 0.257 V |
-| ss | 4.30 mA | 2.21 mA | 1.78 mA | 0.202 mA | 1.090 V | 0.261 V | 0.476 V | 0.316 V | 0.110 V | 0.143 V |
-| ff | 2.98 mA | 1.27 mA | 1.52 mA | 0.119 mA | 1.245 V | 0.452 V | 0.700 V | 0.466 V | 0.383 V | 0.376 V |
-| sf | 3.44 mA | 1.62 mA | 1.58 mA | 0.158 mA | 1.171 V | 0.388 V | 0.475 V | 0.402 V | 0.279 V | 0.271 V |
-| fs | 3.91 mA | 1.84 mA | 1.82 mA | 0.165 mA | 1.167 V | 0.316 V | 0.707 V | 0.364 V | 0.199 V | 0.232 V |
-| ss_cold | 2.30 mA | 1.10 mA | 1.04 mA | 0.099 mA | 1.123 V | 0.267 V | 0.420 V | 0.291 V | 0.184 V | 0.204 V |
-| ff_hot | 5.42 mA | 2.58 mA | 2.46 mA | 0.243 mA | 1.096 V | 0.323 V | 0.606 V | 0.367 V | 0.176 V | 0.186 V |
-| ss_reslow | 5.32 mA | 2.69 mA | 2.25 mA | 0.244 mA | 1.097 V | 0.243 V | 0.440 V | 0.301 V | 0.080 V | 0.113 V |
-| ff_reshigh | 2.43 mA | 1.04 mA | 1.24 mA | 0.098 mA | 1.242 V | 0.462 V | 0.723 V | 0.477 V | 0.399 V | 0.393 V |
+| tt | 3.60 mA | 1.92 mA | 1.44 mA | 0.144 mA | 1.165 V | 0.338 V | 0.610 V | 0.395 V | 0.217 V | 0.269 V |
+| ss | 4.21 mA | 2.45 mA | 1.46 mA | 0.180 mA | 1.083 V | 0.244 V | 0.496 V | 0.324 V | 0.082 V | 0.159 V |
+| ff | 2.92 mA | 1.42 mA | 1.33 mA | 0.106 mA | 1.242 V | 0.442 V | 0.713 V | 0.472 V | 0.367 V | 0.386 V |
+| sf | 3.38 mA | 1.80 mA | 1.33 mA | 0.141 mA | 1.167 V | 0.374 V | 0.491 V | 0.411 V | 0.257 V | 0.287 V |
+| fs | 3.84 mA | 2.03 mA | 1.56 mA | 0.147 mA | 1.162 V | 0.302 V | 0.726 V | 0.371 V | 0.177 V | 0.244 V |
+| ss_cold | 2.26 mA | 1.22 mA | 0.89 mA | 0.088 mA | 1.120 V | 0.257 V | 0.431 V | 0.296 V | 0.168 V | 0.213 V |
+| ff_hot | 5.34 mA | 2.88 mA | 2.10 mA | 0.217 mA | 1.090 V | 0.305 V | 0.629 V | 0.377 V | 0.146 V | 0.204 V |
+| ss_reslow | 5.24 mA | 2.98 mA | 1.89 mA | 0.219 mA | 1.090 V | 0.225 V | 0.461 V | 0.310 V | 0.049 V | 0.131 V |
+| ff_reshigh | 2.38 mA | 1.16 mA | 1.07 mA | 0.087 mA | 1.239 V | 0.453 V | 0.735 V | 0.482 V | 0.384 V | 0.402 V |
 
-A margin is VDS minus the model's VDSAT. At tt, M1 draws 1.725 mA against the sizer's 1.700 mA (+1.5 %) and M2 1.694 mA (-0.3 %). `benches/run_op.tcl` fails when either is more than 10 % off, when idd passes 6.0 mA at any corner, or when a margin of M1, M1c or Mcap is not positive. The supply current peaks at 5.42 mA at the hot, fast, low-resistor crossing, before mismatch. M1's drain sits at 0.24 to 0.46 V at every corner, held by the cascode.
+A margin is VDS minus the model's VDSAT. At tt, M1 draws 1.917 mA against the sizer's 1.892 mA (+1.3 %) and M2 1.440 mA against 1.513 mA (-4.8 %). `benches/run_op.tcl` fails when either is more than 10 % off, when idd passes 6.0 mA at any corner, or when a margin of M1, M1c or Mcap is not positive. The supply current peaks at 5.34 mA at the hot, fast, low-resistor crossing, before mismatch. M1's drain sits at 0.225 to 0.453 V at every corner, held by the cascode.
 
 ## Layout
 

@@ -92,6 +92,6 @@ All figures below are from `tclsh doc/pads.tcl`. Metal capacitances use the nomi
 
 ## Open points
 
-Magic's tech file also holds extraction sets for the capacitance corners (`grep -n 'allm5 metal5' $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`). In the high set met5 has 7.76 aF/um^2 and 44.91 aF/um, which raise the pad metal from 37.2 to 44.9 fF. `lit::spiral::kit` reads only the nominal set, so the figures here and the spirals' model both use nominal metal at every corner. With the high set at ss, pad rf_in would be 125.3 fF.
+Magic's tech file also holds extraction sets for the capacitance corners (`grep -n 'allm5 metal5' $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`). In the high set met5 has 7.76 aF/um^2 and 44.91 aF/um, which raise the pad metal from 37.2 to 44.9 fF. `lit::spiral::kit` reads only the nominal set, so the figures here and the spirals' model both use nominal metal at every corner. With the high set at ss, pad rf_in would be 125.4 fF.
 
 The lengths and widths of the routing are estimates until the top level with the pads is drawn, and the 10 mA/um of the ESD stripes is an assumption of this project.

@@ -13,7 +13,7 @@
 7. **Noise.** The noise factor sums the source, the Lg and Ls losses, R_G, M1's drain noise, M1c's drain noise (the share that the capacitance at d1 lets through to x), the interstage tank, M2 and the output tank, each referred through the same network. Gate-induced noise is left out, and so are the replica and control devices.
 8. **P1dB.** The output clips on its way up, when rf_out comes within M2's VDSAT (1.2 / (gm/ID), as in the headroom check) of x, which sits at vdd less the drop of M1's and M2's currents in L1. A sine clipped on one side at c loses 1 dB of its fundamental at an amplitude of c / 0.6686, so the input P1dB is 10 + 20 log10(c / 0.6686) - gain in dBm, with the gain against the source's available voltage. The input stage gives a second limit, where M1's peak signal current reaches twice its DC current, and the lower one counts.
 9. **Selection.** A candidate must hold the gain row, S11 2 dB inside its row and P1dB 1.5 dB above its row at every corner, crossings included. Among those, the sizer keeps the one with the least NF, worst over the band, at the worst signed-off corner, provided its gain-control span reaches the range row plus 2 dB at tt, ss and ff.
-10. **Gain-control span.** At each 5 mV step of vctl, Mctl (its source near ground) carries what the table gives at that gate voltage with vdd less M2r's VSG across it, up to Mcap's share. M2 copies M2r's VSG less L1's DC drop (M1's current keeps that drop up when M2 carries little), at its own VDS. M2's gm and its gate capacitance at that current go into the model. vctl_min is the highest vctl at which the range reaches 12 dB at tt, ss and ff. Near vctl_min the gain moves 1.0 to 1.8 dB per 10 mV, so the 2 dB margin is 11 to 20 mV of vctl.
+10. **Gain-control span.** At each 5 mV step of vctl, Mctl (its source near ground) carries what the table gives at that gate voltage with vdd less M2r's VSG across it, up to Mcap's share. M2 copies M2r's VSG less L1's DC drop (M1's current keeps that drop up when M2 carries little), at its own VDS. M2's gm and its gate capacitance at that current go into the model. vctl_min is the highest vctl at which the range reaches 12 dB at tt, ss and ff. Near vctl_min the gain moves 1.0 to 1.7 dB per 10 mV (0.98, 1.24 and 1.74 dB at ss, tt and ff in `make op`), so the 2 dB margin is 11 to 20 mV of vctl.
 
 The sizer refuses a specification for which no candidate holds every bound, and names the rows missed with the best figure any candidate reached, and the causes that stopped candidates early (no match, headroom, no spiral). A predicted NF or S11 past its row is written to the sizing file and printed as a predicted miss.
 
@@ -25,7 +25,7 @@ These are the thesis's own equations for the inductively degenerated input (*The
 |---|---|---|
 | worst spread, ff_hot | (358.15 / 300.15) / (0.9 x 0.8666) = 1.530 | 1.530 |
 | current of M1, split 0.8, K = 10, N = 24 | (3.735 - 0.1) / (1 + 0.8 + 0.08 + 1/24) = 1.892 mA | 1.892 mA, M2 1.513 mA |
-| Ct from gm = 10.95 x 1.892 mA and a current gain of 3.75 | 20.7 mS / (3.75 x 1.533e10) = 0.360 pF | 0.360 pF (Cex 0.30 pF and Cgg) |
+| Ct from gm = 10.95 x 1.892 mA and a current gain of 3.75 | 20.7 mS / (3.75 x 1.533e10) = 0.360 pF | 0.360 pF (Cex 0.287 pF and Cgg 0.074 pF) |
 | Ls and Lg with 160 fF at rf_in, 80 fF at rf_src and the losses of Lg and Ls | Re Zin = 50 ohm at Ls = 1.81 nH, Lg = 9.78 nH | Ls = 1.79 nH, Lg = 9.75 nH |
 | input P1dB at tt from the swing | clip 0.976 V, 10 + 20 log10(0.976 / 0.6686) - 29.14 = -15.85 dBm | -15.86 dBm |
 
@@ -63,11 +63,11 @@ The supply current is greatest at ff_hot, 5.34 mA against the 6 mA row (`benches
 | bias stand-ins | 0.000 | not modelled | 0.001 | not modelled |
 | NF at 2.44 GHz | 2.55 dB | 2.35 dB | 3.53 dB | 3.17 dB |
 
-M1 still sets the noise. Its term includes the kit model's flicker noise, which is still about 7 % of it at 2.44 GHz, and the model's M1 term is 9 to 13 % low. The model misses M1c by a factor of 3 to 4, because it takes M1c's gm without body effect and its VDS row as 0.6 V, where the operating point has d1 at 0.34 V. R_G adds 0.031 dB at tt and 0.027 dB at ss as the linear resistor. With the kit's device it adds nothing in ngspice.
+M1 still sets the noise. Its term includes the kit model's flicker noise, which is still 7.4 % of it at tt and 4.9 % at ss at 2.44 GHz, and the model's M1 term is 9 to 13 % low. The model misses M1c by a factor of 3 to 4, because it takes M1c's gm without body effect and its VDS row as 0.6 V, where the operating point has d1 at 0.34 V. R_G adds 0.031 dB at tt and 0.027 dB at ss as the linear resistor. With the kit's device it adds nothing in ngspice.
 
 ### Compression
 
-`benches/run_p1db.tcl` steps the source from -32 dBm in 2 dB steps (14 levels), settles 8 periods and takes the fundamental at rf_out by a DFT over the next 10 whole periods. The gain at the lowest level is held to the AC gain within 0.1 dB (it is within 0.03 dB), and P1dB is interpolated where the gain has fallen 1 dB. The settling was checked once on the earlier sizing by running 28 periods: the fundamental of the last two blocks of 10 periods agreed within 0.004 dB. The transient agrees with the swing model within 1.28 dB at tt, ss and ff (the bench fails past 1.5 dB). rf_out clips at the top, where M2 leaves saturation.
+`benches/run_p1db.tcl` steps the source from -32 dBm in 2 dB steps (14 levels), settles 8 periods and takes the fundamental at rf_out by a DFT over the next 10 whole periods. The gain at the lowest level is held to the AC gain within 0.1 dB (it is within 0.039 dB at ss and 0.026 dB at tt in `make op`), and P1dB is interpolated where the gain has fallen 1 dB. The settling was checked once on the earlier sizing by running 28 periods: the fundamental of the last two blocks of 10 periods agreed within 0.004 dB. The transient agrees with the swing model within 1.28 dB at tt, ss and ff (the bench fails past 1.5 dB). rf_out clips at the top, where M2 leaves saturation.
 
 ### Gain-control span
 

@@ -45,11 +45,11 @@ The values of the kit are read from its files by `lit::spiral::kit`, never typed
 
 Widths, spacings, thicknesses and the via resistances (via4 0.38 ohm, via3 3.41 ohm a cut at the nominal corner, with the high and low values from the kit's max and min tech LEF) come from the kit's tech LEF. Sheet resistances and temperature coefficients come from the kit's ngspice resistor models. The capacitances come from Magic's extraction rules, the same ones that will extract the drawn spirals. The overlap of met4 over met3 is 84.03 aF/um^2, and of met5 over met3 19.63 aF/um^2.
 
-Two values are not in the kit's files and are stated in the specification with their source. The substrate conductance under a spiral is taken as 1e-7 S/um^2, the order that published physical spiral models use for a lightly doped CMOS substrate. It is an assumption of this project, so the study below shows Q at half and twice that value. The vias get no temperature coefficient, because neither the LEF nor the models give one, and they are about 2 % of R.
+Two values are not in the kit's files and are stated in the specification with their source. The substrate conductance under a spiral is taken as 1e-7 S/um^2, the order that published physical spiral models use for a lightly doped CMOS substrate. It is an assumption of this project, so the study below shows Q at half and twice that value. The vias get no temperature coefficient, because neither the LEF nor the models give one, and they are 1.3 % of R at DC in L1 and 3.1 % in L2.
 
-## Hand check of L2
+## Hand check of a stacked spiral
 
-L2 of the default sizing is met4+met5, w = 2.0 um, s = 1.6 um, d = 148.895 um and 10 turns. These figures are worked from the geometry and the kit's numbers above, beside the model's (`tests/spiral.test`, spiral-3.1, holds the model to them within 1 %).
+The spiral worked here is met4+met5, w = 2.0 um, s = 1.6 um, d = 148.895 um and 10 turns, the L2 of an earlier sizing (the default sizing's L2 is now w = 2.5 um, d = 151.58 um and 9 turns, 14.93 nH). These figures are worked from the geometry and the kit's numbers above, beside the model's (`tests/spiral.test`, spiral-3.1, holds the model to them within 1 %).
 
 | Quantity | Hand | Model |
 |---|---|---|
@@ -60,7 +60,7 @@ L2 of the default sizing is met4+met5, w = 2.0 um, s = 1.6 um, d = 148.895 um an
 | R at DC | 2288 squares: 62.3 ohm in met5 and 104.2 ohm in met4, 38.97 ohm in parallel; met3 underpass 38 um over 2 um, 0.87 ohm; one via4 cut (0.38 ohm) and 25 via3 cuts (0.14 ohm) at each end, 1.03 ohm; 40.9 ohm in all | 40.87 ohm |
 | C to substrate | 9152 um^2 x 8.42 aF + 9152 um of edge x 36.68 aF + underpass 0.9 fF = 77.1 + 335.7 + 0.9 = 413.7 fF | 413.7 fF |
 
-Note that the fringe term is four fifths of the capacitance of this narrow spiral. The Greenhouse sum of the same geometry gives 17.53 nH, 3.9 % under the current-sheet value, and for L1 (met4+met5, w = 5.5 um, d = 161.52 um, 5.5 turns) it gives 5.73 nH against 5.96 nH (3.9 %). `tests/spiral.test` (spiral-3.2) holds both within 5 %, and spiral-3.3 holds the mutual inductance of two parallel bars to Grover's closed form.
+Note that the fringe term is four fifths of the capacitance of this narrow spiral. The Greenhouse sum of the same geometry gives 17.53 nH, 3.9 % under the current-sheet value, and for an earlier L1 (met4+met5, w = 5.5 um, d = 161.52 um, 5.5 turns) it gives 5.73 nH against 5.96 nH (3.9 %). `tests/spiral.test` (spiral-3.2) holds both within 5 %. On the default sizing's spirals the Greenhouse sum lies 4.0 % under at L2 (14.34 against 14.93 nH) and 4.4 % under at L1 (6.54 against 6.84 nH). and spiral-3.3 holds the mutual inductance of two parallel bars to Grover's closed form.
 
 ## Layer study
 
@@ -129,18 +129,18 @@ L2 at 14.93 nH, Q at f0 (R at f0 in ohm, C in fF, SRF in GHz) for each width and
 | l2 | met4+met5 | 4.22 | 3.32 | 2.32 |
 <!-- end of the layer study -->
 
-In SKY130 met4 and met5 together lower the winding's resistance by about 30 % for the same outline, and the extra capacitance of met4 to the substrate is small beside the fringe capacitance of the narrow turns. Q rises from 3.7 to 5.0 at L1 and from 2.2 to 3.0 at L2, while the self-resonance stays at 17 GHz and above, far over 2 f0. The sizer designs both layer sets for every tank (`spiral_layers`) and keeps the better Q at f0, which is met4+met5 for both tanks of the default specification. Q peaks at a width of 5 to 6 um for L1, and at the kit's least width for L2. There, wider turns add more substrate loss than they save in the metal. The Q of L2 stays low because 18 nH is a large inductance for this kit at 2.44 GHz. The sizing makes it that large because the 150 fF load is nearly all of the output tank's capacitance.
+In SKY130 met4 and met5 together lower the winding's resistance by about 36 % at DC and 39 % at f0 for the same outline, and the extra capacitance of met4 to the substrate is small beside the fringe capacitance of the narrow turns. Q rises from 3.52 to 4.77 at L1 and from 2.45 to 3.32 at L2, while the self-resonance stays at 16.9 GHz and above, far over 2 f0. The sizer designs both layer sets for every tank (`spiral_layers`) and keeps the better Q at f0, which is met4+met5 for both tanks of the default specification. Q peaks at a width of 5 to 6 um for L1, and near 2.5 um for L2 (3.29 at 2 um against 3.32). There, wider turns add more substrate loss than they save in the metal. The Q of L2 stays low because 14.93 nH is a large inductance for this kit at 2.44 GHz. The sizing makes it that large because the 150 fF load is nearly all of the output tank's capacitance.
 
 ## In the sizer and the benches
 
-The sizer sizes each tank so that its MIM capacitor is 30 % of the resonance capacitance at f0 after the devices' capacitance and the spiral's own hot-end capacitance. The winding resonates as its parallel equivalent L (1 + 1 / Q^2), which is 4 to 11 % above L at these Q values, so the tanks are tuned on that. At every corner the model takes the spiral's resistance at that corner's resistor setting and temperature. The sizing file lists each spiral's geometry, L, the capacitances and the substrate resistance, and its resistance at f0 for every corner.
+The sizer sizes each tank so that its MIM capacitor is 30 % of the resonance capacitance at f0 after the devices' capacitance and the spiral's own hot-end capacitance. The winding resonates as its parallel equivalent L (1 + 1 / Q^2), which is 4.4 to 9.1 % above L at these Q values at tt, so the tanks are tuned on that. At every corner the model takes the spiral's resistance at that corner's resistor setting and temperature. The sizing file lists each spiral's geometry, L, the capacitances and the substrate resistance, and its resistance at f0 for every corner.
 
 | Spiral | L | Q at f0, tt | Q at f0, ss | R at f0, tt / ss / ff |
 |---|---|---|---|---|
-| L1 | 5.96 nH | 5.05 | 4.08 | 11.6 / 15.6 / 7.6 ohm |
-| L2 | 18.24 nH | 3.03 | 2.47 | 52.9 / 71.9 / 34.7 ohm |
+| L1 | 6.84 nH | 4.77 | 3.88 | 13.6 / 18.3 / 9.0 ohm |
+| L2 | 14.93 nH | 3.32 | 2.71 | 39.0 / 53.2 / 25.4 ohm |
 
-These figures are from `make size` on the default specification. Every bench deck instantiates the subcircuit `inductor` of `models/inductor.spice`, which holds the winding (l, and its resistance at DC and at f0 for the corner, which the bench runner fills in), the underpass capacitance, and each end's half of the oxide capacitance in series with the substrate resistance to vss. Its parameters w, s, d and nr_r carry the drawn geometry. The winding has its resistance at DC for the operating point and its resistance at f0 in the band: the difference is shunted by 1 uH, which is over 600 ohm from 100 MHz up and a short at DC. With R at f0 also at DC, M2's drain sat 20 to 30 mV higher and M2 drew 3 to 7 % less.
+These figures are from `make size` on the default specification (`build/size/lna.tcl` of this step's `make`). Every bench deck instantiates the subcircuit `inductor` of `models/inductor.spice`, which holds the winding (l, and its resistance at DC and at f0 for the corner, which the bench runner fills in), the underpass capacitance, and each end's half of the oxide capacitance in series with the substrate resistance to vss. Its parameters w, s, d and nr_r carry the drawn geometry. The winding has its resistance at DC for the operating point and its resistance at f0 in the band: the difference is shunted by 1 uH, which is over 600 ohm from 100 MHz up and a short at DC. With R at f0 also at DC, M2 drew 6.1 to 8.8 % less, rf_out sat 8 to 9 mV higher and x 6 to 14 mV lower (`benches/run_op.tcl` on a copy of the sizing with the DC resistance set to that at f0).
 
 ## Drawn cells
 
