@@ -164,10 +164,10 @@ The sizer changes the devices from pass to pass, so it moves each figure from th
 
 `tclsh flow/size.tcl -allowance FILE` sizes with an allowance and then tunes both tanks again so that the model's gain peak falls on f0. Two loops of sizing, drawing and extracting were run (`tclsh flow/size.tcl -allowance ... -build build/qN`, Magic with `layout/run.tcl`, `signoff extract signoff/lna.toml lna_amp -D build=build/qN --to build/qN/extracted`, `tclsh flow/allowance.tcl -build build/qN -committed ...` and `tclsh benches/run_extracted.tcl -build build/qN tt ss ff`):
 
-- With the committed model, passes q0 to q4. q3 and q4 sized the same block (current gain 6, M1 at gm/ID 15, 62 fingers, split 0.8) and q4's extraction held q3's allowance within the stated amount. Its extraction's band centre lay 1.26 to 1.32 % under the prediction, its gain 1.6 to 2.2 dB under and its NF 0.6 to 1.3 dB over, at tt, ss and ff.
+- With the committed model, passes q0 to q4. q3 and q4 sized the same block (current gain 6, M1 at gm/ID 15, 62 fingers, split 0.8) and q4's extraction held q3's allowance within the stated amount. Their extraction's band centre was recorded at 1.26 to 1.32 % under the prediction, but that figure does not come back from any committed state. Sized with the committed file (`tclsh flow/size.tcl -allowance layout/allowance.tcl -build build/q20`, drawn with `layout/run.tcl`, `signoff extract signoff/lna.toml lna_amp -D build=build/q20 --to build/q20/extracted` and `tclsh benches/run_extracted.tcl -build build/q20 tt ss ff`), the same block lands 3.85, 3.94 and 3.80 % under at tt, ss and ff, with S11 at 2.48 GHz of -8.45, -8.27 and -8.69 dB, gain 26.55, 23.96 and 29.17 dB and NF 3.42, 4.34 and 2.37 dB. A second pass with that extraction's own allowance lands 3.71, 3.87 and 3.59 % under (S11 -8.28, -8.09 and -8.52 dB), and its extraction holds the first pass's allowance (x 129.1 against 129.2 fF), so the loop has converged. The same runs on a copy of the commit that wrote the q3/q4 figures give the same sizes and f0. The one change found that brings the figure back is the junctions: with ad, as, pd and ps of the first pass's extraction set to zero, it lands 1.41, 1.27 and 1.44 % under. The schematic, the gm/ID tables and the allowance carry no junction area, where the extraction gives each finger its stripes. Whether the q3/q4 extractions lacked them could not be checked, because their folders are gone. The figure of the committed flow with the allowance is therefore 3.6 to 3.9 % under.
 - With a model that also gave every device its source and drain junctions as drawn and the overlap capacitances (see below), passes q5 to q10 and one more. q8 and q9 sized the same block with the allowance changed by less than the stated amount, and so did q10 and the pass after it (x moved by 0.2 fF). Their extractions' band centres lay within +0.24 to +0.72 % of the prediction at tt, ss and ff, gain within 0.6 to 0.9 dB and NF within 0.16 dB.
 
-`make size` runs without an allowance still. The first model misses the 1 % goal by 0.3 %. The second meets it, but with it the one-tone transient of `make op` fell 2.6 to 3.1 dB under the swing model at ss on every sizing tried (the current block included), against the 1.5 dB that the P1dB bench holds it to, so it was not committed. The study behind the second model: the kit's MOSFET subcircuit sets ad, as, pd and ps to zero unless given, so the schematic and the gm/ID tables have no junction area, where the extraction gives each finger its stripes (0.58 um2 and 4.29 um for a 4 um finger at L = 0.35 um); adding them to the committed schematic moved its band centre from 2.430 to 2.357 GHz at tt. ngspice's cgg, cgd and cdd of BSIM4 leave out the overlap capacitance (9.9 fF on each side of a 40 um nfet_01v8 at L = 0.15 um, where an AC run gives 46.7 fF on the gate against 27.1 fF in cgg). With both in the tables, the schematic, and M1c's drain and M1's source junction in the model, the model's band centre fell within 0.15 % of the schematic's at tt, ss and ff and its gain within 0.3 dB, and its gain at ss then agreed with simulation, which is what uncovered the swing model's optimism at ss.
+`make size` runs without an allowance still. The first model misses the 1 % goal by 2.6 to 2.9 % (the committed flow's figures above). The second meets it, but with it the one-tone transient of `make op` fell 2.6 to 3.1 dB under the swing model at ss on every sizing tried (the current block included), against the 1.5 dB that the P1dB bench holds it to, so it was not committed. The study behind the second model: the kit's MOSFET subcircuit sets ad, as, pd and ps to zero unless given, so the schematic and the gm/ID tables have no junction area, where the extraction gives each finger its stripes (0.58 um2 and 4.29 um for a 4 um finger at L = 0.35 um); adding them to the committed schematic moved its band centre from 2.430 to 2.357 GHz at tt. ngspice's cgg, cgd and cdd of BSIM4 leave out the overlap capacitance (9.9 fF on each side of a 40 um nfet_01v8 at L = 0.15 um, where an AC run gives 46.7 fF on the gate against 27.1 fF in cgg). With both in the tables, the schematic, and M1c's drain and M1's source junction in the model, the model's band centre fell within 0.15 % of the schematic's at tt, ss and ff and its gain within 0.3 dB, and its gain at ss then agreed with simulation, which is what uncovered the swing model's optimism at ss.
 
 ### Run time on the extraction
 
