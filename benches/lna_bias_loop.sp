@@ -11,10 +11,17 @@ xdut vg1 vbn vdd vss pgo pg lna_bias_probe
 vz pg pgo dc 0 ac 1
 iz vss pg dc 0 ac 0
 * the sources on, so that the operating point is not the zero-current state that the start-up
-* branch leaves only in a transient
-.nodeset v(pg)=0.5 v(xdut.ea)=0.7 v(xdut.eb)=0.7 v(xdut.eb2)=0.65
+* branch leaves only in a transient (left out when the runner takes the operating point from a
+* transient)
+{NEWTON}.nodeset v(pg)=0.5 v(xdut.ea)=0.7 v(xdut.eb)=0.7 v(xdut.eb2)=0.65
 
 .control
+{OPMODE}
+* the operating point of the ac runs, with lna_bias's emitter node for the runner
+op
+let bias_eb = v(xdut.eb)
+set bias_eb_v = "$&bias_eb"
+destroy all
 ac dec 10 1 1g
 let tv = -v(pgo) / v(pg)
 alter @vz[acmag] = 0
@@ -29,6 +36,7 @@ let t_deg = cph(t) * 180 / pi
 let f = real(frequency)
 let n = length(t)
 echo BEGIN FIGURES
+echo bias_eb_v = $bias_eb_v
 let k = 0
 while k < n
   let a = f[k]

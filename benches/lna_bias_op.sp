@@ -7,10 +7,12 @@ vdd vdd 0 {VDD}
 vss vss 0 0
 xdut vg1 vbn vdd vss lna_bias
 * the sources on, so that the operating point is not the zero-current state that the start-up
-* branch leaves only in a transient
-.nodeset v(xdut.pg)=0.5 v(xdut.ea)=0.7 v(xdut.eb)=0.7 v(xdut.eb2)=0.65
+* branch leaves only in a transient (left out when the runner takes the operating point from a
+* transient)
+{NEWTON}.nodeset v(xdut.pg)=0.5 v(xdut.ea)=0.7 v(xdut.eb)=0.7 v(xdut.eb2)=0.65
 
 .control
+{OPMODE}
 op
 * each probe is one device of its role; ngspice gives a device with drain and source swapped the
 * same [id] but its [vds] as wired, so only vds takes the sign

@@ -255,6 +255,11 @@ test bench-7.3e {a false point in one step of gainctl, or at the start of one tr
     {deck lna_p1db at -28.0 dBm: lna_bias's emitter node sits at 2.24 V, so the operating point is false}\
     {deck lna_iip3 at -44.0 dBm a tone: lna_bias's emitter node sits at 2.24 V, so the operating point is false}}
 
+test bench-7.3e2 {the emitter node of lna_bias alone is checked in its bias deck, and a deck without it fails} -body {
+    list [lit::bench::false_point lna_bias_op [dict create v_eb -324.3] 1.26] [lit::bench::false_point lna_bias_op [dict create v_eb 0.82] 1.26] \
+        [lit::bench::false_point lna_bias_op [dict create v_ea 0.82] 1.26]
+} -result {{deck lna_bias_op: lna_bias's emitter node sits at -324.3 V, so the operating point is false} {} {deck lna_bias_op: lna_bias's emitter node is missing from its figures}}
+
 test bench-7.3f {a deck's own operating point is checked beside its steps, and the first false one is named} -body {
     lit::bench::false_point lna_gainctl [dict create bias_eb_v -330 gc_vctl_v {1.2} gc_eb_v {0.71}] 1.2
 } -result {deck lna_gainctl: lna_bias's emitter node sits at -330 V, so the operating point is false}
@@ -296,9 +301,10 @@ test bench-7.3j {the runs that once met a false operating point end on the true 
         switch $bench {
             gainctl { expr {[dict get $r range_db] > 5 && [dict get $r range_db] < 30 && [dict get $r s11_max_db] < -8} }
             op { expr {[dict get $r idd_ma] > 2 && [dict get $r idd_ma] < 6} }
+            bias { expr {[dict get $r ibias_ua] > 50 && [dict get $r ibias_ua] < 120} }
         }
     }
-} -result {1 1}
+} -result {1 1 1}
 
 # post, sp bench
 

@@ -410,7 +410,7 @@ test bias-8.6 {the power-up bench judges both runs and names the one that fails}
 
 test bias-8.7 {the power-up transients start from 0 V: their deck holds no .nodeset, which ngspice would start a uic run from} -body {
     set texts [lit::bench::templates [file join $::root benches] {lna_bias_powerup lna_bias_powerup_op}]
-    list [regexp -nocase {\n\s*\.nodeset} [dict get $texts lna_bias_powerup]] [regexp -nocase {\n\s*\.nodeset} [dict get $texts lna_bias_powerup_op]] \
+    list [regexp -nocase {\n\s*(\{NEWTON\})?\.nodeset} [dict get $texts lna_bias_powerup]] [regexp -nocase {\n\s*(\{NEWTON\})?\.nodeset} [dict get $texts lna_bias_powerup_op]] \
         [regexp {uic} [dict get $texts lna_bias_powerup]]
 } -result {0 1 1}
 

@@ -20,8 +20,8 @@ namespace eval lit::bench {
         iip3  {lna_iip3 {once {bias_eb_v} series {im_pin_dbm im_f1_db im_f2_db im_low_db im_high_db im_eb_v}}}
         bias  {lna_bias_op {once {i_unit_a i_m1_a i_ref_a idd_a margin_p1_v margin_p2_v margin_p3_v
                  margin_high_v margin_low_v margin_tail_v v_ea v_eb v_pg v_start v_vg1 v_vbn} series {}}}
-        loop  {lna_bias_loop {once {} series {loop_f_hz loop_db loop_deg}}}
-        powerup {lna_bias_powerup_op {once {pu_i_op_a} series {}}
+        loop  {lna_bias_loop {once {bias_eb_v} series {loop_f_hz loop_db loop_deg}}}
+        powerup {lna_bias_powerup_op {once {pu_i_op_a bias_eb_v} series {}}
                  lna_bias_powerup {once {} series {pu_fast_t_s pu_fast_i_a pu_slow_t_s pu_slow_i_a}
                  groups {{pu_fast_t_s pu_fast_i_a} {pu_slow_t_s pu_slow_i_a}}}}
     }
@@ -50,12 +50,12 @@ namespace eval lit::bench {
         newton {OPSTART {* lna_bias on, so that Newton does not settle in the zero-current state that its
 * start-up branch leaves only in a transient
 .nodeset v(xdut.xbias.pg)=0.5 v(xdut.xbias.ea)=0.7 v(xdut.xbias.eb)=0.7 v(xdut.xbias.eb2)=0.65}
-                OPMODE {* operating points by Newton's method}}
+                OPMODE {* operating points by Newton's method} NEWTON {}}
         transient {OPSTART {* no .nodeset: the operating points come from a transient that starts at 0 V}
                 OPMODE {* every operating point is the state that a transient from 0 V settles into, with the
 * supplies on from the start: 10 us in 100 ns steps at a reltol of 1e-5
 option reltol=1e-5
-optran 0 0 0 100n 10u 0}}
+optran 0 0 0 100n 10u 0} NEWTON {* }}
     }
     # power-up: the current must end within settle_pct of the operating point's, and never rise
     # more than overshoot_pct over it
@@ -463,6 +463,10 @@ proc lit::bench::false_point {deck figures vdd} {
     if {$deck ne "lna_op" && [dict exists $figures bias_eb_v]} {
         lappend points "deck $deck" [dict get $figures bias_eb_v]
     }
+    if {$deck eq "lna_bias_op"} {
+        if {![dict exists $figures v_eb]} { return "deck $deck: lna_bias's emitter node is missing from its figures" }
+        lappend points "deck $deck" [dict get $figures v_eb]
+    }
     foreach {where eb} $points {
         # a finite number only: Tcl takes nan and inf as doubles
         if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $eb]} {
@@ -698,10 +702,11 @@ proc lit::bench::run_deck {deck figures dir text values ngspice where} {
     return $got
 }
 
-# The decks of a bench of lna, each run again with its operating points from the transient when
-# Newton's method gave a false one (opmodes); the fixture of each mode is written into its folder.
+# The decks of a bench, each run again with its operating points from the transient when
+# Newton's method gave a false one (opmodes); the fixture of each mode, where the bench has one,
+# is written into its folder.
 # Returns deck -> raw figures; a deck that is run again says so on stderr.
-proc lit::bench::run_lna_decks {bench dir texts values ngspice where vdd} {
+proc lit::bench::run_checked_decks {bench dir texts values ngspice where vdd} {
     variable decks
     variable opmodes
     set raw [dict create]
@@ -709,9 +714,11 @@ proc lit::bench::run_lna_decks {bench dir texts values ngspice where vdd} {
         set folder [expr {$mode eq "newton" ? $dir : [file join $dir transient_op]}]
         file mkdir $folder
         set filled [dict merge $values [dict get $opmodes $mode]]
-        set fixture [file join $folder fixture.spice]
-        lit::write_files [list $fixture [fill [dict get $texts lna_fixture] $filled]]
-        dict set filled FIXTURE $fixture
+        if {[dict exists $texts lna_fixture]} {
+            set fixture [file join $folder fixture.spice]
+            lit::write_files [list $fixture [fill [dict get $texts lna_fixture] $filled]]
+            dict set filled FIXTURE $fixture
+        }
         set again {}
         dict for {deck figures} [dict get $decks $bench] {
             if {$mode eq "transient" && ![dict exists $false $deck]} continue
@@ -818,7 +825,7 @@ proc lit::bench::one {bench args} {
     dict set values HEADER [file normalize $header]
     dict set values NETLIST [join [lmap path $paths {string cat ".include " [file normalize $path]}] \n]
 
-    set raw [run_lna_decks $bench $dir $texts $values [dict get $options -ngspice] \
+    set raw [run_checked_decks $bench $dir $texts $values [dict get $options -ngspice] \
         "corner $corner[expr {$seed ne {} ? ", seed $seed" : ""}]" [dict get $settings vdd]]
     set context [dict merge $values [dict create temp [dict get $settings temp] vdd [dict get $settings vdd] \
         vctl_min [dict get $data design vctl_min] f0_predicted [dict get $predictions $corner f0]]]
@@ -861,7 +868,9 @@ proc lit::bench::one_bias {bench options settings} {
     dict set values PROBED $probed
 
     set where "corner [dict get $options -corner], [dict get $settings temp] C"
-    set raw [run_decks $bench $dir $texts $values [dict get $options -ngspice] $where]
+    set seed [dict get $options -seed]
+    if {$seed ne {}} { append where ", seed $seed" }
+    set raw [run_checked_decks $bench $dir $texts $values [dict get $options -ngspice] $where [dict get $settings vdd]]
     set context [dict create i_nominal [expr {[dict get $bias unit] * [dict get $bias n_m1]}]]
     return [post $bench $raw $context]
 }

@@ -76,25 +76,26 @@ Before lna_bias went in, with the stand-in references that follow the placeholde
 
 ## Long form
 
-`make bench` (`tclsh flow/bench.tcl -corners all -mc 30 -seed 7`) runs the long form at tt, ss, ff, sf and fs, each without mismatch and with 30 samples at seeds 7 to 36, and writes `build/bench/table.md`. The table below is from a run on the committed block with lna_bias, on a clean clone with six workers (25.5 min). Worst over the 30 samples at each corner:
+`make bench` (`tclsh flow/bench.tcl -corners all -mc 30 -seed 7`) runs the long form at tt, ss, ff, sf and fs, each without mismatch and with 30 samples at seeds 7 to 36, and writes `build/bench/table.md`. The table below is from a run on the committed block with lna_bias (1240 runs, 61 min on five workers of a loaded machine), before the xhigh_po resistors' temperature coefficients were restored in the benches. Its 155 runs of the bias bench stopped on a fault of the runner that this run found, and were run again after the fix (`lit::bench {bias_spread} -corners all -mc 30 -seed 7`, 155 runs). Worst over the 30 samples at each corner:
 
 | Row | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| s11 (dB) | -12.65 | -9.551 | -14.75 | -12.37 | -12.89 |
-| gain (dB) | 27.8 | 24.64 | 30.43 | 27.68 | 27.88 |
-| nf (dB) | 2.88 | 4.168 | 1.826 | 2.897 | 2.876 |
-| nf_methods (dB) | 2.809e-05 | 2.196e-05 | 1.649e-05 | 2.577e-05 | 2.597e-05 |
-| idd (mA) | 4.055 | 3.885 | 4.094 | 3.976 | 4.137 |
-| f0_prediction (%) | 1.081 | 0.739 | 1.517 | 1.123 | 1.038 |
-| gainctl_range (dB) | 13.09 | 11.03 | 17.45 | 10.6 | 13.91 |
-| gainctl_s11 (dB) | -12.43 | -9.444 | -2.148 | -12.15 | -12.66 |
-| p1db (dBm) | -16.38 | -15.8 | -17.63 | -16.36 | -16.43 |
-| s12 (dB) | -75.63 | -79.14 | -71.34 | -75.97 | -75.19 |
-| bias_noise (dB) | 0.00118 | 0.0007 | 0.00189 | 0.00138 | 0.00109 |
+| s11 (dB) | -12.96 | -9.711 | -15.05 | -12.68 | -13.19 |
+| gain (dB) | 27.92 | 24.75 | 30.57 | 27.82 | 27.99 |
+| nf (dB) | 2.845 | 4.123 | 1.804 | 2.86 | 2.842 |
+| nf_methods (dB) | 2.885e-05 | 2.078e-05 | 1.452e-05 | 2.682e-05 | 2.978e-05 |
+| idd (mA) | 4.201 | 4.02 | 4.234 | 4.147 | 4.253 |
+| f0_prediction (%) | 1.06 | 0.7812 | 1.517 | 1.083 | 1.079 |
+| gainctl_range (dB) | 13.09 | 11.03 | 17.45 | 10.59 | 13.91 |
+| gainctl_s11 (dB) | -12.73 | -9.6 | -14.51 | -12.46 | -12.96 |
+| p1db (dBm) | -16.41 | -15.81 | -17.67 | -16.43 | -16.45 |
+| s12 (dB) | -75.36 | -78.65 | -71.04 | -75.69 | -74.95 |
+| bias_noise (dB) | 0.00119 | 0.00073 | 0.00186 | 0.00141 | 0.00107 |
+| bias_spread (%) | 18.92 | 16.73 | 27.63 | 23.44 | 21.04 |
 
-Under mismatch the block misses two binding rows at ss, where signoff judges no samples: S11 reaches -9.55 dB and NF 4.17 dB in the worst sample. Both come from the low M1 current at ss that lna_bias gives. The gain-control row holds at every corner (10.6 dB at worst at sf).
+Under mismatch the block misses two binding rows at ss, where signoff judges no samples: S11 reaches -9.71 dB and NF 4.12 dB in the worst sample. Both come from the low M1 current at ss that lna_bias gives. The gain-control row holds at every corner (10.59 dB at worst at sf).
 
-15 runs of the 930 other than IIP3 stopped on a false operating point of lna_bias (an emitter node near -330 V or at 2.24 V), each at ff or at tt. Every bench catches them after its `.op`, so they count as failed runs and not as figures. Their samples are missing, so the table marks the rows of those benches at ff (and idd at tt) as incomplete. One false point inside a gain-control step, which the bench does not check, gave the -2.15 dB of gainctl_s11 at ff. Every IIP3 run was refused by the slope check.
+Newton's method met a false operating point of lna_bias in 13 runs (12 of the 1240 and one of the bias bench's 155): 11 at ff, one at tt seed 35 and the bias bench at ff seed 12, with an emitter node at -324 to -343 V or at 2.22 to 2.32 V, in the ac, gainctl, noise, op, p1db, sp1, sp2 and lna_bias_op decks. Each deck ran again with its operating points from the transient and gave a true one, so no run was refused for a false operating point, and the table has every sample. Every IIP3 run was refused by the slope check (see below). The user's session of the README (`lit::bench {s11 gain nf p1db gainctl} -corners all -mc 30 -seed 7` on a fresh clone after `make`, 775 runs, 33 min on two workers) ended with no failed run, and 10 decks in it ran again for a false Newton point.
 
 ## Checks by hand and by a second run
 
