@@ -173,7 +173,7 @@ Figures marked "rough model" come from a quick sizing made for the review and no
        The layout generator sizes vias and wires from the worst-corner current of each branch with the limits of the kit's LEF, and the sizer takes the layout's parasitics back from the last extraction.
      - lna_amp is extracted with resistance in signoff (``parasitics = "rc"``), redrawn as an RF layout, and its generator sizes every via array and wire on a DC path from the worst-corner current with the limits of the kit's tech LEFs and refuses a drawing under them (``tests/amp_layout.test``).
        ``make extracted`` runs AC and noise on the rc extraction at tt, ss and ff: f0 7.0 to 7.4 % under the schematic, gain 2.2 to 3.9 dB lower and NF 0.7 to 1.4 dB higher, mostly from detuning. M2's partial met1 and met3 drain straps took the coupling from x to rf_out from 47 to 27 fF, and the cell holds a 0.5 pF vdd to vss MIM. The three goals of the RF layout step are missed and stay on the pending list.
-       ``make allowance`` feeds the layout's capacitance and route resistance to the sizer (``layout/allowance.tcl``), moved to the sized devices by fits over six drawings. The loop of sizing, drawing and extracting converges in two passes: with the committed model its extraction's f0 lands 1.26 to 1.32 % under the prediction, and with a model that also carries the diffusion junctions and overlaps within 0.72 %, but that model fails the P1dB bench at ss, so ``make size`` runs without the allowance still (the notes of lna_amp, Layout allowance).
+       ``make allowance`` feeds the layout's capacitance and route resistance to the sizer (``layout/allowance.tcl``), moved to the sized devices by fits over six drawings. The loop of sizing, drawing and extracting converges in two passes: with the committed model and allowance its extraction's f0 lands 3.6 to 3.9 % under the prediction (an earlier 1.26 to 1.32 % comes back only with the extraction's junctions taken out), and with a model that also carries the diffusion junctions and overlaps within 0.72 %, but that model fails the P1dB bench at ss, so ``make size`` runs without the allowance still (the notes of lna_amp, Layout allowance).
    * - R14
      - The binding rows are judged on lna, whose netlist is the project's own extraction, which was planned with capacitance only, and the netgen stand-in cannot match a netlist that resistance has split into NET__* pieces.
      - Lets nf, gain, s11 and f0 failures through.
@@ -188,7 +188,7 @@ Figures marked "rough model" come from a quick sizing made for the review and no
        Tests of the span pin its computation and never take the model's span as the truth.
      - ``benches/run_span.tcl`` in ``make op`` sweeps vctl in 5 mV steps at tt, ss and ff and gives 13.98, 12.63 and 18.09 dB at the sizer's vctl_min of 0.490 V, with S11 at or under -11.1 dB at every step.
        The model is within 1 dB of the sweep at vctl_min at every corner (-0.02, -0.19 and +0.79 dB).
-       vctl_min keeps a 2 dB margin on the range row at every signed-off corner, 11 to 20 mV of vctl on the measured slope of 1.0 to 1.8 dB per 10 mV.
+       vctl_min keeps a 2 dB margin on the range row at every signed-off corner, 11 to 20 mV of vctl on the measured slope of 1.0 to 1.7 dB per 10 mV.
        The review's 5 dB gap had causes outside the span model too: M2's well on x coupled x to rf_out through its drain junction, the gm/ID tables' 1 um reference fingers put Mctl's current low, and the model left out L1's DC drop on M2's VSG and M2's gds. M2's well is now on vdd, the tables use 4 um fingers, and the model carries both.
        ``tests/size.test`` (size-6.1 to 6.3) pins the computation and never takes the model's span as the truth; the gainctl bench comes with the second benches step.
    * - R16
