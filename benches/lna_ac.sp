@@ -9,6 +9,7 @@ rs src p 50
 
 .control
 {OPMODE}
+{XHIGH}
 * lna_bias's state at the operating point, which the runner holds inside the rails
 op
 let bias_eb = v(xdut.xbias.eb)

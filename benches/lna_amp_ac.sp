@@ -37,6 +37,7 @@ vs src vss dc 0 ac 1
 rs src p 50 dtemp={DTEMP}
 
 .control
+{XHIGH}
 ac lin 401 1.8g 3.2g
 let gain = db(2 * v(rf_out))
 let s11 = db((v(p) - (v(src) - v(p))) / v(src))

@@ -43,6 +43,7 @@ vrg rgb rga dc 10m
 xrgcopy rgb rga vss {RGDEVICE}
 
 .control
+{XHIGH}
 op
 let rg_ohm = 0.01 / abs(i(vrg))
 set rg_ohm = "$&rg_ohm"

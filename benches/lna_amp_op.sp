@@ -26,6 +26,7 @@ llg p rf_in {LG}
 rs p vss 50
 
 .control
+{XHIGH}
 op
 let idd_ma = -i(vdd) * 1000
 let i_m1_ma = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] * 1000

@@ -36,6 +36,7 @@ vs src vss dc 0 sin(0 0 2.44g) ac 1
 rs src p 50
 
 .control
+{XHIGH}
 save rf_out x
 
 * small-signal gain, same definition as the transient

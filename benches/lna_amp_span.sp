@@ -36,6 +36,7 @@ vs src vss dc 0 ac 1
 rs src p 50
 
 .control
+{XHIGH}
 * sweep vctl down from the supply
 set step = 0
 repeat {STEPS}

@@ -17,6 +17,7 @@ iz vss pg dc 0 ac 0
 
 .control
 {OPMODE}
+{XHIGH}
 * the operating point of the ac runs, with lna_bias's emitter node for the runner
 op
 let bias_eb = v(xdut.eb)

@@ -13,6 +13,7 @@ xdut vg1 vbn vdd vss lna_bias
 
 .control
 {OPMODE}
+{XHIGH}
 op
 * each probe is one device of its role; ngspice gives a device with drain and source swapped the
 * same [id] but its [vds] as wired, so only vds takes the sign

@@ -11,6 +11,7 @@ vss vss 0 0
 xdut vg1 vbn vdd vss lna_bias
 
 .control
+{XHIGH}
 save {P_M1}[id] vg1
 tran 2n 20u 0 20n uic
 let i_fast = {P_M1}[id]

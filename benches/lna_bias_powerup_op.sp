@@ -15,6 +15,7 @@ xdut vg1 vbn vdd vss lna_bias
 
 .control
 {OPMODE}
+{XHIGH}
 op
 let i_op = {P_M1}[id]
 let bias_eb = v(xdut.eb)

@@ -12,6 +12,7 @@ rs src p 50
 
 .control
 {OPMODE}
+{XHIGH}
 * tight tolerances: at 1e-5 the products under about -90 dB moved by several dB with the step
 option reltol=1e-7 abstol=1e-15 vntol=1e-9
 * lna_bias's state at the operating point, which the runner holds inside the rails

@@ -19,6 +19,7 @@ vfb vbna vss dc 0
 
 .control
 {OPMODE}
+{XHIGH}
 * lna_bias's state at the operating point, which the runner holds inside the rails
 op
 let bias_eb = v(xdut.xbias.eb)

@@ -9,6 +9,7 @@ rs p vss 50
 
 .control
 {OPMODE}
+{XHIGH}
 * one operating point a step: a .dc sweep carries each solution into the next step, and under
 * mismatch it once jumped to a false solution of lna_bias's loop (16 mA) without a warning
 set figures = ( )

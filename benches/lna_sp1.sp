@@ -10,6 +10,7 @@ vp2 idle vss dc 0 ac 0 portnum 2 z0 50
 
 .control
 {OPMODE}
+{XHIGH}
 * lna_bias's state at the operating point, which the runner holds inside the rails
 op
 let bias_eb = v(xdut.xbias.eb)

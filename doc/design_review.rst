@@ -4,6 +4,7 @@ Design review
 The table keeps the findings against the plan of the LNA, one row for each failing case, with its severity, the fix taken (or the reason there is none) and the test or run that covers it, or the later step that will.
 Rows R1 to R11 were worked with the kit's models in small ngspice and Magic runs. Rows C1 to C6 were found by reading the plan, and of these only C4 and C5 have since been simulated, on the operating-point bench of lna_amp.
 Rows R12 to R16 come from a second review of the landed block, which ran the sized schematic and the committed lna_amp through the project's AC deck and through ngspice runs of its own, and changed the plan on that evidence.
+Rows R17 to R23 come from a third review, which ran the user's session, the notes' figures and other specifications on the committed design.
 Figures marked "rough model" come from a quick sizing made for the review and not from the project's sizer, and no requirement was eased for any row.
 
 .. list-table::
@@ -200,3 +201,38 @@ Figures marked "rough model" come from a quick sizing made for the review and no
        The benches keep to small fixed counts of levels with short settling, and the binding rows keep all three corners.
      - On the RF layout's extraction (4501 resistors, before M2's partial met1 and the decoupling MIM; 4698 now, not measured again) at tt, AC and noise took 4.4 s against 0.2 s on the schematic, and a 30 ns one-tone transient 98.0 s against 0.9 s (``benches/run_extracted.tcl -extresist ...``, in the notes of lna_amp).
        No leaner extraction was found that holds gain and NF within 0.1 dB: Magic's tolerance changed nothing, and resistance on the RF nets alone moved the gain 4 dB. The transient benches must run on a reduced netlist that ``lit::extract`` is still to make; the CI time on 2 cores comes with the second benches step.
+   * - R17
+     - The block fails after extraction: lna_amp sized with the committed allowance and extracted with resistance lands 3.6 to 3.9 % under its prediction, with S11 at 2.48 GHz of -8.3 to -8.5 dB and NF 4.35 dB at ss.
+     - Blocks s11 and nf after extraction.
+     - Junctions as drawn in the schematics and tables, the allowance always in ``make size``, S11 over the whole band on the extraction, and the input path and node x redrawn from a .noise breakdown of the extraction.
+     - Not built yet. The figure itself was run again (the notes of lna_amp, Layout allowance): 3.85, 3.94 and 3.80 % under at tt, ss and ff in one pass and 3.71, 3.87 and 3.59 % in two; with the extraction's junctions taken out it lands 1.27 to 1.44 % under.
+   * - R18
+     - The P1dB swing model does not hold beyond the default specification.
+     - Blocks the flow for any other specification.
+     - The swing model carries node x as well as rf_out and is held within 1.5 dB for every sizing that the sizer accepts, with tests/cases variants along each axis.
+     - Not built yet. ``benches/run_p1db.tcl`` on six sizings puts the model -2.0 to +3.9 dB from the transient (the notes of sizing, P1dB over other specifications). Near P1dB at ss, M2 nears cut-off on the downward swing of x while it keeps its VSD; a bound on that swing with one fitted factor did not fit all six.
+   * - R19
+     - ngspice 45 drops the temperature coefficient of the kit's res_xhigh_po.
+     - Understates idd when hot and start-up time when cold.
+     - Every bench restores the combined set's coefficient with ``alter`` on each body, and the runner fails unless ngspice reports as many behavioural sources as the deck holds bodies, each read back with the corner's tc1.
+     - ``tests/xhigh.test`` holds R at -40, 27 and 85 C to the kit's equations at every resistor corner (19.96, 16.98 and 14.71 kohm at nominal). The bias bench and the bias table run with it (the notes of lna_bias): the reference now spreads from -44 to +56 %.
+   * - R20
+     - lna_bias's start-up looked too slow when cold: about 40 us at ss, -40 C against a 20 us window.
+     - Would block the power-up row at ff.
+     - The power-up bench started its uic transients from the values of the .nodeset that its operating point used, not from 0 V. The operating point now has a deck of its own, and a row of the project's own holds the settling time to half the window.
+     - The power-up bench on the extraction with the coefficient acting settles in 1.04, 1.48, 0.71, 1.43 and 0.94 us at tt, ss, ff, ss_cold and ff_reshigh, and signoff's row bias_powerup_settle judges tt, ss and ff. The start-up branch was not changed.
+   * - R21
+     - The gain-control span collapses at the hot, fast crossing.
+     - Blocks gainctl_range at a crossing.
+     - vctl_min chosen against the crossings as well, with S11 checked at every step.
+     - Not built yet. The gainctl bench at the four crossings gives 4.22 dB of range at ff_hot with S11 at or under -9.03 dB everywhere (the notes of benches, Gain control at the crossings). An attempt that chose vctl_min against the crossings moved it to 0.405 V and gave 9.00 dB there; the span model is 3 dB optimistic at ff_hot.
+   * - R22
+     - The rows s11, gain and idd are judged on their mismatch samples at tt alone.
+     - Lets a failure through.
+     - Rows of the project's own (s11_corners, gain_corners, idd_corners) at tt, ss and ff without samples; nf has no samples and is judged at all three already. The sizer keeps S11 a further 0.9 dB inside its row at every corner and reports an NF within 0.3 dB of its row, the amounts that mismatch took at ss in the long form.
+     - ``signoff run`` in CI: -11.00 dB, 25.64 dB and 3.89 mA at worst at ss. ``tests/size.test`` (size-2.4) holds the NF margin's report.
+   * - R23
+     - Two rules for a spiral's capacitance to substrate would count it twice.
+     - Would block f0_prediction in step 8.
+     - One rule: the model's branch, with the spiral metal out of the extracted netlist.
+     - Not built yet; ``lit::extract`` comes with lna_core.

@@ -127,7 +127,7 @@ test op-6.2 {a missing simulator fails as one that cannot be started} -body {
 } -returnCodes error -match glob -result {ngspice cannot be started at corner tt: *no-ngspice*}
 
 test op-6.3 {a deck that ngspice cannot simulate fails with ngspice's own error} -body {
-    set deck [write_file [file join [scratch] bad.sp] "* broken deck\n.include {HEADER}\nxbad a b nosuchmodel\n.control\nop\n.endc\n.end\n"]
+    set deck [write_file [file join [scratch] bad.sp] "* broken deck\n.include {HEADER}\nxbad a b nosuchmodel\n.control\n{XHIGH}\nop\n.endc\n.end\n"]
     lit::op::run -out [scratch] -sizing [file join $::root tests cases lna_sizes.tcl] -corners {tt} \
         -deck $deck -schematic [file join $::root schematic lna_amp.spice]
 } -returnCodes error -match glob -result {ngspice failed at corner tt: Error: unknown subckt: xbad a b nosuchmodel; see *}

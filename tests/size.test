@@ -111,6 +111,11 @@ test size-2.3 {a predicted gain under the limit is refused, NF and S11 are repor
     list $refused $reported
 } -result {{1 {ac.gain_db: predicted 14.99 dB at corner tt, past the limit of 15}} {{noise.nf_max_db: predicted 4.01 dB at corner tt, past the limit of 4} {sp.s11_max_db: predicted -9.99 dB at corner tt, past the limit of -10}}}
 
+test size-2.4 {NF is reported within the mismatch margin of its row, and a figure just inside it is not} -body {
+    list [lit::size::check_limits {ss {gain_db 20 nf_max_db 3.71 s11_max_db -12}} {ss} {nf 0.3}] \
+        [lit::size::check_limits {ss {gain_db 20 nf_max_db 3.69 s11_max_db -12}} {ss} {nf 0.3}]
+} -result {{{noise.nf_max_db: predicted 3.71 dB at corner ss, past the limit of 4 less the 0.3 dB that mismatch takes}} {}}
+
 # an ideal input stage at its own resonance, where the closed forms hold exactly
 proc ideal {} {
     set w0 [expr {2 * 3.141592653589793 * 2.44e9}]

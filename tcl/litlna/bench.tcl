@@ -165,6 +165,32 @@ proc lit::bench::parse {text once series {groups {}}} {
     return $result
 }
 
+# A deck filled and run with the xhigh_po bodies' temperature coefficients restored: the template
+# holds {XHIGH} after its .control line, values hold HEADER and RESCORNER, and the log must list
+# exactly the bodies of the deck and the netlists it includes, each with the corner's tc1
+proc lit::bench::simulate_restored {dir name template values ngspice where} {
+    if {[string first "{XHIGH}" $template] < 0} {
+        error "the deck $name does not restore the xhigh_po temperature coefficients: it has no {XHIGH}"
+    }
+    foreach key {HEADER RESCORNER} {
+        if {![dict exists $values $key]} { error "the deck $name has no $key to restore the xhigh_po coefficients with" }
+    }
+    set draft [fill $template [dict merge $values {XHIGH {}}]]
+    set text $draft
+    foreach {line path} [regexp -all -line -inline {^\.include\s+(\S+)\s*$} $draft] {
+        if {[file normalize $path] eq [file normalize [dict get $values HEADER]]} continue
+        if {![file readable $path]} { error "the deck $name includes $path, which cannot be read" }
+        set fh [open $path]
+        append text \n [read $fh]
+        close $fh
+    }
+    set bodies [lit::kit::xhigh_bodies $text]
+    set res [dict get $values RESCORNER]
+    set log [simulate $dir $name [fill $template [dict merge $values [list XHIGH [lit::kit::xhigh_alter $bodies $res]]]] $ngspice $where]
+    if {$bodies ne {}} { lit::kit::xhigh_check $log $bodies $res $where }
+    return $log
+}
+
 # run one deck in its folder: DIR/NAME.sp, its log DIR/NAME.log; returns the log. ngspice that
 # cannot start, exits with an error or prints an error line fails, naming the deck.
 proc lit::bench::simulate {dir name text {ngspice ngspice} {where {}}} {
@@ -694,7 +720,7 @@ proc lit::bench::run_decks {bench dir texts values ngspice where} {
 }
 
 proc lit::bench::run_deck {deck figures dir text values ngspice where} {
-    set log [simulate $dir $deck [fill $text $values] $ngspice "deck $deck, $where"]
+    set log [simulate_restored $dir $deck $text $values $ngspice "deck $deck, $where"]
     set groups [expr {[dict exists $figures groups] ? [dict get $figures groups] : {}}]
     if {[catch {parse $log [dict get $figures once] [dict get $figures series] $groups} got]} {
         error "deck $deck at $where: $got; see [file join $dir $deck.log]"
@@ -823,6 +849,7 @@ proc lit::bench::one {bench args} {
         lappend paths $tapped
     }
     dict set values HEADER [file normalize $header]
+    dict set values RESCORNER [dict get $settings res]
     dict set values NETLIST [join [lmap path $paths {string cat ".include " [file normalize $path]}] \n]
 
     set raw [run_checked_decks $bench $dir $texts $values [dict get $options -ngspice] \
@@ -864,6 +891,7 @@ proc lit::bench::one_bias {bench options settings} {
     puts -nonewline $fh $probe_text
     close $fh
     dict set values HEADER [file normalize $header]
+    dict set values RESCORNER [dict get $settings res]
     dict set values NETLIST [join [lmap path $paths {string cat ".include " [file normalize $path]}] \n]
     dict set values PROBED $probed
 

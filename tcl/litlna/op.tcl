@@ -113,9 +113,9 @@ proc lit::op::run {args} {
         set out [open $header w]
         puts -nonewline $out [header $spec]
         close $out
-        set text [lit::bench::simulate $dir op \
-            [fill $template [dict merge [values $data $name $spec $header $schematic] [dict get $options -values]]] \
-            [dict get $options -ngspice] "corner $name"]
+        set filled [dict merge [values $data $name $spec $header $schematic] [dict get $options -values] \
+            [dict create RESCORNER [dict get $spec res]]]
+        set text [lit::bench::simulate_restored $dir op $template $filled [dict get $options -ngspice] "corner $name"]
         dict set results $name [parse $text [dict get $options -figures]]
     }
     return $results

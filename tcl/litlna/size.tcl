@@ -29,6 +29,8 @@ namespace eval lit::size {
         span_step 0.005
         p1db_margin_db 1.5
         s11_margin_db 2
+        mismatch_s11_db 0.9
+        mismatch_nf_db 0.3
         headroom 0.05
         ctl_vds 0.15
         gmid_in {5 6 7 8 9 10 11 12 13 14 15 16}
@@ -673,7 +675,7 @@ proc lit::size::select {ch signoff} {
     set limits [lit::spec get limits]
     set bounds [dict create \
         gain [list gain_db min [dict get $limits gain min]] \
-        s11 [list s11_max_db max [expr {[dict get $limits s11 max] - [dict get $ch s11_margin_db]}]] \
+        s11 [list s11_max_db max [expr {[dict get $limits s11 max] - [dict get $ch s11_margin_db] - [dict get $ch mismatch_s11_db]}]] \
         p1db [list p1db_dbm min [expr {[dict get $limits p1db min] + [dict get $ch p1db_margin_db]}]]]
     set passed {}
     set reasons {}
@@ -1064,16 +1066,22 @@ proc lit::size::check_budget {predictions idd_max} {
 # binding rows that the model can judge, at the signed-off corners. A predicted gain under its
 # limit is refused, because more current is the only cure. NF and S11 are reported as predicted
 # misses and left to simulation, since the model's figures are no pass marks.
-proc lit::size::check_limits {predictions corners} {
+proc lit::size::check_limits {predictions corners {margins {}}} {
     set limits [lit::spec get limits]
     set misses {}
     foreach {row key sense hard} {gain gain_db min 1 nf nf_max_db max 0 s11 s11_max_db max 0} {
         set bound [dict get $limits $row $sense]
+        set less [expr {[dict exists $margins $row] ? [dict get $margins $row] : 0.0}]
+        set limit $bound
+        if {$less > 0} {
+            set bound [expr {$sense eq "max" ? $bound - $less : $bound + $less}]
+            set limit "$limit less the $less [dict get $limits $row unit] that mismatch takes"
+        }
         set values [dict create]
         foreach corner $corners { dict set values $corner [dict get $predictions $corner $key] }
         lassign [pick $values $sense] corner value
         if {($sense eq "min" && $value < $bound) || ($sense eq "max" && $value > $bound)} {
-            set text "[dict get $limits $row figure]: predicted [format %.2f $value] [dict get $limits $row unit] at corner $corner, past the limit of $bound"
+            set text "[dict get $limits $row figure]: predicted [format %.2f $value] [dict get $limits $row unit] at corner $corner, past the limit of $limit"
             if {$hard} { error $text }
             lappend misses $text
         }
@@ -1192,7 +1200,7 @@ proc lit::size::run {args} {
     set predictions [all_corners $sizes]
     check_budget $predictions [lit::spec get idd_max]
     check_p1db $predictions [expr {[lit::spec get limits p1db min] + [dict get $ch p1db_margin_db]}]
-    set misses [check_limits $predictions $signoff]
+    set misses [check_limits $predictions $signoff [dict create nf [dict get $ch mismatch_nf_db]]]
     dict set sizes misses $misses
     # the same sizes without the layout allowance: the model of the schematic, which the schematic
     # benches are compared with (the predictions themselves when the sizer runs without one)

@@ -36,7 +36,7 @@ lit::bench {s11 gain nf p1db gainctl} -corners all -mc 30 -seed 7
 
 ## Benches
 
-The cell `lna` (lna_amp with lna_bias and its two spirals, `schematic/lna.spice`) is measured by the op, sp, ac, noise, gainctl, p1db and iip3 benches, and lna_bias alone by the bias, loop and powerup benches, each a deck template under `benches/` that one runner fills for a corner: `tclsh benches/run.tcl [-corner NAME] [-seed N] [-form short|long] [-temp C] [-netlist FILES] BENCH` prints the bench's figures as `name = number` lines, and fails with one message when a run fails or a figure is missing or garbled. signoff calls it as a command bench, and `lit::bench` (`flow/bench.tcl`) for the long form. [doc/benches.md](doc/benches.md) describes the benches and gives their figures.
+The cell `lna` (lna_amp with lna_bias and its two spirals, `schematic/lna.spice`) is measured by the op, sp, ac, noise, gainctl, p1db and iip3 benches, and lna_bias alone by the bias, loop and powerup benches, each a deck template under `benches/` that one runner fills for a corner: `tclsh benches/run.tcl [-corner NAME] [-seed N] [-form short|long] [-temp C] [-netlist FILES] BENCH` prints the bench's figures as `name = number` lines, and fails with one message when a run fails or a figure is missing or garbled. signoff calls it as a command bench, and `lit::bench` (`flow/bench.tcl`) for the long form. Every deck restores the temperature coefficients of the kit's xhigh_po resistors, which ngspice 45 drops (see [doc/lna_bias.md](doc/lna_bias.md)), and the runner fails when ngspice does not report them on every resistor body. [doc/benches.md](doc/benches.md) describes the benches and gives their figures.
 
 ## Sign-off
 

@@ -50,29 +50,27 @@ The iip3 bench runs 105 ns a level and takes the tones and the products at 2.41 
 
 ## Short form in signoff
 
-`signoff run signoff/lna.toml` on the committed sizing, with lna_bias inside lna (65 s on six cores):
+`signoff run signoff/lna.toml` on the committed sizing, with lna_bias inside lna and the xhigh_po resistors' temperature coefficients restored (two cores):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| s11_max_db | -14.72 | -10.46 | -16.25 |
-| s12_max_db | -76.56 | -80.44 | -72.67 |
-| gain_db | 28.61 | 25.30 | 31.43 |
-| f0_ghz (prediction) | 2.4288 (2.452) | 2.3534 (2.368) | 2.5042 (2.538) |
-| f0_err_pct | 0.95 | 0.62 | 1.33 |
-| nf_max_db | 2.65 | 3.91 | 1.66 |
-| nf_gap_db | 5.2e-06 | 1.5e-05 | 4.6e-06 |
+| s11_max_db | -14.76 | -11.00 | -15.49 |
+| s12_max_db | -76.54 | -79.15 | -73.59 |
+| gain_db | 28.63 | 25.64 | 30.91 |
+| f0_ghz (prediction) | 2.4285 (2.452) | 2.3514 (2.368) | 2.5066 (2.538) |
+| f0_err_pct | 0.96 | 0.70 | 1.24 |
+| nf_max_db | 2.64 | 3.76 | 1.75 |
+| nf_gap_db | 1.1e-05 | 1.5e-05 | 7.9e-06 |
 | t_source_k | 290.0 | 290.0 | 290.0 |
-| nf_bias_add_db | 0.0008 | 0.0005 | 0.0012 |
-| idd_ma | 3.51 | 3.44 | 3.42 |
-| range_db | 13.91 | 11.72 | 18.51 |
-| gainctl s11_max_db | -14.41 | -10.32 | -15.47 |
-| rezin_min_ohm | 32.9 | 30.4 | 33.5 |
-| p1db_dbm | -15.89 | -15.52 | -17.12 |
-| iip3_dbm | refused (slope 2.49) | -5.55 (slope 2.77) | refused (slope 5.15) |
+| nf_bias_add_db | 0.0008 | 0.0007 | 0.0009 |
+| idd_ma | 3.52 | 3.89 | 3.01 |
+| range_db | 13.91 | 12.22 | 18.15 |
+| gainctl s11_max_db | -14.44 | -10.84 | -14.87 |
+| rezin_min_ohm | 32.9 | 31.5 | 31.5 |
+| p1db_dbm | -15.89 | -15.70 | -16.70 |
+| iip3_dbm | refused (slope 2.49) | -5.62 (slope 2.79) | refused (slope 4.89) |
 
-idd_ma at ss and ff is from `benches/run.tcl -corner C op`, because signoff runs the op bench only for its mismatch samples at tt. The source temperature holds at 290 K at 27 C (tt), 85 C (ss) and -40 C (ff), where the written dtemp is -10.15, -68.15 and 56.85 K. The rows with mismatch samples (s11, gain and idd) are judged by signoff on the 30 samples at tt only: -12.23 dB, 27.65 dB and 4.28 mA at worst. The other rows are judged at tt, ss and ff without mismatch. Every binding row is met on the schematic, NF at ss by only 0.09 dB: lna_bias gives M1 1 % more current at ss (85 C) than at tt, where the sizer's placeholder assumed 25 %. The stretch row nf_stretch is missed at ss (3.91 dB against 3 dB), and iip3 is measured at ss only (see below).
-
-Before lna_bias went in, with the stand-in references that follow the placeholder, the same runs gave NF of 2.62, 3.68 and 1.77 dB, S11 at ss of -11.31 dB and P1dB at ff of -16.56 dBm.
+The source temperature holds at 290 K at 27 C (tt), 85 C (ss) and -40 C (ff), where the written dtemp is -10.15, -68.15 and 56.85 K. The rows with mismatch samples (s11, gain and idd) are judged by signoff on the 30 samples at tt only: -12.22 dB, 27.66 dB and 4.19 mA at worst. The project's own rows s11_corners, gain_corners and idd_corners hold the same limits at tt, ss and ff without mismatch, and the other rows are judged at tt, ss and ff as well. Every binding row is met on the schematic. With the coefficient restored, lna_bias gives M1 16 % more current at ss (85 C) than at tt, so NF at ss came down from 3.91 to 3.76 dB and S11 at ss from -10.46 to -11.00 dB, and at ff (-40 C) 21 % less, which lowers the gain there from 31.43 to 30.91 dB. The stretch row nf_stretch is missed at ss (3.76 dB against 3 dB), and iip3 is measured at ss only (see below).
 
 ## Long form
 
@@ -96,6 +94,22 @@ Before lna_bias went in, with the stand-in references that follow the placeholde
 Under mismatch the block misses two binding rows at ss, where signoff judges no samples: S11 reaches -9.71 dB and NF 4.12 dB in the worst sample. Both come from the low M1 current at ss that lna_bias gives. The gain-control row holds at every corner (10.59 dB at worst at sf).
 
 Newton's method met a false operating point of lna_bias in 13 runs (12 of the 1240 and one of the bias bench's 155): 11 at ff, one at tt seed 35 and the bias bench at ff seed 12, with an emitter node at -324 to -343 V or at 2.22 to 2.32 V, in the ac, gainctl, noise, op, p1db, sp1, sp2 and lna_bias_op decks. Each deck ran again with its operating points from the transient and gave a true one, so no run was refused for a false operating point, and the table has every sample. Every IIP3 run was refused by the slope check (see below). The user's session of the README (`lit::bench {s11 gain nf p1db gainctl} -corners all -mc 30 -seed 7` on a fresh clone after `make`, 775 runs, 33 min on two workers) ended with no failed run, and 10 decks in it ran again for a false Newton point.
+
+## Gain control at the crossings
+
+The gainctl bench in its long form (29 steps from vdd to vctl_min, `tclsh benches/run.tcl -corner C -form long gainctl`) on the committed block, with the xhigh_po coefficients restored:
+
+| Corner | range (dB) | gain at vdd (dB) | least gain (dB) | worst S11 over the span (dB) | least Re(Zin) (ohm) |
+|---|---|---|---|---|---|
+| tt | 13.91 | 28.63 | 14.72 | -14.44 | 32.9 |
+| ss | 12.22 | 25.64 | 13.42 | -10.84 | 31.5 |
+| ff | 18.15 | 30.91 | 12.76 | -14.87 | 31.5 |
+| ss_cold | 38.81 | 27.09 | -11.72 | -9.39 | 28.3 |
+| ff_hot | 4.22 | 29.55 | 25.33 | -15.87 | 34.1 |
+| ss_reslow | 12.86 | 29.15 | 16.29 | -14.87 | 31.9 |
+| ff_reshigh | 17.16 | 27.17 | 10.01 | -9.03 | 27.2 |
+
+S11 holds -8 dB at every step of every corner, but the range misses 10 dB at ff_hot (ff, 85 C, 1.14 V, res low): there Mctl, hot and fast, still carries most of M2r's current at vctl_min of 0.490 V, which the sizer chose against tt, ss and ff alone. One attempt let the sizer choose vctl_min against the crossings as well (`spans` over the signed-off and crossing corners). It kept the same block and moved vctl_min to 0.405 V, where the same bench gives 9.00 dB at ff_hot, 25.1, 20.8 and 33.6 dB at tt, ss and ff, 49.1 dB at ss_cold, and S11 no worse than -9.03 dB. The span model was 3 dB optimistic at ff_hot, and `benches/run_span.tcl` sweeps down to 0.45 V only, so the attempt was not kept. The crossing stays on the pending list.
 
 ## Checks by hand and by a second run
 
@@ -121,12 +135,12 @@ IIP3 at ss worked by hand from the printed DFT at -44 dBm a tone: the tone at 2.
 
 ## IIP3 and the 3 to 1 slope
 
-The products of this block do not follow a 3 to 1 line over any span of levels that the transient resolves. At tt with reltol 1e-7 the products lie at -109.6, -100.7, -88.2 and -66.6 dB for -49, -44, -39 and -34 dBm a tone, so the slope runs 1.8, 2.5 and 4.3 from pair to pair. At ff they rise 4.5 times as fast as the tones between -44 and -39 dBm. The low-level values are near the transient's floor (they moved by 3 to 9 dB between reltol 1e-5 and 1e-7), and the steep rise above -40 dBm is the onset of higher-order terms well before compression. The bench therefore refuses IIP3 at tt and ff. With lna_bias in the block, IIP3 taken at a single level (-44 and -39 dBm) is -6.29 and -5.08 dBm at tt and -7.18 and -12.40 dBm at ff, and ss passes the check with -5.55 dBm (slope 2.77). The stretch row is on the pending list with these figures.
+The products of this block do not follow a 3 to 1 line over any span of levels that the transient resolves. At tt with reltol 1e-7 the products lie at -109.6, -100.7, -88.2 and -66.6 dB for -49, -44, -39 and -34 dBm a tone, so the slope runs 1.8, 2.5 and 4.3 from pair to pair. At ff they rise 4.5 times as fast as the tones between -44 and -39 dBm. The low-level values are near the transient's floor (they moved by 3 to 9 dB between reltol 1e-5 and 1e-7), and the steep rise above -40 dBm is the onset of higher-order terms well before compression. The bench therefore refuses IIP3 at tt and ff. With lna_bias in the block and the xhigh_po coefficients restored, IIP3 taken at a single level (-44 and -39 dBm) is -6.28 and -5.05 dBm at tt and -8.06 and -12.71 dBm at ff, and ss passes the check with -5.62 dBm (slope 2.79; `signoff run`). The stretch row is on the pending list with these figures.
 
 ## The half_pmos fault
 
-`tests/cases/half_pmos.patch` halves M2's width (30 fingers in place of 60) with its replica unchanged, so gm2 halves at every setting. As the design review foresaw, the minimum-gain end falls further than the maximum-gain end and the range widens: 18.55, 16.39 and 23.15 dB at tt, ss and ff against 13.91, 11.72 and 18.51 dB (`benches/run.tcl gainctl` on a build folder that holds the patched schematic, lna_bias included). The worst S11 over the span moves by under 0.05 dB, because the cascode isolates the input. No gain-control row breaks, so the fault stays listed as a miss.
+`tests/cases/half_pmos.patch` halves M2's width (30 fingers in place of 60) with its replica unchanged, so gm2 halves at every setting. As the design review foresaw, the minimum-gain end falls further than the maximum-gain end and the range widens: 18.56, 17.06 and 22.68 dB at tt, ss and ff against 13.91, 12.22 and 18.15 dB (signoff's fault run of `signoff run`, on the patched schematic with lna_bias and the xhigh_po coefficients restored). The worst S11 over the span moves by under 0.05 dB, because the cascode isolates the input. No gain-control row breaks, so the fault stays listed as a miss.
 
 ## The wide_input fault
 
-`tests/cases/wide_input.patch` doubles M1's width (48 fingers in place of 24) in a copy of the schematic. signoff's fault run of the row s11 simulates its 30 samples at tt, where S11 stays under -10 dB, so the fault is not caught and stays on the pending list. Without mismatch the patched schematic gives -14.93 dB at tt, -10.21 dB at ss and -20.37 dB at ff (`benches/run.tcl -corner C sp`). A wider M1 raises both gm and Cgs, so the real part of the input impedance, gm Ls / Ct, moves much less than the device size. Before lna_bias went in, the same patch gave -9.61 dB at ss.
+`tests/cases/wide_input.patch` doubles M1's width (48 fingers in place of 24) in a copy of the schematic. signoff's fault run of the row s11 simulates its 30 samples at tt, where S11 stays under -10 dB, so the fault is not caught and stays on the pending list. Without mismatch the patched schematic gave -14.93 dB at tt, -10.21 dB at ss and -20.37 dB at ff (`benches/run.tcl -corner C sp`, before the xhigh_po coefficients were restored; not run again). A wider M1 raises both gm and Cgs, so the real part of the input impedance, gm Ls / Ct, moves much less than the device size. Before lna_bias went in, the same patch gave -9.61 dB at ss.

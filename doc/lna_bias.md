@@ -38,26 +38,26 @@ The bias bench (`tclsh benches/run.tcl [-corner C] [-temp T] [-netlist FILE] bia
 
 | Corner | Temp (C) | vdd (V) | unit (uA) | into M1's copy (uA) | ibias_dev_pct | into Mcap's reference (uA) | least margin (V) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 1.20 | 2.450 | 60.72 | 22.96 | 14.94 | 0.167 |
-| tt | 27 | 1.20 | 3.170 | 76.60 | 2.81 | 18.87 | 0.149 |
-| tt | 85 | 1.20 | 3.796 | 90.02 | 14.21 | 22.23 | 0.071 |
-| ss (ss_cold) | -40 | 1.14 | 2.111 | 51.51 | 34.64 | 12.89 | 0.049 |
-| ss | 27 | 1.14 | 2.756 | 65.15 | 17.34 | 16.34 | 0.125 |
-| ss | 85 | 1.14 | 3.302 | 76.19 | 3.33 | 19.21 | 0.062 |
-| ff | -40 | 1.26 | 2.883 | 72.30 | 8.27 | 17.56 | 0.241 |
-| ff | 27 | 1.26 | 3.728 | 91.26 | 15.79 | 22.23 | 0.158 |
-| ff | 85 | 1.26 | 4.463 | 107.41 | 36.28 | 26.24 | 0.077 |
-| sf | 27 | 1.20 | 3.169 | 77.56 | 1.59 | 18.98 | 0.142 |
-| fs | 27 | 1.20 | 3.165 | 75.03 | 4.80 | 18.70 | 0.125 |
-| ff_hot | 85 | 1.14 | 4.458 | 103.78 | 31.68 | 25.96 | 0.076 |
-| ss_reslow | 85 | 1.14 | 4.466 | 99.38 | 26.09 | 25.71 | 0.038 |
-| ff_reshigh | -40 | 1.26 | 2.133 | 53.81 | 31.73 | 13.06 | 0.257 |
+| tt | -40 | 1.20 | 2.094 | 52.05 | 33.96 | 12.79 | 0.178 |
+| tt | 27 | 1.20 | 3.186 | 76.97 | 2.35 | 18.96 | 0.149 |
+| tt | 85 | 1.20 | 4.402 | 103.58 | 31.42 | 25.71 | 0.063 |
+| ss (ss_cold) | -40 | 1.14 | 1.794 | 44.01 | 44.17 | 10.98 | 0.060 |
+| ss | 27 | 1.14 | 2.771 | 65.47 | 16.93 | 16.42 | 0.124 |
+| ss | 85 | 1.14 | 3.866 | 87.87 | 11.49 | 22.41 | 0.054 |
+| ff | -40 | 1.26 | 2.485 | 62.44 | 20.78 | 15.16 | 0.247 |
+| ff | 27 | 1.26 | 3.745 | 91.68 | 16.31 | 22.33 | 0.157 |
+| ff | 85 | 1.26 | 5.121 | 122.71 | 55.69 | 30.06 | 0.069 |
+| sf | 27 | 1.20 | 3.185 | 77.94 | 1.12 | 19.07 | 0.142 |
+| fs | 27 | 1.20 | 3.180 | 75.38 | 4.36 | 18.79 | 0.125 |
+| ff_hot | 85 | 1.14 | 5.113 | 117.33 | 48.87 | 29.63 | 0.054 |
+| ss_reslow | 85 | 1.14 | 5.123 | 111.15 | 41.02 | 29.32 | 0.011 |
+| ff_reshigh | -40 | 1.26 | 1.808 | 45.71 | 42.00 | 11.09 | 0.262 |
 
-The stretch row bias_spread (10 %) is missed, as the plan expected of a ΔVEB/R reference: the output moves from -35 % to +36 %. The schematic gives 76.60 uA at tt as well; at the crossings the two part most, 79.88 against 77.56 uA at sf and 73.19 against 75.03 uA at fs (schematic against extraction, this step's runs), which the extraction's drawn junctions of the copy of M1 may explain; that was not looked into. At tt and 27 C it sits 2.8 % under nominal, because MP3's drain (the copy of M1 at 0.84 V) sees less VSD than MP1's. The loop amplifier's output keeps 0.44 V to vdd and 0.30 V to vss at tt, 0.49 V and 0.28 V at ff and -40 C, and 0.66 V and 0.049 V at ss, -40 C and 1.14 V, where its lower margin is the least of the whole table.
+The stretch row bias_spread (10 %) is missed, as the plan expected of a ΔVEB/R reference: with the resistor's temperature coefficient acting, the output moves from -44 % to +56 % over the table, because the unit follows T over a resistance that falls as T rises. The schematic gives 76.97 uA at tt as well; at the crossings the two part most, 80.26 against 77.94 uA at sf and 73.54 against 75.38 uA at fs (schematic against extraction, `make bias-table` and the runs above), which the extraction's drawn junctions of the copy of M1 may explain; that was not looked into. At tt and 27 C the output sits 2.3 % under nominal, because MP3's drain (the copy of M1 at 0.84 V) sees less VSD than MP1's. The loop amplifier's output keeps 0.44 V to vdd and 0.30 V to vss at tt, 0.48 V and 0.29 V at ff and -40 C, and 0.66 V and 0.060 V at ss, -40 C and 1.14 V. The least margin of the table is MP3's, 0.011 V at ss_reslow, where 111 uA into the copy of M1 leaves the output source almost no headroom at 1.14 V; the tail of the loop amplifier has 0.030 V there. Both still pass, but thinly.
 
-Hand check of the unit at tt and 27 C: VT ln 8 = 25.865 mV x 2.0794 = 53.78 mV, and the kit's R for 5.41 um is 17.06 kohm, so the unit is 3.152 uA against 3.170 uA simulated (0.6 % high). The unit tests hold this within 5 %.
+Hand check of the unit at tt and 27 C: VT ln 8 = 25.865 mV x 2.0794 = 53.78 mV, and the kit's R for 5.41 um is 17.06 kohm, so the unit is 3.152 uA against 3.170 uA simulated without the temperature coefficient (0.6 % high). With it, R at 27 C is 0.5 % under its 25 C value and the unit is 3.186 uA. The unit tests hold this within 5 %.
 
-In ngspice 45 the kit's xhigh_po resistor keeps the same value from -40 to 85 C (26.90 kohm at -40 C and 26.89 kohm at 85 C against 26.91 kohm at 27 C for 8.53 um), although the combined model set that the benches include gives its body tc1 = -1.47e-3 - 5e-7 rs per K, about -2.47e-3 per K at the nominal sheet value rs of about 2 kohm (`resbody` in the kit's combined `models_resistors.spice`; the kit's ngspice set gives -1.47e-3 per K). The unit current therefore follows T alone (2.450, 3.170 and 3.797 uA at -40, 27 and 85 C, in the ratio of the absolute temperatures). R_G and RF use the same model. It is on the pending list.
+ngspice 45 turns the kit's voltage-dependent xhigh_po body into a behavioural source and drops its model's temperature coefficients, so that R0, RF and R_G would keep one value from -40 to 85 C. Every bench therefore restores them before its analyses. The runner finds each xhigh_po body of the deck and of the netlists it includes (`lit::kit::xhigh_bodies`) and writes an `alter` of tc1, tc2 and dtemp for each into the deck's `{XHIGH}`. The values come from the combined model set that the benches include: tc1 = -1.47e-3 - 5e-7 rs per K with the corner's sheet resistance rs (-2.47e-3 at the nominal 2 kohm, -2.62e-3 with res high and -2.32e-3 with res low) and tc2 = 2.7e-6, about the model's 25 C, which a dtemp of 2 K sets against ngspice's 27 C. The kit's ngspice model set gives the body only -1.47e-3 per K. The two sets differ, and the steeper one is used, because it is the worse case for the supply current when hot and for start-up when cold. ngspice then lists every behavioural body with its tc1 (`show b`), and the runner fails unless that list holds exactly the deck's bodies, each with the corner's coefficient. `tests/xhigh.test` holds a 0.69 by 5.41 um resistor to the kit's equations at -40, 27 and 85 C at every resistor corner within 0.2 % (19.96, 16.98 and 14.71 kohm at nominal).
 
 ## Loop stability
 
@@ -67,20 +67,20 @@ The loop opens in the extraction as well, because `lit::bias::open_loop` finds t
 
 | Corner | Temp (C) | DC loop gain (dB) | crossover (MHz) | phase margin (degrees) |
 |---|---|---|---|---|
-| tt | -40 | 26.3 | 1.57 | 87.1 |
+| tt | -40 | 26.8 | 1.45 | 86.7 |
 | tt | 27 | 27.7 | 1.66 | 86.6 |
-| tt | 85 | 27.6 | 1.67 | 86.7 |
-| ss (ss_cold) | -40 | 19.9 | 1.30 | 89.9 |
-| ss | 27 | 27.6 | 1.47 | 86.7 |
-| ss | 85 | 28.4 | 1.49 | 86.5 |
-| ff | -40 | 26.5 | 1.75 | 87.1 |
-| ff | 27 | 27.0 | 1.85 | 86.8 |
-| ff | 85 | 25.9 | 1.85 | 87.3 |
+| tt | 85 | 27.3 | 1.79 | 87.0 |
+| ss (ss_cold) | -40 | 22.0 | 1.22 | 88.5 |
+| ss | 27 | 27.6 | 1.48 | 86.7 |
+| ss | 85 | 28.0 | 1.61 | 86.8 |
+| ff | -40 | 26.9 | 1.64 | 86.8 |
+| ff | 27 | 27.0 | 1.85 | 86.9 |
+| ff | 85 | 25.6 | 1.97 | 87.6 |
 | sf | 27 | 26.8 | 1.80 | 86.5 |
-| fs | 27 | 26.4 | 1.46 | 87.3 |
-| ff_hot | 85 | 25.6 | 1.83 | 87.4 |
-| ss_reslow | 85 | 27.6 | 1.95 | 86.4 |
-| ff_reshigh | -40 | 27.3 | 1.33 | 87.2 |
+| fs | 27 | 26.4 | 1.47 | 87.3 |
+| ff_hot | 85 | 25.3 | 1.93 | 87.7 |
+| ss_reslow | 85 | 27.2 | 2.06 | 86.8 |
+| ff_reshigh | -40 | 27.6 | 1.22 | 86.9 |
 
 The schematic gives 88.6 degrees and 1.85 MHz at tt; the extraction's 2 degrees less were not traced to a node. CC sets the one dominant pole at the gate line, so the margin stays near 90 degrees everywhere.
 
@@ -90,22 +90,22 @@ The power-up bench ramps vdd from 0 V to the corner's supply in 1 ns and in 1 ms
 
 | Corner | Temp (C) | fast: settled to 1 % (us) | fast: overshoot (%) | slow: settled to 1 % (us) | slow: overshoot (%) |
 |---|---|---|---|---|---|
-| tt | -40 | 0.95 | 0.228 | 940 | 0.007 |
+| tt | -40 | 0.91 | 0.098 | 928 | 0.003 |
 | tt | 27 | 1.04 | 0.014 | 962 | 0.000 |
-| tt | 85 | 1.06 | 0.003 | 972 | 0.004 |
-| ss (ss_cold) | -40 | 1.39 | 0.029 | 986 | 0.005 |
-| ss | 27 | 1.47 | 0.026 | 980 | 0.003 |
-| ss | 85 | 1.50 | 0.011 | 984 | 0.004 |
-| ff | -40 | 0.71 | 0.617 | 866 | 0.006 |
-| ff | 27 | 0.77 | 0.020 | 939 | 0.011 |
-| ff | 85 | 0.80 | 0.002 | 958 | 0.004 |
-| sf | 27 | 1.01 | 0.062 | 947 | 0.004 |
-| fs | 27 | 1.08 | 0.032 | 978 | 0.000 |
-| ff_hot | 85 | 0.96 | 0.003 | 984 | 0.003 |
-| ss_reslow | 85 | 1.20 | 0.002 | 990 | 0.003 |
-| ff_reshigh | -40 | 0.93 | 0.382 | 805 | 0.008 |
+| tt | 85 | 1.04 | 0.005 | 978 | 0.004 |
+| ss (ss_cold) | -40 | 1.43 | 0.094 | 982 | 0.007 |
+| ss | 27 | 1.47 | 0.027 | 980 | 0.003 |
+| ss | 85 | 1.48 | 0.038 | 987 | 0.037 |
+| ff | -40 | 0.71 | 0.446 | 842 | 0.000 |
+| ff | 27 | 0.77 | 0.018 | 939 | 0.011 |
+| ff | 85 | 0.80 | 0.017 | 966 | 0.003 |
+| sf | 27 | 1.01 | 0.061 | 948 | 0.004 |
+| fs | 27 | 1.08 | 0.031 | 978 | 0.000 |
+| ff_hot | 85 | 0.96 | 0.012 | 987 | 0.013 |
+| ss_reslow | 85 | 1.20 | 0.002 | 992 | 0.002 |
+| ff_reshigh | -40 | 0.94 | 0.208 | 784 | 0.009 |
 
-These are on the extraction (this step's runs, as above); signoff's rows bias_powerup_fast and bias_powerup_slow judge the same runs at tt, ss and ff. The schematic settles in 0.99 us at tt on the fast ramp.
+These are on the extraction with the resistors' temperature coefficient acting (this step's runs, as above). signoff's rows bias_powerup_fast and bias_powerup_slow judge the same runs at tt, ss and ff, and bias_powerup_settle holds the fast ramp's settling to half of the 20 us run. The five cold and signed-off conditions settle in 1.04 us at tt, 1.48 us at ss, 0.71 us at ff, 1.43 us at ss, -40 C and 1.14 V, and 0.94 us at ff, -40 C with res and cap high (`tclsh benches/run.tcl -corner C -netlist build/extbias/lna_bias.spice powerup` with C of tt, ss, ff, ss_cold and ff_reshigh). The schematic settles in 0.99 us at tt on the fast ramp (without the coefficient). An earlier count of about 40 us at ss and -40 C came from the deck that shared its `.nodeset` with the transients, described below, and not from the cell.
 
 The operating point that each run must reach comes from a deck of its own (lna_bias_powerup_op), with the `.nodeset` of the loop bench. Until this step both ran in one deck, and ngspice starts a `uic` transient from the `.nodeset` values rather than from 0 V: the emitters at 0.7 V and the gate line at 0.5 V. On the extraction that start stalled with the sources off at tt, ss and ff at -40 C and at ff with res high (the current 100 % short of the `.op` at 20 us), and on the schematic at tt and ss at -40 C (with ff at -40 C settling at 19.2 us of the 20 us window), and at 27 C it settled later than a start from 0 V (3.27 against 1.04 us at tt on the extraction). The earlier table of this section, and the changes of the start-up branch below, were judged with that deck. A unit test holds the power-up deck free of `.nodeset`.
 
@@ -113,7 +113,7 @@ In the slow ramp the output follows vdd until the copy of M1 has its headroom, s
 
 ## Noise of the bias line
 
-The noise bench of lna prints nf_bias_add_db, the NF at 2.44 GHz with lna_bias less the NF with vg1 and vbn held by noiseless sources at the same operating point, in the same deck: 0.0008 dB at tt, 0.0005 dB at ss and 0.0012 dB at ff (stretch row 0.1 dB). The low-pass (about 50 kohm and 2 pF) and R_G keep the reference's noise out of the band.
+The noise bench of lna prints nf_bias_add_db, the NF at 2.44 GHz with lna_bias less the NF with vg1 and vbn held by noiseless sources at the same operating point, in the same deck: 0.0008 dB at tt, 0.0007 dB at ss and 0.0009 dB at ff (stretch row 0.1 dB; `signoff run`, with the xhigh_po coefficients restored). The low-pass (about 50 kohm and 2 pF) and R_G keep the reference's noise out of the band.
 
 ## A flatter reference
 
@@ -121,4 +121,4 @@ One attempt added a VEB/R2 term: equal resistors R2 from each emitter node to vs
 
 ## Sizing from the cell's table
 
-`make bias-table` (`flow/bias_table.tcl`) writes `models/lna_bias_table.tcl`, the output against tt at every corner of the specification and the cell's own current beside it, and a specification can name it with `reference table FILE` in place of the placeholder. Sized that way, the block took M1 at 22 fingers and 2.08 mA with a split of 0.9 (two passes of table and sizing settled within 0.01 %), and its one-tone P1dB at ss fell 1.70 dB under the sizer's swing model (-15.95 against -14.24 dBm), past the 1.5 dB that `make op` holds. With the splits limited to 0.8 the sizer took 0.6 and the gap was still 1.54 dB. In those runs x swings in phase with rf_out by about a quarter of its amplitude (x falls to 0.79 V at -14 dBm at ss). A likely cause of the early compression is M2's gate-source voltage collapsing on that downward swing of x, which the swing model leaves out; it was not checked further. The default specification therefore keeps the placeholder until the swing model carries it. The committed table characterises the committed cell.
+`make bias-table` (`flow/bias_table.tcl`) writes `models/lna_bias_table.tcl`, the output against tt at every corner of the specification and the cell's own current beside it, and a specification can name it with `reference table FILE` in place of the placeholder. The committed table is written with the resistors' temperature coefficient acting: x1.16 at ss, x0.79 at ff, x1.51 at ff_hot and x0.59 at ss_cold. That is close to the placeholder (x1.25 at ss, x0.75 at ff, x1.53 at ff_hot). The table of the earlier cell without the coefficient gave x1.01 at ss and was far from it. Sized from the new table (a copy of `specs/ism24.tcl` with `reference table`, `tclsh flow/size.tcl` and the benches of `make op`), the block's one-tone P1dB at ss falls 1.97 dB under the sizer's swing model (-16.19 against -14.22 dBm), past the 1.5 dB that `make op` holds. The rest of `make op` passes on it (f0 within 1.28 %, the span within 0.74 dB, idd 5.41 mA at ff_hot). The default specification therefore keeps the placeholder until the P1dB model holds. [sizing.md](sizing.md) gives the P1dB study over six sizings.

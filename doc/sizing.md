@@ -12,7 +12,7 @@
 6. **Small-signal model.** The input is solved at rf_in, g1 and rf_src. Node d1 splits M1's drain current between M1c (its gm) and the capacitance there (M1's drain junction, M1c's gate and source junction). The output is solved at x, rf_out and vg2. M2 carries gm (vx - vg2) + gds (vx - vo), and its gate capacitance divides against Cg2 and the replica's gm at vg2. Both matter: with the output swinging several times as far as x, M2's gds lowers the stage's output resistance to a few times Rp2 and took 1 to 1.5 dB of gain that the model missed, and Cg2 (36 ohm at f0) lets vg2 follow x by about a fifth. The gm/ID tables are made with a reference device of ten 4 um fingers, the finger width that the layout draws, because the kit's models are binned by finger width.
 7. **Noise.** The noise factor sums the source, the Lg and Ls losses, R_G, M1's drain noise, M1c's drain noise (the share that the capacitance at d1 lets through to x), the interstage tank, M2 and the output tank, each referred through the same network. Gate-induced noise is left out, and so are the replica and control devices.
 8. **P1dB.** The output clips on its way up, when rf_out comes within M2's VDSAT (1.2 / (gm/ID), as in the headroom check) of x, which sits at vdd less the drop of M1's and M2's currents in L1. A sine clipped on one side at c loses 1 dB of its fundamental at an amplitude of c / 0.6686, so the input P1dB is 10 + 20 log10(c / 0.6686) - gain in dBm, with the gain against the source's available voltage. The input stage gives a second limit, where M1's peak signal current reaches twice its DC current, and the lower one counts.
-9. **Selection.** A candidate must hold the gain row, S11 2 dB inside its row and P1dB 1.5 dB above its row at every corner, crossings included. Among those, the sizer keeps the one with the least NF, worst over the band, at the worst signed-off corner, provided its gain-control span reaches the range row plus 2 dB at tt, ss and ff.
+9. **Selection.** A candidate must hold the gain row, S11 2.9 dB inside its row and P1dB 1.5 dB above its row at every corner, crossings included. The 2.9 dB is the model's 2 dB and 0.9 dB for mismatch, which is how far the worst of 30 mismatch samples at ss sat over the nominal run in the long form. The same long form put NF 0.3 dB over the nominal at ss, and the sizer reports a predicted NF within 0.3 dB of its row as a miss. It does not refuse such a block, because NF is what the selection minimises, so no other candidate does better. Among those, the sizer keeps the one with the least NF, worst over the band, at the worst signed-off corner, provided its gain-control span reaches the range row plus 2 dB at tt, ss and ff.
 10. **Gain-control span.** At each 5 mV step of vctl, Mctl (its source near ground) carries what the table gives at that gate voltage with vdd less M2r's VSG across it, up to Mcap's share. M2 copies M2r's VSG less L1's DC drop (M1's current keeps that drop up when M2 carries little), at its own VDS. M2's gm and its gate capacitance at that current go into the model. vctl_min is the highest vctl at which the range reaches 12 dB at tt, ss and ff. Near vctl_min the gain moves 1.0 to 1.7 dB per 10 mV (0.98, 1.24 and 1.74 dB at ss, tt and ff in `make op`), so the 2 dB margin is 11 to 20 mV of vctl.
 
 The sizer refuses a specification for which no candidate holds every bound, and names the rows missed with the best figure any candidate reached, and the causes that stopped candidates early (no match, headroom, no spiral). A predicted NF or S11 past its row is written to the sizing file and printed as a predicted miss.
@@ -80,6 +80,21 @@ M1 still sets the noise. Its term includes the kit model's flicker noise, which 
 | ff | 18.09 / 18.88 dB | +0.79 dB | -14.7 dB | 0.541 V |
 
 The range holds the 10 dB row with 2.6 dB to spare at ss, and S11 stays under -8 dB at every step. The model is within 1 dB of the sweep at vctl_min at every corner. Over the steps above vctl_min the worst gap is 1.00 dB (tt at 0.580 V, near the knee where Mcap leaves saturation, which the model takes as a sharp limit). Three effects were found while fixing the span model. M2's drain junction, with the n-well on x, coupled x to rf_out and left a floor of about 6.4 dB of gain however far vctl fell, so the well now sits on vdd. The tables' narrow reference fingers (1 um) put Mctl's weak-inversion current a factor of 2 low at ff, so the tables now use 4 um fingers. L1's DC drop, which M1's current keeps up, comes off M2's VSG and cut M2's current by a third at the low end at ss.
+
+## P1dB over other specifications
+
+The swing model of P1dB holds on the default block (within 1.28 dB), but not across the specifications that the sizer accepts. Six sizings were run through `benches/run_p1db.tcl` at tt, ss and ff: the default, the default sized from lna_bias's table (`reference table`, with the xhigh_po coefficients restored), and the four of `tests/cases`. The table gives the transient's P1dB beside the model's two bounds (dBm):
+
+| Sizing | tt: transient / swing / current | ss | ff |
+|---|---|---|---|
+| default | -15.96 / -15.86 / -12.06 | -15.82 / -14.54 / -9.64 | -16.56 / -16.69 / -14.73 |
+| from the table | -16.21 / -15.93 / -12.28 | -16.19 / -14.22 / -10.30 | -16.92 / -17.09 / -14.67 |
+| spec_current4 | -13.36 / -13.74 / -10.88 | -13.48 / -13.34 / -8.97 | -14.22 / -14.24 / -13.21 |
+| spec_current14 | -13.99 / -16.05 / -6.49 | -13.42 / -14.81 / -4.21 | -15.20 / -16.57 / -9.13 |
+| spec_load600 | -8.59 / -10.20 / -10.16 | -9.39 / -9.45 / -8.37 | -8.48 / -10.60 / -12.39 |
+| spec_pad0 | -13.78 / -15.46 / -12.56 | -13.60 / -14.54 / -10.52 | -14.57 / -15.98 / -14.94 |
+
+The model is optimistic at ss on the default and on the table sizing (1.97 dB there, past the 1.5 dB that `make op` holds), and pessimistic on spec_current14, spec_pad0 and spec_load600, by up to 3.91 dB at ff on spec_load600, where the peak-current bound sets the model's figure. At -16 dBm at ss on the table sizing (a transient with M2's and M1c's operating figures saved), M2 keeps 0.38 V of VSD against a VDSAT of 0.25 V, so rf_out does not clip on its way up. Instead x falls to 0.878 V, 0.04 V over M2's threshold above its gate, and M2's current swings from 0.33 to 2.91 mA around 1.55 mA: M2 nears cut-off on the downward swing of x, while M1c keeps 0.71 V of VDS. One attempt added a third bound, the input at which x's swing against M2's gate reaches a fitted share of M2's overdrive (2 / (gm/ID)), with x's swing taken from the small-signal model, and combined it with the swing bound (the up-clip eased by x's own swing, which is in phase) as a two-sided clip. No single factor brought all six within 1.5 dB: the best left 3.9 dB. The attempt was not kept, and the six further specifications along the accepted axes that the model must hold were not written.
 
 ## Attempts at the NF row
 
