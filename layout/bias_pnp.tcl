@@ -3,13 +3,11 @@
 # and the eight units of Q2 around it
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
-set build [file join $root [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]]
+lassign [lay::sources $root] build sizing
 
 proc um {x} { return [lay::u $x] }
 
 # the array holds one unit of Q1 and eight of Q2
-set sizing [expr {[info exists env(SIZING)] ? $env(SIZING) : [file join $build size lna.tcl]}]
-if {![file readable $sizing]} { error "no sizing file $sizing (make size)" }
 source $sizing
 if {![info exists bias] || [dict get $bias ratio] != 8} { error "the sizing's emitter ratio is not the 1 to 8 that this array draws" }
 

@@ -5,6 +5,15 @@ namespace eval lay {
     variable workdir .
 }
 
+# the build folder and the sizing file of a drawing, from BUILD and SIZING as make sets them
+proc lay::sources {root} {
+    global env
+    set build [file join $root [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]]
+    set sizing [expr {[info exists env(SIZING)] ? $env(SIZING) : [file join $build size lna.tcl]}]
+    if {![file readable $sizing]} { error "no sizing file $sizing (make size)" }
+    return [list $build $sizing]
+}
+
 proc lay::u {um} {
     variable scale
     return [expr {int(round($um * $scale))}]

@@ -1,9 +1,7 @@
 # lna_amp layout, sourced by layout/run.tcl
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
-set build [file join $root [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]]
-set sizing [expr {[info exists env(SIZING)] ? $env(SIZING) : [file join $build size lna.tcl]}]
-if {![file readable $sizing]} { error "no sizing file $sizing (make size)" }
+lassign [lay::sources $root] build sizing
 source $sizing
 foreach var {sizes predictions design} {
     if {![info exists $var]} { error "sizing file $sizing has no '$var'" }

@@ -29,21 +29,8 @@ namespace eval lit::bias {
 # the kit's xhigh_po resistance of a body l um long and w um wide at a resistor corner, from the
 # sheet resistance and head equations of the kit's model files (body and heads, no temperature term)
 proc lit::bias::resistance {l w {res typical}} {
-    set lib [lit::kit::library]
-    set files [dict create typical nom high high low low]
-    if {![dict exists $files $res]} { error "the resistor corner '$res' is not typical, high or low" }
-    set params [file join $lib continuous parameters_res_[dict get $files $res].spice]
-    set model [file join $lib continuous models_resistors.spice]
-    foreach path [list $params $model] {
-        if {![file readable $path]} { error "model file $path is missing" }
-    }
-    set fh [open $params]
-    set text [read $fh]
-    close $fh
-    if {![regexp {sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{([0-9.]+)\+corner_factor\*(-?[0-9.]+)\}} $text -> rs0 drs]
-        || ![regexp {sw_poly_head_res\s*=\s*\{([0-9.]+)\+corner_factor\*(-?[0-9.]+)\}} $text -> head0 dhead]} {
-        error "$params: the xhigh_po sheet resistance or head factor is not found"
-    }
+    set sheet [lit::kit::xhigh_sheet $res]
+    set model [dict get $sheet models]
     set fh [open $model]
     set text [read $fh]
     close $fh
@@ -54,8 +41,8 @@ proc lit::bias::resistance {l w {res typical}} {
         || ![regexp {rhead0 = \{([0-9.]+)/\(weff-[0-9.]+\*max\(0\.69-w,0\)\+([0-9.]+)\)\}} $body -> hn hd]} {
         error "$model: the xhigh_po length, width or head equations are not in the form expected"
     }
-    set rs [expr {$rs0 + $drs}]
-    set head [expr {$head0 + $dhead}]
+    set rs [dict get $sheet rs]
+    set head [dict get $sheet head]
     set leff [expr {$l - $dl}]
     set weff [expr {$w - $dw}]
     set crowd [expr {0.0672 * max(0.69 - $w, 0)}]

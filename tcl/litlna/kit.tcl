@@ -43,6 +43,23 @@ proc lit::kit::spiceinit {dir} {
 # The temperature coefficients of the xhigh_po body at a resistor corner, from the combined model
 # set: tc1 = A - B rs with the corner's sheet resistance rs, tc2, and the model's tnom
 proc lit::kit::xhigh_tc {{res typical}} {
+    set sheet [xhigh_sheet $res]
+    set models [dict get $sheet models]
+    set fh [open $models]
+    set text [read $fh]
+    close $fh
+    set number {-?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    if {![regexp "\\.model resbody r tc1 = \\{($number)-($number)\\*sw_sky130_fd_pr__res_xhigh_po_rs\\} tc2 = ($number) tnom = ($number)" \
+            $text -> a b tc2 tnom]} {
+        error "$models: the xhigh_po body's temperature coefficients are not in the form expected"
+    }
+    set rs [dict get $sheet rs]
+    return [dict create tc1 [expr {$a - $b * $rs}] tc2 [expr {double($tc2)}] tnom [expr {double($tnom)}] rs $rs]
+}
+
+# The xhigh_po sheet resistance and head factor of a resistor corner (corner_factor 1), with the
+# parameter and model files that they come from
+proc lit::kit::xhigh_sheet {res} {
     variable rescap_files
     if {![dict exists $rescap_files $res]} { error "the resistor corner '$res' is not typical, high or low" }
     set lib [library]
@@ -54,19 +71,11 @@ proc lit::kit::xhigh_tc {{res typical}} {
     set fh [open $params]
     set text [read $fh]
     close $fh
-    if {![regexp {sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{([0-9.]+)\+corner_factor\*(-?[0-9.]+)\}} $text -> rs0 drs]} {
-        error "$params: the xhigh_po sheet resistance is not found"
+    if {![regexp {sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{([0-9.]+)\+corner_factor\*(-?[0-9.]+)\}} $text -> rs0 drs]
+        || ![regexp {sw_poly_head_res\s*=\s*\{([0-9.]+)\+corner_factor\*(-?[0-9.]+)\}} $text -> head0 dhead]} {
+        error "$params: the xhigh_po sheet resistance or head factor is not found"
     }
-    set fh [open $models]
-    set text [read $fh]
-    close $fh
-    set number {-?[0-9.]+(?:[eE][-+]?[0-9]+)?}
-    if {![regexp "\\.model resbody r tc1 = \\{($number)-($number)\\*sw_sky130_fd_pr__res_xhigh_po_rs\\} tc2 = ($number) tnom = ($number)" \
-            $text -> a b tc2 tnom]} {
-        error "$models: the xhigh_po body's temperature coefficients are not in the form expected"
-    }
-    set rs [expr {$rs0 + $drs}]
-    return [dict create tc1 [expr {$a - $b * $rs}] tc2 [expr {double($tc2)}] tnom [expr {double($tnom)}] rs $rs]
+    return [dict create rs [expr {$rs0 + $drs}] head [expr {$head0 + $dhead}] params $params models $models]
 }
 
 # Every xhigh_po body of a deck, as the behavioural source that ngspice makes of it
