@@ -40,7 +40,7 @@ endif
 # specifications of tests/cases that are sized, drawn and judged by drc, lvs and pex
 CASES = $(basename $(notdir $(wildcard tests/cases/spec_*.tcl)))
 
-.PHONY: all gmid size schematic layout allowance extracted op bench bias-table doc test unit signoff cases tracked clean
+.PHONY: all gmid size schematic layout allowance extracted op axes bench bias-table doc test unit signoff cases tracked clean
 .DELETE_ON_ERROR:
 
 all: gmid size layout allowance extracted op
@@ -97,6 +97,21 @@ op: $(SIZING) $(NETLIST)
 	$(TCLSH) benches/run_noise.tcl $(FLOWARGS) tt ss
 	$(TCLSH) benches/run_p1db.tcl $(FLOWARGS) tt ss ff
 	$(TCLSH) benches/run_span.tcl $(FLOWARGS) tt ss ff
+
+# the benches of make op on the default specification and on every specification of tests/cases
+# (spec_* and axis_*), each in its own folder under $(BUILD)/axes, and the table of their figures
+# and verdicts in $(BUILD)/axes/table.md; a case that misses is a row of the table, not an error.
+# Outside CI; make -j3 axes runs three cases at a time
+AXES = $(basename $(notdir $(wildcard tests/cases/spec_*.tcl tests/cases/axis_*.tcl)))
+
+axes: axis-default $(AXES:%=axis-%)
+	$(TCLSH) flow/axes.tcl -table $(BUILD)/axes/table.md $(BUILD)/axes/default $(AXES:%=$(BUILD)/axes/%)
+
+axis-default:
+	$(TCLSH) flow/axes.tcl -spec $(SPEC) -build $(BUILD)/axes/default -workers $(GMID_WORKERS)
+
+axis-%:
+	$(TCLSH) flow/axes.tcl -spec tests/cases/$*.tcl -build $(BUILD)/axes/$* -workers $(GMID_WORKERS)
 
 # the characterisation of lna_bias that the sizer reads, from the bias bench at every corner of the
 # specification; run it after a change of the bias cell, then make size

@@ -18,7 +18,7 @@ destroy all
 ac lin {NAC} {ACSTART} {ACSTOP}
 let gain = db(2 * v(rf_out))
 let f = real(frequency)
-meas ac gain_mid find gain at=2.44g
+meas ac gain_mid find gain at={F0}
 let n = length(gain)
 echo BEGIN FIGURES
 echo bias_eb_v = $bias_eb_v

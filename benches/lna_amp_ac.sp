@@ -38,7 +38,7 @@ rs src p 50 dtemp={DTEMP}
 
 .control
 {XHIGH}
-ac lin 401 1.8g 3.2g
+ac lin 401 {SWEEPLO} {SWEEPHI}
 let gain = db(2 * v(rf_out))
 let s11 = db((v(p) - (v(src) - v(p))) / v(src))
 meas ac gain_max max gain
@@ -46,16 +46,16 @@ meas ac gain_max max gain
 let gain_top = vecmax(gain)
 let peak = gain ge (gain_top - 1e-9)
 let f0_hz = mean(real(frequency) * peak) / mean(peak)
-meas ac gain_db find gain at=2.44g
-meas ac s11_lo_db find s11 at=2.40g
-meas ac s11_hi_db find s11 at=2.48g
+meas ac gain_db find gain at={F0}
+meas ac s11_lo_db find s11 at={FLO}
+meas ac s11_hi_db find s11 at={FHI}
 let f0_ghz = f0_hz / 1e9
 * keep the AC figures in variables, which outlive the switch to the noise plot
 set f0_ghz = "$&f0_ghz"
 set gain_db = "$&gain_db"
 set s11_lo_db = "$&s11_lo_db"
 set s11_hi_db = "$&s11_hi_db"
-noise v(rf_out) vs lin 3 2.40g 2.48g
+noise v(rf_out) vs lin 3 {FLO} {FHI}
 setplot noise1
 let nf = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 let nf_mid = nf[1]

@@ -1,4 +1,4 @@
-* lna_amp noise contributions at 2.44 GHz at one corner, filled in by lit::op
+* lna_amp noise contributions at the band centre at one corner, filled in by lit::op
 .include {HEADER}
 .include {SCHEMATIC}
 .include {INDUCTOR}
@@ -48,7 +48,7 @@ op
 let rg_ohm = 0.01 / abs(i(vrg))
 set rg_ohm = "$&rg_ohm"
 * one point with a summary after it, so that noise1 holds every generator's output density
-noise v(rf_out) vs dec 1 2.44g 2.44g 1
+noise v(rf_out) vs dec 1 {F0} {F0} 1
 setplot noise1
 set filetype = ascii
 write noise.raw

@@ -32,7 +32,7 @@ cpi rf_in vss {CPIN}
 cload rf_out vss {CL}
 
 * 50 ohm source, its amplitude set by the level loop
-vs src vss dc 0 sin(0 0 2.44g) ac 1
+vs src vss dc 0 sin(0 0 {F0}) ac 1
 rs src p 50
 
 .control
@@ -40,7 +40,7 @@ rs src p 50
 save rf_out x
 
 * small-signal gain, same definition as the transient
-ac lin 1 2.44g 2.44g
+ac lin 1 {F0} {F0}
 let ac_gain = db(2 * v(rf_out))
 set figures = ( ac_gain_db=$&ac_gain )
 
@@ -50,8 +50,8 @@ set level = 0
 repeat {PIN_COUNT}
   let pin = {PIN_LOW} + $level * {PIN_STEP}
   let emf = sqrt(8 * 50 * 1e-3 * 10^(pin / 10))
-  alter @vs[sin] = [ 0 $&emf 2.44g ]
-  tran 6.403689p 7.377049n 0 6.403689p
+  alter @vs[sin] = [ 0 $&emf {F0} ]
+  tran {TSTEP} {TSTOP} 0 {TSTEP}
   linearize rf_out x
 
   let pin = {PIN_LOW} + $level * {PIN_STEP}
@@ -60,8 +60,8 @@ repeat {PIN_COUNT}
   let tw = time[last - 639, last]
   let out = v(rf_out)[last - 639, last]
   let node_x = v(x)[last - 639, last]
-  let in_phase = mean(out * cos(2 * pi * 2.44e9 * tw))
-  let quadrature = mean(out * sin(2 * pi * 2.44e9 * tw))
+  let in_phase = mean(out * cos(2 * pi * {F0} * tw))
+  let quadrature = mean(out * sin(2 * pi * {F0} * tw))
   let gain = 20 * log10(4 * sqrt(in_phase^2 + quadrature^2) / emf)
   let out_max = vecmax(out)
   let out_min = vecmin(out)

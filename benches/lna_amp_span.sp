@@ -49,8 +49,8 @@ repeat {STEPS}
   let irep_now = @m.xdut.xm2r.m{M2RMODEL}[id] * 1000
   let vnc_now = v(xdut.nc)
   let vg2_now = v(xdut.vg2)
-  * five points, so index 2 is 2.44 GHz
-  ac lin 5 2.40g 2.48g
+  * five points, so index 2 is the band centre
+  ac lin 5 {FLO} {FHI}
   let gain = db(2 * mag(v(rf_out)) / mag(v(src)))
   let s11 = db((2 * v(p) - v(src)) / v(src))
   let zin = 50 * v(p) / (v(src) - v(p))

@@ -1,5 +1,5 @@
 * gainctl bench of lna: at each step of the control span, from vdd down to vctl_min, the gain at
-* 2.44 GHz, the one-port S11 over the band and the input impedance at rf_in; filled in by the
+* the band centre, the one-port S11 over the band and the input impedance at rf_in; filled in by the
 * bench runner. The port source acts as a 50 ohm source of 1 V EMF in the ac runs.
 .include {HEADER}
 {NETLIST}
@@ -30,11 +30,11 @@ repeat {NSPAN}
   let eb = v(xdut.xbias.eb)
   set figures = ( $figures gc_eb_v=$&eb )
   destroy all
-  ac lin 1 2.44g 2.44g
+  ac lin 1 {F0} {F0}
   let gain = db(2 * v(rf_out))
   let vc = {VDD} - $k * ({VDD} - {VCTLMIN}) / ({NSPAN} - 1)
   set figures = ( $figures gc_vctl_v=$&vc gc_gain_db=$&gain )
-  ac lin {NSP} 2.40g 2.48g
+  ac lin {NSP} {FLO} {FHI}
   let rezin = real(v(rf_in) / i(vlg))
   let rezin_min = vecmin(rezin)
   let points = length(rezin)
@@ -42,7 +42,7 @@ repeat {NSPAN}
   let f_first = fa[0]
   let f_last = fa[length(fa) - 1]
   set figures = ( $figures gc_points=$&points gc_f_first_hz=$&f_first gc_f_last_hz=$&f_last gc_rezin_min_ohm=$&rezin_min )
-  sp lin {NSP} 2.40g 2.48g
+  sp lin {NSP} {FLO} {FHI}
   let s11 = db(s_1_1)
   let s11_max = vecmax(s11)
   let sp_points = length(s11)

@@ -1,13 +1,13 @@
-* iip3 bench of lna: two tones of equal available power at 2.43 and 2.45 GHz, from {IM_LOW} dBm a
-* tone in {IM_COUNT} levels of {IM_STEP} dB; the tones and the third-order products at 2.41 and
-* 2.47 GHz by a DFT over one whole 100 ns period of the 10 MHz spacing, after 5 ns of settling;
+* iip3 bench of lna: two tones of equal available power 10 MHz either side of the band centre, from {IM_LOW} dBm a
+* tone in {IM_COUNT} levels of {IM_STEP} dB; the tones and the third-order products 30 MHz either side
+* of the centre by a DFT over one whole 100 ns period of the 10 MHz grid that the tones and products lie on, after 5 ns of settling;
 * filled in by the bench runner
 .include {HEADER}
 {NETLIST}
 .include {FIXTURE}
 
-vs1 src1 vss dc 0 sin(0 0 2.43g)
-vs2 src src1 dc 0 sin(0 0 2.45g)
+vs1 src1 vss dc 0 sin(0 0 {F1})
+vs2 src src1 dc 0 sin(0 0 {F2})
 rs src p 50
 
 .control
@@ -26,8 +26,8 @@ set level = 0
 repeat {IM_COUNT}
   let pin = {IM_LOW} + $level * {IM_STEP}
   let emf = sqrt(8 * 50 * 1e-3 * 10^(pin / 10))
-  alter @vs1[sin] = [ 0 $&emf 2.43g ]
-  alter @vs2[sin] = [ 0 $&emf 2.45g ]
+  alter @vs1[sin] = [ 0 $&emf {F1} ]
+  alter @vs2[sin] = [ 0 $&emf {F2} ]
   * 16384 points over the 100 ns window
   tran 6.103515625p 105n 5n 6.103515625p
   * lna_bias's emitter node at the first saved point (5 ns), which a false starting point would hold
@@ -39,14 +39,14 @@ repeat {IM_COUNT}
   let last = length(time) - 1
   let tw = time[last - 16383, last]
   let out = v(rf_out)[last - 16383, last]
-  let i1 = mean(out * cos(2 * pi * 2.43e9 * tw))
-  let q1 = mean(out * sin(2 * pi * 2.43e9 * tw))
-  let i2 = mean(out * cos(2 * pi * 2.45e9 * tw))
-  let q2 = mean(out * sin(2 * pi * 2.45e9 * tw))
-  let il = mean(out * cos(2 * pi * 2.41e9 * tw))
-  let ql = mean(out * sin(2 * pi * 2.41e9 * tw))
-  let ih = mean(out * cos(2 * pi * 2.47e9 * tw))
-  let qh = mean(out * sin(2 * pi * 2.47e9 * tw))
+  let i1 = mean(out * cos(2 * pi * {F1} * tw))
+  let q1 = mean(out * sin(2 * pi * {F1} * tw))
+  let i2 = mean(out * cos(2 * pi * {F2} * tw))
+  let q2 = mean(out * sin(2 * pi * {F2} * tw))
+  let il = mean(out * cos(2 * pi * {FIM1} * tw))
+  let ql = mean(out * sin(2 * pi * {FIM1} * tw))
+  let ih = mean(out * cos(2 * pi * {FIM2} * tw))
+  let qh = mean(out * sin(2 * pi * {FIM2} * tw))
   let f1 = 20 * log10(2 * sqrt(i1^2 + q1^2))
   let f2 = 20 * log10(2 * sqrt(i2^2 + q2^2))
   let lo = 20 * log10(2 * sqrt(il^2 + ql^2))

@@ -1,8 +1,8 @@
 * noise bench of lna, filled in by the bench runner for one corner. The source resistor's dtemp is
 * written as a number for the corner's temperature, because ngspice 45 gives a resistor no noise
-* when dtemp is an expression of temper. Four runs: at 2.44 GHz with the source at 290 K (the
-* .noise NF, the source's own noise temperature and the cold output noise), at 2.44 GHz with the
-* source at {THOT} K (the hot output noise), over the band at 290 K, and at 2.44 GHz with vg1 and
+* when dtemp is an expression of temper. Four runs: at the band centre with the source at 290 K (the
+* .noise NF, the source's own noise temperature and the cold output noise), at the band centre with the
+* source at {THOT} K (the hot output noise), over the band at 290 K, and at the band centre with vg1 and
 * vbn held by noiseless sources at their operating point in place of lna_bias.
 .include {HEADER}
 {NETLIST}
@@ -34,7 +34,7 @@ set vg1_op = "$&vg1_op"
 set vbn_op = "$&vbn_op"
 destroy all
 let kt0r4 = 4 * 1.380649e-23 * 290 * 50
-noise v(rf_out) vs lin 1 2.44g 2.44g 1
+noise v(rf_out) vs lin 1 {F0} {F0} 1
 let n_cold = onoise_spectrum^2
 let a2 = (onoise_spectrum / inoise_spectrum)^2
 let t_cold = onoise_rs^2 / (a2 * 4 * 1.380649e-23 * 50)
@@ -44,14 +44,14 @@ set nf_mid = "$&nf_mid"
 set n_cold = "$&n_cold"
 set t_cold = "$&t_cold"
 alter rs dtemp = {DTEMPHOT}
-noise v(rf_out) vs lin 1 2.44g 2.44g 1
+noise v(rf_out) vs lin 1 {F0} {F0} 1
 let n_hot = onoise_spectrum^2
 let a2h = (onoise_spectrum / inoise_spectrum)^2
 let t_hot = onoise_rs^2 / (a2h * 4 * 1.380649e-23 * 50)
 set n_hot = "$&n_hot"
 set t_hot = "$&t_hot"
 alter rs dtemp = {DTEMP}
-noise v(rf_out) vs lin {NNOISE} 2.40g 2.48g
+noise v(rf_out) vs lin {NNOISE} {FLO} {FHI}
 * the two single-point runs made noise1 and noise2; the band run's spectra are noise3 (noise4 holds
 * its integrated noise), and the runner checks the count of points
 setplot noise3
@@ -62,7 +62,7 @@ alter vfg dc = $vg1_op
 alter vfb dc = $vbn_op
 alter rfg = 1e-3
 alter rfb = 1e-3
-noise v(rf_out) vs lin 1 2.44g 2.44g 1
+noise v(rf_out) vs lin 1 {F0} {F0} 1
 let nf_ideal = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 set nf_ideal = "$&nf_ideal"
 setplot noise3

@@ -1,11 +1,11 @@
-* p1db bench of lna: one tone at 2.44 GHz stepped up from {PIN_LOW} dBm in {PIN_COUNT} levels of
+* p1db bench of lna: one tone at the band centre stepped up from {PIN_LOW} dBm in {PIN_COUNT} levels of
 * {PIN_STEP} dB, the fundamental at rf_out by a DFT over the last 10 of 18 periods; filled in by the
 * bench runner
 .include {HEADER}
 {NETLIST}
 .include {FIXTURE}
 
-vs src vss dc 0 sin(0 0 2.44g) ac 1
+vs src vss dc 0 sin(0 0 {F0}) ac 1
 rs src p 50
 
 .control
@@ -19,7 +19,7 @@ destroy all
 save rf_out xdut.xbias.eb
 
 * small-signal gain of the same circuit, as the ac bench defines it
-ac lin 1 2.44g 2.44g
+ac lin 1 {F0} {F0}
 let ac_gain = db(2 * v(rf_out))
 set figures = ( p1_ac_gain_db=$&ac_gain )
 
@@ -28,8 +28,8 @@ set level = 0
 repeat {PIN_COUNT}
   let pin = {PIN_LOW} + $level * {PIN_STEP}
   let emf = sqrt(8 * 50 * 1e-3 * 10^(pin / 10))
-  alter @vs[sin] = [ 0 $&emf 2.44g ]
-  tran 6.403689p 7.377049n 0 6.403689p
+  alter @vs[sin] = [ 0 $&emf {F0} ]
+  tran {TSTEP} {TSTOP} 0 {TSTEP}
   * lna_bias's emitter node at the transient's starting point
   let eb0 = v(xdut.xbias.eb)[0]
   set eb0 = "$&eb0"
@@ -40,8 +40,8 @@ repeat {PIN_COUNT}
   let last = length(time) - 1
   let tw = time[last - 639, last]
   let out = v(rf_out)[last - 639, last]
-  let in_phase = mean(out * cos(2 * pi * 2.44e9 * tw))
-  let quadrature = mean(out * sin(2 * pi * 2.44e9 * tw))
+  let in_phase = mean(out * cos(2 * pi * {F0} * tw))
+  let quadrature = mean(out * sin(2 * pi * {F0} * tw))
   let gain = 20 * log10(4 * sqrt(in_phase^2 + quadrature^2) / emf)
   set figures = ( $figures p1_pin_dbm=$&pin p1_gain_db=$&gain p1_eb_v=$eb0 )
 

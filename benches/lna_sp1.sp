@@ -16,7 +16,7 @@ op
 let bias_eb = v(xdut.xbias.eb)
 set bias_eb_v = "$&bias_eb"
 destroy all
-sp lin {NSP} 2.40g 2.48g
+sp lin {NSP} {FLO} {FHI}
 let s11 = db(s_1_1)
 let f = real(frequency)
 let n = length(s11)

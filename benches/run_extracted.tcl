@@ -64,7 +64,7 @@ proc study {variants gds schematic extraction sizing out} {
         lappend runs "extresist $settings" $netlist [lit::extracted::resistors $magic]
     }
 
-    set lines [list "| netlist | resistors | AC and noise (s) | transient 30 ns (s) | gain at 2.44 GHz (dB) | NF max (dB) | gain - extraction (dB) | NF - extraction (dB) |" \
+    set lines [list "| netlist | resistors | AC and noise (s) | transient 30 ns (s) | gain at the band centre (dB) | NF max (dB) | gain - extraction (dB) | NF - extraction (dB) |" \
         "|---|---|---|---|---|---|---|---|"]
     set reference {}
     set failed 0

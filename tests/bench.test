@@ -236,7 +236,7 @@ test bench-7.3b {op fails on a step where lna_bias's emitter node lies outside t
 } -returnCodes error -result {deck lna_op at vctl 0.997 V: lna_bias's emitter node sits at -358.6 V, so the operating point is false}
 
 test bench-7.3c {any deck whose operating point puts lna_bias's emitter node outside the rails fails} -body {
-    set freqs [grid {*}$lit::bench::ac_span [dict get [context] NAC]]
+    set freqs [grid {*}[dict get [lit::bench::frequencies] ac_span] [dict get [context] NAC]]
     set raw [dict create lna_ac [dict create bias_eb_v 2.241 gain_db -65.1 ac_f_hz $freqs ac_gain_db [parabola 2.44e9 $freqs]]]
     lit::bench::post ac $raw [context]
 } -returnCodes error -result {deck lna_ac: lna_bias's emitter node sits at 2.241 V, so the operating point is false}
@@ -352,7 +352,7 @@ test bench-7.7 {noise fails when the source resistor is at 291 K} -body {
 # post, ac bench
 
 test bench-7.8 {ac finds the band centre and its error from a parabola over the AC span} -body {
-    set freqs [grid {*}$lit::bench::ac_span [dict get [context] NAC]]
+    set freqs [grid {*}[dict get [lit::bench::frequencies] ac_span] [dict get [context] NAC]]
     set raw [dict create lna_ac [dict create gain_db 29.9 ac_f_hz $freqs ac_gain_db [parabola 2.4417e9 $freqs]]]
     set r [lit::bench::post ac $raw [context]]
     list [dict get $r gain_db] [dict get $r f0_ghz] [dict get $r f0_predicted_ghz] \
@@ -545,5 +545,50 @@ test bench-12.2 {a netlist without lna, or with other ports or without vbn, fail
         set message
     }
 } -result {{the netlist holds no subcircuit lna} {the subcircuit lna has the ports 'rf_in rf_src rf_out vctl vdd'} {the subcircuit lna has no net vbn}}
+
+# the benches' frequencies follow the loaded specification
+
+# a copy of the default specification with its band and centre replaced, loaded
+proc load_band {lo hi centre} {
+    set text [read_file [file join $::root specs ism24.tcl]]
+    regsub -line {^band .*$} $text "band $lo $hi GHz" text
+    regsub -line {^centre .*$} $text "centre $centre GHz" text
+    lit::spec load [write_file [file join [scratch] spec.tcl] $text]
+}
+
+test bench-13.1 {the default specification's decks keep 2.44 GHz, its band edges, the AC span and the tones} -body {
+    set deck [dict get [lit::bench::frequencies] deck]
+    lmap key {F0 FLO FHI ACSTART ACSTOP TSTEP TSTOP F1 F2 FIM1 FIM2} { dict get $deck $key }
+} -result {2.44e+09 2.4e+09 2.48e+09 2e+09 2.9e+09 6.403689e-12 7.377049e-09 2.43e+09 2.45e+09 2.41e+09 2.47e+09}
+
+test bench-13.2 {a band centred on 2.40 and on 2.50 GHz moves every frequency with it} -body {
+    set out {}
+    foreach {lo hi c} {2.36 2.44 2.40 2.46 2.54 2.50} {
+        load_band $lo $hi $c
+        set f [lit::bench::frequencies]
+        set deck [dict get $f deck]
+        lappend out [list [dict get $f f_mid] [dict get $f band] [dict get $deck F1] [dict get $deck FIM2] \
+            [format %.4g [dict get $deck ACSTART]] [format %.4g [expr {1.0 / [dict get $deck TSTEP]}]] \
+            [lit::size::sweep_range]]
+    }
+    set out
+} -cleanup {
+    lit::spec load [file join $::root specs ism24.tcl]
+} -result {{2400000000.0 {2360000000.0 2440000000.0} 2.39e+09 2.43e+09 1.967e+09 1.536e+11 {1770000000.0 3148000000.0}}\
+    {2500000000.0 {2460000000.0 2540000000.0} 2.49e+09 2.53e+09 2.049e+09 1.6e+11 {1844000000.0 3278000000.0}}}
+
+test bench-13.3 {a centre off the 10 MHz grid gives no tones, and the iip3 deck then fails naming F1} -body {
+    load_band 2.365 2.445 2.405
+    set deck [dict get [lit::bench::frequencies] deck]
+    # every other placeholder of the deck given a value
+    set template [read_file [file join $::root benches lna_iip3.sp]]
+    set values $deck
+    foreach {- name} [regexp -all -inline {\{([A-Z][A-Z0-9_]*)\}} $template] {
+        if {![dict exists $values $name] && $name ni {F1 F2 FIM1 FIM2}} { dict set values $name 1 }
+    }
+    list [dict exists $deck F1] [dict get $deck F0] [catch {lit::bench::fill $template $values} m] $m
+} -cleanup {
+    lit::spec load [file join $::root specs ism24.tcl]
+} -result {0 2.405e+09 1 {deck placeholder {F1} has no value}}
 
 cleanupTests

@@ -43,7 +43,7 @@ test extracted-1.3 {a prediction without f0 fails} -body {
 test extracted-1.4 {the table gives f0 differences in % and the others in dB} -body {
     set rows [lit::extracted::rows $schematic [extracted f0_ghz 2.4 gain_db 27.7] $prediction]
     lrange [split [lit::extracted::table tt $rows] \n] 2 3
-} -result {{| f0 (GHz) | 2.430 | 2.400 | 2.500 | -1.23 % | -4.00 % |} {| gain at 2.44 GHz (dB) | 28.70 | 27.70 | 29.14 | -1.00 dB | -1.44 dB |}}
+} -result {{| f0 (GHz) | 2.430 | 2.400 | 2.500 | -1.23 % | -4.00 % |} {| gain at the band centre (dB) | 28.70 | 27.70 | 29.14 | -1.00 dB | -1.44 dB |}}
 
 test extracted-2.1 {NF cost just past the goal fails} -body {
     verdicts tt [extracted f0_ghz 2.5 nf_max_db [expr {2.62 + 0.31}]]

@@ -84,15 +84,65 @@ test size-2.2b {the swing model's P1dB against a hand calculation, and the lower
     # clipped on one side at c loses 1 dB at an amplitude of c / 0.6686. At 30 dB of gain that is
     # 10 + 20 log10(0.96 / 0.6686) - 30 = -16.86 dBm. M1's current limit: an EMF of 2 x 2 mA / 10 mS
     # is 0.4 V, which a 50 ohm source gives at 0.16 / 400 W, -3.98 dBm.
-    set d {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0}
-    set p [lit::size::p1db $d {gain_db 30.0 gm_total 0.01}]
-    set q [lit::size::p1db [dict replace $d i1 0.1e-3] {gain_db 30.0 gm_total 0.01}]
+    # node x's clip lies far below (M1c's VGS 1.0 V, so M1's drain sits 0.2 V over vss), so the
+    # output's upward clip alone counts
+    set d {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 vgs1c 1.0 gmid1c 10.0}
+    set r {gain_db 30.0 gm_total 0.01 out_x {1.0 0.0} x_x {0.0 0.01}}
+    set p [lit::size::p1db $d $r]
+    set q [lit::size::p1db [dict replace $d i1 0.1e-3] $r]
     # the fundamental of a sine of amplitude 1 clipped on one side at u, against -1 dB
     set u 0.6686
     set b1 [expr {0.5 + (asin($u) + $u * sqrt(1 - $u * $u)) / 3.141592653589793}]
     list [format %.2f [dict get $p p1db_dbm]] [format %.2f [dict get $p current_dbm]] \
-        [format %.2f [dict get $q p1db_dbm]] [expr {abs(20 * log10($b1) + 1) < 0.005}]
-} -result {-16.86 -3.98 -30.00 1}
+        [format %.2f [dict get $q p1db_dbm]] [expr {abs(20 * log10($b1) + 1) < 0.005}] \
+        [dict get $p limit] [dict get $q limit]
+} -result {-16.86 -3.98 -30.00 1 rf_out input}
+
+# the P1dB model at both nodes: x at 1.2 V less 4 mA through 10 ohm is 1.16 V; rf_out clips 0.96 V
+# above its rest (M2's VDSAT 1.2 / 6), x clips 1.16 - (1.2 - 0.6) - 1.2 / 10 = 0.44 V below its
+# rest (M1c's VGS 0.6 V, VDSAT 1.2 / 10), and rf_out's swing is x's over the share x_x / out_x
+proc p1db_both {args} {
+    set d [dict merge {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 vgs1c 0.6 gmid1c 10.0} $args]
+    lit::size::p1db $d {gain_db 30.0 gm_total 0.01 out_x {0.0 2.0} x_x {0.0 0.9166666667}}
+}
+
+test size-2.2c {the two clips equal in rf_out's terms: a symmetric clip, against a hand calculation} -body {
+    # x's share of rf_out's swing is 0.44 / 0.96, so x clips when rf_out has fallen 0.96 V: a sine
+    # clipped at c on both sides keeps (2 / pi) (asin(u) + u sqrt(1 - u^2)) of its fundamental, which
+    # is -1 dB at u = 0.79394, so the amplitude is 0.96 / 0.79394 = 1.2092 V and the P1dB
+    # 10 + 20 log10(1.2092) - 30 = -18.35 dBm
+    set p [p1db_both]
+    set u 0.79394
+    set b1 [expr {2 / 3.141592653589793 * (asin($u) + $u * sqrt(1 - $u * $u))}]
+    list [format %.3f [dict get $p clip_v]] [format %.3f [dict get $p x_clip_v]] [format %.3f [dict get $p down_v]] \
+        [format %.2f [dict get $p p1db_dbm]] [expr {abs(20 * log10($b1) + 1) < 0.005}]
+} -result {0.960 0.440 0.960 -18.35 1}
+
+test size-2.2d {the lower clip on either side gives the same P1dB and names its node} -body {
+    # x's share 0.44 / 0.44: x limits at 0.44 V of rf_out's fall; the mirror case has rf_out's clip
+    # at 0.44 V (M2's VDSAT 0.72 V, gm/ID 1.2 / 0.72) and x's at 0.96 V
+    set a [lit::size::p1db {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 vgs1c 0.6 gmid1c 10.0} \
+        {gain_db 30.0 gm_total 0.01 out_x {1.0 0.0} x_x {1.0 0.0}}]
+    set b [p1db_both gmid2 [expr {1.2 / 0.72}]]
+    list [format %.3f [dict get $a down_v]] [format %.3f [dict get $b clip_v]] [format %.3f [dict get $b down_v]] \
+        [format %.3f [dict get $a p1db_dbm]] [format %.3f [dict get $b p1db_dbm]] [dict get $a limit] [dict get $b limit] \
+        [format %.4f [lit::size::clipped_amplitude 0.96 0.44]] [format %.4f [lit::size::clipped_amplitude 0.44 0.96]]
+} -result {0.440 0.440 0.960 -23.634 -23.634 x rf_out 0.6581 0.6581}
+
+test size-2.2e {a clip just past zero on either side is no compression point; just inside it is} -body {
+    # x's clip 1.16 - 1.2 + vgs1c - 0.12 is -1 mV at a VGS of 0.159 V and +1 mV at 0.161 V; rf_out's
+    # clip 1.16 - 1.2 / gm/ID is -1 mV at gm/ID 1.2 / 1.161 and +1 mV at 1.2 / 1.159
+    lmap args [list {vgs1c 0.159} {vgs1c 0.161} [list gmid2 [expr {1.2 / 1.161}]] [list gmid2 [expr {1.2 / 1.159}]]] {
+        set p [p1db_both {*}$args]
+        list [expr {[dict get $p p1db_dbm] == -Inf}] [dict get $p limit]
+    }
+} -result {{1 x} {0 x} {1 rf_out} {0 rf_out}}
+
+test size-2.2f {the model fails on a missing or garbled input} -body {
+    list [catch {lit::size::p1db {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 gmid1c 10.0} \
+            {gain_db 30.0 gm_total 0.01 out_x {1.0 0.0} x_x {1.0 0.0}}} m1] $m1 \
+        [catch {p1db_both vgs1c 0.6x} m2] [string range $m2 0 27]
+} -result {1 {key "vgs1c" not known in dictionary} 1 {can't use non-numeric string}}
 
 test size-2.4 {the current split at both ends of its range keeps the supply budget on the limit at the worst corner} -body {
     set out {}

@@ -77,15 +77,17 @@ optran 0 0 0 100n 10u 0} NEWTON {* }}
     # the third-order products must rise this many times as fast as the tones, within slope_tolerance
     variable slope 3.0
     variable slope_tolerance 0.3
-    # points of each form: S-parameters and noise over 2.40 to 2.48 GHz, AC over ac_span, and
-    # vctl steps over the gain-control span; the short form is signoff's
+    # points of each form: S-parameters and noise over the specification's band, AC over the span
+    # of lit::bench::frequencies, and vctl steps over the gain-control span; the short form is signoff's
     variable forms {
         short {NSP 9 NNOISE 5 NAC 181 NSTEP 8 NSPAN 8 PIN_LOW -32 PIN_STEP 2 PIN_COUNT 14 IM_LOW -44 IM_STEP 5 IM_COUNT 2}
         long  {NSP 33 NNOISE 17 NAC 901 NSTEP 29 NSPAN 29 PIN_LOW -34 PIN_STEP 1 PIN_COUNT 29 IM_LOW -49 IM_STEP 5 IM_COUNT 3}
     }
-    variable ac_span {2.0e9 2.9e9}
-    variable band {2.40e9 2.48e9}
-    variable f_mid 2.44e9
+    # the AC sweep runs from these multiples of the band centre (2.0 to 2.9 GHz at 2.44 GHz)
+    variable ac_span {0.819672131 1.18852459}
+    # the two tones of the iip3 bench sit this far either side of the centre (Hz), and the DFT
+    # window is one period of this offset, so the centre must lie on a grid of it
+    variable im_offset 10e6
     # the noise figure's reference temperature, the hot source of the second method, and how far
     # the source resistor's own noise temperature may be from the one written
     variable t0 290.0
@@ -93,6 +95,31 @@ optran 0 0 0 100n 10u 0} NEWTON {* }}
     variable t_tolerance 0.5
     variable boltzmann 1.380649e-23
     variable rescap_files {typical nom high high low low}
+}
+
+# the frequencies of the benches from the loaded specification: the band, its centre, the AC
+# span, and the deck placeholders F0, FLO, FHI, ACSTART, ACSTOP, the one-tone transient's step
+# (64 points a period) and stop (18 periods) TSTEP and TSTOP, and the iip3 bench's tones F1, F2
+# and third-order products FIM1, FIM2
+proc lit::bench::frequencies {} {
+    variable ac_span
+    variable im_offset
+    set f0 [lit::spec get f0]
+    lassign [lit::spec get band] flo fhi
+    lassign $ac_span a b
+    set g {{v} { format %.9g $v }}
+    set tones {}
+    # the tones and products lie on the offset's grid only if the centre does; otherwise the iip3
+    # deck is left without its tones, and filling it fails naming F1
+    set cycles [expr {$f0 / $im_offset}]
+    if {abs($cycles - round($cycles)) < 1e-6} {
+        set tones [list F1 [apply $g [expr {$f0 - $im_offset}]] F2 [apply $g [expr {$f0 + $im_offset}]] \
+            FIM1 [apply $g [expr {$f0 - 3 * $im_offset}]] FIM2 [apply $g [expr {$f0 + 3 * $im_offset}]]]
+    }
+    return [dict create band [list $flo $fhi] f_mid $f0 ac_span [list [expr {$a * $f0}] [expr {$b * $f0}]] \
+        deck [dict create F0 [apply $g $f0] FLO [apply $g $flo] FHI [apply $g $fhi] \
+            ACSTART [apply $g [expr {$a * $f0}]] ACSTOP [apply $g [expr {$b * $f0}]] \
+            TSTEP [format %.7g [expr {1.0 / (64 * $f0)}]] TSTOP [format %.7g [expr {18.0 / $f0}]] {*}$tones]]
 }
 
 # replace every {NAME} in a template; a placeholder left without a value is an error
@@ -261,7 +288,6 @@ proc lit::bench::header {process res cap temp vdd {seed {}}} {
 # corner's process, res, temp and vdd; form names the points of each sweep.
 proc lit::bench::values {data corner settings form} {
     variable forms
-    variable ac_span
     variable t0
     variable t_hot
     if {![dict exists $forms $form]} { error "the form '$form' is not one of [join [dict keys $forms] {, }]" }
@@ -296,7 +322,7 @@ proc lit::bench::values {data corner settings form} {
         DTEMPHOT [format %.2f [expr {$t_hot - $kelvin}]] THOT [format %.1f $t_hot] \
         VCTLMIN $vmin VCTLSTEP [format %.9g [expr {($vdd - $vmin) / ([dict get $values NSTEP] - 1)}]] \
         VCTLSTOP [format %.9g [expr {$vdd + 1e-3 * ($vdd - $vmin) / ([dict get $values NSTEP] - 1)}]] \
-        ACSTART [lindex $ac_span 0] ACSTOP [lindex $ac_span 1]]]
+        {*}[dict get [frequencies] deck]]]
 }
 
 # the largest or least of a list; ties keep the first
@@ -508,9 +534,10 @@ proc lit::bench::false_point {deck figures vdd} {
 # the figures of one bench from its decks' raw figures; context holds the form's counts, the
 # corner's temperature, vdd and vctl_min, and the predicted f0 (Hz)
 proc lit::bench::post {bench raw context} {
-    variable band
-    variable f_mid
-    variable ac_span
+    set frequencies [frequencies]
+    set band [dict get $frequencies band]
+    set f_mid [dict get $frequencies f_mid]
+    set ac_span [dict get $frequencies ac_span]
     variable t0
     variable t_hot
     variable bias_benches

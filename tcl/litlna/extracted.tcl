@@ -84,8 +84,8 @@ proc lit::extracted::check {schematic extracted predictions} {
 }
 
 proc lit::extracted::table {corner rows} {
-    set names {f0_ghz {f0 (GHz)} gain_db {gain at 2.44 GHz (dB)} nf_max_db {NF max (dB)}
-        s11_lo_db {S11 at 2.40 GHz (dB)} s11_hi_db {S11 at 2.48 GHz (dB)}}
+    set names {f0_ghz {f0 (GHz)} gain_db {gain at the band centre (dB)} nf_max_db {NF max (dB)}
+        s11_lo_db {S11 at the band's lower edge (dB)} s11_hi_db {S11 at the band's upper edge (dB)}}
     set lines [list "| $corner | schematic | extraction | predicted | extraction - schematic | extraction - predicted |" \
         "|---|---|---|---|---|---|"]
     foreach row $rows {

@@ -78,7 +78,9 @@ proc lit::op::values {data corner spec header schematic} {
         CPIN [expr {[lit::spec get pad rf_in] + [lit::spec get routing rf_in]}] \
         CPSRC [expr {[lit::spec get pad rf_src] + [lit::spec get routing rf_src]}] \
         CL [lit::spec get load] DTEMP [format %.2f [expr {290.0 - ([dict get $spec temp] + 273.15)}]] \
-        M2MODEL sky130_fd_pr__[dict get $sizes M2 device] M2RMODEL sky130_fd_pr__[dict get $sizes M2r device]]
+        M2MODEL sky130_fd_pr__[dict get $sizes M2 device] M2RMODEL sky130_fd_pr__[dict get $sizes M2r device] \
+        {*}[dict get [lit::bench::frequencies] deck] \
+        SWEEPLO [format %.9g [lindex [lit::size::sweep_range] 0]] SWEEPHI [format %.9g [lindex [lit::size::sweep_range] 1]]]
 }
 
 # run the bench at corners of the loaded specification, each in its own folder, through the bench

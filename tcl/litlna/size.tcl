@@ -368,11 +368,13 @@ proc lit::size::response {d f {what all}} {
     set total $src
     dict for {name value} $noise { set total [expr {$total + $value}] }
 
+    # out_x and x_x: rf_out and x at the devices per unit current that M1 draws from x
     return [dict create \
         gain_db [expr {20 * log10(2 * [cabs $h])}] \
         s11_db [expr {20 * log10([cabs $s11])}] \
         nf_db [expr {10 * log10($total / $src)}] \
         gm_total [cabs $id_src] share [cabs [cmul $gm2 $vx]] zin $zin \
+        out_x $hx x_x [lindex $vs 0] \
         noise [dict map {k value} $noise {expr {$value / $src}}]]
 }
 
@@ -472,6 +474,7 @@ proc lit::size::corner_model {sizes corner} {
     return [dict create {*}$tanks choices $choices temp [dict get $settings temp] vdd [dict get $settings vdd] \
         spread $s i1 $i1 i2 $i2 \
         gm1 [dict get $m1 gm] sid1 [dict get $m1 sid2] gm1c [dict get $m1c gm] sid1c [dict get $m1c sid2] \
+        vgs1c [dict get $m1 vgs] \
         gm2 [dict get $m2 gm] gds2 [dict get $m2 gds] sid2 [dict get $m2 sid2] cgg2 [dict get $m2 cgg] cg2 [dict get $cap cg2] \
         grep [expr {[dict get $m2 gm] / [dict get $choices k]}] \
         gmid1 [dict get $m1 gmid] gmid1c [dict get $m1c gmid] gmid2 [dict get $m2 gmid] \
@@ -489,29 +492,88 @@ proc lit::size::corner_model {sizes corner} {
         co [expr {[dict get $cap c2] + [ocap $sizes $m2 $corner] + [layout c_rf_out $sizes]}]]
 }
 
-# input 1 dB compression at f0. The output clips on its way up, when rf_out comes within M2's
-# VDSAT (taken as 1.2 / (gm/ID), as in the headroom check) of node x, which sits at vdd less the
-# drop of M1's and M2's currents in L1. A sine clipped on one side at c loses 1 dB of its fundamental at an amplitude of
-# c / 0.6686. The input stage runs out of current when M1's peak signal current reaches twice
-# its DC current, where a square-law device cuts off. The lower of the two is the P1dB.
+# input 1 dB compression at f0, from the two nodes of the output branch. M1's signal current is
+# drawn from x and passes through M2 to rf_out, so x and rf_out swing in phase:
+#  - rf_out clips on its way up, when it comes within M2's VDSAT (taken as 1.2 / (gm/ID), as in
+#    the headroom check) of node x, which sits at vdd less the drop of M1's and M2's currents in L1;
+#  - x clips on its way down, when it comes within M1c's VDSAT (1.2 / (gm/ID)) of M1's drain, one
+#    VGS of M1c under vdd (taken as M1's own VGS, as in the headroom check); x swings by its share
+#    of rf_out's swing in the small-signal model, so the clip is referred to rf_out by that share.
+# M2 cutting off on x's downswing is not a limit here: the tank at x keeps x sinusoidal and M2
+# conducts the more on the other half-cycle, and the one-tone transient runs on past it (doc/sizing.md).
+# Each side clips the output's sine at its own level, and the input P1dB is where the clipped sine's
+# fundamental has fallen 1 dB: at c / 0.6686 for one side alone. The input stage gives a further
+# limit, where M1's peak signal current reaches twice its DC current, and the lower of the two
+# counts. The limiting node is given as rf_out, x or input.
 proc lit::size::p1db {d r} {
     variable rs
     set vx [expr {[dict get $d vdd] - ([dict get $d i1] + [dict get $d i2]) * [dict get $d rdc1]}]
     set clip [expr {$vx - 1.2 / [dict get $d gmid2]}]
-    if {$clip <= 0} { return [dict create p1db_dbm -Inf swing_dbm -Inf current_dbm -Inf clip_v $clip] }
-    set swing [expr {10 + 20 * log10($clip / 0.6686) - [dict get $r gain_db]}]
+    # x's swing as a share of rf_out's
+    set share [expr {[cabs [dict get $r x_x]] / [cabs [dict get $r out_x]]}]
+    set x_clip [expr {$vx - ([dict get $d vdd] - [dict get $d vgs1c]) - 1.2 / [dict get $d gmid1c]}]
+    set down [expr {$share > 0 ? $x_clip / $share : Inf}]
+    set base [dict create clip_v $clip x_clip_v $x_clip down_v $down]
+    if {$clip <= 0 || $down <= 0} {
+        return [dict merge $base [dict create p1db_dbm -Inf swing_dbm -Inf current_dbm -Inf \
+            limit [expr {$clip <= 0 ? "rf_out" : "x"}]]]
+    }
+    set amplitude [clipped_amplitude $clip $down]
+    set swing [expr {10 + 20 * log10($amplitude) - [dict get $r gain_db]}]
     set emf [expr {2 * [dict get $d i1] / [dict get $r gm_total]}]
     set current [expr {10 * log10($emf * $emf / (8 * $rs) * 1e3)}]
-    return [dict create p1db_dbm [expr {min($swing, $current)}] swing_dbm $swing current_dbm $current clip_v $clip]
+    if {$current < $swing} {
+        set limit input
+    } else {
+        # the side whose clip takes the larger share of the fundamental at P1dB
+        set limit [expr {[clip_loss [expr {$clip / $amplitude}]] >= [clip_loss [expr {$down / $amplitude}]] ? "rf_out" : "x"}]
+    }
+    return [dict merge $base [dict create p1db_dbm [expr {min($swing, $current)}] swing_dbm $swing \
+        current_dbm $current limit $limit]]
+}
+
+# the share of a unit sine's fundamental that a clip at level r (0 < r) on one side removes
+proc lit::size::clip_loss {r} {
+    variable pi
+    if {$r >= 1} { return 0.0 }
+    return [expr {(($pi / 2 - asin($r)) - $r * sqrt(1 - $r * $r)) / $pi}]
+}
+
+# the amplitude of a sine clipped at up above and down below its centre whose fundamental has
+# fallen 1 dB (by halving; the loss rises with the amplitude). The 1 dB loss is taken as that of a
+# one-sided clip at 0.6686 of the amplitude, the constant of the model before x was added (it is
+# 1 dB within 0.003 dB): the default sizing sits within 0.003 dB of the P1dB that the sizer keeps
+# at ff_hot, and that rounding alone would re-size it (doc/sizing.md, P1dB)
+proc lit::size::clipped_amplitude {up down} {
+    set target [clip_loss 0.6686]
+    set low [expr {min($up, $down)}]
+    set high [expr {1e3 * $low}]
+    for {set k 0} {$k < 100} {incr k} {
+        set mid [expr {sqrt($low * $high)}]
+        if {[clip_loss [expr {$up / $mid}]] + [clip_loss [expr {$down / $mid}]] < $target} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# the span in which the gain peak is sought, on a 2 MHz grid through the band centre: 1.8 to 3.2 GHz
+# at 2.44 GHz, and the same shares of the centre elsewhere
+proc lit::size::sweep_range {} {
+    set f0 [lit::spec get f0]
+    return [list [expr {$f0 - 2e6 * round(640.0 / 2440 * $f0 / 2e6)}] [expr {$f0 + 2e6 * round(760.0 / 2440 * $f0 / 2e6)}]]
 }
 
 # frequency sweep: the gain peak and the band figures
 proc lit::size::predict {d} {
     set f0 [lit::spec get f0]
     lassign [lit::spec get band] flo fhi
+    lassign [sweep_range] lo hi
     set best -1e9
     set fpk 0
-    for {set f 1.8e9} {$f <= 3.2e9 + 1} {set f [expr {$f + 2e6}]} {
+    for {set f $lo} {$f <= $hi + 1} {set f [expr {$f + 2e6}]} {
         set g [dict get [response $d $f] gain_db]
         if {$g > $best} { set best $g; set fpk $f }
     }
@@ -535,6 +597,8 @@ proc lit::size::band {d} {
         nf_max_db $nf gm_total [dict get $mid gm_total] share [dict get $mid share] \
         p1db_dbm [dict get $compression p1db_dbm] p1db_swing_dbm [dict get $compression swing_dbm] \
         p1db_current_dbm [dict get $compression current_dbm] clip_v [dict get $compression clip_v] \
+        p1db_x_clip_v [dict get $compression x_clip_v] p1db_down_v [dict get $compression down_v] \
+        p1db_limit [dict get $compression limit] \
         noise [dict get $mid noise]]
 }
 
@@ -634,9 +698,10 @@ proc lit::size::misses {figures bounds} {
 proc lit::size::peak {d} {
     set best -1e9
     set fpk 0
+    lassign [sweep_range] lo hi
     foreach step {20e6 2e6} {
-        set from [expr {$fpk == 0 ? 1.8e9 : $fpk - 10 * $step}]
-        set to [expr {$fpk == 0 ? 3.2e9 : $fpk + 10 * $step}]
+        set from [expr {$fpk == 0 ? $lo : $fpk - 10 * $step}]
+        set to [expr {$fpk == 0 ? $hi : $fpk + 10 * $step}]
         for {set f $from} {$f <= $to + 1} {set f [expr {$f + $step}]} {
             set g [dict get [response $d $f] gain_db]
             if {$g > $best} { set best $g; set fpk $f }
@@ -1370,9 +1435,10 @@ proc lit::size::write {path sizes predictions} {
         lappend lines "set $var \{"
         dict for {corner p} $set {
             set items {}
-            foreach key {f0 gain_db s11_max_db s11_lo_db s11_hi_db nf_db nf_max_db p1db_dbm p1db_swing_dbm p1db_current_dbm clip_v share idd i1 i2 gmid1 gmid1c gmid2} {
+            foreach key {f0 gain_db s11_max_db s11_lo_db s11_hi_db nf_db nf_max_db p1db_dbm p1db_swing_dbm p1db_current_dbm clip_v p1db_x_clip_v p1db_down_v share idd i1 i2 gmid1 gmid1c gmid2} {
                 lappend items $key [fmt [dict get $p $key]]
             }
+            lappend items p1db_limit [dict get $p p1db_limit]
             lappend items noise [dict map {k v} [dict get $p noise] {fmt $v}]
             lappend lines "    $corner {$items}"
         }

@@ -30,13 +30,15 @@ A deck prints its raw figures between `BEGIN FIGURES` and `END FIGURES`, one `na
 | Bench | Runs | Prints |
 |---|---|---|
 | op | `.dc` of vctl from vctl_min to vdd, 8 steps (29 in the long form), with the 50 ohm source at rest | idd_ma (greatest over the span), idd_maxgain_ma, idd_mingain_ma |
-| sp | one-port `.sp` at the source side of Lg over 2.40 to 2.48 GHz, 9 points (33), with only the 150 fF on rf_out; a second two-port run with a 50 ohm port on rf_out | s11_max_db, s12_max_db, s11_mid_db and s11_2port_mid_db at 2.44 GHz |
-| ac | `.ac` from 2.0 to 2.9 GHz, 181 points (901), gain from half the source's EMF into the load | gain_db at 2.44 GHz, f0_ghz, f0_predicted_ghz, f0_err_pct |
-| noise | `.noise` at 2.44 GHz with the source at 290 K and at 2900 K, then over the band, 5 points (17), then at 2.44 GHz with vg1 and vbn held by noiseless sources | nf_max_db, nf_mid_db, nf_y_db, nf_gap_db, te_k, t_source_k, nf_bias_add_db |
-| gainctl | at 8 steps (29) of vctl from vdd down to vctl_min: `.ac` at 2.44 GHz, `.ac` and one-port `.sp` over the band | range_db, s11_max_db, rezin_min_ohm, gain_max_db, gain_min_db |
-| p1db | `.ac` at 2.44 GHz, then one tone at 2.44 GHz from -32 dBm in 14 levels of 2 dB (-34 dBm, 29 levels of 1 dB), 18 periods a level | p1db_dbm, ac_gain_db, gain_low_db |
-| iip3 | two tones at 2.43 and 2.45 GHz, at -44 and -39 dBm a tone (-49, -44 and -39 dBm) | iip3_dbm, im3_slope, im3_dbc |
+| sp | one-port `.sp` at the source side of Lg over the band (2.40 to 2.48 GHz), 9 points (33), with only the 150 fF on rf_out; a second two-port run with a 50 ohm port on rf_out | s11_max_db, s12_max_db, s11_mid_db and s11_2port_mid_db at the band centre (2.44 GHz) |
+| ac | `.ac` from 0.8197 to 1.1885 times the band centre (2.0 to 2.9 GHz), 181 points (901), gain from half the source's EMF into the load | gain_db at the band centre, f0_ghz, f0_predicted_ghz, f0_err_pct |
+| noise | `.noise` at the band centre with the source at 290 K and at 2900 K, then over the band, 5 points (17), then at the centre with vg1 and vbn held by noiseless sources | nf_max_db, nf_mid_db, nf_y_db, nf_gap_db, te_k, t_source_k, nf_bias_add_db |
+| gainctl | at 8 steps (29) of vctl from vdd down to vctl_min: `.ac` at the band centre, `.ac` and one-port `.sp` over the band | range_db, s11_max_db, rezin_min_ohm, gain_max_db, gain_min_db |
+| p1db | `.ac` at the band centre, then one tone there from -32 dBm in 14 levels of 2 dB (-34 dBm, 29 levels of 1 dB), 18 periods a level | p1db_dbm, ac_gain_db, gain_low_db |
+| iip3 | two tones 10 MHz either side of the band centre (2.43 and 2.45 GHz), at -44 and -39 dBm a tone (-49, -44 and -39 dBm) | iip3_dbm, im3_slope, im3_dbc |
 | bias, loop, powerup | on lna_bias alone, see [lna_bias.md](lna_bias.md) | ibias_dev_pct and the reference's currents and margins; phase_margin_deg; the power-up settling |
+
+Every frequency of the decks comes from the loaded specification (`lit::bench::frequencies`): the band edges, the band centre, the AC span as shares of the centre, the one-tone transient's step (64 points a period) and length (18 periods), and the iip3 bench's tones 10 MHz either side of the centre with their third-order products, which lie on the 10 MHz grid of the bench's DFT window only when the centre does; a centre off that grid leaves the iip3 deck without its tones, and the runner stops naming them. The frequencies given in the table above in GHz are the default specification's (2.40 to 2.48 GHz); the counts in brackets are the long form's. Until this was so, every deck ran at 2.44 GHz and over 2.40 to 2.48 GHz whatever the specification, so a case centred on 2.40 or 2.50 GHz was judged at the wrong frequency.
 
 ngspice's `.sp` needs at least two ports, so the one-port run puts port 2 on a node that nothing else touches. The band centre f0 is the vertex of the parabola through the largest gain sample and its neighbours, and f0_err_pct is its distance from the sizer's schematic prediction for the corner, as a magnitude. nf_gap_db is the magnitude of the difference between the two noise figures at 2.44 GHz.
 

@@ -11,7 +11,7 @@
 5. **Tanks.** L1 and L2 are the spirals for which the MIM capacitor is 30 % of the resonance capacitance at 2.44 GHz, after the device capacitance, the 150 fF load and the spiral's own capacitance at its hot end. The device capacitance at x is M1c's drain junction, M2's gate and M2's source junction; at rf_out it is M2's drain junction. M2's n-well sits on vdd, so both of its junctions go to AC ground. Each spiral comes from `lit::spiral` (see [spirals.md](spirals.md)).
 6. **Small-signal model.** The input is solved at rf_in, g1 and rf_src. Node d1 splits M1's drain current between M1c (its gm) and the capacitance there (M1's drain junction, M1c's gate and source junction). The output is solved at x, rf_out and vg2. M2 carries gm (vx - vg2) + gds (vx - vo), and its gate capacitance divides against Cg2 and the replica's gm at vg2. Both matter: with the output swinging several times as far as x, M2's gds lowers the stage's output resistance to a few times Rp2 and took 1 to 1.5 dB of gain that the model missed, and Cg2 (36 ohm at f0) lets vg2 follow x by about a fifth. The gm/ID tables are made with a reference device of ten 4 um fingers, the finger width that the layout draws, because the kit's models are binned by finger width.
 7. **Noise.** The noise factor sums the source, the Lg and Ls losses, R_G, M1's drain noise, M1c's drain noise (the share that the capacitance at d1 lets through to x), the interstage tank, M2 and the output tank, each referred through the same network. Gate-induced noise is left out, and so are the replica and control devices.
-8. **P1dB.** The output clips on its way up, when rf_out comes within M2's VDSAT (1.2 / (gm/ID), as in the headroom check) of x, which sits at vdd less the drop of M1's and M2's currents in L1. A sine clipped on one side at c loses 1 dB of its fundamental at an amplitude of c / 0.6686, so the input P1dB is 10 + 20 log10(c / 0.6686) - gain in dBm, with the gain against the source's available voltage. The input stage gives a second limit, where M1's peak signal current reaches twice its DC current, and the lower one counts.
+8. **P1dB.** M1's signal current is drawn from x and passes through M2 to rf_out, so the two nodes of the output branch swing in phase, and each can limit. rf_out clips on its way up, when it comes within M2's VDSAT (1.2 / (gm/ID), as in the headroom check) of x, which sits at vdd less the drop of M1's and M2's currents in L1. x clips on its way down, when it comes within M1c's VDSAT (1.2 / (gm/ID)) of M1's drain, which sits one VGS of M1c under vdd (taken as M1's VGS, as in the headroom check); x's swing is its share of rf_out's in the small-signal model at f0, so that clip is referred to rf_out by the same share. A sine clipped on one side at c loses 1 dB of its fundamental at an amplitude of c / 0.6686; clipped on both sides, the sizer finds the amplitude at which the two losses together make 1 dB, so the input P1dB is 10 + 20 log10(amplitude) - gain in dBm, with the gain against the source's available voltage. The 1 dB loss is taken as that of the one-sided clip at 0.6686 (1 dB within 0.003 dB), the constant that the model had before x was added: the committed sizing sits within 0.003 dB of the P1dB that the sizer keeps at ff_hot, and the exact root alone moved M2 from 24 to 22 fingers (`tclsh flow/size.tcl` with each). The input stage gives a further limit, where M1's peak signal current reaches twice its DC current, and the lower one counts. The sizing file gives both clips (clip_v, p1db_down_v in rf_out's terms) and the limiting node (p1db_limit: rf_out, x or input). M2 cutting off on x's downward swing is not a limit in the model: an attempt that made it one put the model up to 8.4 dB under the transient over 13 sizings; on spec_load600 at ff, x fell 0.21 V past M2's cut-off at -8 dBm while the gain had not yet fallen 1 dB (The models along the accepted axes, below).
 9. **Selection.** A candidate must hold the gain row, S11 2.9 dB inside its row and P1dB 1.5 dB above its row at every corner, crossings included. The 2.9 dB is the model's 2 dB and 0.9 dB for mismatch, which is how far the worst of 30 mismatch samples at ss sat over the nominal run in the long form. The same long form put NF 0.3 dB over the nominal at ss, and the sizer reports a predicted NF within 0.3 dB of its row as a miss. It does not refuse such a block, because NF is what the selection minimises, so no other candidate does better. Among those, the sizer keeps the one with the least NF, worst over the band, at the worst signed-off corner, provided its gain-control span reaches the range row plus 2 dB at tt, ss and ff.
 10. **Gain-control span.** At each 5 mV step of vctl, Mctl (its source near ground) carries what the table gives at that gate voltage with vdd less M2r's VSG across it, up to Mcap's share. M2 copies M2r's VSG less L1's DC drop (M1's current keeps that drop up when M2 carries little), at its own VDS. M2's gm and its gate capacitance at that current go into the model. vctl_min is the highest vctl at which the range reaches 12 dB at tt, ss and ff. Near vctl_min the gain moves 1.0 to 1.7 dB per 10 mV (0.98, 1.24 and 1.74 dB at ss, tt and ff in `make op`), so the 2 dB margin is 11 to 20 mV of vctl.
 
@@ -27,7 +27,7 @@ These are the thesis's own equations for the inductively degenerated input (*The
 | current of M1, split 0.8, K = 10, N = 24 | (3.735 - 0.1) / (1 + 0.8 + 0.08 + 1/24) = 1.892 mA | 1.892 mA, M2 1.513 mA |
 | Ct from gm = 10.95 x 1.892 mA and a current gain of 3.75 | 20.7 mS / (3.75 x 1.533e10) = 0.360 pF | 0.360 pF (Cex 0.287 pF and Cgg 0.074 pF) |
 | Ls and Lg with 160 fF at rf_in, 80 fF at rf_src and the losses of Lg and Ls | Re Zin = 50 ohm at Ls = 1.81 nH, Lg = 9.78 nH | Ls = 1.79 nH, Lg = 9.75 nH |
-| input P1dB at tt from the swing | clip 0.976 V, 10 + 20 log10(0.976 / 0.6686) - 29.14 = -15.85 dBm | -15.86 dBm |
+| input P1dB at tt from the swing | clip 0.976 V (x's clip, 3.08 V in rf_out's terms, lies past the amplitude), 10 + 20 log10(0.976 / 0.6686) - 29.14 = -15.85 dBm | -15.86 dBm |
 
 For the match, the hand value of Zin is worked outwards from the source of M1. Ls (1.79 nH with 1.38 ohm of loss at Q = 20) in parallel with the 80 fF at rf_src gives 1.47 + j28.5 ohm, so Ls looks like 1.86 nH. The core, Cb, Ct and that source impedance fed back by gm, is then 108.2 - j218.6 ohm, and with the 160 fF at rf_in in parallel it becomes 44.5 - j150.0 ohm. Lg = 150.0 ohm / w0 = 9.78 nH cancels the reactance, and its own loss at Q = 30 (5.0 ohm) brings Re(Zin) to 49.5 ohm. The sizer also carries R_G as a shunt at the gate, which the hand leaves out, and lands on 50.0 ohm with about 1 % less Ls.
 
@@ -81,20 +81,33 @@ M1 still sets the noise. Its term includes the kit model's flicker noise, which 
 
 The range holds the 10 dB row with 2.6 dB to spare at ss, and S11 stays under -8 dB at every step. The model is within 1 dB of the sweep at vctl_min at every corner. Over the steps above vctl_min the worst gap is 1.00 dB (tt at 0.580 V, near the knee where Mcap leaves saturation, which the model takes as a sharp limit). Three effects were found while fixing the span model. M2's drain junction, with the n-well on x, coupled x to rf_out and left a floor of about 6.4 dB of gain however far vctl fell, so the well now sits on vdd. The tables' narrow reference fingers (1 um) put Mctl's weak-inversion current a factor of 2 low at ff, so the tables now use 4 um fingers. L1's DC drop, which M1's current keeps up, comes off M2's VSG and cut M2's current by a third at the low end at ss.
 
-## P1dB over other specifications
+## The models along the accepted axes
 
-The swing model of P1dB holds on the default block (within 1.28 dB), but not across the specifications that the sizer accepts. Six sizings were run through `benches/run_p1db.tcl` at tt, ss and ff: the default, the default sized from lna_bias's table (`reference table`, with the xhigh_po coefficients restored), and the four of `tests/cases`. The table gives the transient's P1dB beside the model's two bounds (dBm):
+`make axes` (`flow/axes.tcl`, outside CI) sizes the default specification and every specification of `tests/cases` in its own folder and runs the benches of `make op` on each: the operating point, the AC response, the noise terms, the one-tone P1dB at tt, ss and ff, and the gain-control sweep. Besides the four `spec_*` cases that signoff also draws, seven `axis_*` cases each change one figure of the default along the range that the sizer accepts: the load (100 and 400 fF), the pads (300 fF at rf_in and rf_src), the band centre (2.40 and 2.50 GHz, with the band 80 MHz wide around it) and the current (3 and 10 mA). An eighth, axis_reftable, is the default with the reference spread from lna_bias's table (`reference table`), the sizing that the default specification is to take. The table below is `build/axes/table.md` of one `make -j3 axes` run on the committed sizer and benches (4 minutes on 6 cores), with the axis_reftable row from `make axis-axis_reftable` on the same code. The P1dB column gives the transient's figure; its difference is the transient less the model, worst of tt, ss and ff, held to 1.5 dB; the span gap is the model's range less the sweep's at vctl_min, held to 1 dB; f0 is held to 5 %.
 
-| Sizing | tt: transient / swing / current | ss | ff |
-|---|---|---|---|
-| default | -15.96 / -15.86 / -12.06 | -15.82 / -14.54 / -9.64 | -16.56 / -16.69 / -14.73 |
-| from the table | -16.21 / -15.93 / -12.28 | -16.19 / -14.22 / -10.30 | -16.92 / -17.09 / -14.67 |
-| spec_current4 | -13.36 / -13.74 / -10.88 | -13.48 / -13.34 / -8.97 | -14.22 / -14.24 / -13.21 |
-| spec_current14 | -13.99 / -16.05 / -6.49 | -13.42 / -14.81 / -4.21 | -15.20 / -16.57 / -9.13 |
-| spec_load600 | -8.59 / -10.20 / -10.16 | -9.39 / -9.45 / -8.37 | -8.48 / -10.60 / -12.39 |
-| spec_pad0 | -13.78 / -15.46 / -12.56 | -13.60 / -14.54 / -10.52 | -14.57 / -15.98 / -14.94 |
+| specification | f0 worst (%) | P1dB tt / ss / ff simulated (dBm) | P1dB worst difference (dB) | limiting node tt / ss / ff | span gap worst (dB) | op, noise | held |
+|---|---|---|---|---|---|---|---|
+| ism24 | 1.22 at ff, pass | -15.96 / -15.81 / -16.57 | -1.28 at ss, pass | rf_out / rf_out / rf_out | +0.79 at ff, pass | pass | yes |
+| axis_centre240 | 1.21 at ff, pass | -16.00 / -15.87 / -16.59 | -1.24 at ss, pass | rf_out / rf_out / rf_out | +0.80 at ff, pass | pass | yes |
+| axis_centre250 | 1.36 at ff, pass | -16.05 / -16.04 / -16.66 | -1.46 at ss, pass | rf_out / rf_out / rf_out | +0.79 at ff, pass | pass | yes |
+| axis_current10 | 1.75 at ff, pass | -15.21 / -14.57 / -16.06 | +0.84 at tt, pass | rf_out / rf_out / rf_out | +1.12 at ff, fail | pass | miss: span |
+| axis_current3 | 1.62 at ff, pass | -13.96 / -15.57 / -13.66 | +4.05 at ff, fail | input / rf_out / input | +2.13 at ff, fail | op fails: i_m2_ma 0.4824 at tt (0.563 +/- 10 %) | miss: op, p1db, span |
+| axis_load100 | 1.25 at ff, pass | -16.03 / -15.59 / -16.87 | -0.95 at ss, pass | rf_out / rf_out / rf_out | +0.76 at ff, pass | pass | yes |
+| axis_load400 | 1.82 at ss, pass | -11.81 / -12.83 / -11.73 | +6.06 at ff, fail | input / rf_out / input | +2.39 at ff, fail | pass | miss: p1db, span |
+| axis_pads300 | 3.00 at ss, pass | -13.55 / -13.11 / -14.70 | +1.93 at tt, fail | rf_out / rf_out / rf_out | +1.79 at ff, fail | op fails: i_m2_ma 1.1239 at tt (1.3 +/- 10 %) | miss: op, p1db, span |
+| axis_reftable | 1.22 at ff, pass | -15.75 / -15.18 / -16.69 | -0.79 at ss, pass | rf_out / rf_out / rf_out | +1.00 at ff, fail | pass | miss: span |
+| spec_current14 | 2.89 at ff, pass | -13.99 / -13.42 / -15.20 | +2.06 at tt, fail | rf_out / rf_out / rf_out | +1.31 at ff, fail | op fails: mcap_margin -0.0094 at ss_reslow (> 0) | miss: op, p1db, span |
+| spec_current4 | 1.94 at tt, pass | -13.36 / -13.48 / -14.22 | +0.38 at tt, pass | rf_out / rf_out / rf_out | +2.46 at ff, fail | op fails: i_m2_ma 0.5976 at tt (0.764 +/- 10 %) | miss: op, span |
+| spec_load600 | 1.38 at ss, pass | -8.59 / -9.39 / -8.48 | +3.91 at ff, fail | rf_out / rf_out / input | +2.86 at ff, fail | op fails: i_m2_ma 1.0206 at tt (1.17 +/- 10 %) | miss: op, p1db, span |
+| spec_pad0 | 1.85 at ff, pass | -13.78 / -13.60 / -14.57 | +1.67 at tt, fail | rf_out / rf_out / rf_out | +2.15 at ff, fail | pass | miss: p1db, span |
 
-The model is optimistic at ss on the default and on the table sizing (1.97 dB there, past the 1.5 dB that `make op` holds), and pessimistic on spec_current14, spec_pad0 and spec_load600, by up to 3.91 dB at ff on spec_load600, where the peak-current bound sets the model's figure. At -16 dBm at ss on the table sizing (a transient with M2's and M1c's operating figures saved), M2 keeps 0.38 V of VSD against a VDSAT of 0.25 V, so rf_out does not clip on its way up. Instead x falls to 0.878 V, 0.04 V over M2's threshold above its gate, and M2's current swings from 0.33 to 2.91 mA around 1.55 mA: M2 nears cut-off on the downward swing of x, while M1c keeps 0.71 V of VDS. One attempt added a third bound, the input at which x's swing against M2's gate reaches a fitted share of M2's overdrive (2 / (gm/ID)), with x's swing taken from the small-signal model, and combined it with the swing bound (the up-clip eased by x's own swing, which is in phase) as a two-sided clip. No single factor brought all six within 1.5 dB: the best left 3.9 dB. The attempt was not kept, and the six further specifications along the accepted axes that the model must hold were not written.
+Four of the thirteen hold every check (the default, both band centres and 100 fF of load); axis_current10 and axis_reftable hold all but the span, the latter at the 1 dB bound. Until the benches took their frequencies from the specification, the two band-centre cases were judged at 2.44 GHz and over 2.40 to 2.48 GHz and missed; at their own centres they land as the default does. The misses, with their figures above, are listed under litlna:case:p1db_model, litlna:case:span_axes and litlna:case:m2_current_axes in `signoff/pending`:
+
+- **P1dB.** The model is pessimistic wherever it misses: by 1.67 to 2.06 dB at tt on spec_current14, spec_pad0 and axis_pads300, and by 3.91 to 6.06 dB at ff on spec_load600, axis_current3 and axis_load400. x never limits: in rf_out's terms its clip lies at 1.14 to 4.15 V against rf_out's 0.75 to 1.10 V over the thirteen sizings at tt, ss and ff, so the second node moves no figure of the table. Two causes show. Where the input limit sets the model's figure (axis_current3 and axis_load400 at tt and ff, spec_load600 at ff), it is pessimistic by construction: a square-law device whose drive passes its cut-off gives more fundamental, not less (a hand integration of I (1 + a sin t)^2 kept at zero below cut-off gives +0.19 dB at a = 1.5 and +0.67 dB at a = 2), so M1 reaching cut-off is the onset of distortion, not of compression. Where rf_out limits, the larger loads carry a larger swing than the clip: at ff, the fundamental at rf_out at P1dB is 1.88 V on axis_load400 against 1.44 V on the default (from the transient's P1dB and AC gain), at the same clip of 1.10 V. The tank at rf_out holds its voltage sinusoidal while M2 is in triode for part of the period, so the loss of fundamental follows M2's current, not a clipped voltage. A model of M2's current over the period, with its triode conductance, is the next attempt; it is not made here.
+- **Span.** The span model misses on nine sizings by 1.00 to 2.86 dB, each time at ff and each time optimistic (the model's range larger than the sweep's). On the other four it holds within 0.80 dB. On the default at ff, the model's replica current at vctl_min agrees with the sweep's to 1 % (0.71 uA), but its M2 current is 15 % under (17.5 against 20.6 uA): the replica diode sits at a VSG of 0.22 V there, and the gm/ID tables start at a VDS of 0.3 V, so the replica's current is read at 0.3 V. A trial table with rows at 0.1 and 0.2 V moved the sizer's choice (M1 22 fingers in place of 24), so it waits for the next re-sizing.
+- **M2's current.** On spec_current4, spec_load600, axis_current3 and axis_pads300, M2 carries 13 to 22 % less than the sizing's nominal at tt (the op bench holds it to 10 %), and spec_current14 leaves Mcap 9 mV short of saturation at ss_reslow. The sizing's nominal is the mirror ratio times M2r's current, while M2 sees L1's DC drop on its VSG and another VDS than M2r; which of the two costs the most was not run apart.
+
+The earlier study of this section, before the benches took their frequencies from the specification, ran six sizings and found the same pattern: the model optimistic by up to 1.97 dB at ss on the default sized from lna_bias's table (`reference table`) and pessimistic on spec_load600 by 3.91 dB at ff. One attempt then added M2's cut-off on x's downward swing as a third bound, with a fitted share of M2's overdrive; no factor brought six sizings within 1.5 dB (the best left 3.9 dB), and a second study over 13 sizings with four fitted factors left 2.63 dB. Neither was kept.
 
 ## Attempts at the NF row
 
