@@ -113,6 +113,15 @@ The gainctl bench in its long form (29 steps from vdd to vctl_min, `tclsh benche
 
 S11 holds -8 dB at every step of every corner, but the range misses 10 dB at ff_hot (ff, 85 C, 1.14 V, res low): there Mctl, hot and fast, still carries most of M2r's current at vctl_min of 0.490 V, which the sizer chose against tt, ss and ff alone. One attempt let the sizer choose vctl_min against the crossings as well (`spans` over the signed-off and crossing corners). It kept the same block and moved vctl_min to 0.405 V, where the same bench gives 9.00 dB at ff_hot, 25.1, 20.8 and 33.6 dB at tt, ss and ff, 49.1 dB at ss_cold, and S11 no worse than -9.03 dB. The span model was 3 dB optimistic at ff_hot, and `benches/run_span.tcl` sweeps down to 0.45 V only, so the attempt was not kept. The crossing stays on the pending list.
 
+Two further attempts were made on a trial build, not committed: the default sized from lna_bias's table with rows at VDS 0.1 and 0.2 V added to the gm/ID tables (doc/sizing.md, The models along the accepted axes), and the sizer's vctl_min chosen against the signed-off and crossing corners. `benches/run_span.tcl` on lna_amp, with its sweep taken 40 mV below vctl_min, gave:
+
+| Attempt | vctl_min | range at tt / ss / ff (dB) | at ss_cold / ff_hot / ss_reslow / ff_reshigh (dB) | worst S11 over the span (dB) | model less sweep at vctl_min, tt / ss / ff (dB) |
+|---|---|---|---|---|---|
+| rows at 0.1 and 0.2 V | 0.375 V | 29.08 / 23.83 / 39.36 | 53.33 / 11.02 / 24.61 / 38.26 | -9.20 at ff_reshigh | +0.84 / +1.95 / +0.59 |
+| rows from 0.02 V | 0.355 V | 31.32 / 25.48 / 42.56 | 54.83 / 12.25 / 26.35 / 41.39 | -9.20 at ff_reshigh | +1.79 / +3.00 / +1.41 |
+
+Both reach 10 dB at every corner with S11 under -8 dB at every step, so a vctl_min chosen against the crossings serves the block; the finer rows bring the model within 0.03 dB of the sweep at ff_hot. But `make op` holds the span model to the sweep within 1 dB at vctl_min, and that deep in the span the model's range runs 2 to 3 dB over the sweep's at ss (and 13 to 17 dB over at ss_cold, where the sweep's gain falls at 0.7 to 0.8 dB per 10 mV against the model's steeper fall). Neither was kept: the model must first follow the sweep below about 20 dB of range.
+
 ## Checks by hand and by a second run
 
 These checks were worked on the runs before lna_bias went in (stand-in references). The arithmetic that they check does not depend on the bias.
