@@ -292,6 +292,27 @@ test bench-7.3i {a deck that stays false with the transient fails and names it} 
     run_bench ac -ngspice [false_newton 1]
 } -returnCodes error -result {deck lna_ac: lna_bias's emitter node sits at -342.6 V, so the operating point is false, even with its operating points from a transient}
 
+# an ngspice that reports a singular matrix and gmin stepping in each Newton run (or in every run)
+proc fallback_newton {{always 0}} {
+    set condition [expr {$always ? "true" : "! grep -q '^optran' \"\$2\""}]
+    set wrapper [write_file [file join [scratch] ngspice-fallback] \
+        "#!/bin/sh\nif $condition; then\n  echo 'Warning: singular matrix:  check node xdut.xbias.xrf.x0.t2'\n  echo 'Note: True gmin stepping completed'\n  ngspice \"\$@\"\n  exit 0\nfi\nexec ngspice \"\$@\"\n"]
+    file attributes $wrapper -permissions 0755
+    return $wrapper
+}
+
+test bench-7.3h2 {a deck whose Newton point came only from ngspice's fall-backs runs again from the transient} -body {
+    set true [run_bench ac]
+    set out [scratch]
+    set again [run_bench ac -out $out -ngspice [fallback_newton]]
+    list [expr {abs([dict get $again gain_db] - [dict get $true gain_db]) < 0.01}] \
+        [file exists [file join $out transient_op lna_ac.log]]
+} -result {1 1}
+
+test bench-7.3i2 {a deck that meets the fall-backs with the transient as well fails and names them} -body {
+    run_bench ac -ngspice [fallback_newton 1]
+} -returnCodes error -match glob -result {ngspice did not converge at deck lna_ac, *: Warning: singular matrix:  check node xdut.xbias.xrf.x0.t2; see *transient_op/lna_ac.log}
+
 source [file join $::root tests cases false_op.tcl]
 
 test bench-7.3j {the runs that once met a false operating point end on the true one} -body {

@@ -179,6 +179,27 @@ test bias-2.2 {a reference current of 7/30 of a finger picks 30 and 7 units} -bo
     list [dict get $sizes n_m1] [dict get $sizes n_ref] [within [dict get $sizes unit] [expr {$finger / 30}] [expr {1e-5 * $finger / 30}]]
 } -result {30 7 1}
 
+# A reference of 11/47 of a finger is met exactly at 47 units (1.68 uA), and within 0.30 % at 30
+# units (2.63 uA, 7 into the reference), the unit nearest the 3 uA aimed at among those within the
+# slack of 1 %; with the slack just under 0.30 % the exact 47 stays, just over it the 30 wins.
+test bias-2.2b {of the units that land the reference within the slack, the one nearest the target is kept} -body {
+    set finger [expr {1.89161e-3 / 24}]
+    set iref [expr {$finger * 11 / 47}]
+    set miss30 [expr {abs(7.0 / 30 - 11.0 / 47) / (11.0 / 47)}]
+    set out [list [format %.5f $miss30]]
+    foreach slack [list 0.01 [expr {$miss30 - 1e-5}] [expr {$miss30 + 1e-5}]] {
+        set saved $lit::bias::miss_slack
+        set lit::bias::miss_slack $slack
+        try {
+            set sizes [lit::bias::size 1.89161e-3 24 4 0.15 $iref 4 0.5]
+        } finally {
+            set lit::bias::miss_slack $saved
+        }
+        lappend out [list [dict get $sizes n_m1] [dict get $sizes n_ref]]
+    }
+    set out
+} -result {0.00303 {30 7} {47 11} {30 7}}
+
 test bias-2.3 {the cell's fixed devices have the sizes of the device table of the cell's note} -body {
     set sizes [lit::bias::size 1.89161e-3 24 4 0.15 1.89161e-5 4 0.5]
     set text [lit::bias::spice $sizes]

@@ -42,7 +42,8 @@ namespace eval lit::bench {
     # over vdd) do not.
     variable emitter_floor 0.3
     # How each deck's operating points are found. Newton's method first, from a .nodeset that turns
-    # lna_bias on; a deck in which any of them is false runs again with every operating point taken
+    # lna_bias on; a deck in which any of them is false, or which ngspice solved only by its
+    # fall-backs (gmin or source stepping), runs again with every operating point taken
     # from a transient from 0 V with the supplies on (ngspice's optran: no Newton iteration, no gmin
     # or source stepping), which is the state that the block powers up into. The transient runs at
     # a reltol of 1e-5, which puts it within 1e-4 of Newton's solution where that one is true.
@@ -775,7 +776,16 @@ proc lit::bench::run_checked_decks {bench dir texts values ngspice where vdd} {
         set again {}
         dict for {deck figures} [dict get $decks $bench] {
             if {$mode eq "transient" && ![dict exists $false $deck]} continue
-            dict set raw $deck [run_deck $deck $figures $folder [dict get $texts $deck] $filled $ngspice $where]
+            # with Newton's method, an operating point that ngspice found only by its fall-backs
+            # (gmin or source stepping after a singular matrix) is run again like a false one
+            if {[catch {run_deck $deck $figures $folder [dict get $texts $deck] $filled $ngspice $where} got options]} {
+                if {$mode eq "newton" && [string match "ngspice did not converge at *" $got]} {
+                    dict set again $deck "deck $deck: $got"
+                    continue
+                }
+                return -options $options $got
+            }
+            dict set raw $deck $got
             set message [false_point $deck [dict get $raw $deck] $vdd]
             if {$message ne {}} { dict set again $deck $message }
         }

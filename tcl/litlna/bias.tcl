@@ -6,6 +6,8 @@
 namespace eval lit::bias {
     # unit current aimed at; the outputs are whole multiples of the one chosen
     variable unit_target 3.0e-6
+    # how much further than the least miss Mcap's reference current may land, as a share of it
+    variable miss_slack 0.01
     # the emitter ratio, and the reference resistor's device and width
     variable ratio 8
     variable resistor res_xhigh_po_0p69
@@ -59,21 +61,31 @@ proc lit::bias::length_for {r w} {
 }
 
 # the cell's sizes from the block's sizing: the unit current and the whole multiples n_m1 (into
-# the copy of one finger of M1, which carries i_m1 / nf) and n_ref (into Mcap's reference diode,
-# which carries i_ref), chosen so that both land nearest their sized currents
+# the copy of one finger of M1, which carries i_m1 / nf exactly) and n_ref (into Mcap's reference
+# diode, which carries i_ref to within the least miss that any unit between half and twice the
+# target gives, plus miss_slack). Of the units that land i_ref that close, the one nearest the
+# target (by ratio) is kept, so that a small change of the block does not move the unit far.
 proc lit::bias::size {i_m1 nf w1 l1 i_ref ref_w ref_l} {
     variable unit_target
+    variable miss_slack
     variable ratio
     variable resistor
     variable resistor_w
     variable fixed
     set finger [expr {double($i_m1) / $nf}]
-    set best {}
+    set candidates {}
     for {set n [expr {max(1, int(0.5 * $finger / $unit_target))}]} {$n <= int(2.0 * $finger / $unit_target) + 1} {incr n} {
         set unit [expr {$finger / $n}]
         set m [expr {max(1, round($i_ref / $unit))}]
         set miss [expr {abs($m * $unit - $i_ref) / $i_ref}]
-        if {$best eq {} || $miss < [lindex $best 2] - 1e-9} { set best [list $n $m $miss $unit] }
+        lappend candidates [list $n $m $miss $unit]
+    }
+    set least [lindex [lsort -real -index 2 $candidates] 0 2]
+    set best {}
+    foreach candidate $candidates {
+        if {[lindex $candidate 2] > $least + $miss_slack + 1e-9} continue
+        set distance [expr {abs(log([lindex $candidate 3] / $unit_target))}]
+        if {$best eq {} || $distance < [lindex $best 4] - 1e-9} { set best [list {*}$candidate $distance] }
     }
     lassign $best n_m1 n_ref miss unit
     set vt [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]

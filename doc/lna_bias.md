@@ -2,7 +2,7 @@
 
 lna_bias makes the unit current VT ln 8 / R from two pnp_05v5 emitters at an area ratio of 1 to 8 and a res_xhigh_po resistor, and copies it into two outputs: a diode copy of one finger of M1 under its cascode, whose gate voltage reaches M1 through an RC low-pass and R_G (the gate-bias line vg1), and Mcap's reference diode (vbn). pfet_01v8_lvt sources feed both emitter branches, because VEB reaches 0.82 V at ss and -40 C and an ordinary pfet_01v8 would leave no headroom at 1.14 V. An NMOS-input loop amplifier holds the two emitter nodes equal and drives the gates of every source. A start-up branch pulls that gate line down while the emitters are dark.
 
-The cell is sized by `lit::bias` into the `bias` section of the sizing file, and `lit::netlist` writes `schematic/lna_bias.spice`. The unit and its multiples are chosen so that both outputs land on the currents that the sizer gives the block: 25 units into the copy of M1 (i_m1 / 24) and 6 into Mcap's reference (i_ref), which puts the unit at 3.153 uA and R at 17.06 kohm (5.41 um of 0.69 um wide xhigh_po, from the kit's sheet and head resistance).
+The cell is sized by `lit::bias` into the `bias` section of the sizing file, and `lit::netlist` writes `schematic/lna_bias.spice`. The unit and its multiples are chosen so that both outputs land on the currents that the sizer gives the block: the copy of M1 takes a whole number of units exactly (i_m1 / 24), and of the unit currents between half and twice the 3 uA aimed at, those that land Mcap's reference (i_ref) within 1 % of the best that any of them does are kept, and of these the one nearest 3 uA. That gives 25 units into the copy of M1 and 6 into Mcap's reference, which puts the unit at 3.153 uA and R at 17.06 kohm (5.41 um of 0.69 um wide xhigh_po, from the kit's sheet and head resistance). Before the rule kept the unit near 3 uA, the unit was the first that landed i_ref best, and a block re-sized from lna_bias's table moved it from 3.15 to 1.66 uA and then to 6.43 uA, where a device of the reference left saturation (doc/sizing.md, The models along the accepted axes); the committed block's choice is the same under both rules.
 
 | Device | Part | W / L (um) | Role |
 |---|---|---|---|

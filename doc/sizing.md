@@ -107,7 +107,7 @@ Four of the thirteen hold every check (the default, both band centres and 100 fF
 - **Span.** The span model misses on nine sizings by 1.00 to 2.86 dB, each time at ff and each time optimistic (the model's range larger than the sweep's). On the other four it holds within 0.80 dB. On the default at ff, the model's replica current at vctl_min agrees with the sweep's to 1 % (0.71 uA), but its M2 current is 15 % under (17.5 against 20.6 uA): the replica diode sits at a VSG of 0.22 V there, and the gm/ID tables start at a VDS of 0.3 V, so the replica's current is read at 0.3 V. A trial table with rows at 0.1 and 0.2 V moved the sizer's choice (M1 22 fingers in place of 24), so it waits for the next re-sizing.
 - **M2's current.** On spec_current4, spec_load600, axis_current3 and axis_pads300, M2 carries 13 to 22 % less than the sizing's nominal at tt (the op bench holds it to 10 %), and spec_current14 leaves Mcap 9 mV short of saturation at ss_reslow. The sizing's nominal is the mirror ratio times M2r's current, while M2 sees L1's DC drop on its VSG and another VDS than M2r; which of the two costs the most was not run apart.
 
-**The default sized from lna_bias's table.** axis_reftable holds every check but the span, by a hair. In a trial build with rows at VDS 0.1 and 0.2 V added to the gm/ID tables, the same specification gave the same block (M1 34 fingers), and `make axes` on it held every check: the span within 0.79 dB at tt, P1dB within 0.81 dB at ss and f0 within 1.22 %. The sizer sizes lna_bias with the block, though, and this block's lna_bias differs from the one that the table characterises (a unit current of 1.66 uA in place of 3.15 uA, M1's copy 37 units in place of 25, the resistor 32.4 in place of 17.1 kohm). `make bias-table` on it moved the spread at ff_hot from 1.509 to 1.538, and the sizing from that table put M1 at 30 fingers and lna_bias at a unit of 6.43 uA with a copy of 10 units, which `make bias-table` refuses: a device of the reference sits 5 mV out of saturation. The sizing and the table have to converge before the default takes the table (the sizer's choice of lna_bias's unit current is where to look next), so the trial is not committed, and the default keeps the placeholder.
+**The default sized from lna_bias's table.** axis_reftable holds every check but the span, by a hair. In a trial build with rows at VDS 0.1 and 0.2 V added to the gm/ID tables, the same specification gave the same block (M1 34 fingers), and `make axes` on it held every check: the span within 0.79 dB at tt, P1dB within 0.81 dB at ss and f0 within 1.22 %. The sizer sizes lna_bias with the block, though, and this block's lna_bias differs from the one that the table characterises (a unit current of 1.66 uA in place of 3.15 uA, M1's copy 37 units in place of 25, the resistor 32.4 in place of 17.1 kohm). `make bias-table` on it moved the spread at ff_hot from 1.509 to 1.538, and the sizing from that table put M1 at 30 fingers and lna_bias at a unit of 6.43 uA with a copy of 10 units, which `make bias-table` refuses: a device of the reference sits 5 mV out of saturation. The sizing and the table have to converge before the default takes the table. The sizer now keeps lna_bias's unit near its 3 uA target (doc/lna_bias.md; the committed block's unit stays 3.153 uA), and the same trial then gave a unit of 3.07 uA with M1 at 34 fingers, a table that moved the spread at ff_hot to 1.529, and from it M1 at 30 fingers with a unit of 3.23 uA; `make bias-table` on that cell stopped at ff, -40 C, where ngspice found the operating point only by gmin stepping after a singular matrix inside the xhigh_po filter resistor's model, which the runner refuses. So the trial is not committed, and the default keeps the placeholder.
 
 The earlier study of this section, before the benches took their frequencies from the specification, ran six sizings and found the same pattern: the model optimistic by up to 1.97 dB at ss on the default sized from lna_bias's table (`reference table`) and pessimistic on spec_load600 by 3.91 dB at ff. One attempt then added M2's cut-off on x's downward swing as a third bound, with a fitted share of M2's overdrive; no factor brought six sizings within 1.5 dB (the best left 3.9 dB), and a second study over 13 sizings with four fitted factors left 2.63 dB. Neither was kept.
 
