@@ -53,7 +53,7 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - PCSNIM input, with a MIM capacitor Cex from the gate to the source of M1 that lowers the current gain to about 3 and Lg to about 5 nH (*Design of Tunable Single Band and Concurrent Low Noise Amplifier*, section 2.5.1).
        The sizer keeps the peak signal current at -20 dBm under 0.6 of the DC current of M1 and of M2 at their worst corners.
      - Superseded by R12: the peak-current bound is gone, and the sizer holds a model of the output swing instead.
-       The one-tone transient of the sized schematic (``benches/run_p1db.tcl`` in ``make op``) gives -15.96, -15.82 and -16.56 dBm at tt, ss and ff.
+       The one-tone transient of the sized schematic (``benches/run_p1db.tcl`` in ``make op``) gives -15.62, -15.20 and -16.47 dBm at tt, ss and ff.
    * - R5
      - The noise source is not at 290 K at every corner.
        In ngspice 45 a dtemp written as an expression of temper (``dtemp={290-(temper+273.15)}``) gives the resistor zero noise with no warning, and a numeric dtemp fixed for 27 C puts the source at 348 K at ss and 223 K at ff.
@@ -128,7 +128,7 @@ Figures marked "rough model" come from a quick sizing made for the review and no
        The sizer and the extracted netlists use the same terms.
      - Built in ``lit::spiral`` with the sizer on it.
        The winding's resistance takes the kit's sheet resistance at each corner's resistor setting and the kit's tc1 and tc2 at its temperature, and each end has half the oxide capacitance in series with a substrate resistance from a stated conductance per area.
-       At ss the Q of L1 falls from 5.05 to 4.08 and of L2 from 3.03 to 2.47 (``make size``), and ``tests/spiral.test`` holds the temperature and corner terms to hand figures.
+       At ss the Q of L1 falls from 4.84 to 3.92 and of L2 from 3.32 to 2.71 (``lit::spiral::model`` on the spirals of ``make size``), and ``tests/spiral.test`` holds the temperature and corner terms to hand figures.
        The substrate conductance is an assumption of this project, and no drawn spiral has been extracted yet, so the case stays listed in signoff/pending.
    * - C4
      - The M2 replica has almost no headroom at ss, -40 C, 1.14 V.
@@ -138,14 +138,14 @@ Figures marked "rough model" come from a quick sizing made for the review and no
        M2 and M2r are pfet_01v8_lvt at L = 0.35 um, and Mctl and Mcap are 16 um wide, so that Mcap stays in saturation at that crossing.
      - The operating-point bench of lna_amp at ss, -40 C, 1.14 V in step 1.
        On the hand-sized lna_amp (commit 383755e), pfet_01v8 at L = 0.15 um for M2 and M2r gave v(nc) = 0.080 V, a saturation margin of -0.055 V for Mcap and 0.91 mA in M2, where pfet_01v8_lvt gave +0.095 V and 1.47 mA.
-       The sizer now keeps 50 mV of Mcap headroom at every corner, and on the sized block ``make op`` gives a Mcap margin of 0.204 V at ss_cold and 0.113 V at ss_reslow, the least of all corners.
+       The sizer now keeps 50 mV of Mcap headroom at every corner, and on the sized block ``make op`` gives a Mcap margin of 0.214 V at ss_cold and 0.131 V at ss_reslow, the least of all corners.
    * - C5
      - The current budget goes over 6 mA at a crossing.
        The reference rises to x1.52 with slow transistors, low resistors and 85 C, and 4.5 mA x 1.52 = 6.8 mA.
      - Blocks idd.
-     - The sizer budgets the typical current so that the worst corner of the specification, crossings included (x1.53 at the hot low-resistor corners), stays under 6 mA with 5 % for mismatch.
+     - The sizer budgets the typical current so that the worst corner of the specification, crossings included (x1.52 at ff_hot from lna_bias's table), stays under 6 mA with 5 % for mismatch.
      - The operating-point bench of lna_amp in step 1.
-       On the sized block ``make op`` gives 3.62 mA at tt and 5.33 mA at ff_hot, the greatest of all corners, before mismatch.
+       On the sized block ``make op`` gives 3.68 mA at tt and 5.43 mA at ff_hot, the greatest of all corners, before mismatch.
        The op bench at the crossings in step 9 (corner closure) takes the rest.
    * - C6
      - Nothing keeps the metal fill or routing of a shuttle out of the spirals.
@@ -162,8 +162,8 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - Blocks nf.
      - The peak-current bound is dropped.
        The sizer models the output swing and keeps a stated P1dB margin, picks the least NF at the worst signed-off corner, carries M1c in its noise model and sizes the split of the current between M1 and M2.
-     - ``make op`` runs the one-tone transient (``benches/run_p1db.tcl``) at tt, ss and ff against the swing model, which agree within 1.28 dB (the bench fails past 1.5 dB), and the ``.noise`` terms of every device (``benches/run_noise.tcl``) at tt and ss beside the model's, in the sizing notes.
-       The sizer picks the least NF at the worst signed-off corner with P1dB 1.5 dB above its row at every corner, crossings included, and the sized schematic simulates NF of 2.62, 3.68 and 1.77 dB at tt, ss and ff (``benches/run_ac.tcl``), 0.19 and 0.36 dB over the model at tt and ss.
+     - ``make op`` runs the one-tone transient (``benches/run_p1db.tcl``) at tt, ss and ff against the swing model, which agree within 0.99 dB (the bench fails past 1.5 dB), and the ``.noise`` terms of every device (``benches/run_noise.tcl``) at tt and ss beside the model's, in the sizing notes.
+       The sizer picks the least NF at the worst signed-off corner with P1dB 1.5 dB above its row at every corner, crossings included, and the sized schematic simulates NF of 2.71, 3.78 and 1.78 dB at tt, ss and ff (``benches/run_ac.tcl``), 0.20 and 0.30 dB over the model at tt and ss.
        ``tests/size.test`` holds the P1dB bound just past its margin in both orders, the swing model against a hand figure and the current split at both ends of its range.
    * - R13
      - An extraction with capacitance only hides the wiring.
@@ -187,8 +187,8 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - Blocks gainctl_range.
      - The span model is held to an AC sweep of vctl at tt, ss and ff within 1 dB, and vctl_min keeps a stated margin given that slope.
        Tests of the span pin its computation and never take the model's span as the truth.
-     - ``benches/run_span.tcl`` in ``make op`` sweeps vctl in 5 mV steps at tt, ss and ff and gives 13.98, 12.63 and 18.09 dB at the sizer's vctl_min of 0.490 V, with S11 at or under -11.1 dB at every step.
-       The model is within 1 dB of the sweep at vctl_min at every corner (-0.02, -0.19 and +0.79 dB).
+     - ``benches/run_span.tcl`` in ``make op`` sweeps vctl in 5 mV steps at tt, ss and ff and gives 14.63, 12.83 and 19.16 dB at the sizer's vctl_min of 0.485 V, with S11 at or under -11.8 dB at every step.
+       The model is within 1 dB of the sweep at vctl_min at every corner (-0.82, -0.60 and -0.39 dB).
        vctl_min keeps a 2 dB margin on the range row at every signed-off corner, 11 to 20 mV of vctl on the measured slope of 1.0 to 1.7 dB per 10 mV.
        The review's 5 dB gap had causes outside the span model too: M2's well on x coupled x to rf_out through its drain junction, the gm/ID tables' 1 um reference fingers put Mctl's current low, and the model left out L1's DC drop on M2's VSG and M2's gds. M2's well is now on vdd, the tables use 4 um fingers, and the model carries both.
        ``tests/size.test`` (size-6.1 to 6.3) pins the computation and never takes the model's span as the truth; the gainctl bench comes with the second benches step.
@@ -210,27 +210,27 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - The P1dB swing model does not hold beyond the default specification.
      - Blocks the flow for any other specification.
      - The swing model carries node x as well as rf_out and is held within 1.5 dB for every sizing that the sizer accepts, with tests/cases variants along each axis.
-     - Not built yet. ``benches/run_p1db.tcl`` on six sizings puts the model -2.0 to +3.9 dB from the transient (the notes of sizing, P1dB over other specifications). Near P1dB at ss, M2 nears cut-off on the downward swing of x while it keeps its VSD; a bound on that swing with one fitted factor did not fit all six.
+     - Partly built. The model carries node x beside rf_out and names the limiting node, and ``make axes`` runs the benches of ``make op`` on the default and eleven specifications of ``tests/cases`` along the accepted axes (the notes of sizing, The models along the accepted axes). The model holds within 1.5 dB on six of the twelve and misses by -2.23 to +4.19 dB on the others; x never limits, M1's current limit is pessimistic by construction, and at large loads rf_out carries more swing than its clip. Not held yet.
    * - R19
      - ngspice 45 drops the temperature coefficient of the kit's res_xhigh_po.
      - Understates idd when hot and start-up time when cold.
      - Every bench restores the combined set's coefficient with ``alter`` on each body, and the runner fails unless ngspice reports as many behavioural sources as the deck holds bodies, each read back with the corner's tc1.
-     - ``tests/xhigh.test`` holds R at -40, 27 and 85 C to the kit's equations at every resistor corner (19.96, 16.98 and 14.71 kohm at nominal). The bias bench and the bias table run with it (the notes of lna_bias): the reference now spreads from -44 to +56 %.
+     - ``tests/xhigh.test`` holds R at -40, 27 and 85 C to the kit's equations at every resistor corner (19.96, 16.98 and 14.71 kohm at nominal). The bias bench and the bias table run with it (the notes of lna_bias): the reference now spreads from -44 to +57 %.
    * - R20
      - lna_bias's start-up looked too slow when cold: about 40 us at ss, -40 C against a 20 us window.
      - Would block the power-up row at ff.
      - The power-up bench started its uic transients from the values of the .nodeset that its operating point used, not from 0 V. The operating point now has a deck of its own, and a row of the project's own holds the settling time to half the window.
-     - The power-up bench on the extraction with the coefficient acting settles in 1.04, 1.48, 0.71, 1.43 and 0.94 us at tt, ss, ff, ss_cold and ff_reshigh, and signoff's row bias_powerup_settle judges tt, ss and ff. The start-up branch was not changed.
+     - The power-up bench on the extraction with the coefficient acting settles in 0.97, 1.40, 0.70, 1.37 and 0.97 us at tt, ss, ff, ss_cold and ff_reshigh, and signoff's row bias_powerup_settle judges tt, ss and ff. The start-up branch was not changed.
    * - R21
      - The gain-control span collapses at the hot, fast crossing.
      - Blocks gainctl_range at a crossing.
      - vctl_min chosen against the crossings as well, with S11 checked at every step.
-     - Not built yet. The gainctl bench at the four crossings gives 4.22 dB of range at ff_hot with S11 at or under -9.03 dB everywhere (the notes of benches, Gain control at the crossings). An attempt that chose vctl_min against the crossings moved it to 0.405 V and gave 9.00 dB there; the span model is 3 dB optimistic at ff_hot.
+     - Not built yet. The gainctl bench at the four crossings gives 4.50 dB of range at ff_hot with S11 at or under -9.08 dB everywhere (the notes of benches, Gain control at the crossings). Three attempts chose vctl_min against the crossings: 0.405 V gave 9.00 dB there with the span model 3 dB optimistic; 0.375 and 0.355 V on a trial build reached 11.02 and 12.25 dB at ff_hot with S11 under -9.2 dB everywhere, but the span model then missed the sweep by 1.95 and 3.00 dB at ss, past ``make op``'s 1 dB.
    * - R22
      - The rows s11, gain and idd are judged on their mismatch samples at tt alone.
      - Lets a failure through.
      - Rows of the project's own (s11_corners, gain_corners, idd_corners) at tt, ss and ff without samples; nf has no samples and is judged at all three already. The sizer keeps S11 a further 0.9 dB inside its row at every corner and reports an NF within 0.3 dB of its row, the amounts that mismatch took at ss in the long form.
-     - ``signoff run`` in CI: -11.00 dB, 25.64 dB and 3.89 mA at worst at ss. ``tests/size.test`` (size-2.4) holds the NF margin's report.
+     - ``make signoff``: -11.94 dB, 25.82 dB and 4.01 mA at worst at ss. ``tests/size.test`` (size-2.4) holds the NF margin's report.
    * - R23
      - Two rules for a spiral's capacitance to substrate would count it twice.
      - Would block f0_prediction in step 8.

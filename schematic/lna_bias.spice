@@ -2,7 +2,7 @@
 .subckt lna_bias vg1 vbn vdd vss
 XMP1 ea pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
 XMP2 eb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XMP3 vgd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=25
+XMP3 vgd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=20
 XMP4 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=6
 XMP5 nt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
 XMN6 nt nt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1
@@ -18,7 +18,7 @@ XMCD vgd vdd dd vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 XMD dd vgd vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 XMR vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1
 XPNP ea eb2 vss bias_pnp
-XR0 eb eb2 vss sky130_fd_pr__res_xhigh_po_0p69 L=5.41
+XR0 eb eb2 vss sky130_fd_pr__res_xhigh_po_0p69 L=5.27
 XRF vgd vg1 vss sky130_fd_pr__res_xhigh_po_0p35 L=7
 XCC pg vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCF_1 vg1 vss sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6

@@ -322,7 +322,7 @@ test bench-7.3j {the runs that once met a false operating point end on the true 
         switch $bench {
             gainctl { expr {[dict get $r range_db] > 5 && [dict get $r range_db] < 30 && [dict get $r s11_max_db] < -8} }
             op { expr {[dict get $r idd_ma] > 2 && [dict get $r idd_ma] < 6} }
-            bias { expr {[dict get $r ibias_ua] > 50 && [dict get $r ibias_ua] < 120} }
+            bias { expr {[dict get $r ibias_ua] > 0.5 * [dict get $r ibias_nominal_ua] && [dict get $r ibias_ua] < 1.6 * [dict get $r ibias_nominal_ua]} }
         }
     }
 } -result {1 1 1}
@@ -500,7 +500,7 @@ test bench-9.4 {an unknown corner fails before the run folder is made} -body {
 
 test bench-9.5 {a sizing without vctl_min fails before the run folder is made} -body {
     set text [read_file $sizing]
-    set edited [string map {"\n    vctl_min 0.490 vctl_max 1.2" "\n    vctl_max 1.2"} $text]
+    set edited [string map {"\n    vctl_min 0.485 vctl_max 1.2" "\n    vctl_max 1.2"} $text]
     set path [write_file [file join [scratch] lna_sizes.tcl] $edited]
     lassign [refused op -sizing $path] message made
     list [expr {$edited ne $text}] [expr {$message eq "sizing file $path: the design has no vctl_min"}] $made

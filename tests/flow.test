@@ -20,11 +20,17 @@ test flow-1.2 {an unknown option and an option without its value fail} -body {
 } -result {1 {unknown option '-nokit' (one of -spec, -build)} 1 {option -build needs a value}}
 
 test flow-2.1 {every flow script refuses an unknown option with one line that names it} -body {
-    lmap script {allowance.tcl bench.tcl bias_table.tcl gmid.tcl readback.tcl size.tcl} {
+    lmap script {allowance.tcl axes.tcl bench.tcl bias_char.tcl bias_table.tcl gmid.tcl readback.tcl size.tcl} {
         lassign [flow_run $script -nokit 1] status output
         list $status [llength [split $output \n]] [string match "$script: unknown option '-nokit' (one of -spec, -build*" $output]
     }
-} -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1}}
+} -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1}}
+
+test flow-2.1b {the characterisation tables stop at once on a netlist that cannot be read, and the axes table on a missing case} -body {
+    set dir [scratch]
+    list [flow_run bias_char.tcl -build $dir -netlist [file join $dir none.spice]] \
+        [flow_run axes.tcl -table [file join $dir table.md] [file join $dir nocase]] [file exists [file join $dir table.md]]
+} -match glob -result {{1 {bias_char.tcl: the netlist */none.spice cannot be read (signoff extract *)}} {1 {axes.tcl: */nocase/axes.tcl is missing: run the case first}} 0}
 
 test flow-2.2 {the scripts that read the specification stop on a missing one and write nothing} -body {
     set build [scratch]

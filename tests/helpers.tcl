@@ -54,8 +54,8 @@ proc test_tables {} {
     try {
         lit::spec load [file join $::root specs ism24.tcl]
         set corners [dict keys [lit::spec get corners]]
-        lit::gmid build -device nfet_01v8 -corners $corners -lengths {0.15 0.5} -vds {0.3 0.6 0.9 1.2} -out $dir -workers 2
-        lit::gmid build -device pfet_01v8_lvt -corners $corners -lengths {0.35} -vds {0.3 0.9 1.2} -out $dir -workers 2
+        lit::gmid build -device nfet_01v8 -corners $corners -lengths {0.15 0.5} -vds {0.1 0.2 0.3 0.6 0.9 1.2} -out $dir -workers 2
+        lit::gmid build -device pfet_01v8_lvt -corners $corners -lengths {0.35} -vds {0.1 0.2 0.3 0.9 1.2} -out $dir -workers 2
     } finally {
         set lit::spec::current $saved
     }

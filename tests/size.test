@@ -9,30 +9,31 @@ set sizes [dict get $sized sizes]
 set lit::size::tables $tables
 proc near {a b {rel 1e-6}} { expr {abs($a - $b) <= $rel * max(abs($a), abs($b))} }
 
-test size-1.1 {the reference spread follows T / R(T) with the resistor's corner} -body {
-    list [lit::size::spread tt] [near [lit::size::spread ss] [expr {(358.15 / 300.15) / (1.1 * (1 - 2.3e-3 * 58))}]] \
-        [near [lit::size::spread ss_reslow] [expr {(358.15 / 300.15) / (0.9 * (1 - 2.3e-3 * 58))}]]
-} -result {1.0 1 1}
-
-# a copy of the default specification that names the bias cell's table in place of the placeholder
-proc spec_with_table {} {
+# a copy of the default specification that states the reference's spread by the placeholder in
+# place of the bias cell's table
+proc spec_with_placeholder {} {
     set text [read_file [file join $::root specs ism24.tcl]]
-    set line "placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 100 uA"
-    if {[string first $line $text] < 0} { error "test setup: the placeholder line is not in the specification" }
-    set table [file join $::root models lna_bias_table.tcl]
-    return [write_file [file join [scratch] table_spec.tcl] [string map [list $line "reference table $table"] $text]]
+    set line "reference table ../models/lna_bias_table.tcl"
+    if {[string first $line $text] < 0} { error "test setup: the table line is not in the specification" }
+    return [write_file [file join [scratch] placeholder_spec.tcl] \
+        [string map [list $line "placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 100 uA"] $text]]
 }
 
-test size-1.1b {a specification with the bias cell's table takes its spread and core current from it} -body {
+test size-1.1 {with the placeholder, the reference spread follows T / R(T) with the resistor's corner} -body {
+    set saved $lit::spec::current
+    try {
+        lit::spec load [spec_with_placeholder]
+        list [lit::size::spread tt] [near [lit::size::spread ss] [expr {(358.15 / 300.15) / (1.1 * (1 - 2.3e-3 * 58))}]] \
+            [near [lit::size::spread ss_reslow] [expr {(358.15 / 300.15) / (0.9 * (1 - 2.3e-3 * 58))}]] [lit::size::core]
+    } finally { set lit::spec::current $saved }
+} -result {1.0 1 1 0.0001}
+
+test size-1.1b {the default specification takes its spread and core current from the bias cell's table} -body {
     set table [read_file [file join $::root models lna_bias_table.tcl]]
     regexp {set spread \{([^\}]*)\}} $table -> spread
     regexp {set core (\S+)} $table -> core
-    set saved $lit::spec::current
-    try {
-        lit::spec load [spec_with_table]
-        list [expr {[lit::size::spread ff_hot] == [dict get $spread ff_hot]}] \
-            [expr {[lit::size::spread ss] == [dict get $spread ss]}] [expr {[lit::size::core] == $core}]
-    } finally { set lit::spec::current $saved }
+    list [expr {[lit::size::spread ff_hot] == [dict get $spread ff_hot]}] \
+        [expr {[lit::size::spread ss] == [dict get $spread ss]}] [expr {[lit::size::core] == $core}]
 } -result {1 1 1}
 
 test size-1.1c {a table without a corner, or with a garbled ratio, fails with one message} -body {
@@ -227,15 +228,18 @@ test size-4.1 {the default specification is sized as the hand check of the sizin
     set written [$child eval set sizes]
     set predicted [$child eval set predictions]
     interp delete $child
-    # hand check: 6 mA / (1.530 x 1.05) less 0.1 mA for the core, shared by M1, M2 = 0.8 M1, M2r = M2 / 10
-    # and M1's mirror / 24
-    set spread [expr {(358.15 / 300.15) / (0.9 * (1 - 2.3e-3 * 58))}]
-    set branch [expr {(6e-3 / ($spread * 1.05) - 1e-4) / (1 + 0.8 + 0.08 + 1.0 / 24)}]
+    # hand check: 6 mA / (1.524 x 1.05), with 1.524 the bias cell's spread at ff_hot from its table,
+    # less the cell's own 33.3 uA, shared by M1, M2 = 0.8 M1, M2r = M2 / 10 and M1's copy / 30
+    set table [read_file [file join $::root models lna_bias_table.tcl]]
+    regexp {set spread \{([^\}]*)\}} $table -> spreads
+    regexp {set core (\S+)} $table -> core
+    set spread [dict get $spreads ff_hot]
+    set branch [expr {(6e-3 / ($spread * 1.05) - $core) / (1 + 0.8 + 0.08 + 1.0 / 30)}]
     list [lsort [dict keys $predicted]] [dict get $written M1 nf] [dict get $written M1c nf] [dict get $written M2 nf] \
         [dict get $written M2r nf] [dict get $sizes split] [near [dict get $sizes i1] $branch 1e-3] \
         [near [dict get $sizes i2] [expr {0.8 * $branch}] 1e-3] \
         [expr {abs([dict get $predicted tt f0] / 2.44e9 - 1) < 0.01}] [expr {abs([dict get $predicted ss f0] / 2.38e9 - 1) < 0.01}]
-} -result {{ff ff_hot ff_reshigh fs sf ss ss_cold ss_reslow tt} 24 24 60 6 0.8 1 1 1 1}
+} -result {{ff ff_hot ff_reshigh fs sf ss ss_cold ss_reslow tt} 30 30 60 6 0.8 1 1 1 1}
 
 test size-4.1b {the headroom check finds the least margin of every corner and device, and refuses a bound just past it} -body {
     set corners [dict keys [lit::spec get corners]]
@@ -360,8 +364,8 @@ test size-5.1 {the model's pin capacitances are pad plus routing, each at its ow
 } -result {1 1}
 
 test size-5.2 {Ls and Lg at tt agree with the hand figures of the sizing notes within 2 %} -body {
-    # the sizing notes, hand check at tt: Ls = 1.81 nH, Lg = 9.78 nH with the pads and the losses of Lg and Ls
-    list [near [dict get $sizes ls] 1.81e-9 0.02] [near [dict get $sizes lg] 9.78e-9 0.02]
+    # the sizing notes, hand check at tt: Ls = 1.73 nH, Lg = 8.64 nH with the pads and the losses of Lg and Ls
+    list [near [dict get $sizes ls] 1.73e-9 0.02] [near [dict get $sizes lg] 8.64e-9 0.02]
 } -result {1 1}
 
 test size-5.3 {the sized Ls and Lg put Re Zin on 50 ohm and cancel Im Zin at f0} -body {

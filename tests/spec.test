@@ -168,17 +168,19 @@ test spec-3.10 {every unit of the unit table scales to SI} -body {
         [dict get [spec_with "centre 2.44 GHz" "centre 2440 MHz"] f0] \
         [dict get [spec_with "band 2.40 2.48 GHz" "band 2400e6 2480e6 Hz"] band] \
         [dict get [spec_with "load 150 fF" "load 0.15 pF"] load] \
-        [dict get [spec_with "placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 100 uA" \
+        [dict get [spec_with "reference table ../models/lna_bias_table.tcl" \
             "placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 0.1 mA"] placeholder reference core]
 } -result {1.2 0.006 0.006 2440000000.0 {2400000000.0 2480000000.0} 1.5e-13 0.0001}
 
 test spec-3.10b {the reference is given once, by a table found from the specification's folder or by the placeholder} -body {
+    set line "reference table ../models/lna_bias_table.tcl"
     set placeholder "placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 100 uA"
-    set table [dict get [spec_with $placeholder "reference table ../models/lna_bias_table.tcl"] reference table]
-    set both [catch {spec_with $placeholder "$placeholder\nreference table ../models/lna_bias_table.tcl"} m1]
-    set none [catch {spec_with $placeholder ""} m2]
-    list $table $both $m1 $none $m2 [catch {spec_with $placeholder "reference file x.tcl"} m3] $m3
-} -result {../models/lna_bias_table.tcl 1 {test: give the bias reference once, as 'reference table FILE' or as 'placeholder reference ...'} 1 {test: give the bias reference once, as 'reference table FILE' or as 'placeholder reference ...'} 1 {test line 25: reference: expected 'reference table FILE'}}
+    set table [dict get [lit::spec::parse $default test] reference table]
+    set stated [dict get [spec_with $line $placeholder] placeholder reference core]
+    set both [catch {spec_with $line "$placeholder\n$line"} m1]
+    set none [catch {spec_with $line ""} m2]
+    list $table $stated $both $m1 $none $m2 [catch {spec_with $line "reference file x.tcl"} m3] $m3
+} -result {../models/lna_bias_table.tcl 0.0001 1 {test: give the bias reference once, as 'reference table FILE' or as 'placeholder reference ...'} 1 {test: give the bias reference once, as 'reference table FILE' or as 'placeholder reference ...'} 1 {test line 24: reference: expected 'reference table FILE'}}
 
 test spec-3.11 {pad and routing refuse a pin other than rf_in and rf_src} -body {
     list [catch {spec_with "pad rf_src 40 fF" "pad rf_out 40 fF"} m1] $m1 \

@@ -780,7 +780,7 @@ proc lit::bench::run_checked_decks {bench dir texts values ngspice where vdd} {
             # (gmin or source stepping after a singular matrix) is run again like a false one
             if {[catch {run_deck $deck $figures $folder [dict get $texts $deck] $filled $ngspice $where} got options]} {
                 if {$mode eq "newton" && [string match "ngspice did not converge at *" $got]} {
-                    dict set again $deck "deck $deck: $got"
+                    dict set again $deck $got
                     continue
                 }
                 return -options $options $got

@@ -11,7 +11,7 @@ namespace eval lit::gmid {
     }
     variable defaults {
         -vgs {0 1.8 0.01}
-        -vds {0.3 0.6 0.9 1.2}
+        -vds {0.1 0.2 0.3 0.6 0.9 1.2}
         -lengths {0.15 0.18 0.25 0.35 0.5}
         -workers 2
         -out build/gmid

@@ -20,9 +20,8 @@ pad rf_src 40 fF
 routing rf_in 40 fF
 routing rf_src 40 fF
 
-# stand-in until the bias cell exists: the reference current follows T / R(T) with this
-# resistor temperature coefficient and corner factors
-placeholder reference tc -2.3e-3 high 1.1 low 0.9 core 100 uA
+# the reference current's spread over the corners, from lna_bias's characterisation (make bias-table)
+reference table ../../models/lna_bias_table.tcl
 
 # spiral inductors: the largest outer size, the least inner hole as a share of it, and the
 # least self-resonance as a multiple of the centre frequency

@@ -1,0 +1,78 @@
+#!/usr/bin/env tclsh
+# lna_bias's characterisation tables of its design note (doc/lna_bias.md): the bias, loop and
+# power-up benches on a netlist of the cell at every signed-off corner at -40, 27 and 85 C and at
+# the characterisation and crossing corners, printed as the note's three tables:
+#   tclsh flow/bias_char.tcl [-spec FILE] [-build DIR] [-netlist FILE]
+# The netlist is the extraction that signoff extract writes into DIR/extbias by default.
+source [file join [file dirname [info script]] common.tcl]
+
+flow::main {
+    set options [flow::options {-netlist {}} $argv]
+    if {[dict get $options words] ne {}} { error "unexpected words '[dict get $options words]'" }
+    set build [dict get $options -build]
+    set netlist [dict get $options -netlist]
+    if {$netlist eq {}} { set netlist [file join $build extbias lna_bias.spice] }
+    if {![file readable $netlist]} { error "the netlist $netlist cannot be read (signoff extract signoff/lna.toml lna_bias --to [file join $build extbias])" }
+    lit::spec load [dict get $options -spec]
+    set sizing [file join $build size lna.tcl]
+
+    set conditions {}
+    foreach corner {tt ss ff} {
+        foreach temp {-40 27 85} { lappend conditions [list $corner $temp] }
+    }
+    # the other corners, less a crossing that is a signed-off corner at one of those temperatures
+    # (it is then named beside that row)
+    foreach {name s} [lit::spec get corners] {
+        if {[dict get $s role] eq "signoff"} continue
+        set same 0
+        foreach {other o} [lit::spec get corners] {
+            if {[dict get $o role] eq "signoff" && [dict get $o process] eq [dict get $s process]
+                && [dict get $o vdd] == [dict get $s vdd] && [dict get $o res] eq [dict get $s res]
+                && [dict get $s temp] in {-40 27 85}} { set same 1 }
+        }
+        if {!$same} { lappend conditions [list $name [dict get $s temp]] }
+    }
+
+    set tables {bias {} loop {} powerup {}}
+    foreach condition $conditions {
+        lassign $condition corner temp
+        set vdd [lit::spec get corners $corner vdd]
+        set label $corner
+        foreach {name s} [lit::spec get corners] {
+            if {[dict get $s role] eq "crossing" && [dict get $s process] eq $corner && [dict get $s temp] == $temp
+                && [dict get $s vdd] == $vdd && [dict get $s res] eq [lit::spec get corners $corner res]} {
+                set label "$corner ($name)"
+            }
+        }
+        foreach bench {bias loop powerup} {
+            set out [file join $build biaschar $corner$temp $bench]
+            set r [lit::bench::one $bench -corner $corner -temp $temp -sizing $sizing -netlist [list $netlist] -out $out]
+            set lead [format "| %s | %d |" $label $temp]
+            switch $bench {
+                bias {
+                    dict lappend tables bias [format "%s %.2f | %.3f | %.2f | %.2f | %.2f | %.3f |" $lead $vdd \
+                        [dict get $r iunit_ua] [dict get $r ibias_ua] [dict get $r ibias_dev_pct] [dict get $r iref_ua] [dict get $r margin_min_v]]
+                }
+                loop {
+                    dict lappend tables loop [format "%s %.1f | %.2f | %.1f |" $lead \
+                        [dict get $r loop_dc_db] [expr {[dict get $r crossover_hz] / 1e6}] [dict get $r phase_margin_deg]]
+                }
+                powerup {
+                    dict lappend tables powerup [format "%s %.2f | %.3f | %.0f | %.3f |" $lead \
+                        [dict get $r settle_fast_us] [dict get $r overshoot_fast_pct] [dict get $r settle_slow_us] [dict get $r overshoot_slow_pct]]
+                }
+            }
+        }
+    }
+    puts "| Corner | Temp (C) | vdd (V) | unit (uA) | into M1's copy (uA) | ibias_dev_pct | into Mcap's reference (uA) | least margin (V) |"
+    puts "|---|---|---|---|---|---|---|---|"
+    puts [join [dict get $tables bias] \n]
+    puts ""
+    puts "| Corner | Temp (C) | DC loop gain (dB) | crossover (MHz) | phase margin (degrees) |"
+    puts "|---|---|---|---|---|"
+    puts [join [dict get $tables loop] \n]
+    puts ""
+    puts "| Corner | Temp (C) | fast: settled to 1 % (us) | fast: overshoot (%) | slow: settled to 1 % (us) | slow: overshoot (%) |"
+    puts "|---|---|---|---|---|---|"
+    puts [join [dict get $tables powerup] \n]
+}

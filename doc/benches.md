@@ -52,31 +52,31 @@ The iip3 bench runs 105 ns a level and takes the tones and the products at 2.41 
 
 ## Short form in signoff
 
-`signoff run signoff/lna.toml` on the committed sizing, with lna_bias inside lna and the xhigh_po resistors' temperature coefficients restored (two cores):
+`make signoff` (`signoff run signoff/lna.toml`) on the committed sizing, with lna_bias inside lna and the xhigh_po resistors' temperature coefficients restored:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| s11_max_db | -14.76 | -11.00 | -15.49 |
-| s12_max_db | -76.54 | -79.15 | -73.59 |
-| gain_db | 28.63 | 25.64 | 30.91 |
-| f0_ghz (prediction) | 2.4285 (2.452) | 2.3514 (2.368) | 2.5066 (2.538) |
-| f0_err_pct | 0.96 | 0.70 | 1.24 |
-| nf_max_db | 2.64 | 3.76 | 1.75 |
-| nf_gap_db | 1.1e-05 | 1.5e-05 | 7.9e-06 |
+| s11_max_db | -15.08 | -11.94 | -15.21 |
+| s12_max_db | -75.60 | -78.77 | -72.83 |
+| gain_db | 28.58 | 25.82 | 30.80 |
+| f0_ghz (prediction) | 2.4307 (2.452) | 2.3554 (2.370) | 2.5084 (2.538) |
+| f0_err_pct | 0.87 | 0.61 | 1.17 |
+| nf_max_db | 2.73 | 3.81 | 1.80 |
+| nf_gap_db | 9.7e-06 | 8.8e-06 | 2.5e-07 |
 | t_source_k | 290.0 | 290.0 | 290.0 |
-| nf_bias_add_db | 0.0008 | 0.0007 | 0.0009 |
-| idd_ma | 3.52 | 3.89 | 3.01 |
-| range_db | 13.91 | 12.22 | 18.15 |
-| gainctl s11_max_db | -14.44 | -10.84 | -14.87 |
-| rezin_min_ohm | 32.9 | 31.5 | 31.5 |
-| p1db_dbm | -15.89 | -15.70 | -16.70 |
-| iip3_dbm | refused (slope 2.49) | -5.62 (slope 2.79) | refused (slope 4.89) |
+| nf_bias_add_db | 0.0009 | 0.0006 | 0.0010 |
+| idd_ma | 3.61 | 4.01 | 3.08 |
+| range_db | 14.57 | 12.76 | 19.09 |
+| gainctl s11_max_db | -14.68 | -11.73 | -14.57 |
+| rezin_min_ohm | 32.9 | 32.5 | 31.4 |
+| p1db_dbm | -15.56 | -15.14 | -16.39 |
+| iip3_dbm | refused (slope 2.35) | refused (slope 2.60) | refused (slope 5.15) |
 
-The source temperature holds at 290 K at 27 C (tt), 85 C (ss) and -40 C (ff), where the written dtemp is -10.15, -68.15 and 56.85 K. The rows with mismatch samples (s11, gain and idd) are judged by signoff on the 30 samples at tt only: -12.22 dB, 27.66 dB and 4.19 mA at worst. The project's own rows s11_corners, gain_corners and idd_corners hold the same limits at tt, ss and ff without mismatch, and the other rows are judged at tt, ss and ff as well. Every binding row is met on the schematic. With the coefficient restored, lna_bias gives M1 16 % more current at ss (85 C) than at tt, so NF at ss came down from 3.91 to 3.76 dB and S11 at ss from -10.46 to -11.00 dB, and at ff (-40 C) 21 % less, which lowers the gain there from 31.43 to 30.91 dB. The stretch row nf_stretch is missed at ss (3.76 dB against 3 dB), and iip3 is measured at ss only (see below).
+The source temperature holds at 290 K at 27 C (tt), 85 C (ss) and -40 C (ff), where the written dtemp is -10.15, -68.15 and 56.85 K. The rows with mismatch samples (s11, gain and idd) are judged by signoff on the 30 samples at tt only: -12.17 dB, 27.51 dB and 4.31 mA at worst. The project's own rows s11_corners, gain_corners and idd_corners hold the same limits at tt, ss and ff without mismatch, and the other rows are judged at tt, ss and ff as well. Every binding row is met on the schematic. Against the sizing before this one (placeholder reference, M1 24 fingers), NF at ss rose from 3.76 to 3.81 dB and S11 at ss improved from -11.00 to -11.94 dB. The stretch row nf_stretch is missed at ss (3.81 dB against 3 dB), and iip3 is refused at every corner (see below).
 
 ## Long form
 
-`make bench` (`tclsh flow/bench.tcl -corners all -mc 30 -seed 7`) runs the long form at tt, ss, ff, sf and fs, each without mismatch and with 30 samples at seeds 7 to 36, and writes `build/bench/table.md`. The table below is from a run on the committed block with lna_bias (1240 runs, 61 min on five workers of a loaded machine), before the xhigh_po resistors' temperature coefficients were restored in the benches. Its 155 runs of the bias bench stopped on a fault of the runner that this run found, and were run again after the fix (`lit::bench {bias_spread} -corners all -mc 30 -seed 7`, 155 runs). Worst over the 30 samples at each corner:
+`make bench` (`tclsh flow/bench.tcl -corners all -mc 30 -seed 7`) runs the long form at tt, ss, ff, sf and fs, each without mismatch and with 30 samples at seeds 7 to 36, and writes `build/bench/table.md`. The table below is from a run on the block before the present sizing (placeholder reference, M1 24 fingers) with lna_bias (1240 runs, 61 min on five workers of a loaded machine), before the xhigh_po resistors' temperature coefficients were restored in the benches; it was not run again on the committed sizing yet. Its 155 runs of the bias bench stopped on a fault of the runner that this run found, and were run again after the fix (`lit::bench {bias_spread} -corners all -mc 30 -seed 7`, 155 runs). Worst over the 30 samples at each corner:
 
 | Row | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -99,21 +99,21 @@ Newton's method met a false operating point of lna_bias in 13 runs (12 of the 12
 
 ## Gain control at the crossings
 
-The gainctl bench in its long form (29 steps from vdd to vctl_min, `tclsh benches/run.tcl -corner C -form long gainctl`) on the committed block, with the xhigh_po coefficients restored:
+The gainctl bench in its long form (29 steps from vdd to vctl_min 0.485 V, `tclsh benches/run.tcl -corner C -form long gainctl`) on the committed block:
 
 | Corner | range (dB) | gain at vdd (dB) | least gain (dB) | worst S11 over the span (dB) | least Re(Zin) (ohm) |
 |---|---|---|---|---|---|
-| tt | 13.91 | 28.63 | 14.72 | -14.44 | 32.9 |
-| ss | 12.22 | 25.64 | 13.42 | -10.84 | 31.5 |
-| ff | 18.15 | 30.91 | 12.76 | -14.87 | 31.5 |
-| ss_cold | 38.81 | 27.09 | -11.72 | -9.39 | 28.3 |
-| ff_hot | 4.22 | 29.55 | 25.33 | -15.87 | 34.1 |
-| ss_reslow | 12.86 | 29.15 | 16.29 | -14.87 | 31.9 |
-| ff_reshigh | 17.16 | 27.17 | 10.01 | -9.03 | 27.2 |
+| tt | 14.57 | 28.58 | 14.01 | -14.68 | 32.9 |
+| ss | 12.76 | 25.82 | 13.06 | -11.73 | 32.5 |
+| ff | 19.09 | 30.80 | 11.71 | -14.57 | 31.4 |
+| ss_cold | 39.73 | 27.05 | -12.68 | -9.61 | 28.1 |
+| ff_hot | 4.50 | 29.56 | 25.06 | -15.77 | 34.6 |
+| ss_reslow | 13.49 | 29.49 | 16.00 | -15.47 | 34.4 |
+| ff_reshigh | 18.03 | 27.03 | 9.01 | -9.08 | 26.6 |
 
-S11 holds -8 dB at every step of every corner, but the range misses 10 dB at ff_hot (ff, 85 C, 1.14 V, res low): there Mctl, hot and fast, still carries most of M2r's current at vctl_min of 0.490 V, which the sizer chose against tt, ss and ff alone. One attempt let the sizer choose vctl_min against the crossings as well (`spans` over the signed-off and crossing corners). It kept the same block and moved vctl_min to 0.405 V, where the same bench gives 9.00 dB at ff_hot, 25.1, 20.8 and 33.6 dB at tt, ss and ff, 49.1 dB at ss_cold, and S11 no worse than -9.03 dB. The span model was 3 dB optimistic at ff_hot, and `benches/run_span.tcl` sweeps down to 0.45 V only, so the attempt was not kept. The crossing stays on the pending list.
+S11 holds -8 dB at every step of every corner, but the range misses 10 dB at ff_hot (ff, 85 C, 1.14 V, res low): there Mctl, hot and fast, still carries most of M2r's current at vctl_min of 0.485 V, which the sizer chose against tt, ss and ff alone. On the sizing before this one (vctl_min 0.490 V) the same bench gave 4.22 dB there. One attempt let the sizer choose vctl_min against the crossings as well (`spans` over the signed-off and crossing corners). It kept the same block and moved vctl_min to 0.405 V, where the same bench gives 9.00 dB at ff_hot, 25.1, 20.8 and 33.6 dB at tt, ss and ff, 49.1 dB at ss_cold, and S11 no worse than -9.03 dB. The span model was 3 dB optimistic at ff_hot, and `benches/run_span.tcl` sweeps down to 0.45 V only, so the attempt was not kept. The crossing stays on the pending list.
 
-Two further attempts were made on a trial build, not committed: the default sized from lna_bias's table with rows at VDS 0.1 and 0.2 V added to the gm/ID tables (doc/sizing.md, The models along the accepted axes), and the sizer's vctl_min chosen against the signed-off and crossing corners. `benches/run_span.tcl` on lna_amp, with its sweep taken 40 mV below vctl_min, gave:
+Two further attempts were made on a trial build, not committed: the default sized from lna_bias's table with rows at VDS 0.1 and 0.2 V added to the gm/ID tables, on the first pass of the sizing that is now committed (M1 34 fingers, where the committed block has 30; doc/sizing.md, Method, item 1), and the sizer's vctl_min chosen against the signed-off and crossing corners. `benches/run_span.tcl` on lna_amp, with its sweep taken 40 mV below vctl_min, gave:
 
 | Attempt | vctl_min | range at tt / ss / ff (dB) | at ss_cold / ff_hot / ss_reslow / ff_reshigh (dB) | worst S11 over the span (dB) | model less sweep at vctl_min, tt / ss / ff (dB) |
 |---|---|---|---|---|---|
@@ -124,7 +124,7 @@ Both reach 10 dB at every corner with S11 under -8 dB at every step, so a vctl_m
 
 ## Checks by hand and by a second run
 
-These checks were worked on the runs before lna_bias went in (stand-in references). The arithmetic that they check does not depend on the bias.
+The f0, Y-factor and IIP3 checks were worked on the runs before lna_bias went in (stand-in references). The arithmetic that they check does not depend on the bias.
 
 f0_err_pct at tt: the ac bench finds f0 = 2.42917 GHz against the predicted 2.452 GHz, and 100 (2.452 - 2.42917) / 2.452 = 0.931 %, as printed (0.931213).
 
@@ -134,13 +134,13 @@ S11 with and without a 50 ohm port on rf_out, at 2.44 GHz and maximum gain:
 
 | Corner | one-port, 150 fF only (dB) | two-port, 50 ohm on rf_out (dB) |
 |---|---|---|
-| tt | -16.71 | -16.79 |
-| ss | -12.65 | -12.68 |
-| ff | -16.35 | -16.46 |
+| tt | -16.41 | -16.49 |
+| ss | -13.17 | -13.19 |
+| ff | -16.15 | -16.26 |
 
-At the maximum-gain end the 50 ohm port reads S11 only 0.03 to 0.11 dB better, because M2's common gate isolates the input from the output at this setting (S12 is near -76 dB). The design review saw 1.6 dB at mid-span, which the gain-control bench will cover with the one-port run.
+At the maximum-gain end the 50 ohm port reads S11 only 0.03 to 0.11 dB better, because M2's common gate isolates the input from the output at this setting (S12 is -73 to -79 dB). This table and the two lines after it are from the committed sizing (`make signoff` and `make op`); the Y-factor and IIP3 checks are from the earlier runs. The design review saw 1.6 dB at mid-span, which the gain-control bench will cover with the one-port run.
 
-P1dB against the sizer's swing model at tt: the transient gives -15.96 dBm and the schematic prediction is -15.86 dBm, 0.10 dB apart. The span against the sizer's span table at vctl_min 0.490 V: 13.98, 12.63 and 18.09 dB from the bench against 13.96, 12.44 and 18.88 dB from the model at tt, ss and ff.
+P1dB against the sizer's swing model at tt: the transient gives -15.62 dBm and the schematic prediction is -15.79 dBm, 0.17 dB apart (`make op` on the committed sizing). The span against the sizer's span table at vctl_min 0.485 V: 14.63, 12.83 and 19.16 dB from the bench against 13.81, 12.23 and 18.77 dB from the model at tt, ss and ff.
 
 IIP3 at ss worked by hand from the printed DFT at -44 dBm a tone: the tone at 2.43 GHz leaves at -28.135 dB and the product at 2.41 GHz at -104.564 dB (the larger of the two products). IIP3 = -44 + (104.564 - 28.135) / 2 = -5.786 dBm, as printed (-5.7856).
 

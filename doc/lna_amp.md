@@ -20,15 +20,15 @@ The table below is written from the sizing by `doc/tables.tcl` (`make doc`), and
 <!-- device table: written by doc/tables.tcl from the sizing (make doc); do not edit -->
 | Part | Device | Size | Role |
 |---|---|---|---|
-| M1 | nfet_01v8 | 24 x 4 / 0.15 um | input device, poly and met1 gate bars at both ends of every finger |
-| M1c | nfet_01v8 | 24 x 4 / 0.15 um | cascode, gate on vdd, stacked on M1 with shared drain straps |
+| M1 | nfet_01v8 | 30 x 4 / 0.15 um | input device, poly and met1 gate bars at both ends of every finger |
+| M1c | nfet_01v8 | 30 x 4 / 0.15 um | cascode, gate on vdd, stacked on M1 with shared drain straps |
 | M2 | pfet_01v8_lvt | 60 x 4 / 0.35 um | common gate, n-well and guard ring on vdd |
 | M2r | pfet_01v8_lvt | 6 x 4 / 0.35 um | diode replica of M2 (K = 10) |
 | Mctl | nfet_01v8 | 8 x 4 / 0.15 um | gain-control device, gate on vctl |
 | Mcap | nfet_01v8 | 8 x 4 / 0.5 um | caps the replica current at a copy of the bias cell's reference |
-| Cb | cap_mim_m3_1 | 23.09 um square, 1.08 pF | DC block |
-| Cex | cap_mim_m3_1 | 11.82 um square, 0.287 pF | gate-source capacitor |
-| C1 | cap_mim_m3_1 | 9.32 um square, 0.179 pF | interstage tank, x to vdd |
+| Cb | cap_mim_m3_1 | 25.24 um square, 1.29 pF | DC block |
+| Cex | cap_mim_m3_1 | 12.87 um square, 0.339 pF | gate-source capacitor |
+| C1 | cap_mim_m3_1 | 9.69 um square, 0.194 pF | interstage tank, x to vdd |
 | C2 | cap_mim_m3_1 | 6.32 um square, 0.0837 pF | output tank, rf_out to vss |
 | Cg2 | cap_mim_m3_1 | 29.85 um square, 1.8 pF | RF ground at the gate of M2 |
 | Cd | cap_mim_m3_1 | 15.66 um square, 0.5 pF | vdd to vss decoupling inside the cell |
@@ -39,21 +39,21 @@ Every MOSFET sits in its own guard ring and has an even finger count, so that bo
 
 ## Operating point
 
-`make op` runs `benches/run_op.tcl` (and then the AC comparison of [sizing.md](sizing.md)), which fills `benches/lna_amp_op.sp` for each corner of the specification and runs ngspice once per corner. The ideal references stand in for the bias cell and are scaled by the specification's stand-in spread, vctl is at vdd, and the tanks are the sizer's spirals as the `inductor` subcircuit of `models/inductor.spice` (see [spirals.md](spirals.md)). These figures are from that run on the committed sizing (`make op` of this step).
+`make op` runs `benches/run_op.tcl` (and then the AC comparison of [sizing.md](sizing.md)), which fills `benches/lna_amp_op.sp` for each corner of the specification and runs ngspice once per corner. The ideal references stand in for the bias cell and are scaled by the spread of lna_bias's table that the specification names, vctl is at vdd, and the tanks are the sizer's spirals as the `inductor` subcircuit of `models/inductor.spice` (see [spirals.md](spirals.md)). These figures are from that run on the committed sizing (`make op`).
 
 | Corner | idd | M1 | M2 | replica | v(x) | v(d1) | v(vg2) | v(nc) | M1 margin | Mcap margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.60 mA | 1.92 mA | 1.44 mA | 0.144 mA | 1.165 V | 0.338 V | 0.610 V | 0.395 V | 0.217 V | 0.269 V |
-| ss | 4.21 mA | 2.45 mA | 1.46 mA | 0.180 mA | 1.083 V | 0.244 V | 0.496 V | 0.324 V | 0.082 V | 0.159 V |
-| ff | 2.92 mA | 1.42 mA | 1.33 mA | 0.106 mA | 1.242 V | 0.442 V | 0.713 V | 0.472 V | 0.367 V | 0.386 V |
-| sf | 3.38 mA | 1.80 mA | 1.33 mA | 0.141 mA | 1.167 V | 0.374 V | 0.491 V | 0.411 V | 0.257 V | 0.287 V |
-| fs | 3.84 mA | 2.03 mA | 1.56 mA | 0.147 mA | 1.162 V | 0.302 V | 0.726 V | 0.371 V | 0.177 V | 0.244 V |
-| ss_cold | 2.26 mA | 1.22 mA | 0.89 mA | 0.088 mA | 1.120 V | 0.257 V | 0.431 V | 0.296 V | 0.168 V | 0.213 V |
-| ff_hot | 5.34 mA | 2.88 mA | 2.10 mA | 0.217 mA | 1.090 V | 0.305 V | 0.629 V | 0.377 V | 0.146 V | 0.204 V |
-| ss_reslow | 5.24 mA | 2.98 mA | 1.89 mA | 0.219 mA | 1.090 V | 0.225 V | 0.461 V | 0.310 V | 0.049 V | 0.131 V |
-| ff_reshigh | 2.38 mA | 1.16 mA | 1.07 mA | 0.087 mA | 1.239 V | 0.453 V | 0.735 V | 0.482 V | 0.384 V | 0.402 V |
+| tt | 3.68 mA | 1.97 mA | 1.48 mA | 0.148 mA | 1.165 V | 0.352 V | 0.606 V | 0.393 V | 0.240 V | 0.266 V |
+| ss | 4.06 mA | 2.36 mA | 1.43 mA | 0.173 mA | 1.086 V | 0.267 V | 0.503 V | 0.327 V | 0.121 V | 0.164 V |
+| ff | 3.14 mA | 1.54 mA | 1.42 mA | 0.116 mA | 1.241 V | 0.450 V | 0.703 V | 0.468 V | 0.379 V | 0.378 V |
+| sf | 3.57 mA | 1.92 mA | 1.41 mA | 0.150 mA | 1.166 V | 0.385 V | 0.482 V | 0.406 V | 0.275 V | 0.278 V |
+| fs | 3.80 mA | 2.02 mA | 1.55 mA | 0.145 mA | 1.164 V | 0.319 V | 0.728 V | 0.372 V | 0.205 V | 0.246 V |
+| ss_cold | 2.23 mA | 1.21 mA | 0.88 mA | 0.086 mA | 1.121 V | 0.270 V | 0.433 V | 0.297 V | 0.188 V | 0.214 V |
+| ff_hot | 5.43 mA | 2.94 mA | 2.14 mA | 0.221 mA | 1.090 V | 0.324 V | 0.625 V | 0.375 V | 0.178 V | 0.200 V |
+| ss_reslow | 5.24 mA | 3.00 mA | 1.90 mA | 0.219 mA | 1.092 V | 0.247 V | 0.461 V | 0.310 V | 0.086 V | 0.131 V |
+| ff_reshigh | 2.31 mA | 1.13 mA | 1.05 mA | 0.084 mA | 1.240 V | 0.465 V | 0.738 V | 0.484 V | 0.404 V | 0.404 V |
 
-A margin is VDS minus the model's VDSAT. At tt, M1 draws 1.917 mA against the sizer's 1.892 mA (+1.3 %) and M2 1.440 mA against 1.513 mA (-4.8 %). `benches/run_op.tcl` fails when either is more than 10 % off, when idd passes 6.0 mA at any corner, or when a margin of M1, M1c or Mcap is not positive. The supply current peaks at 5.34 mA at the hot, fast, low-resistor crossing, before mismatch. M1's drain sits at 0.225 to 0.453 V at every corner, held by the cascode.
+A margin is VDS minus the model's VDSAT. At tt, M1 draws 1.971 mA against the sizer's 1.942 mA (+1.5 %) and M2 1.476 mA against 1.554 mA (-5.0 %). `benches/run_op.tcl` fails when either is more than 10 % off, when idd passes 6.0 mA at any corner, or when a margin of M1, M1c or Mcap is not positive. The supply current peaks at 5.43 mA at the hot, fast, low-resistor crossing, before mismatch. M1's drain sits at 0.247 to 0.465 V at every corner, held by the cascode.
 
 ## Layout
 
@@ -78,22 +78,22 @@ Every change of layer on a signal or supply path is a via array. The only single
 
 The generator reads the DC limit of every metal and via from the kit's three tech LEFs (`sky130_fd_sc_hd__nom.tlef`, `__min.tlef` and `__max.tlef`) and keeps the least. The limits hold at Tj = 90 C, which is above the specification's 85 C. It takes each branch's worst-corner current from the sizing's predictions and adds the sizer's mismatch allowance (5 %) to i1 and i2. The predicted idd already holds that allowance. Node x carries i1 + i2 into L1's pin, rf_out carries i2 to L2's pin, rf_src carries i1, and both rails are sized for idd. The rails, the buses and the lead to rf_out take their widths and cut counts from these currents. Every element on a DC path is then checked, and a drawing under a limit is refused with one message, for example `net x: the M1c drain and M2 source bus via2 arrays (via2 array of 40 cuts) carries 5.470 mA, over its limit of 2.000 mA (0.05 mA per cut)`. `TECH_LEFS` names other tech LEFs for the check, and `tests/amp_layout.test` uses it to test the refusal.
 
-The contact stripes of M2 carry their current in li1 from the ends of each stripe to its met1 share. The kit's tech LEFs give li1 no current limit, so that stretch is not checked; each of M2's stripes carries 0.081 mA at ff_hot with the allowance.
+The contact stripes of M2 carry their current in li1 from the ends of each stripe to its met1 share. The kit's tech LEFs give li1 no current limit, so that stretch is not checked; each of M2's stripes carries 0.083 mA at ff_hot with the allowance.
 
-The generator lists every checked element in Magic's log. These rows are from drawing the default sizing with `BUILD=DIR CELL=lna_amp magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/run.tcl`, where the worst corner is ff_hot (i1 = 3.039 mA and i2 = 2.431 mA with the allowance, idd = 6.0 mA).
+The generator lists every checked element in Magic's log. These rows are from drawing the default sizing with `BUILD=DIR CELL=lna_amp magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/run.tcl`, where the worst corner is ff_hot (i1 = 3.108 mA and i2 = 2.486 mA with the allowance, idd = 6.0 mA; `make layout` on the committed sizing).
 
 | Net | Element | Current | Limit | Margin |
 |---|---|---|---|---|
-| x | M1c drain and M2 source bus, met3 1.0 um | 5.47 mA | 6.80 mA | 1.24 |
-| x | the same bus, via2 arrays of 40 cuts | 5.47 mA | 19.2 mA | 3.51 |
-| x | plate, via3 array of 93 cuts | 5.47 mA | 44.6 mA | 8.16 |
-| x | riser to the pin, met4 2.5 um | 5.47 mA | 17.0 mA | 3.11 |
-| x | M1c drain strap, met2 0.26 um | 0.253 mA | 0.728 mA | 2.87 |
-| rf_out | drain bus of one row, met3 1.0 um | 1.22 mA | 6.80 mA | 5.59 |
-| rf_out | M2 drain strap: met3 0.3 um, via2 and via1 columns of 3 cuts, 4 mcon cuts | 0.081 mA | 0.870 mA (via1) | 10.7 |
-| rf_out | lead, via4 array of 2 cuts | 2.43 mA | 4.98 mA | 2.05 |
-| rf_src | M1 source bus, via2 arrays of 12 cuts | 3.04 mA | 5.76 mA | 1.90 |
-| rf_src | M1 source bus, met3 1.0 um | 3.04 mA | 6.80 mA | 2.24 |
+| x | M1c drain and M2 source bus, met3 1.0 um | 5.60 mA | 6.80 mA | 1.22 |
+| x | the same bus, via2 arrays of 40 cuts | 5.60 mA | 19.2 mA | 3.43 |
+| x | plate, via3 array of 114 cuts | 5.60 mA | 54.7 mA | 9.78 |
+| x | riser to the pin, met4 2.5 um | 5.60 mA | 17.0 mA | 3.04 |
+| x | M1c drain strap, met2 0.26 um | 0.207 mA | 0.728 mA | 3.51 |
+| rf_out | drain bus of one row, met3 1.0 um | 1.24 mA | 6.80 mA | 5.47 |
+| rf_out | M2 drain strap: met3 0.3 um, via2 and via1 columns of 3 cuts, 4 mcon cuts | 0.083 mA | 0.870 mA (via1) | 10.5 |
+| rf_out | lead, via4 array of 2 cuts | 2.49 mA | 4.98 mA | 2.00 |
+| rf_src | M1 source bus, via2 arrays of 16 cuts | 3.11 mA | 7.68 mA | 2.47 |
+| rf_src | M1 source bus, met3 1.0 um | 3.11 mA | 6.80 mA | 2.19 |
 | vdd | north rail, met3 2.0 um | 6.00 mA | 13.6 mA | 2.27 |
 | vss | south rail, met3 1.6 um | 6.00 mA | 10.9 mA | 1.81 |
 
@@ -133,11 +133,11 @@ The figures below are from `make extracted` (a fresh `signoff extract`, then `tc
 
 | Corner | f0 schematic / extraction / model | gain schematic / extraction | NF max schematic / extraction | S11 at 2.40 and 2.48 GHz, extraction |
 |---|---|---|---|---|
-| tt | 2.430 / 2.255 / 2.452 GHz | 28.7 / 25.4 dB | 2.62 / 3.68 dB | -11.9, -9.8 dB |
-| ss | 2.353 / 2.188 / 2.368 GHz | 25.8 / 21.9 dB | 3.68 / 5.06 dB | -9.5, -7.8 dB |
-| ff | 2.507 / 2.321 / 2.538 GHz | 30.8 / 28.5 dB | 1.77 / 2.49 dB | -12.8, -11.1 dB |
+| tt | 2.430 / 2.252 / 2.452 GHz | 28.6 / 25.3 dB | 2.71 / 3.76 dB | -12.0, -10.3 dB |
+| ss | 2.357 / 2.185 / 2.370 GHz | 25.9 / 22.0 dB | 3.78 / 5.15 dB | -10.0, -8.5 dB |
+| ff | 2.507 / 2.318 / 2.538 GHz | 30.9 / 28.7 dB | 1.78 / 2.50 dB | -12.9, -11.7 dB |
 
-The extraction puts the band centre 7.0 to 7.4 % under the schematic's and 7.6 to 8.5 % under the prediction, so the band sits above the peak of the tanks, and at 2.44 GHz the gain is 2.2 to 3.9 dB lower than on the schematic and the NF 0.7 to 1.4 dB higher. Most of it is detuning: the committed sizing is made without the layout allowance (about 72 fF at x, 32 fF at rf_out and 27 fF across M2). All three goals are missed, and the misses stay on the pending list.
+The extraction puts the band centre 7.3 to 7.5 % under the schematic's and 7.8 to 8.7 % under the prediction, so the band sits above the peak of the tanks, and at 2.44 GHz the gain is 2.2 to 3.8 dB lower than on the schematic and the NF 0.7 to 1.4 dB higher. Most of it is detuning: the committed sizing is made without the layout allowance (about 72 fF at x, 32 fF at rf_out and 27 fF across M2). All three goals are missed, and the misses stay on the pending list.
 
 ### Layout allowance
 
@@ -162,12 +162,12 @@ The sizer changes the devices from pass to pass, so it moves each figure from th
 | x to rf_out, g1 to rf_in, g1 to rf_src | 27.4, 47.7, 22.6 fF |
 | x, gate and vg2 routes | 1.23, 22.4, 4.24 ohm |
 
-`tclsh flow/size.tcl -allowance FILE` sizes with an allowance and then tunes both tanks again so that the model's gain peak falls on f0. Two loops of sizing, drawing and extracting were run (`tclsh flow/size.tcl -allowance ... -build build/qN`, Magic with `layout/run.tcl`, `signoff extract signoff/lna.toml lna_amp -D build=build/qN --to build/qN/extracted`, `tclsh flow/allowance.tcl -build build/qN -committed ...` and `tclsh benches/run_extracted.tcl -build build/qN tt ss ff`):
+`tclsh flow/size.tcl -allowance FILE` sizes with an allowance and then tunes both tanks again so that the model's gain peak falls on f0. Two loops of sizing, drawing and extracting were run on the sizer before the default specification took lna_bias's table (attempt 7 of [sizing.md](sizing.md)); they were not run again on the committed sizing (`tclsh flow/size.tcl -allowance ... -build build/qN`, Magic with `layout/run.tcl`, `signoff extract signoff/lna.toml lna_amp -D build=build/qN --to build/qN/extracted`, `tclsh flow/allowance.tcl -build build/qN -committed ...` and `tclsh benches/run_extracted.tcl -build build/qN tt ss ff`):
 
 - With the committed model, passes q0 to q4. q3 and q4 sized the same block (current gain 6, M1 at gm/ID 15, 62 fingers, split 0.8) and q4's extraction held q3's allowance within the stated amount. Their extraction's band centre was recorded at 1.26 to 1.32 % under the prediction, but that figure does not come back from any committed state. Sized with the committed file (`tclsh flow/size.tcl -allowance layout/allowance.tcl -build build/q20`, drawn with `layout/run.tcl`, `signoff extract signoff/lna.toml lna_amp -D build=build/q20 --to build/q20/extracted` and `tclsh benches/run_extracted.tcl -build build/q20 tt ss ff`), the same block lands 3.85, 3.94 and 3.80 % under at tt, ss and ff, with S11 at 2.48 GHz of -8.45, -8.27 and -8.69 dB, gain 26.55, 23.96 and 29.17 dB and NF 3.42, 4.34 and 2.37 dB. A second pass with that extraction's own allowance lands 3.71, 3.87 and 3.59 % under (S11 -8.28, -8.09 and -8.52 dB), and its extraction holds the first pass's allowance (x 129.1 against 129.2 fF), so the loop has converged. The same runs on a copy of the commit that wrote the q3/q4 figures give the same sizes and f0. The one change found that brings the figure back is the junctions: with ad, as, pd and ps of the first pass's extraction set to zero, it lands 1.41, 1.27 and 1.44 % under. The schematic, the gm/ID tables and the allowance carry no junction area, where the extraction gives each finger its stripes. Whether the q3/q4 extractions lacked them could not be checked, because their folders are gone. The figure of the committed flow with the allowance is therefore 3.6 to 3.9 % under.
 - With a model that also gave every device its source and drain junctions as drawn and the overlap capacitances (see below), passes q5 to q10 and one more. q8 and q9 sized the same block with the allowance changed by less than the stated amount, and so did q10 and the pass after it (x moved by 0.2 fF). Their extractions' band centres lay within +0.24 to +0.72 % of the prediction at tt, ss and ff, gain within 0.6 to 0.9 dB and NF within 0.16 dB.
 
-`make size` runs without an allowance still. The first model misses the 1 % goal by 2.6 to 2.9 % (the committed flow's figures above). The second meets it, but with it the one-tone transient of `make op` fell 2.6 to 3.1 dB under the swing model at ss on every sizing tried (the current block included), against the 1.5 dB that the P1dB bench holds it to, so it was not committed. The study behind the second model: the kit's MOSFET subcircuit sets ad, as, pd and ps to zero unless given, so the schematic and the gm/ID tables have no junction area, where the extraction gives each finger its stripes (0.58 um2 and 4.29 um for a 4 um finger at L = 0.35 um); adding them to the committed schematic moved its band centre from 2.430 to 2.357 GHz at tt. ngspice's cgg, cgd and cdd of BSIM4 leave out the overlap capacitance (9.9 fF on each side of a 40 um nfet_01v8 at L = 0.15 um, where an AC run gives 46.7 fF on the gate against 27.1 fF in cgg). With both in the tables, the schematic, and M1c's drain and M1's source junction in the model, the model's band centre fell within 0.15 % of the schematic's at tt, ss and ff and its gain within 0.3 dB, and its gain at ss then agreed with simulation, which is what uncovered the swing model's optimism at ss.
+`make size` runs without an allowance still. The first model missed the 1 % goal by 2.6 to 2.9 % (q20's figures above). The second meets it, but with it the one-tone transient of `make op` fell 2.6 to 3.1 dB under the swing model at ss on every sizing tried (the current block included), against the 1.5 dB that the P1dB bench holds it to, so it was not committed. The study behind the second model: the kit's MOSFET subcircuit sets ad, as, pd and ps to zero unless given, so the schematic and the gm/ID tables have no junction area, where the extraction gives each finger its stripes (0.58 um2 and 4.29 um for a 4 um finger at L = 0.35 um); adding them to the schematic of that time moved its band centre from 2.430 to 2.357 GHz at tt. ngspice's cgg, cgd and cdd of BSIM4 leave out the overlap capacitance (9.9 fF on each side of a 40 um nfet_01v8 at L = 0.15 um, where an AC run gives 46.7 fF on the gate against 27.1 fF in cgg). With both in the tables, the schematic, and M1c's drain and M1's source junction in the model, the model's band centre fell within 0.15 % of the schematic's at tt, ss and ff and its gain within 0.3 dB, and its gain at ss then agreed with simulation, which is what uncovered the swing model's optimism at ss.
 
 ### Run time on the extraction
 

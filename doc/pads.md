@@ -56,22 +56,22 @@ All figures below are from `tclsh doc/pads.tcl`. Metal capacitances use the nomi
 | rf_in | pad total |  | 106.2 | 117.6 | 94.1 |  |
 | rf_in | wire | met5 100 x 10 um | 14.9 | 14.9 | 14.9 | met5 area and fringe rules |
 | rf_in | landing | met3 10 um square | 2.9 | 2.9 | 2.9 | met3 area and fringe rules |
-| rf_in | MIM bottom plates | met3 bottom plates of the MIM capacitors on rf_in, drawn size | 10.4 | 10.4 | 10.4 | met3 area and fringe rules, sizes of the committed schematic |
-| rf_in | routing total |  | 28.1 | 28.1 | 28.1 |  |
+| rf_in | MIM bottom plates | met3 bottom plates of the MIM capacitors on rf_in, drawn size | 12.0 | 12.0 | 12.0 | met3 area and fringe rules, sizes of the committed schematic |
+| rf_in | routing total |  | 29.8 | 29.8 | 29.8 |  |
 | rf_src | pad metal | met5 65.4 um square, nothing under it | 37.2 | 37.2 | 37.2 | met5 area and fringe rules of Magic's sky130A tech file |
 | rf_src | ESD | none | 0.0 | 0.0 | 0.0 |  |
 | rf_src | pad total |  | 37.2 | 37.2 | 37.2 |  |
 | rf_src | wire | met5 100 x 20 um | 22.0 | 22.0 | 22.0 | met5 area and fringe rules |
 | rf_src | landing | met3 20 um square | 8.2 | 8.2 | 8.2 | met3 area and fringe rules |
-| rf_src | MIM bottom plates | met3 bottom plates of the MIM capacitors on rf_src, drawn size | 3.7 | 3.7 | 3.7 | met3 area and fringe rules, sizes of the committed schematic |
-| rf_src | routing total |  | 33.9 | 33.9 | 33.9 |  |
+| rf_src | MIM bottom plates | met3 bottom plates of the MIM capacitors on rf_src, drawn size | 4.2 | 4.2 | 4.2 | met3 area and fringe rules, sizes of the committed schematic |
+| rf_src | routing total |  | 34.4 | 34.4 | 34.4 |  |
 
 | Specification line | In the specification | Worked out here | Composition |
 |---|---|---|---|
 | pad rf_in | 120 fF | 120 fF | pad metal and both diodes at ss, 117.6 fF |
 | pad rf_src | 40 fF | 40 fF | pad metal, 37.2 fF |
-| routing rf_in | 40 fF | 30 fF | wire, landing and Cb's bottom plates, 28.1 fF |
-| routing rf_src | 40 fF | 35 fF | wire, landing and Cex's bottom plate, 33.9 fF |
+| routing rf_in | 40 fF | 30 fF | wire, landing and Cb's bottom plates, 29.8 fF |
+| routing rf_src | 40 fF | 35 fF | wire, landing and Cex's bottom plate, 34.4 fF |
 
 | Corner | process, vdd, temperature | to vss, model card | to vss, ngspice | to vdd, model card | to vdd, ngspice |
 |---|---|---|---|---|---|

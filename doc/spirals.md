@@ -69,38 +69,38 @@ The thesis on low-voltage LNAs from 5 to 9 GHz (*The Design of Low-Voltage High 
 <!-- layer study: written by doc/tables.tcl from the sizing (make doc); do not edit -->
 | Tank | Layers | w / s / d um | Turns | L nH | R DC ohm | R at f0 ohm | C fF | Q at f0 | Q at ss | SRF GHz | Area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| l1 | met5 | 6.5 / 1.6 / 185.3 | 5.5 | 6.84 | 13.5 | 18.3 | 380 | 3.52 | 2.87 | 27.9 | 34331 |
-| l1 | met4+met5 | 5.0 / 1.6 / 159.6 | 6.0 | 6.84 | 10.5 | 13.6 | 351 | 4.77 | 3.88 | 16.9 | 25464 |
+| l1 | met5 | 7.0 / 1.6 / 187.0 | 5.5 | 6.58 | 12.5 | 16.9 | 388 | 3.58 | 2.93 | 26.4 | 34963 |
+| l1 | met4+met5 | 5.0 / 1.6 / 156.3 | 6.0 | 6.58 | 10.2 | 13.2 | 342 | 4.84 | 3.92 | 17.3 | 24434 |
 | l2 | met5 | 3.0 / 1.6 / 160.6 | 9.0 | 14.93 | 41.0 | 55.4 | 423 | 2.45 | 1.98 | 32.2 | 25804 |
 | l2 | met4+met5 | 2.5 / 1.6 / 151.6 | 9.0 | 14.93 | 30.2 | 39.0 | 401 | 3.32 | 2.71 | 18.7 | 22976 |
 
-L1 at 6.84 nH, Q at f0 (R at f0 in ohm, C in fF, SRF in GHz) for each width and turn count that fits:
+L1 at 6.58 nH, Q at f0 (R at f0 in ohm, C in fF, SRF in GHz) for each width and turn count that fits:
 
 | w um | Turns | met5 | met4+met5 |
 |---|---|---|---|
-| 2 | 3 | 1.79 (54.4, 259, 125.1) | 2.85 (33.2, 259, 60.5) |
-| 2 | 4 | 1.96 (49.7, 236, 108.3) | 3.11 (30.4, 237, 52.4) |
-| 2 | 5 | 2.07 (47.3, 224, 96.9) | 3.27 (29.0, 225, 46.8) |
-| 2 | 6 | 2.12 (46.1, 218, 88.5) | 3.35 (28.3, 219, 42.8) |
-| 2 | 8 | 2.14 (45.7, 215, 76.6) | 3.37 (28.1, 217, 37.0) |
-| 4 | 3 | 2.78 (29.9, 329, 62.1) | 4.11 (18.2, 345, 30.0) |
-| 4 | 4 | 3.01 (27.7, 304, 53.9) | 4.43 (16.9, 320, 26.0) |
-| 4 | 5 | 3.13 (26.7, 292, 48.2) | 4.59 (16.3, 309, 23.3) |
-| 4 | 6 | 3.18 (26.3, 288, 44.0) | 4.65 (16.1, 305, 21.3) |
-| 4 | 8 | 3.15 (26.6, 290, 38.1) | 4.58 (16.3, 309, 18.4) |
-| 6 | 3 | 3.15 (21.5, 399, 41.0) | 4.27 (13.0, 434, 19.8) |
-| 6 | 4 | 3.39 (20.1, 373, 35.6) | 4.55 (12.2, 409, 17.2) |
-| 6 | 5 | 3.49 (19.5, 363, 31.8) | 4.66 (11.9, 400, 15.4) |
-| 6 | 6 | 3.51 (19.4, 361, 29.1) | 4.67 (11.9, 400, 14.1) |
-| 8 | 3 | 3.17 (17.0, 471, 30.4) | 3.96 (10.3, 529, 14.7) |
-| 8 | 4 | 3.37 (16.1, 445, 26.3) | 4.17 (9.8, 504, 12.8) |
-| 8 | 5 | 3.45 (15.8, 437, 23.6) | 4.23 (9.6, 499, 11.4) |
-| 8 | 6 | 3.44 (15.8, 438, 21.5) | 4.18 (9.7, 504, 10.4) |
-| 12 | 4 | 2.90 (11.9, 599, 17.0) | 3.10 (7.3, 714, 8.3) |
-| 12 | 5 | 2.92 (11.9, 596, 15.2) | 3.07 (7.3, 720, 7.4) |
-| 12 | 6 | 2.87 (12.0, 605, 13.9) | 2.96 (7.4, 739, 6.8) |
-| 16 | 4 | 2.32 (9.7, 765, 12.2) | 2.18 (6.0, 950, 6.0) |
-| 16 | 5 | 2.30 (9.8, 771, 10.9) | 2.08 (6.0, 972, 5.4) |
+| 2 | 3 | 1.78 (52.7, 251, 127.6) | 2.85 (32.2, 251, 61.7) |
+| 2 | 4 | 1.95 (48.3, 229, 110.5) | 3.10 (29.6, 230, 53.4) |
+| 2 | 5 | 2.05 (46.0, 217, 98.9) | 3.25 (28.2, 218, 47.8) |
+| 2 | 6 | 2.11 (44.9, 212, 90.3) | 3.33 (27.6, 213, 43.6) |
+| 2 | 8 | 2.12 (44.5, 209, 78.2) | 3.34 (27.5, 211, 37.8) |
+| 4 | 3 | 2.80 (29.0, 319, 63.4) | 4.16 (17.6, 334, 30.7) |
+| 4 | 4 | 3.03 (26.9, 295, 55.0) | 4.48 (16.4, 311, 26.6) |
+| 4 | 5 | 3.15 (26.0, 284, 49.2) | 4.64 (15.9, 300, 23.8) |
+| 4 | 6 | 3.19 (25.6, 280, 44.9) | 4.69 (15.7, 297, 21.7) |
+| 4 | 8 | 3.15 (25.9, 283, 38.9) | 4.61 (15.9, 302, 18.8) |
+| 6 | 3 | 3.21 (20.8, 387, 41.9) | 4.39 (12.6, 421, 20.3) |
+| 6 | 4 | 3.44 (19.5, 363, 36.3) | 4.67 (11.9, 397, 17.6) |
+| 6 | 5 | 3.54 (19.0, 353, 32.5) | 4.78 (11.6, 389, 15.7) |
+| 6 | 6 | 3.56 (18.9, 352, 29.7) | 4.78 (11.6, 390, 14.4) |
+| 8 | 3 | 3.26 (16.5, 457, 31.0) | 4.12 (10.0, 513, 15.0) |
+| 8 | 4 | 3.47 (15.6, 433, 26.9) | 4.34 (9.5, 490, 13.1) |
+| 8 | 5 | 3.54 (15.4, 425, 24.1) | 4.39 (9.4, 486, 11.7) |
+| 8 | 6 | 3.53 (15.4, 427, 22.0) | 4.34 (9.4, 492, 10.7) |
+| 12 | 4 | 3.03 (11.6, 583, 17.4) | 3.29 (7.1, 696, 8.5) |
+| 12 | 5 | 3.05 (11.6, 581, 15.6) | 3.24 (7.1, 703, 7.6) |
+| 12 | 6 | 3.00 (11.7, 590, 14.2) | 3.13 (7.2, 722, 6.9) |
+| 16 | 4 | 2.46 (9.5, 745, 12.5) | 2.34 (5.8, 927, 6.2) |
+| 16 | 5 | 2.44 (9.5, 752, 11.2) | 2.24 (5.9, 950, 5.5) |
 
 L2 at 14.93 nH, Q at f0 (R at f0 in ohm, C in fF, SRF in GHz) for each width and turn count that fits:
 
@@ -125,7 +125,7 @@ L2 at 14.93 nH, Q at f0 (R at f0 in ohm, C in fF, SRF in GHz) for each width and
 
 | Tank | Layers | Q at half the substrate conductance | Q as stated | Q at twice it |
 |---|---|---|---|---|
-| l1 | met4+met5 | 5.82 | 4.77 | 3.69 |
+| l1 | met4+met5 | 5.85 | 4.84 | 3.80 |
 | l2 | met4+met5 | 4.22 | 3.32 | 2.32 |
 <!-- end of the layer study -->
 
@@ -133,14 +133,14 @@ In SKY130 met4 and met5 together lower the winding's resistance by about 36 % at
 
 ## In the sizer and the benches
 
-The sizer sizes each tank so that its MIM capacitor is 30 % of the resonance capacitance at f0 after the devices' capacitance and the spiral's own hot-end capacitance. The winding resonates as its parallel equivalent L (1 + 1 / Q^2), which is 4.4 to 9.1 % above L at these Q values at tt, so the tanks are tuned on that. At every corner the model takes the spiral's resistance at that corner's resistor setting and temperature. The sizing file lists each spiral's geometry, L, the capacitances and the substrate resistance, and its resistance at f0 for every corner.
+The sizer sizes each tank so that its MIM capacitor is 30 % of the resonance capacitance at f0 after the devices' capacitance and the spiral's own hot-end capacitance. The winding resonates as its parallel equivalent L (1 + 1 / Q^2), which is 4.3 to 9.1 % above L at these Q values at tt, so the tanks are tuned on that. At every corner the model takes the spiral's resistance at that corner's resistor setting and temperature. The sizing file lists each spiral's geometry, L, the capacitances and the substrate resistance, and its resistance at f0 for every corner.
 
 | Spiral | L | Q at f0, tt | Q at f0, ss | R at f0, tt / ss / ff |
 |---|---|---|---|---|
-| L1 | 6.84 nH | 4.77 | 3.88 | 13.6 / 18.3 / 9.0 ohm |
+| L1 | 6.58 nH | 4.84 | 3.92 | 13.2 / 17.8 / 8.7 ohm |
 | L2 | 14.93 nH | 3.32 | 2.71 | 39.0 / 53.2 / 25.4 ohm |
 
-These figures are from `make size` on the default specification (`build/size/lna.tcl` of this step's `make`). Every bench deck instantiates the subcircuit `inductor` of `models/inductor.spice`, which holds the winding (l, and its resistance at DC and at f0 for the corner, which the bench runner fills in), the underpass capacitance, and each end's half of the oxide capacitance in series with the substrate resistance to vss. Its parameters w, s, d and nr_r carry the drawn geometry. The winding has its resistance at DC for the operating point and its resistance at f0 in the band: the difference is shunted by 1 uH, which is over 600 ohm from 100 MHz up and a short at DC. With R at f0 also at DC, M2 drew 6.1 to 8.8 % less, rf_out sat 8 to 9 mV higher and x 6 to 14 mV lower (`benches/run_op.tcl` on a copy of the sizing with the DC resistance set to that at f0).
+These figures are from `make size` on the default specification (`build/size/lna.tcl`, Q and R by `lit::spiral::model` at f0 with each corner's resistor setting and temperature). Every bench deck instantiates the subcircuit `inductor` of `models/inductor.spice`, which holds the winding (l, and its resistance at DC and at f0 for the corner, which the bench runner fills in), the underpass capacitance, and each end's half of the oxide capacitance in series with the substrate resistance to vss. Its parameters w, s, d and nr_r carry the drawn geometry. The winding has its resistance at DC for the operating point and its resistance at f0 in the band: the difference is shunted by 1 uH, which is over 600 ohm from 100 MHz up and a short at DC. With R at f0 also at DC, M2 drew 6.1 to 8.8 % less, rf_out sat 8 to 9 mV higher and x 6 to 14 mV lower (`benches/run_op.tcl` on a copy of the sizing with the DC resistance set to that at f0).
 
 ## Drawn cells
 
@@ -148,7 +148,7 @@ These figures are from `make size` on the default specification (`build/size/lna
 
 | Cell | Layers | w / s / d | Turns | Underpass | Cuts at each underpass end |
 |---|---|---|---|---|---|
-| spiral_l1 | met4+met5 | 5.0 / 1.6 / 159.575 um | 6 | left side, met3 44.6 um | 144 via3, 9 via4 |
+| spiral_l1 | met4+met5 | 5.0 / 1.6 / 156.315 um | 6 | left side, met3 39.6 um | 144 via3, 9 via4 |
 | spiral_l2 | met4+met5 | 2.5 / 1.6 / 151.58 um | 9 | left side, met3 39.4 um | 36 via3, 1 via4 |
 
 Both cells pass signoff's drc with no violation in the kit's KLayout deck and in Magic's full rules (`make signoff`). Signoff cannot judge their lvs or pex: its lvs refuses a schematic that holds no device, and a spiral has none, and its pex refuses a cell whose two ports are one net, which is what a winding is to Magic. Both stay on the pending list with that reason, and the read-back below stands in.
@@ -169,7 +169,7 @@ lit::readback::model build/gds/spiral_l2.gds spiral_l2 2.44e9 typical 27
 
 | Cell | Read back | L, R at f0, C from the read-back at tt |
 |---|---|---|
-| spiral_l1 | met4+met5, 5.0 / 1.6 / 159.575 um, 6 turns, as drawn | 6.843 nH, 13.56 ohm, 351.5 fF |
+| spiral_l1 | met4+met5, 5.0 / 1.6 / 156.315 um, 6 turns, as drawn | 6.575 nH, 13.22 ohm, 342.5 fF |
 | spiral_l2 | met4+met5, 2.5 / 1.6 / 151.58 um, 9 turns, as drawn | 14.93 nH, 38.99 ohm, 400.8 fF |
 | spiral_l2 with the bridged turn | 8.5 turns | 14.04 nH, 37.5 ohm, 385.1 fF |
 
@@ -193,7 +193,7 @@ grep VSUBS $cell.spice
 done
 ```
 
-The kit's Magic tech file holds three capacitance sets. The nominal one belongs to the styles `ngspice()`, `ngspice(orig)` and `ngspice(si)`, the low one to `ngspice(lrlc)` and `ngspice(hrlc)`, and the high one to `ngspice(hrhc)` and `ngspice(lrhc)`. The low and high columns below come from the same commands with `ngspice(lrlc)` and `ngspice(hrhc)`. The cells were drawn from the committed sizing with `BUILD=build/fill/gen SIZING=tests/cases/lna_sizes.tcl CELL=spiral_l1 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/run.tcl` (and the same for spiral_l2, with the .mag files in build/fill/gen/spiral), whose spirals are those of the current `build/size/lna.tcl`. The model's figures are `cox` and `cs` of `lit::spiral::model` for the same geometry at the typical corner and 27 C.
+The kit's Magic tech file holds three capacitance sets. The nominal one belongs to the styles `ngspice()`, `ngspice(orig)` and `ngspice(si)`, the low one to `ngspice(lrlc)` and `ngspice(hrlc)`, and the high one to `ngspice(hrhc)` and `ngspice(lrhc)`. The low and high columns below come from the same commands with `ngspice(lrlc)` and `ngspice(hrhc)`. The cells were drawn from the committed sizing with `BUILD=build/fill/gen SIZING=tests/cases/lna_sizes.tcl CELL=spiral_l1 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/run.tcl` (and the same for spiral_l2, with the .mag files in build/fill/gen/spiral), on the sizing before the present one: its L2 is the committed L2, and its L1 (d 159.575 um) is 3.3 um larger than the committed one (156.315 um), which was not extracted again. The model's figures are `cox` and `cs` of `lit::spiral::model` for the same geometry at the typical corner and 27 C.
 
 | Cell | Geometry (um) | Magic, nominal | Magic, low / high | Model cox | Model cs | Model cox + cs | Magic against cox + cs |
 |---|---|---|---|---|---|---|---|
