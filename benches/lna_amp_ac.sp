@@ -49,12 +49,31 @@ let f0_hz = mean(real(frequency) * peak) / mean(peak)
 meas ac gain_db find gain at={F0}
 meas ac s11_lo_db find s11 at={FLO}
 meas ac s11_hi_db find s11 at={FHI}
+* S11 over the band, at both edges and at every sweep point between them: the worst, where it
+* lies and how many points were taken
+let inband = (real(frequency) gt ({FLO} + 1)) * (real(frequency) lt ({FHI} - 1))
+let s11_band = s11 * inband - 1000 * (1 - inband)
+let s11_worst = vecmax(s11_band)
+let worst_at = s11_band ge (s11_worst - 1e-9)
+let s11_worst_ghz = mean(real(frequency) * worst_at) / mean(worst_at) / 1e9
+let s11_points = mean(inband) * length(inband) + 2
+if s11_lo_db > s11_worst
+  let s11_worst = s11_lo_db
+  let s11_worst_ghz = {FLO} / 1e9
+end
+if s11_hi_db > s11_worst
+  let s11_worst = s11_hi_db
+  let s11_worst_ghz = {FHI} / 1e9
+end
 let f0_ghz = f0_hz / 1e9
 * keep the AC figures in variables, which outlive the switch to the noise plot
 set f0_ghz = "$&f0_ghz"
 set gain_db = "$&gain_db"
 set s11_lo_db = "$&s11_lo_db"
 set s11_hi_db = "$&s11_hi_db"
+set s11_band_db = "$&s11_worst"
+set s11_band_ghz = "$&s11_worst_ghz"
+set s11_band_points = "$&s11_points"
 noise v(rf_out) vs lin 3 {FLO} {FHI}
 setplot noise1
 let nf = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
@@ -65,6 +84,9 @@ echo f0_ghz = $f0_ghz
 echo gain_db = $gain_db
 echo s11_lo_db = $s11_lo_db
 echo s11_hi_db = $s11_hi_db
+echo s11_band_db = $s11_band_db
+echo s11_band_ghz = $s11_band_ghz
+echo s11_band_points = $s11_band_points
 echo nf_mid_db = $&nf_mid
 echo nf_max_db = $&nf_max
 echo END FIGURES

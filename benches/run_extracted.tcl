@@ -109,7 +109,7 @@ flow::main {
     file mkdir $out
 
     # both netlists through the AC and noise deck
-    set figures {f0_ghz gain_db s11_lo_db s11_hi_db nf_mid_db nf_max_db}
+    set figures {f0_ghz gain_db s11_lo_db s11_hi_db s11_band_db s11_band_ghz s11_band_points nf_mid_db nf_max_db}
     set results [dict create]
     foreach {name netlist} [list schematic $schematic extracted $extraction] {
         dict set results $name [lit::op::run -deck benches/lna_amp_ac.sp -sizing $sizing -schematic $netlist \
@@ -121,6 +121,9 @@ flow::main {
         set rows [lit::extracted::rows [dict get $results schematic $corner] [dict get $results extracted $corner] \
             [dict get $predictions $corner]]
         append text [lit::extracted::table $corner $rows] \n\n
+        append text [format "Worst S11 over the band at %s: %.3f GHz on the schematic and %.3f GHz on the extraction, of %d points each.\n\n" \
+            $corner [dict get $results schematic $corner s11_band_ghz] [dict get $results extracted $corner s11_band_ghz] \
+            [expr {int([dict get $results extracted $corner s11_band_points])}]]
     }
     set checks [lit::extracted::check [dict get $results schematic] [dict get $results extracted] $predictions]
     append text "| goal | worst corner | value | bound | verdict |\n|---|---|---|---|---|\n"

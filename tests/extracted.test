@@ -3,8 +3,8 @@ namespace import tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
 if {[info commands lit::extracted::require] eq ""} { source [file join $::root tcl litlna extracted.tcl] }
 
-set schematic {f0_ghz 2.430 gain_db 28.70 nf_max_db 2.62 s11_lo_db -17.9 s11_hi_db -15.0}
-set prediction {f0 2.5e9 gain_db 29.14 nf_max_db 2.43 s11_lo_db -25.9 s11_hi_db -26.1}
+set schematic {f0_ghz 2.430 gain_db 28.70 nf_max_db 2.62 s11_lo_db -17.9 s11_hi_db -15.0 s11_band_db -15.0 s11_band_points 25}
+set prediction {f0 2.5e9 gain_db 29.14 nf_max_db 2.43 s11_lo_db -25.9 s11_hi_db -26.1 s11_max_db -25.9}
 
 # the schematic's figures with some replaced
 proc extracted {args} {
@@ -30,7 +30,14 @@ proc verdicts {args} {
 test extracted-1.1 {differences are extraction minus schematic and extraction against the prediction} -body {
     set rows [lit::extracted::rows $schematic [extracted f0_ghz 2.4 gain_db 27.7 nf_max_db 2.92] $prediction]
     lmap row $rows { lmap value $row { if {[string is double -strict $value]} { format %.3f $value } else { set value } } }
-} -result {{f0_ghz 2.430 2.400 2.500 -1.235 -4.000} {gain_db 28.700 27.700 29.140 -1.000 -1.440} {nf_max_db 2.620 2.920 2.430 0.300 0.490} {s11_lo_db -17.900 -17.900 -25.900 0.000 8.000} {s11_hi_db -15.000 -15.000 -26.100 0.000 11.100}}
+} -result {{f0_ghz 2.430 2.400 2.500 -1.235 -4.000} {gain_db 28.700 27.700 29.140 -1.000 -1.440} {nf_max_db 2.620 2.920 2.430 0.300 0.490} {s11_lo_db -17.900 -17.900 -25.900 0.000 8.000} {s11_hi_db -15.000 -15.000 -26.100 0.000 11.100} {s11_band_db -15.000 -15.000 -25.900 0.000 10.900}}
+
+test extracted-1.1b {S11 over the band at 9 points passes, at 8 or with no count it fails, for either run} -body {
+    list [llength [lit::extracted::rows $schematic [dict replace $schematic s11_band_points 9] $prediction]] \
+        [catch {lit::extracted::rows $schematic [dict replace $schematic s11_band_points 8] $prediction} a] $a \
+        [catch {lit::extracted::rows [dict remove $schematic s11_band_points] $schematic $prediction} b] $b \
+        [catch {lit::extracted::rows $schematic [dict replace $schematic s11_band_points x] $prediction} c] $c
+} -result {6 1 {the extraction run takes S11 at 8 points of the band, fewer than 9} 1 {the schematic run has no figure s11_band_points} 1 {the extraction run takes S11 at x points of the band, fewer than 9}}
 
 test extracted-1.2 {a figure missing from the extraction fails} -body {
     lit::extracted::rows $schematic [dict remove $schematic nf_max_db] $prediction

@@ -114,6 +114,22 @@ test op-5.4 {the AC deck's band centre agrees with the current sizer's predictio
     lit::op::f0_check $r [dict create tt $f0]
 } -match glob -result {tt * pass}
 
+test op-5.5 {the worst S11 over the band agrees with a second sweep that covers the band alone} -body {
+    # the AC deck's 401 points from 1.8 to 3.2 GHz put 23 in the band, with both edges 25; the same
+    # deck swept over 2.40 to 2.48 GHz alone puts 399 between the edges, 401 with them
+    set sizing [dict get [default_sizing] path]
+    set netlist [dict get [lit::netlist -sizing $sizing -out [file join [scratch] lna.spice]] lna_amp]
+    set figures {s11_lo_db s11_hi_db s11_band_db s11_band_ghz s11_band_points}
+    set coarse [dict get [lit::op::run -deck [file join $::root benches lna_amp_ac.sp] -out [scratch] -corners {tt} \
+        -figures $figures -sizing $sizing -schematic $netlist] tt]
+    set fine [dict get [lit::op::run -deck [file join $::root benches lna_amp_ac.sp] -out [scratch] -corners {tt} \
+        -figures $figures -sizing $sizing -schematic $netlist -values {SWEEPLO 2.40e9 SWEEPHI 2.48e9}] tt]
+    list [dict get $coarse s11_band_points] [dict get $fine s11_band_points] \
+        [expr {abs([dict get $coarse s11_band_db] - [dict get $fine s11_band_db]) < 0.05}] \
+        [expr {abs([dict get $coarse s11_band_ghz] - [dict get $fine s11_band_ghz]) < 0.004}] \
+        [expr {[dict get $coarse s11_band_db] >= max([dict get $coarse s11_lo_db], [dict get $coarse s11_hi_db])}]
+} -result {25 401 1 1 1}
+
 test op-6.1 {a kit that is not on the machine fails} -body {
     set saved $::env(PDK)
     set ::env(PDK) nokit

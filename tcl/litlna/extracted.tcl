@@ -9,7 +9,10 @@ namespace eval lit::extracted {
         nf_max_db nf_max_db 1
         s11_lo_db s11_lo_db 1
         s11_hi_db s11_hi_db 1
+        s11_band_db s11_max_db 1
     }
+    # the least number of points at which S11 is taken over the band
+    variable band_points 9
 }
 
 # the command that writes DIR/extracted/lna_amp.spice for a build folder
@@ -42,6 +45,14 @@ proc lit::extracted::require {netlist sources command} {
 # differences of f0 in % and of the others in dB
 proc lit::extracted::rows {schematic extracted prediction} {
     variable figures
+    variable band_points
+    foreach {label source} [list schematic $schematic extraction $extracted] {
+        if {![dict exists $source s11_band_points]} { error "the $label run has no figure s11_band_points" }
+        set n [dict get $source s11_band_points]
+        if {![string is double -strict $n] || $n < $band_points} {
+            error "the $label run takes S11 at $n points of the band, fewer than $band_points"
+        }
+    }
     set rows {}
     foreach {name key scale} $figures {
         foreach {label source} [list schematic $schematic extraction $extracted] {
@@ -85,7 +96,8 @@ proc lit::extracted::check {schematic extracted predictions} {
 
 proc lit::extracted::table {corner rows} {
     set names {f0_ghz {f0 (GHz)} gain_db {gain at the band centre (dB)} nf_max_db {NF max (dB)}
-        s11_lo_db {S11 at the band's lower edge (dB)} s11_hi_db {S11 at the band's upper edge (dB)}}
+        s11_lo_db {S11 at the band's lower edge (dB)} s11_hi_db {S11 at the band's upper edge (dB)}
+        s11_band_db {S11, worst over the band (dB)}}
     set lines [list "| $corner | schematic | extraction | predicted | extraction - schematic | extraction - predicted |" \
         "|---|---|---|---|---|---|"]
     foreach row $rows {

@@ -13,7 +13,7 @@ make          # gm/ID tables, sizing, schematic, layout and operating point of t
 make test     # unit tests, the whole build, sign-off, then the specifications of tests/cases
 ```
 
-`make gmid`, `make size` (sizing and the schematics of lna_amp, lna_bias, bias_pnp and lna), `make layout`, `make allowance`, `make extracted`, `make op`, `make doc` and `make signoff` run one step each, and each builds what it needs first, so any of them works on a fresh clone. `make op` also runs the sized schematic's benches against the sizer's prediction: the small-signal response at the specification's band and centre (it fails when the band centre is more than 5 % off), the noise terms of every device, the one-tone P1dB (it fails when it is more than 1.5 dB from the swing model) and the gain-control sweep (it fails when the range or S11 misses its row, or the span model is more than 1 dB from the sweep at vctl_min). `make layout` draws lna_amp, bias_pnp, lna_bias and the tank spirals spiral_l1 and spiral_l2, adds the inductor marker to each spiral's GDS and reads each spiral back from it, and fails when the read-back differs from the sizing (`flow/readback.tcl`). `make allowance` extracts lna_amp with resistance (`signoff extract`), writes the layout's capacitance and route resistance at the nodes the sizer models, and fails when they differ from the committed `layout/allowance.tcl` by more than 10 % (`tclsh flow/allowance.tcl -write` replaces it). `make extracted` runs the AC and noise deck on that extraction beside the schematic and the prediction. `make bias-table` characterises lna_bias at every corner into `models/lna_bias_table.tcl`, which the default specification names (`reference table FILE`; a specification without a characterised bias cell states a `placeholder reference` instead). Because the sizer sizes lna_bias with the block, a change of the sizer or of the bias cell is followed by `make size` and `make bias-table` in turn until the table and the sizing stop moving (see doc/sizing.md, Method). `tclsh flow/bias_char.tcl` prints the three characterisation tables of doc/lna_bias.md (reference current, loop and power-up at every signed-off corner at -40, 27 and 85 C and at the other corners) from the extraction that `signoff extract signoff/lna.toml lna_bias --to build/extbias` writes. `make bench` runs the long form of the signoff benches (below) at tt, ss, ff, sf and fs, each with 30 mismatch samples from seed 7, and writes `build/bench/table.md`; it is not part of `make test`. `make axes` runs the benches of `make op` on the default specification and on every specification of `tests/cases` (`spec_*` and `axis_*`, the points along the accepted axes of load, pads, band centre and current), each in its own folder under `build/axes`, and writes their figures and verdicts to `build/axes/table.md` (`tclsh flow/axes.tcl`); a case that the models do not hold is a row marked as a miss there, not a failure of the target, and the target is not part of `make test` (a few minutes with `make -j3 axes` on six cores). `make doc` writes the device table of `doc/lna_amp.md` from the sizing, and `tclsh doc/pads.tcl` the pad tables of `doc/pads.md` from the kit's files.
+`make gmid`, `make size` (sizing and the schematics of lna_amp, lna_bias, bias_pnp and lna), `make layout`, `make allowance`, `make extracted`, `make op`, `make doc` and `make signoff` run one step each, and each builds what it needs first, so any of them works on a fresh clone. `make op` also runs the sized schematic's benches against the sizer's prediction: the small-signal response at the specification's band and centre (it fails when the band centre is more than 5 % off), the noise terms of every device, the one-tone P1dB (it fails when it is more than 1.5 dB from the swing model) and the gain-control sweep (it fails when the range or S11 misses its row, or the span model is more than 1 dB from the sweep at vctl_min). `make layout` draws lna_amp, bias_pnp, lna_bias and the tank spirals spiral_l1 and spiral_l2, adds the inductor marker to each spiral's GDS and reads each spiral back from it, and fails when the read-back differs from the sizing (`flow/readback.tcl`). `make allowance` extracts lna_amp with resistance (`signoff extract`), writes the layout's capacitance and route resistance at the nodes the sizer models, and fails when they differ from the committed `layout/allowance.tcl` by more than 10 % (`tclsh flow/allowance.tcl -write` replaces it). `make extracted` runs the AC and noise deck on that extraction beside the schematic and the prediction, with S11 over the whole band (both edges and every sweep point between them) and its worst point. `make bias-table` characterises lna_bias at every corner into `models/lna_bias_table.tcl`, which the default specification names (`reference table FILE`; a specification without a characterised bias cell states a `placeholder reference` instead). Because the sizer sizes lna_bias with the block, a change of the sizer or of the bias cell is followed by `make size` and `make bias-table` in turn until the table and the sizing stop moving (see doc/sizing.md, Method). `tclsh flow/bias_char.tcl` prints the three characterisation tables of doc/lna_bias.md (reference current, loop and power-up at every signed-off corner at -40, 27 and 85 C and at the other corners) from the extraction that `signoff extract signoff/lna.toml lna_bias --to build/extbias` writes. `make bench` runs the long form of the signoff benches (below) at tt, ss, ff, sf and fs, each with 30 mismatch samples from seed 7, and writes `build/bench/table.md`; it is not part of `make test`. `make axes` runs the benches of `make op` on the default specification and on every specification of `tests/cases` (`spec_*` and `axis_*`, the points along the accepted axes of load, pads, band centre and current), each in its own folder under `build/axes`, and writes their figures and verdicts to `build/axes/table.md` (`tclsh flow/axes.tcl`); a case that the models do not hold is a row marked as a miss there, not a failure of the target, and the target is not part of `make test` (a few minutes with `make -j3 axes` on six cores). `make doc` writes the device table of `doc/lna_amp.md` from the sizing, and `tclsh doc/pads.tcl` the pad tables of `doc/pads.md` from the kit's files.
 
 Another specification is built in its own folder with `make SPEC=FILE BUILD=DIR`, for example `make SPEC=tests/cases/spec_current4.tcl BUILD=build/cases/spec_current4 layout`. `make cases` does that for every `tests/cases/spec_*.tcl` and judges each drawn cell with signoff's drc, lvs and pex (`signoff run signoff/lna.toml --only drc,lvs,pex -D build=DIR -D variant=-NAME`). `make test` runs it too. A specification that cannot be read, a missing or garbled gm/ID table, and an option that is not a number each stop the command with one message that names it, and leave no partial output. In tclsh, the package is found with `lappend auto_path tcl` (or `TCLLIBPATH=tcl`):
 

@@ -120,7 +120,7 @@ Two further attempts were made on a trial build, not committed: the default size
 | rows at 0.1 and 0.2 V | 0.375 V | 29.08 / 23.83 / 39.36 | 53.33 / 11.02 / 24.61 / 38.26 | -9.20 at ff_reshigh | +0.84 / +1.95 / +0.59 |
 | rows from 0.02 V | 0.355 V | 31.32 / 25.48 / 42.56 | 54.83 / 12.25 / 26.35 / 41.39 | -9.20 at ff_reshigh | +1.79 / +3.00 / +1.41 |
 
-Both reach 10 dB at every corner with S11 under -8 dB at every step, so a vctl_min chosen against the crossings serves the block; the finer rows bring the model within 0.03 dB of the sweep at ff_hot. But `make op` holds the span model to the sweep within 1 dB at vctl_min, and that deep in the span the model's range runs 2 to 3 dB over the sweep's at ss (and 13 to 17 dB over at ss_cold, where the sweep's gain falls at 0.7 to 0.8 dB per 10 mV against the model's steeper fall). Neither was kept: the model must first follow the sweep below about 20 dB of range.
+Both reach 10 dB at every corner with S11 under -8 dB at every step, so a vctl_min chosen against the crossings serves the block; the finer rows bring the model within 0.03 dB of the sweep at ff_hot. But `make op` holds the span model to the sweep within 1 dB at vctl_min, and that deep in the span the model's range runs 2 to 3 dB over the sweep's at ss (and 13 to 17 dB over at ss_cold, where the sweep's gain falls at 0.7 to 0.8 dB per 10 mV against the model's steeper fall). Neither was kept: the model must first follow the sweep below about 20 dB of range. On the committed sizing at ss, the sweep of lna_amp taken down to 0.35 V (`lit::span::run -low 0.33`) beside the model's M2 current and gain at the same vctl (`lit::size::control_current` and `lit::size::response`, a study script not kept) shows where: the model's M2 current runs 14 to 17 % over the sweep's from 0.50 to 0.35 V (53.3 against 46.4 uA at 0.50 V, 4.47 against 3.81 uA at 0.35 V), and its gain falls 0.77 to 0.90 dB per dB of that current below 0.50 V, where the sweep's gain falls 0.63 to 0.71 dB per dB and levels off near 0 dB (0.02 dB at 0.35 V against the model's -2.60 dB). Some path that the model lacks carries signal when M2 is nearly off. M2's gate overlap from x to vg2 and from vg2 to rf_out, with vg2 held by Cg2, was estimated by hand from the kit's cgso and cgdo (1e-10 F/m, with the kit's overlap factor taken as 1, above its values of 0.1 to 0.72) at no more than about 5 % of M2's own path at 5 uA, too small to be it; the path was not found.
 
 ## Checks by hand and by a second run
 

@@ -131,11 +131,13 @@ The script prints a verdict for each goal but fails only when a netlist cannot b
 
 The figures below are from `make extracted` (a fresh `signoff extract`, then `tclsh benches/run_extracted.tcl tt ss ff`) on the committed sizing and the layout described above, with its partial-met1 M2 and Cd.
 
-| Corner | f0 schematic / extraction / model | gain schematic / extraction | NF max schematic / extraction | S11 at 2.40 and 2.48 GHz, extraction |
-|---|---|---|---|---|
-| tt | 2.430 / 2.252 / 2.452 GHz | 28.6 / 25.3 dB | 2.71 / 3.76 dB | -12.0, -10.3 dB |
-| ss | 2.357 / 2.185 / 2.370 GHz | 25.9 / 22.0 dB | 3.78 / 5.15 dB | -10.0, -8.5 dB |
-| ff | 2.507 / 2.318 / 2.538 GHz | 30.9 / 28.7 dB | 1.78 / 2.50 dB | -12.9, -11.7 dB |
+| Corner | f0 schematic / extraction / model | gain schematic / extraction | NF max schematic / extraction | S11 at 2.40 and 2.48 GHz, extraction | S11 worst over the band, extraction |
+|---|---|---|---|---|---|
+| tt | 2.430 / 2.252 / 2.452 GHz | 28.6 / 25.3 dB | 2.71 / 3.76 dB | -12.0, -10.3 dB | -10.25 dB at 2.480 GHz |
+| ss | 2.357 / 2.185 / 2.370 GHz | 25.9 / 22.0 dB | 3.78 / 5.15 dB | -10.0, -8.5 dB | -8.45 dB at 2.480 GHz |
+| ff | 2.507 / 2.318 / 2.538 GHz | 30.9 / 28.7 dB | 1.78 / 2.50 dB | -12.9, -11.7 dB | -11.66 dB at 2.480 GHz |
+
+The deck takes S11 at both band edges and at every point of its sweep between them, 25 points at the default band (23 sweep points 3.5 MHz apart), and the script refuses a run with fewer than 9; `tests/op.test` holds the worst to a second sweep over the band alone (401 points) within 0.05 dB. On the extraction the worst point lies at the upper edge at every corner, because the band sits above the tanks' peak.
 
 The extraction puts the band centre 7.3 to 7.5 % under the schematic's and 7.8 to 8.7 % under the prediction, so the band sits above the peak of the tanks, and at 2.44 GHz the gain is 2.2 to 3.8 dB lower than on the schematic and the NF 0.7 to 1.4 dB higher. Most of it is detuning: the committed sizing is made without the layout allowance (about 72 fF at x, 32 fF at rf_out and 27 fF across M2). All three goals are missed, and the misses stay on the pending list.
 
