@@ -28,7 +28,7 @@ lit::netlist -out build/lna.spice
 lit::bench {s11 gain nf p1db gainctl} -corners all -mc 30 -seed 7
 ```
 
-`lit::netlist` writes the top cell lna to the file that `-out` names and the cells that it holds beside it (`build/lna.lna_amp.spice`, `build/lna.lna_bias.spice` and `build/lna.bias_pnp.spice`), each whole or not at all. `lit::bench` takes row names of the loaded specification, bench names (`sp`, `ac`, `noise`, ...) for every row that a bench measures, and `f0` for f0_prediction. It says which benches it runs, prints a line as each run ends (runs done of the total, failures so far, the last run) and writes `build/bench/table.md`. The session's long form is 775 runs and took 33 minutes on the default 2 workers (`-workers`) on a fresh clone; `make bench` runs every row, 1240 runs. `lit::gmid lookup -device nfet_01v8 -corner tt -l 0.15 -vds 0.6 -gmid 10 -quantity ft` reads one figure from a table.
+`lit::netlist` writes the top cell lna to the file that `-out` names and the cells that it holds beside it (`build/lna.lna_amp.spice`, `build/lna.lna_bias.spice` and `build/lna.bias_pnp.spice`), each whole or not at all. `lit::bench` takes row names of the loaded specification, bench names (`sp`, `ac`, `noise`, ...) for every row that a bench measures, and `f0` for f0_prediction. It says which benches it runs, prints a line as each run ends (runs done of the total, failures so far, the last run) and writes `build/bench/table.md`. The session's long form is 775 runs and took 33 minutes on the default 2 workers (`-workers`) on a fresh clone, on the sizing before the present one (not timed again); `make bench` runs every row, 1240 runs (29 minutes on six workers on the present sizing). `lit::gmid lookup -device nfet_01v8 -corner tt -l 0.15 -vds 0.6 -gmid 10 -quantity ft` reads one figure from a table.
 
 `lit::gmid build` runs one ngspice process per corner, each in its own folder under `build/gmid/run`, and writes `build/gmid/DEVICE_CORNER.tsv`. A table holds id, gm, gds, cgg, cgs, cgd, cdd, vth and the drain noise current density (A/sqrt(Hz) at 1 GHz) of a reference device of 10 fingers of 1 um, for VGS from 0 to 1.8 V in 10 mV steps, VDS of 0.3, 0.6, 0.9 and 1.2 V and L of 0.15, 0.18, 0.25, 0.35 and 0.5 um (lengths under the device's minimum are left out). Values are magnitudes, and cgs, cgd and cdd are the ones that ngspice's BSIM4 reports. A lookup interpolates along the falling branch of gm/ID at a length of the table, linearly between the two nearest VDS values, and refuses anything outside the table.
 

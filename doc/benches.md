@@ -76,26 +76,24 @@ The source temperature holds at 290 K at 27 C (tt), 85 C (ss) and -40 C (ff), wh
 
 ## Long form
 
-`make bench` (`tclsh flow/bench.tcl -corners all -mc 30 -seed 7`) runs the long form at tt, ss, ff, sf and fs, each without mismatch and with 30 samples at seeds 7 to 36, and writes `build/bench/table.md`. The table below is from a run on the block before the present sizing (placeholder reference, M1 24 fingers) with lna_bias (1240 runs, 61 min on five workers of a loaded machine), before the xhigh_po resistors' temperature coefficients were restored in the benches; it was not run again on the committed sizing yet. Its 155 runs of the bias bench stopped on a fault of the runner that this run found, and were run again after the fix (`lit::bench {bias_spread} -corners all -mc 30 -seed 7`, 155 runs). Worst over the 30 samples at each corner:
+`make bench` (`tclsh flow/bench.tcl -corners all -mc 30 -seed 7`) runs the long form at tt, ss, ff, sf and fs, each without mismatch and with 30 samples at seeds 7 to 36, and writes `build/bench/table.md`. The table below is from `make bench BUILD=DIR BENCH_WORKERS=6` on the committed sizing with lna_bias and the xhigh_po resistors' temperature coefficients restored (1240 runs, 29 min on six workers while other runs shared the machine). Worst over the 30 samples at each corner:
 
 | Row | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| s11 (dB) | -12.96 | -9.711 | -15.05 | -12.68 | -13.19 |
-| gain (dB) | 27.92 | 24.75 | 30.57 | 27.82 | 27.99 |
-| nf (dB) | 2.845 | 4.123 | 1.804 | 2.86 | 2.842 |
-| nf_methods (dB) | 2.885e-05 | 2.078e-05 | 1.452e-05 | 2.682e-05 | 2.978e-05 |
-| idd (mA) | 4.201 | 4.02 | 4.234 | 4.147 | 4.253 |
-| f0_prediction (%) | 1.06 | 0.7812 | 1.517 | 1.083 | 1.079 |
-| gainctl_range (dB) | 13.09 | 11.03 | 17.45 | 10.59 | 13.91 |
-| gainctl_s11 (dB) | -12.73 | -9.6 | -14.51 | -12.46 | -12.96 |
-| p1db (dBm) | -16.41 | -15.81 | -17.67 | -16.43 | -16.45 |
-| s12 (dB) | -75.36 | -78.65 | -71.04 | -75.69 | -74.95 |
-| bias_noise (dB) | 0.00119 | 0.00073 | 0.00186 | 0.00141 | 0.00107 |
-| bias_spread (%) | 18.92 | 16.73 | 27.63 | 23.44 | 21.04 |
+| s11 (dB) | -13.07 | -11.03 | -13.48 | -12.67 | -13.44 |
+| gain (dB) | 27.84 | 25.33 | 29.77 | 27.7 | 27.94 |
+| nf (dB) | 2.949 | 4.006 | 1.983 | 2.972 | 2.936 |
+| nf_methods (dB) | 2.726e-05 | 1.833e-05 | 1.99e-05 | 2.603e-05 | 2.806e-05 |
+| idd (mA) | 4.326 | 4.658 | 3.845 | 4.253 | 4.398 |
+| f0_prediction (%) | 0.9992 | 0.7384 | 1.359 | 1.042 | 1.037 |
+| gainctl_range (dB) | 13.75 | 12.04 | 18.08 | 11.23 | 14.43 |
+| gainctl_s11 (dB) | -12.79 | -10.86 | -13.07 | -12.41 | -13.15 |
+| p1db (dBm) | -16.15 | -15.47 | -17.25 | -16.2 | -16.14 |
+| s12 (dB) | -74.46 | -77.11 | -71.14 | -74.76 | -74.1 |
+| bias_noise (dB) | 0.00124 | 0.00091 | 0.00154 | 0.00147 | 0.0011 |
+| bias_spread (%) | 18.71 | 33.8 | 38.12 | 24.4 | 20.06 |
 
-Under mismatch the block misses two binding rows at ss, where signoff judges no samples: S11 reaches -9.71 dB and NF 4.12 dB in the worst sample. Both come from the low M1 current at ss that lna_bias gives. The gain-control row holds at every corner (10.59 dB at worst at sf).
-
-Newton's method met a false operating point of lna_bias in 13 runs (12 of the 1240 and one of the bias bench's 155): 11 at ff, one at tt seed 35 and the bias bench at ff seed 12, with an emitter node at -324 to -343 V or at 2.22 to 2.32 V, in the ac, gainctl, noise, op, p1db, sp1, sp2 and lna_bias_op decks. Each deck ran again with its operating points from the transient and gave a true one, so no run was refused for a false operating point, and the table has every sample. Every IIP3 run was refused by the slope check (see below). The user's session of the README (`lit::bench {s11 gain nf p1db gainctl} -corners all -mc 30 -seed 7` on a fresh clone after `make`, 775 runs, 33 min on two workers) ended with no failed run, and 10 decks in it ran again for a false Newton point.
+Under mismatch the block misses one binding row, at ss, where signoff judges no samples: NF reaches 4.006 dB in the worst sample against the 4 dB row (the nominal run gives 3.805 dB, the mean of the samples 3.785 dB with a sigma of 0.119 dB). S11 at ss now holds with 1.0 dB to spare in the worst sample (-11.03 dB), where the sizing before this one reached -9.71 dB (placeholder reference, M1 24 fingers, before the coefficients were restored: s11 -9.711 and nf 4.123 dB at ss in the same table of that run). The gain-control row holds at every corner (11.23 dB at worst at sf). Every IIP3 run was refused by the slope check (see below); those 155 runs are the run's only failures. No message of a deck run again for a false or fall-back operating point reached this run's log. On the sizing before this one, Newton's method met a false operating point of lna_bias in 13 runs of the long form (11 at ff), each of which ran again from the transient and gave a true one.
 
 ## Gain control at the crossings
 

@@ -12,7 +12,7 @@
 6. **Small-signal model.** The input is solved at rf_in, g1 and rf_src. Node d1 splits M1's drain current between M1c (its gm) and the capacitance there (M1's drain junction, M1c's gate and source junction). The output is solved at x, rf_out and vg2. M2 carries gm (vx - vg2) + gds (vx - vo), and its gate capacitance divides against Cg2 and the replica's gm at vg2. Both matter: with the output swinging several times as far as x, M2's gds lowers the stage's output resistance to a few times Rp2 and took 1 to 1.5 dB of gain that the model missed, and Cg2 (36 ohm at f0) lets vg2 follow x by about a fifth. The gm/ID tables are made with a reference device of ten 4 um fingers, the finger width that the layout draws, because the kit's models are binned by finger width.
 7. **Noise.** The noise factor sums the source, the Lg and Ls losses, R_G, M1's drain noise, M1c's drain noise (the share that the capacitance at d1 lets through to x), the interstage tank, M2 and the output tank, each referred through the same network. Gate-induced noise is left out, and so are the replica and control devices.
 8. **P1dB.** M1's signal current is drawn from x and passes through M2 to rf_out, so the two nodes of the output branch swing in phase, and each can limit. rf_out clips on its way up, when it comes within M2's VDSAT (1.2 / (gm/ID), as in the headroom check) of x, which sits at vdd less the drop of M1's and M2's currents in L1. x clips on its way down, when it comes within M1c's VDSAT (1.2 / (gm/ID)) of M1's drain, which sits one VGS of M1c under vdd (taken as M1's VGS, as in the headroom check); x's swing is its share of rf_out's in the small-signal model at f0, so that clip is referred to rf_out by the same share. A sine clipped on one side at c loses 1 dB of its fundamental at an amplitude of c / 0.6686; clipped on both sides, the sizer finds the amplitude at which the two losses together make 1 dB, so the input P1dB is 10 + 20 log10(amplitude) - gain in dBm, with the gain against the source's available voltage. The 1 dB loss is taken as that of the one-sided clip at 0.6686 (1 dB within 0.003 dB), the constant that the model had before x was added: the sizing before the present one sat within 0.003 dB of the P1dB that the sizer keeps at ff_hot, and the exact root alone moved its M1 from 24 to 22 fingers (`tclsh flow/size.tcl` with each). The input stage gives a further limit, where M1's peak signal current reaches twice its DC current, and the lower one counts. The sizing file gives both clips (clip_v, p1db_down_v in rf_out's terms) and the limiting node (p1db_limit: rf_out, x or input). M2 cutting off on x's downward swing is not a limit in the model: an attempt that made it one put the model up to 8.4 dB under the transient over 13 sizings; on spec_load600 at ff, x fell 0.21 V past M2's cut-off at -8 dBm while the gain had not yet fallen 1 dB (The models along the accepted axes, below).
-9. **Selection.** A candidate must hold the gain row, S11 2.9 dB inside its row and P1dB 1.5 dB above its row at every corner, crossings included. The 2.9 dB is the model's 2 dB and 0.9 dB for mismatch, which is how far the worst of 30 mismatch samples at ss sat over the nominal run in the long form. The same long form put NF 0.3 dB over the nominal at ss, and the sizer reports a predicted NF within 0.3 dB of its row as a miss. It does not refuse such a block, because NF is what the selection minimises, so no other candidate does better. Among those, the sizer keeps the one with the least NF, worst over the band, at the worst signed-off corner, provided its gain-control span reaches the range row plus 2 dB at tt, ss and ff.
+9. **Selection.** A candidate must hold the gain row, S11 2.9 dB inside its row and P1dB 1.5 dB above its row at every corner, crossings included. The 2.9 dB is the model's 2 dB and 0.9 dB for mismatch, which is how far the worst of 30 mismatch samples at ss sat over the nominal run in the long form (0.9 dB on the sizing before this one, 0.91 dB on the committed one; doc/benches.md, Long form). The long form before put NF 0.3 dB over the nominal at ss (0.20 dB on the committed sizing), and the sizer reports a predicted NF within 0.3 dB of its row as a miss. It does not refuse such a block, because NF is what the selection minimises, so no other candidate does better. Among those, the sizer keeps the one with the least NF, worst over the band, at the worst signed-off corner, provided its gain-control span reaches the range row plus 2 dB at tt, ss and ff.
 10. **Gain-control span.** At each 5 mV step of vctl, Mctl (its source near ground) carries what the table gives at that gate voltage with vdd less M2r's VSG across it, up to Mcap's share. M2 copies M2r's VSG less L1's DC drop (M1's current keeps that drop up when M2 carries little), at its own VDS. M2's gm and its gate capacitance at that current go into the model. vctl_min is the highest vctl at which the range reaches 12 dB at tt, ss and ff. Near vctl_min the gain moves 1.0 to 1.8 dB per 10 mV (0.98, 1.26 and 1.77 dB at ss, tt and ff in `make op`), so the 2 dB margin is 11 to 20 mV of vctl. The gm/ID tables carry VDS rows at 0.1 and 0.2 V besides 0.3 to 1.2 V, because near vctl_min the replica diode M2r sits at a VSG of about 0.22 V at ff: with the rows starting at 0.3 V the model read the replica's current at 0.3 V, and M2's current came out 15 % under the sweep's at ff.
 
 The sizer refuses a specification for which no candidate holds every bound, and names the rows missed with the best figure any candidate reached, and the causes that stopped candidates early (no match, headroom, no spiral). A predicted NF or S11 past its row is written to the sizing file and printed as a predicted miss.
