@@ -97,7 +97,7 @@ The generator lists every checked element in Magic's log. These rows are from dr
 | vdd | north rail, met3 2.0 um | 6.00 mA | 13.6 mA | 2.27 |
 | vss | south rail, met3 1.6 um | 6.00 mA | 10.9 mA | 1.81 |
 
-A larger sizing gets wider buses and rails. The case with a 14 mA budget, for instance, draws 2.06 um rails and a 1.93 um x bus, each at its limit.
+A larger sizing gets wider buses and rails. The case with a 14 mA budget, for instance, draws 2.06 um rails and a 1.94 um x bus, each at its limit (`make cases` on the committed sizer).
 
 ### Decoupling
 
@@ -105,15 +105,15 @@ The cell holds a vdd to vss MIM, Cd, of 0.5 pF at the typical corner of the kit'
 
 ### Sign-off
 
-Each sizing was drawn into its own folder and judged with `signoff run signoff/lna.toml --only drc,lvs,pex -D build=DIR` (`make cases` for the specifications of `tests/cases`).
+Each sizing was drawn into its own folder and judged with `signoff run signoff/lna.toml --only drc,lvs,pex -D build=DIR` (`make signoff` for the default and `make cases` for the specifications of `tests/cases`, on the committed sizer); the resistors are those of `signoff extract signoff/lna.toml lna_amp -D build=DIR`.
 
 | Specification | DRC | LVS | Area | Wiring capacitance | Resistors |
 |---|---|---|---|---|---|
-| default | pass | pass | 6664 um^2 | 553 fF | 4698 |
-| spec_current14 | pass | pass | 9858 um^2 | 906 fF | 11347 |
-| spec_current4 | pass | pass | 8014 um^2 | 628 fF | 6758 |
-| spec_load600 | pass | pass | 9317 um^2 | 817 fF | 11397 |
-| spec_pad0 | pass | pass | 10388 um^2 | 838 fF | 8843 |
+| default | pass | pass | 6948 um^2 | 591 fF | 5303 |
+| spec_current14 | pass | pass | 10233 um^2 | 948 fF | 12147 |
+| spec_current4 | pass | pass | 8102 um^2 | 638 fF | 6493 |
+| spec_load600 | pass | pass | 9398 um^2 | 827 fF | 11203 |
+| spec_pad0 | pass | pass | 11579 um^2 | 912 fF | 9895 |
 
 ## After extraction
 
@@ -173,7 +173,7 @@ The sizer changes the devices from pass to pass, so it moves each figure from th
 
 ### Run time on the extraction
 
-These times are from the RF layout before its M2 was given partial met1 and the decoupling MIM (4501 resistors); the current drawing has 4698, and the times were not measured again. At tt on one ngspice thread (`tclsh benches/run_extracted.tcl -extresist '{threshold 0 include rf_in include rf_src include x include rf_out}' tt`), the AC and noise deck took 4.4 s on the extraction (4501 resistors) against 0.2 s on the schematic, and a 30 ns one-tone transient 98.0 s against 0.9 s. Magic's resistance extraction of the four RF nets alone gave 7193 resistors and 51.4 s, but moved the gain 4 dB. On the earlier layout, Magic's tolerance setting changed nothing in the runs made (from 1e-6 to 1000), and shorting the extraction's resistors under 0.3 ohm kept gain and NF within 0.05 dB but removed only 10 of 4369 resistors. So no leaner extraction was found that holds gain and NF within 0.1 dB, and the transient benches of the benches step cannot take the full extraction at three corners in CI (a 14-level P1dB sweep would take about 4 minutes a corner). They must run on a reduced netlist that lit::extract is still to make, checked against the full one at one point.
+These times are from the RF layout before its M2 was given partial met1 and the decoupling MIM (4501 resistors); the current drawing has 5303, and the times were not measured again. At tt on one ngspice thread (`tclsh benches/run_extracted.tcl -extresist '{threshold 0 include rf_in include rf_src include x include rf_out}' tt`), the AC and noise deck took 4.4 s on the extraction (4501 resistors) against 0.2 s on the schematic, and a 30 ns one-tone transient 98.0 s against 0.9 s. Magic's resistance extraction of the four RF nets alone gave 7193 resistors and 51.4 s, but moved the gain 4 dB. On the earlier layout, Magic's tolerance setting changed nothing in the runs made (from 1e-6 to 1000), and shorting the extraction's resistors under 0.3 ohm kept gain and NF within 0.05 dB but removed only 10 of 4369 resistors. So no leaner extraction was found that holds gain and NF within 0.1 dB, and the transient benches of the benches step cannot take the full extraction at three corners in CI (a 14-level P1dB sweep would take about 4 minutes a corner). They must run on a reduced netlist that lit::extract is still to make, checked against the full one at one point.
 
 ## The first, hand-sized version
 
