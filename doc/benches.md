@@ -144,12 +144,12 @@ IIP3 at ss worked by hand from the printed DFT at -44 dBm a tone: the tone at 2.
 
 ## IIP3 and the 3 to 1 slope
 
-The products of this block do not follow a 3 to 1 line over any span of levels that the transient resolves. At tt with reltol 1e-7 the products lie at -109.6, -100.7, -88.2 and -66.6 dB for -49, -44, -39 and -34 dBm a tone, so the slope runs 1.8, 2.5 and 4.3 from pair to pair. At ff they rise 4.5 times as fast as the tones between -44 and -39 dBm. The low-level values are near the transient's floor (they moved by 3 to 9 dB between reltol 1e-5 and 1e-7), and the steep rise above -40 dBm is the onset of higher-order terms well before compression. The bench therefore refuses IIP3 at tt and ff. With lna_bias in the block and the xhigh_po coefficients restored, IIP3 taken at a single level (-44 and -39 dBm) is -6.28 and -5.05 dBm at tt and -8.06 and -12.71 dBm at ff, and ss passes the check with -5.62 dBm (slope 2.79; `signoff run`). The stretch row is on the pending list with these figures.
+The products of this block do not follow a 3 to 1 line over any span of levels that the transient resolves. At tt with reltol 1e-7 the products lie at -109.6, -100.7, -88.2 and -66.6 dB for -49, -44, -39 and -34 dBm a tone, so the slope runs 1.8, 2.5 and 4.3 from pair to pair. At ff they rise 4.5 times as fast as the tones between -44 and -39 dBm. The low-level values are near the transient's floor (they moved by 3 to 9 dB between reltol 1e-5 and 1e-7), and the steep rise above -40 dBm is the onset of higher-order terms well before compression. The bench therefore refuses IIP3 at tt and ff. On the committed sizing, with lna_bias in the block and the xhigh_po coefficients restored, the slope from -44 to -39 dBm is 2.35 at tt, 2.60 at ss and 5.15 at ff, so the bench refuses IIP3 at all three, and IIP3 taken at a single level (-44 and -39 dBm) is -5.93 and -4.34 dBm at tt, -4.77 and -3.77 dBm at ss and -7.33 and -12.58 dBm at ff (`make signoff`). On the sizing before, ss passed the check with -5.62 dBm (slope 2.79). The stretch row is on the pending list with these figures.
 
 ## The half_pmos fault
 
-`tests/cases/half_pmos.patch` halves M2's width (30 fingers in place of 60) with its replica unchanged, so gm2 halves at every setting. As the design review foresaw, the minimum-gain end falls further than the maximum-gain end and the range widens: 18.56, 17.06 and 22.68 dB at tt, ss and ff against 13.91, 12.22 and 18.15 dB (signoff's fault run of `signoff run`, on the patched schematic with lna_bias and the xhigh_po coefficients restored). The worst S11 over the span moves by under 0.05 dB, because the cascode isolates the input. No gain-control row breaks, so the fault stays listed as a miss.
+`tests/cases/half_pmos.patch` halves M2's width (30 fingers in place of 60) with its replica unchanged, so gm2 halves at every setting. As the design review foresaw, the minimum-gain end falls further than the maximum-gain end and the range widens: 19.25, 17.64 and 23.64 dB at tt, ss and ff against 14.57, 12.76 and 19.09 dB (signoff's fault run of `make signoff`, on the patched schematic with lna_bias and the xhigh_po coefficients restored). The worst S11 over the span moves by under 0.1 dB, because the cascode isolates the input. No gain-control row breaks, so the fault stays listed as a miss.
 
 ## The wide_input fault
 
-`tests/cases/wide_input.patch` doubles M1's width (48 fingers in place of 24) in a copy of the schematic. signoff's fault run of the row s11 simulates its 30 samples at tt, where S11 stays under -10 dB, so the fault is not caught and stays on the pending list. Without mismatch the patched schematic gave -14.93 dB at tt, -10.21 dB at ss and -20.37 dB at ff (`benches/run.tcl -corner C sp`, before the xhigh_po coefficients were restored; not run again). A wider M1 raises both gm and Cgs, so the real part of the input impedance, gm Ls / Ct, moves much less than the device size. Before lna_bias went in, the same patch gave -9.61 dB at ss.
+`tests/cases/wide_input.patch` doubles M1's width (60 fingers in place of 30) in a copy of the schematic. signoff's fault run of the row s11 simulates its 30 samples at tt, where S11 stays under -10 dB (-12.95 dB at worst), so the fault is not caught and stays on the pending list. Without mismatch the patched schematic gives -15.91 dB at tt, -11.94 dB at ss and -17.95 dB at ff against -15.08, -11.94 and -15.21 dB unpatched (`benches/run.tcl -corner C -netlist FILES sp` on a patched copy of `schematic/`). A wider M1 raises both gm and Cgs, so the real part of the input impedance, gm Ls / Ct, moves much less than the device size. Before lna_bias went in, the same patch gave -9.61 dB at ss.

@@ -129,7 +129,7 @@ L2 at 14.93 nH, Q at f0 (R at f0 in ohm, C in fF, SRF in GHz) for each width and
 | l2 | met4+met5 | 4.22 | 3.32 | 2.32 |
 <!-- end of the layer study -->
 
-In SKY130 met4 and met5 together lower the winding's resistance by about 36 % at DC and 39 % at f0 for the same outline, and the extra capacitance of met4 to the substrate is small beside the fringe capacitance of the narrow turns. Q rises from 3.52 to 4.77 at L1 and from 2.45 to 3.32 at L2, while the self-resonance stays at 16.9 GHz and above, far over 2 f0. The sizer designs both layer sets for every tank (`spiral_layers`) and keeps the better Q at f0, which is met4+met5 for both tanks of the default specification. Q peaks at a width of 5 to 6 um for L1, and near 2.5 um for L2 (3.29 at 2 um against 3.32). There, wider turns add more substrate loss than they save in the metal. The Q of L2 stays low because 14.93 nH is a large inductance for this kit at 2.44 GHz. The sizing makes it that large because the 150 fF load is nearly all of the output tank's capacitance.
+In SKY130 met4 and met5 together lower the winding's resistance by about 36 % at DC and 39 % at f0 for the same outline, and the extra capacitance of met4 to the substrate is small beside the fringe capacitance of the narrow turns. Q rises from 3.58 to 4.84 at L1 and from 2.45 to 3.32 at L2, while the self-resonance stays at 17.3 GHz and above, far over 2 f0. The sizer designs both layer sets for every tank (`spiral_layers`) and keeps the better Q at f0, which is met4+met5 for both tanks of the default specification. Q peaks at a width of 5 to 6 um for L1, and near 2.5 um for L2 (3.29 at 2 um against 3.32). There, wider turns add more substrate loss than they save in the metal. The Q of L2 stays low because 14.93 nH is a large inductance for this kit at 2.44 GHz. The sizing makes it that large because the 150 fF load is nearly all of the output tank's capacitance.
 
 ## In the sizer and the benches
 
