@@ -57,7 +57,7 @@ A margin is VDS minus the model's VDSAT. At tt, M1 draws 1.971 mA against the si
 
 ## Layout
 
-`layout/lna_amp.tcl` draws the cell in Magic from the sizing, through `layout/run.tcl`. The signal runs from the west edge to the east edge, and each spiral is to sit against the edge that holds its two pins, L1 to the north and L2 to the east. With the default sizing (`build/size/lna.tcl`) the cell is 102.0 by 65.3 um.
+`layout/lna_amp.tcl` draws the cell in Magic from the sizing, through `layout/run.tcl`. The signal runs from the west edge to the east edge, and each spiral is to sit against the edge that holds its two pins, L1 to the north and L2 to the east. With the default sizing (`build/size/lna.tcl`) the cell is 106.3 by 65.3 um (GDS bounding box of `make layout` on the committed sizing).
 
 The west column holds Cex on the bottom edge, Cb above it and R_G on top. The g1 spine runs down the east side of Cb and Cex and along the bottom of M1, so that M1's gate connectors at both ends of the device are fed by met4. M1c sits on M1 and shares its drain straps. M2 is folded into two rows of nf / 2 fingers each, east of M1c and of C1 (which stands over M1c and reaches past it where M1 is narrow), and LVS merges the two rows into the schematic's single M2. M2's drain stripes carry met1 on their middle 30 % only, with a via1 and via2 column there and a 0.3 um met3 strap out to a met3 drain bus, and its source stripes carry met1 on their middle 30 % too. Met1 and met2 straps on every stripe had coupled x to rf_out by 0.79 fF per pair of 4 um stripes (47 fF across the 240 um M2); with the partial met1 and the met3 drains it is 27 fF (`make allowance`), which raises the floor that this coupling sets under the gain-control range. The lower row lies level with M1c. The upper row sits on the lower row's source bus, so that one wide bus carries node x from M1c's drains and M2's sources. Over M1c that bus is widened into a met3 and met4 plate, C1 stands on the plate, and a 2.5 um met4 riser takes x to the north edge. Cg2 lies over M2. Via4 columns at both ends of its top plate join a met5 strap that comes down on the gate connectors at both ends of both rows. The two met3 drain buses are joined in met3 east of M2 and leave in met5 for the east edge, and C2 hangs under that lead. The replica column (Mcap, Mctl on Mcap's drain bus, M2r above) is on the east side, with the decoupling MIM Cd over it. The vdd rail runs along the north edge in met3 and the vss rail along the south edge.
 
