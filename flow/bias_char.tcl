@@ -16,34 +16,30 @@ flow::main {
     lit::spec load [dict get $options -spec]
     set sizing [file join $build size lna.tcl]
 
+    # a crossing that is a signed-off corner at -40, 27 or 85 C is named beside that corner's row
+    # and not run again; the other corners follow the signed-off ones at their own temperature
+    set alias [dict create]
     set conditions {}
-    foreach corner {tt ss ff} {
-        foreach temp {-40 27 85} { lappend conditions [list $corner $temp] }
-    }
-    # the other corners, less a crossing that is a signed-off corner at one of those temperatures
-    # (it is then named beside that row)
     foreach {name s} [lit::spec get corners] {
         if {[dict get $s role] eq "signoff"} continue
-        set same 0
         foreach {other o} [lit::spec get corners] {
             if {[dict get $o role] eq "signoff" && [dict get $o process] eq [dict get $s process]
                 && [dict get $o vdd] == [dict get $s vdd] && [dict get $o res] eq [dict get $s res]
-                && [dict get $s temp] in {-40 27 85}} { set same 1 }
+                && [dict get $s temp] in {-40 27 85}} { dict set alias [list $other [dict get $s temp]] $name }
         }
-        if {!$same} { lappend conditions [list $name [dict get $s temp]] }
+    }
+    foreach corner {tt ss ff} {
+        foreach temp {-40 27 85} { lappend conditions [list $corner $temp] }
+    }
+    foreach {name s} [lit::spec get corners] {
+        if {[dict get $s role] ne "signoff" && $name ni [dict values $alias]} { lappend conditions [list $name [dict get $s temp]] }
     }
 
     set tables {bias {} loop {} powerup {}}
     foreach condition $conditions {
         lassign $condition corner temp
         set vdd [lit::spec get corners $corner vdd]
-        set label $corner
-        foreach {name s} [lit::spec get corners] {
-            if {[dict get $s role] eq "crossing" && [dict get $s process] eq $corner && [dict get $s temp] == $temp
-                && [dict get $s vdd] == $vdd && [dict get $s res] eq [lit::spec get corners $corner res]} {
-                set label "$corner ($name)"
-            }
-        }
+        set label [expr {[dict exists $alias $condition] ? "$corner ([dict get $alias $condition])" : $corner}]
         foreach bench {bias loop powerup} {
             set out [file join $build biaschar $corner$temp $bench]
             set r [lit::bench::one $bench -corner $corner -temp $temp -sizing $sizing -netlist [list $netlist] -out $out]

@@ -87,9 +87,9 @@ proc lit::axes::table {rows} {
             continue
         }
         set misses {}
-        set cells {}
-        foreach step {op ac noise p1db span} {
+        foreach step [dict keys $lit::axes::steps] {
             if {![dict exists $s $step]} { error "the row of $name has no $step summary" }
+            if {[dict get $s $step verdict] ne "pass"} { lappend misses $step }
         }
         set ac [dict get $s ac]
         set p [dict get $s p1db]
@@ -101,9 +101,6 @@ proc lit::axes::table {rows} {
             } else {
                 lappend sims -
             }
-        }
-        foreach step {op ac noise p1db span} {
-            if {[dict get $s $step verdict] ne "pass"} { lappend misses $step }
         }
         set other [list]
         if {[dict get $s op verdict] ne "pass"} { lappend other "op fails: [join [dict get $s op failed] {; }]" }
