@@ -69,4 +69,8 @@ test axes-2.2 {a row without one of its step summaries fails} -body {
     lit::axes::table [list [list spec_a [dict create op {verdict pass failed {}} ac {}] {}]]
 } -returnCodes error -result {the row of spec_a has no noise summary}
 
+test axes-2.3 {a step summary without its verdict fails} -body {
+    lit::axes::table [list [list spec_a [dict create op {verdict pass failed {}} ac {} noise {verdict pass} p1db {} span {}] {}]]
+} -returnCodes error -result {the ac summary of spec_a has no verdict}
+
 cleanupTests

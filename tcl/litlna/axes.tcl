@@ -89,6 +89,9 @@ proc lit::axes::table {rows} {
         set misses {}
         foreach step [dict keys $lit::axes::steps] {
             if {![dict exists $s $step]} { error "the row of $name has no $step summary" }
+        }
+        foreach step [dict keys $lit::axes::steps] {
+            if {![dict exists $s $step verdict]} { error "the $step summary of $name has no verdict" }
             if {[dict get $s $step verdict] ne "pass"} { lappend misses $step }
         }
         set ac [dict get $s ac]
