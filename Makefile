@@ -40,20 +40,27 @@ endif
 # specifications of tests/cases that are sized, drawn and judged by drc, lvs and pex
 CASES = $(basename $(notdir $(wildcard tests/cases/spec_*.tcl)))
 
-.PHONY: all gmid size schematic layout allowance extracted op axes bench bias-table doc test unit signoff cases tracked clean
+.PHONY: all gmid size schematic layout allowance extracted op axes bench bias-table diffusion doc test unit signoff cases tracked clean
 .DELETE_ON_ERROR:
 
 all: gmid size layout allowance extracted op
 
 gmid: $(TABLES)
 
-$(TABLES) &: $(SPEC) flow/gmid.tcl flow/common.tcl tcl/litlna/gmid.tcl tcl/litlna/kit.tcl tcl/litlna/spec.tcl
+$(TABLES) &: $(SPEC) flow/gmid.tcl flow/common.tcl tcl/litlna/gmid.tcl tcl/litlna/kit.tcl tcl/litlna/spec.tcl tcl/litlna/diffusion.tcl models/diffusion.tcl
 	$(TCLSH) flow/gmid.tcl $(FLOWARGS) -workers $(GMID_WORKERS)
+
+# the source and drain stripe widths of the kit's MOSFET generator, which the schematics and the
+# gm/ID tables' reference device take for their junctions: Magic draws and extracts one- and
+# two-finger devices in $(BUILD)/diffusion and flow/diffusion.tcl writes the committed
+# models/diffusion.tcl (run it after a change of the kit or of lay::mos's generator options)
+diffusion:
+	$(TCLSH) flow/diffusion.tcl -build $(BUILD)
 
 # sizing and the schematics of lna_amp and lna written from it
 size: $(SIZING)
 
-$(SIZING) $(NETLIST) $(TOP) $(BIASNET) &: $(SPEC) flow/size.tcl flow/common.tcl $(PACKAGE) $(TABLES) layout/allowance.tcl models/lna_bias_table.tcl
+$(SIZING) $(NETLIST) $(TOP) $(BIASNET) &: $(SPEC) flow/size.tcl flow/common.tcl $(PACKAGE) $(TABLES) layout/allowance.tcl models/lna_bias_table.tcl models/diffusion.tcl
 	$(TCLSH) flow/size.tcl $(FLOWARGS)
 
 schematic: $(NETLIST) $(TOP)

@@ -14,6 +14,8 @@ rs src p 50
 op
 let bias_eb = v(xdut.xbias.eb)
 set bias_eb_v = "$&bias_eb"
+let bias_vg1 = v(xdut.vg1)
+set bias_vg1_v = "$&bias_vg1"
 destroy all
 ac lin {NAC} {ACSTART} {ACSTOP}
 let gain = db(2 * v(rf_out))
@@ -22,6 +24,7 @@ meas ac gain_mid find gain at={F0}
 let n = length(gain)
 echo BEGIN FIGURES
 echo bias_eb_v = $bias_eb_v
+echo bias_vg1_v = $bias_vg1_v
 echo gain_db = $&gain_mid
 let k = 0
 while k < n

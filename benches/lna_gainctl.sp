@@ -15,6 +15,8 @@ vp2 idle vss dc 0 ac 0 portnum 2 z0 50
 op
 let bias_eb = v(xdut.xbias.eb)
 set bias_eb_v = "$&bias_eb"
+let bias_vg1 = v(xdut.vg1)
+set bias_vg1_v = "$&bias_vg1"
 destroy all
 * the figures are kept in a string list, because every plot is destroyed after its step. A step
 * gives only its worst over the band: a list of every point (some 2900 words in the long form)
@@ -28,7 +30,8 @@ repeat {NSPAN}
   * from the same start), with lna_bias's emitter node for the runner
   op
   let eb = v(xdut.xbias.eb)
-  set figures = ( $figures gc_eb_v=$&eb )
+  let vg1 = v(xdut.vg1)
+  set figures = ( $figures gc_eb_v=$&eb gc_vg1_v=$&vg1 )
   destroy all
   ac lin 1 {F0} {F0}
   let gain = db(2 * v(rf_out))
@@ -53,6 +56,7 @@ repeat {NSPAN}
 end
 echo BEGIN FIGURES
 echo bias_eb_v = $bias_eb_v
+echo bias_vg1_v = $bias_vg1_v
 foreach line $figures
   echo $line
 end

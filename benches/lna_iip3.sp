@@ -19,8 +19,10 @@ option reltol=1e-7 abstol=1e-15 vntol=1e-9
 op
 let bias_eb = v(xdut.xbias.eb)
 set bias_eb_v = "$&bias_eb"
+let bias_vg1 = v(xdut.vg1)
+set bias_vg1_v = "$&bias_vg1"
 destroy all
-save rf_out xdut.xbias.eb
+save rf_out xdut.xbias.eb xdut.vg1
 set figures = ( )
 set level = 0
 repeat {IM_COUNT}
@@ -33,6 +35,8 @@ repeat {IM_COUNT}
   * lna_bias's emitter node at the first saved point (5 ns), which a false starting point would hold
   let eb0 = v(xdut.xbias.eb)[0]
   set eb0 = "$&eb0"
+  let vg10 = v(xdut.vg1)[0]
+  set vg10 = "$&vg10"
   linearize rf_out
 
   let pin = {IM_LOW} + $level * {IM_STEP}
@@ -51,7 +55,7 @@ repeat {IM_COUNT}
   let f2 = 20 * log10(2 * sqrt(i2^2 + q2^2))
   let lo = 20 * log10(2 * sqrt(il^2 + ql^2))
   let hi = 20 * log10(2 * sqrt(ih^2 + qh^2))
-  set figures = ( $figures im_pin_dbm=$&pin im_f1_db=$&f1 im_f2_db=$&f2 im_low_db=$&lo im_high_db=$&hi im_eb_v=$eb0 )
+  set figures = ( $figures im_pin_dbm=$&pin im_f1_db=$&f1 im_f2_db=$&f2 im_low_db=$&lo im_high_db=$&hi im_eb_v=$eb0 im_vg1_v=$vg10 )
 
   let next = $level + 1
   set level = "$&next"
@@ -60,6 +64,7 @@ end
 
 echo BEGIN FIGURES
 echo bias_eb_v = $bias_eb_v
+echo bias_vg1_v = $bias_vg1_v
 foreach line $figures
   echo $line
 end

@@ -24,6 +24,9 @@ vfb vbna vss dc 0
 op
 let bias_eb = v(xdut.xbias.eb)
 set bias_eb_v = "$&bias_eb"
+* lna_taps brings the gate-bias line out as the port vg1
+let bias_vg1 = v(vg1)
+set bias_vg1_v = "$&bias_vg1"
 destroy all
 * 4 k T0 R of the 50 ohm source at T0 = 290 K
 let kt0r4 = 4 * 1.380649e-23 * 290 * 50
@@ -68,6 +71,7 @@ set nf_ideal = "$&nf_ideal"
 setplot noise3
 echo BEGIN FIGURES
 echo bias_eb_v = $bias_eb_v
+echo bias_vg1_v = $bias_vg1_v
 echo nf_ideal_mid_db = $nf_ideal
 echo nf_noise_mid_db = $nf_mid
 echo n_cold = $n_cold

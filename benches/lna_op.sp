@@ -21,7 +21,8 @@ repeat {NSTEP}
   let vc = {VCTLMIN} + $k * {VCTLSTEP}
   let idd = -i(vdd) * 1e3
   let eb = v(xdut.xbias.eb)
-  set figures = ( $figures vctl_v=$&vc idd_step_ma=$&idd bias_eb_v=$&eb )
+  let vg1 = v(xdut.vg1)
+  set figures = ( $figures vctl_v=$&vc idd_step_ma=$&idd bias_eb_v=$&eb bias_vg1_v=$&vg1 )
   let next = $k + 1
   set k = "$&next"
   destroy all

@@ -15,8 +15,10 @@ rs src p 50
 op
 let bias_eb = v(xdut.xbias.eb)
 set bias_eb_v = "$&bias_eb"
+let bias_vg1 = v(xdut.vg1)
+set bias_vg1_v = "$&bias_vg1"
 destroy all
-save rf_out xdut.xbias.eb
+save rf_out xdut.xbias.eb xdut.vg1
 
 * small-signal gain of the same circuit, as the ac bench defines it
 ac lin 1 {F0} {F0}
@@ -33,6 +35,8 @@ repeat {PIN_COUNT}
   * lna_bias's emitter node at the transient's starting point
   let eb0 = v(xdut.xbias.eb)[0]
   set eb0 = "$&eb0"
+  let vg10 = v(xdut.vg1)[0]
+  set vg10 = "$&vg10"
   linearize rf_out
 
   let pin = {PIN_LOW} + $level * {PIN_STEP}
@@ -43,7 +47,7 @@ repeat {PIN_COUNT}
   let in_phase = mean(out * cos(2 * pi * {F0} * tw))
   let quadrature = mean(out * sin(2 * pi * {F0} * tw))
   let gain = 20 * log10(4 * sqrt(in_phase^2 + quadrature^2) / emf)
-  set figures = ( $figures p1_pin_dbm=$&pin p1_gain_db=$&gain p1_eb_v=$eb0 )
+  set figures = ( $figures p1_pin_dbm=$&pin p1_gain_db=$&gain p1_eb_v=$eb0 p1_vg1_v=$vg10 )
 
   let next = $level + 1
   set level = "$&next"
@@ -52,6 +56,7 @@ end
 
 echo BEGIN FIGURES
 echo bias_eb_v = $bias_eb_v
+echo bias_vg1_v = $bias_vg1_v
 foreach line $figures
   echo $line
 end

@@ -15,6 +15,8 @@ vp2 rf_out vss dc 0 ac 0 portnum 2 z0 50
 op
 let bias_eb = v(xdut.xbias.eb)
 set bias_eb_v = "$&bias_eb"
+let bias_vg1 = v(xdut.vg1)
+set bias_vg1_v = "$&bias_vg1"
 destroy all
 sp lin {NSP} {FLO} {FHI}
 let s12 = db(s_1_2)
@@ -23,6 +25,7 @@ let f = real(frequency)
 let n = length(s12)
 echo BEGIN FIGURES
 echo bias_eb_v = $bias_eb_v
+echo bias_vg1_v = $bias_vg1_v
 let k = 0
 while k < n
   let a = f[k]

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # lna_amp on its extraction with resistance beside the schematic and the sizer's prediction:
-#   tclsh benches/run_extracted.tcl [-spec FILE] [-build DIR] [-extresist VARIANTS] [CORNER ...]
+#   tclsh benches/run_extracted.tcl [-spec FILE] [-build DIR] [-extresist VARIANTS] [-noise CORNERS] [CORNER ...]
+# -noise names the corners of the noise breakdown by device and by net (ss by default)
 source [file join [file dirname [info script]] .. flow common.tcl]
 if {[info commands lit::extracted::require] eq ""} { source [file join $root tcl litlna extracted.tcl] }
 
@@ -91,7 +92,7 @@ proc study {variants gds schematic extraction sizing out} {
 }
 
 flow::main {
-    set options [flow::options {-extresist {}} $argv]
+    set options [flow::options {-extresist {} -noise ss} $argv]
     set build [dict get $options -build]
     set corners [dict get $options words]
     if {$corners eq {}} { set corners {tt ss ff} }
@@ -101,6 +102,11 @@ flow::main {
     set gds [file join $build gds lna_amp.gds]
     set extraction [lit::extracted::require [file join $build extracted lna_amp.spice] \
         [list layout $gds schematic $schematic] [lit::extracted::command $build]]
+    # the schematic's junctions are those of the drawing: every transistor's ad, as, pd and ps
+    # against the sum over its extracted fingers
+    set differences [lit::diffusion::compare [read_text $schematic] [read_text $extraction] lna_amp]
+    if {$differences ne {}} { error "the schematic's junctions differ from the extraction's: [join $differences {; }]" }
+    puts "junctions: the schematic's ad, as, pd and ps of every transistor equal the sums over its extracted fingers"
     set predictions [lit::size::predictions $sizing]
     foreach corner $corners {
         if {![dict exists $predictions $corner]} { error "the sizing has no prediction at corner $corner" }
@@ -135,6 +141,21 @@ flow::main {
     puts -nonewline $fh $text
     close $fh
     puts -nonewline $text
+
+    # where the layout's noise comes from: .noise on both netlists at each corner of -noise, with
+    # the extraction's generators grouped by device and by the net of each wire resistor
+    set groups [lit::noise::extraction_groups [read_text $extraction] [read_text $schematic]]
+    set breakdown ""
+    foreach corner [dict get $options -noise] {
+        set a [lit::noise::simulate -sizing $sizing -schematic $schematic -out [file join $out noise schematic] -corners $corner]
+        set b [lit::noise::simulate -sizing $sizing -schematic $extraction -out [file join $out noise extracted] -corners $corner -groups $groups]
+        append breakdown "Output noise at the band centre as shares of F - 1, R_G as a linear resistor of the kit's value:\n\n"
+        append breakdown [lit::noise::breakdown $corner [dict get $a $corner] [dict get $b $corner]] \n\n
+    }
+    set fh [open [file join $out noise.md] w]
+    puts -nonewline $fh $breakdown
+    close $fh
+    puts -nonewline $breakdown
 
     if {[dict get $options -extresist] ne {}} {
         puts \n[study [dict get $options -extresist] $gds $schematic $extraction $sizing $out]

@@ -53,7 +53,7 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - PCSNIM input, with a MIM capacitor Cex from the gate to the source of M1 that lowers the current gain to about 3 and Lg to about 5 nH (*Design of Tunable Single Band and Concurrent Low Noise Amplifier*, section 2.5.1).
        The sizer keeps the peak signal current at -20 dBm under 0.6 of the DC current of M1 and of M2 at their worst corners.
      - Superseded by R12: the peak-current bound is gone, and the sizer holds a model of the output swing instead.
-       The one-tone transient of the sized schematic (``benches/run_p1db.tcl`` in ``make op``) gives -15.62, -15.20 and -16.47 dBm at tt, ss and ff.
+       The one-tone transient of the sized schematic (``benches/run_p1db.tcl`` in ``make op``) gives -16.38, -16.12 and -16.86 dBm at tt, ss and ff.
    * - R5
      - The noise source is not at 290 K at every corner.
        In ngspice 45 a dtemp written as an expression of temper (``dtemp={290-(temper+273.15)}``) gives the resistor zero noise with no warning, and a numeric dtemp fixed for 27 C puts the source at 348 K at ss and 223 K at ff.
@@ -138,14 +138,14 @@ Figures marked "rough model" come from a quick sizing made for the review and no
        M2 and M2r are pfet_01v8_lvt at L = 0.35 um, and Mctl and Mcap are 16 um wide, so that Mcap stays in saturation at that crossing.
      - The operating-point bench of lna_amp at ss, -40 C, 1.14 V in step 1.
        On the hand-sized lna_amp (commit 383755e), pfet_01v8 at L = 0.15 um for M2 and M2r gave v(nc) = 0.080 V, a saturation margin of -0.055 V for Mcap and 0.91 mA in M2, where pfet_01v8_lvt gave +0.095 V and 1.47 mA.
-       The sizer now keeps 50 mV of Mcap headroom at every corner, and on the sized block ``make op`` gives a Mcap margin of 0.214 V at ss_cold and 0.131 V at ss_reslow, the least of all corners.
+       The sizer now keeps 50 mV of Mcap headroom at every corner, and on the sized block ``make op`` gives a Mcap margin of 0.214 V at ss_cold and 0.128 V at ss_reslow, the least of all corners.
    * - C5
      - The current budget goes over 6 mA at a crossing.
-       The reference rises to x1.52 with slow transistors, low resistors and 85 C, and 4.5 mA x 1.52 = 6.8 mA.
+       The reference rises to x1.54 with fast transistors, low resistors and 85 C (x1.53 with slow ones), and 4.5 mA x 1.54 = 6.9 mA.
      - Blocks idd.
-     - The sizer budgets the typical current so that the worst corner of the specification, crossings included (x1.52 at ff_hot from lna_bias's table), stays under 6 mA with 5 % for mismatch.
+     - The sizer budgets the typical current so that the worst corner of the specification, crossings included (x1.54 at ff_hot from lna_bias's table), stays under 6 mA with 5 % for mismatch.
      - The operating-point bench of lna_amp in step 1.
-       On the sized block ``make op`` gives 3.68 mA at tt and 5.43 mA at ff_hot, the greatest of all corners, before mismatch.
+       On the sized block ``make op`` gives 3.72 mA at tt and 5.55 mA at ff_hot, the greatest of all corners, before mismatch.
        The op bench at the crossings in step 9 (corner closure) takes the rest.
    * - C6
      - Nothing keeps the metal fill or routing of a shuttle out of the spirals.
@@ -162,8 +162,8 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - Blocks nf.
      - The peak-current bound is dropped.
        The sizer models the output swing and keeps a stated P1dB margin, picks the least NF at the worst signed-off corner, carries M1c in its noise model and sizes the split of the current between M1 and M2.
-     - ``make op`` runs the one-tone transient (``benches/run_p1db.tcl``) at tt, ss and ff against the swing model, which agree within 0.99 dB (the bench fails past 1.5 dB), and the ``.noise`` terms of every device (``benches/run_noise.tcl``) at tt and ss beside the model's, in the sizing notes.
-       The sizer picks the least NF at the worst signed-off corner with P1dB 1.5 dB above its row at every corner, crossings included, and the sized schematic simulates NF of 2.71, 3.78 and 1.78 dB at tt, ss and ff (``benches/run_ac.tcl``), 0.20 and 0.30 dB over the model at tt and ss.
+     - ``make op`` runs the one-tone transient (``benches/run_p1db.tcl``) at tt, ss and ff against the swing model, which agree within 1.24 dB (the bench fails past 1.5 dB), and the ``.noise`` terms of every device (``benches/run_noise.tcl``) at tt and ss beside the model's, in the sizing notes.
+       The sizer picks the least NF at the worst signed-off corner with P1dB 1.5 dB above its row at every corner, crossings included, and the sized schematic simulates NF of 2.06, 2.75 and 1.42 dB at tt, ss and ff (``benches/run_ac.tcl``), 0.25 and 0.26 dB under the model at tt and ss.
        ``tests/size.test`` holds the P1dB bound just past its margin in both orders, the swing model against a hand figure and the current split at both ends of its range.
    * - R13
      - An extraction with capacitance only hides the wiring.
@@ -173,8 +173,8 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - Every cell that carries RF is extracted with resistance.
        The layout generator sizes vias and wires from the worst-corner current of each branch with the limits of the kit's LEF, and the sizer takes the layout's parasitics back from the last extraction.
      - lna_amp is extracted with resistance in signoff (``parasitics = "rc"``), redrawn as an RF layout, and its generator sizes every via array and wire on a DC path from the worst-corner current with the limits of the kit's tech LEFs and refuses a drawing under them (``tests/amp_layout.test``).
-       ``make extracted`` runs AC and noise on the rc extraction at tt, ss and ff: f0 7.0 to 7.4 % under the schematic, gain 2.2 to 3.9 dB lower and NF 0.7 to 1.4 dB higher, mostly from detuning. M2's partial met1 and met3 drain straps took the coupling from x to rf_out from 47 to 27 fF, and the cell holds a 0.5 pF vdd to vss MIM. The three goals of the RF layout step are missed and stay on the pending list.
-       ``make allowance`` feeds the layout's capacitance and route resistance to the sizer (``layout/allowance.tcl``), moved to the sized devices by fits over six drawings. The loop of sizing, drawing and extracting converges in two passes: with the committed model and allowance its extraction's f0 lands 3.6 to 3.9 % under the prediction (an earlier 1.26 to 1.32 % comes back only with the extraction's junctions taken out), and with a model that also carries the diffusion junctions and overlaps within 0.72 %, but that model fails the P1dB bench at ss, so ``make size`` runs without the allowance still (the notes of lna_amp, Layout allowance).
+       ``make extracted`` runs AC and noise on the rc extraction at tt, ss and ff: f0 4.3 to 4.7 % under the schematic, gain 0.7 to 2.5 dB lower and NF 0.5 to 1.0 dB higher, on a schematic that now carries the junctions as drawn. M2's partial met1 and met3 drain straps took the coupling from x to rf_out from 47 to 27 fF, and the cell holds a 0.5 pF vdd to vss MIM. The three goals of the RF layout step are missed and stay on the pending list.
+       ``make allowance`` feeds the layout's capacitance and route resistance to the sizer (``layout/allowance.tcl``), moved to the sized devices by fits over six drawings. The loop of sizing, drawing and extracting converges in two passes: with the committed model and allowance its extraction's f0 lands 3.6 to 3.9 % under the prediction (an earlier 1.26 to 1.32 % comes back only with the extraction's junctions taken out), and with a model that also carries the diffusion junctions and overlaps within 0.72 %. That model is now committed, with M1's own clip added to the swing model, which it lacked at ss; ``make size`` runs without the allowance still, and the loop with the allowance was not run again on it (the notes of lna_amp, Layout allowance).
    * - R14
      - The binding rows are judged on lna, whose netlist is the project's own extraction, which was planned with capacitance only, and the netgen stand-in cannot match a netlist that resistance has split into NET__* pieces.
      - Lets nf, gain, s11 and f0 failures through.
@@ -187,9 +187,9 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - Blocks gainctl_range.
      - The span model is held to an AC sweep of vctl at tt, ss and ff within 1 dB, and vctl_min keeps a stated margin given that slope.
        Tests of the span pin its computation and never take the model's span as the truth.
-     - ``benches/run_span.tcl`` in ``make op`` sweeps vctl in 5 mV steps at tt, ss and ff and gives 14.63, 12.83 and 19.16 dB at the sizer's vctl_min of 0.485 V, with S11 at or under -11.8 dB at every step.
-       The model is within 1 dB of the sweep at vctl_min at every corner (-0.82, -0.60 and -0.39 dB).
-       vctl_min keeps a 2 dB margin on the range row at every signed-off corner, 11 to 20 mV of vctl on the measured slope of 1.0 to 1.7 dB per 10 mV.
+     - ``benches/run_span.tcl`` in ``make op`` sweeps vctl in 5 mV steps at tt, ss and ff and gives 14.61, 12.41 and 19.81 dB at the sizer's vctl_min of 0.480 V, with S11 at or under -11.9 dB at every step.
+       The model is within 1 dB of the sweep at vctl_min at every corner (-0.58, -0.29 and -0.18 dB).
+       vctl_min keeps a 2 dB margin on the range row at every signed-off corner, 11 to 21 mV of vctl on the measured slope of 0.96 to 1.79 dB per 10 mV.
        The review's 5 dB gap had causes outside the span model too: M2's well on x coupled x to rf_out through its drain junction, the gm/ID tables' 1 um reference fingers put Mctl's current low, and the model left out L1's DC drop on M2's VSG and M2's gds. M2's well is now on vdd, the tables use 4 um fingers, and the model carries both.
        ``tests/size.test`` (size-6.1 to 6.3) pins the computation and never takes the model's span as the truth; the gainctl bench comes with the second benches step.
    * - R16
@@ -205,32 +205,32 @@ Figures marked "rough model" come from a quick sizing made for the review and no
      - The block fails after extraction: lna_amp sized with the committed allowance and extracted with resistance lands 3.6 to 3.9 % under its prediction, with S11 at 2.48 GHz of -8.3 to -8.5 dB and NF 4.35 dB at ss.
      - Blocks s11 and nf after extraction.
      - Junctions as drawn in the schematics and tables, the allowance always in ``make size``, S11 over the whole band on the extraction, and the input path and node x redrawn from a .noise breakdown of the extraction.
-     - Not built yet. The figure itself was run again (the notes of lna_amp, Layout allowance): 3.85, 3.94 and 3.80 % under at tt, ss and ff in one pass and 3.71, 3.87 and 3.59 % in two; with the extraction's junctions taken out it lands 1.27 to 1.44 % under.
+     - Partly built. The schematics carry every transistor's ad, as, pd and ps as the generator draws it and the gm/ID tables carry the junctions and the overlaps (``make diffusion``, ``lit::diffusion``; the notes of sizing, Junctions and overlaps); ``make extracted`` holds the schematic's junctions to the extraction's, device by device, and takes S11 at 25 points over the band. On the committed sizing, without the allowance, the extraction lands 4.3, 3.8 and 4.8 % under the prediction at tt, ss and ff (7.8 to 8.7 % before the junctions went in), with S11 at worst -12.51, -11.35 and -12.84 dB over the band and NF 2.84, 3.78 and 1.94 dB. The allowance in ``make size`` and the redraw from a .noise breakdown are the next issue's.
    * - R18
      - The P1dB swing model does not hold beyond the default specification.
      - Blocks the flow for any other specification.
      - The swing model carries node x as well as rf_out and is held within 1.5 dB for every sizing that the sizer accepts, with tests/cases variants along each axis.
-     - Partly built. The model carries node x beside rf_out and names the limiting node, and ``make axes`` runs the benches of ``make op`` on the default and eleven specifications of ``tests/cases`` along the accepted axes (the notes of sizing, The models along the accepted axes). The model holds within 1.5 dB on six of the twelve and misses by -2.23 to +4.19 dB on the others; x never limits, M1's current limit is pessimistic by construction, and at large loads rf_out carries more swing than its clip. Not held yet.
+     - Partly built. The model carries node x and M1's own clip beside rf_out and names the limiting node, and ``make axes`` runs the benches of ``make op`` on the default and eleven specifications of ``tests/cases`` along the accepted axes (the notes of sizing, The models along the accepted axes). With the junctions in, the default holds within 1.24 dB (M1's clip was what the model lacked at ss); on the twelve sizings the model holds within 1.5 dB at tt and ff everywhere and at ss on eight, and misses at ss by 2.08 to 3.76 dB on four (spec_current4, spec_load600, axis_current3, axis_load400), each time optimistic, where M1's triode compresses earlier than the model's clip; seven of the twelve hold every check of ``make op``. Not held yet.
    * - R19
      - ngspice 45 drops the temperature coefficient of the kit's res_xhigh_po.
      - Understates idd when hot and start-up time when cold.
      - Every bench restores the combined set's coefficient with ``alter`` on each body, and the runner fails unless ngspice reports as many behavioural sources as the deck holds bodies, each read back with the corner's tc1.
-     - ``tests/xhigh.test`` holds R at -40, 27 and 85 C to the kit's equations at every resistor corner (19.96, 16.98 and 14.71 kohm at nominal). The bias bench and the bias table run with it (the notes of lna_bias): the reference now spreads from -44 to +57 %.
+     - ``tests/xhigh.test`` holds R at -40, 27 and 85 C to the kit's equations at every resistor corner (19.96, 16.98 and 14.71 kohm at nominal). The bias bench and the bias table run with it (the notes of lna_bias): the reference spreads from -43 to +57 % on the committed cell.
    * - R20
      - lna_bias's start-up looked too slow when cold: about 40 us at ss, -40 C against a 20 us window.
      - Would block the power-up row at ff.
      - The power-up bench started its uic transients from the values of the .nodeset that its operating point used, not from 0 V. The operating point now has a deck of its own, and a row of the project's own holds the settling time to half the window.
-     - The power-up bench on the extraction with the coefficient acting settles in 0.97, 1.40, 0.70, 1.37 and 0.97 us at tt, ss, ff, ss_cold and ff_reshigh, and signoff's row bias_powerup_settle judges tt, ss and ff. The start-up branch was not changed.
+     - The power-up bench on the extraction with the coefficient acting settles in 1.02, 1.48, 0.76, 1.38 and 1.01 us at tt, ss, ff, ss_cold and ff_reshigh (``tclsh flow/bias_char.tcl`` on the committed cell), and signoff's row bias_powerup_settle judges tt, ss and ff. The start-up branch was not changed.
    * - R21
      - The gain-control span collapses at the hot, fast crossing.
      - Blocks gainctl_range at a crossing.
      - vctl_min chosen against the crossings as well, with S11 checked at every step.
-     - Not built yet. The gainctl bench at the four crossings gives 4.50 dB of range at ff_hot with S11 at or under -9.08 dB everywhere (the notes of benches, Gain control at the crossings). Three attempts chose vctl_min against the crossings: 0.405 V gave 9.00 dB there with the span model 3 dB optimistic; 0.375 and 0.355 V on a trial build reached 11.02 and 12.25 dB at ff_hot with S11 under -9.2 dB everywhere, but the span model then missed the sweep by 1.95 and 3.00 dB at ss, past ``make op``'s 1 dB.
+     - Not built yet. The gainctl bench at the four crossings gives 4.53 dB of range at ff_hot on the committed sizing, with S11 at or under -11.85 dB everywhere (the notes of benches, Gain control at the crossings). Three attempts on earlier sizings chose vctl_min against the crossings: 0.405 V gave 9.00 dB there with the span model 3 dB optimistic; 0.375 and 0.355 V on a trial build reached 11.02 and 12.25 dB at ff_hot with S11 under -9.2 dB everywhere, but the span model then missed the sweep by 1.95 and 3.00 dB at ss, past ``make op``'s 1 dB. A fourth on the committed sizing, 0.375 V, reaches 10.51 dB at ff_hot and at least 22.77 dB elsewhere with S11 under -11.7 dB, with the model 1.80 dB over the sweep at ss (the notes of benches).
    * - R22
      - The rows s11, gain and idd are judged on their mismatch samples at tt alone.
      - Lets a failure through.
      - Rows of the project's own (s11_corners, gain_corners, idd_corners) at tt, ss and ff without samples; nf has no samples and is judged at all three already. The sizer keeps S11 a further 0.9 dB inside its row at every corner and reports an NF within 0.3 dB of its row, the amounts that mismatch took at ss in the long form.
-     - ``make signoff``: -11.94 dB, 25.82 dB and 4.01 mA at worst at ss. ``tests/size.test`` (size-2.4) holds the NF margin's report.
+     - ``make signoff``: -12.41 dB at ff, 26.96 dB at ss and 4.11 mA at ss at worst. ``tests/size.test`` (size-2.4) holds the NF margin's report.
    * - R23
      - Two rules for a spiral's capacitance to substrate would count it twice.
      - Would block f0_prediction in step 8.

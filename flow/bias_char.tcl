@@ -13,6 +13,14 @@ flow::main {
     set netlist [dict get $options -netlist]
     if {$netlist eq {}} { set netlist [file join $build extbias lna_bias.spice] }
     if {![file readable $netlist]} { error "the netlist $netlist cannot be read (signoff extract signoff/lna.toml lna_bias --to [file join $build extbias])" }
+    # the schematic's junctions are those of the drawing, transistor by transistor
+    set schematic [file join $build netlist lna_bias.spice]
+    if {![file readable $schematic]} { error "the schematic $schematic cannot be read (make size)" }
+    set texts {}
+    foreach path [list $schematic $netlist] { set fh [open $path]; lappend texts [read $fh]; close $fh }
+    set differences [lit::diffusion::compare {*}$texts lna_bias]
+    if {$differences ne {}} { error "the schematic's junctions differ from $netlist: [join $differences {; }]" }
+    puts "junctions: the schematic's ad, as, pd and ps of every transistor of lna_bias equal the sums over its fingers in $netlist"
     lit::spec load [dict get $options -spec]
     set sizing [file join $build size lna.tcl]
 

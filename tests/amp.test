@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] helpers.tcl]
 test amp-1.1 {the committed sizes load} -body {
     set data [lit::amp::load [file join $::root tests cases lna_sizes.tcl]]
     list [dict size [dict get $data sizes]] [dict get $data sizes M1 nf]
-} -result {13 30}
+} -result {13 38}
 
 test amp-1.2 {a missing sizes file fails} -body {
     lit::amp::load [file join [scratch] none.tcl]
@@ -92,7 +92,7 @@ test amp-3.5 {a spiral without a key, with a garbled value or on unknown layers 
 test amp-4.1 {the schematic has total widths, repeated MIM units and no m=} -body {
     set path [sizes_with {dict set sizes Cb ny 2}]
     set text [lit::amp::spice [lit::amp::load $path] sizes]
-    list [regexp -line {^XM1 d1 g1 rf_src vss sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=30$} $text] \
+    list [regexp -line {^XM1 d1 g1 rf_src vss sky130_fd_pr__nfet_01v8 W=152 L=0.15 nf=38 ad=25.08 as=26.24 pd=164.54 ps=173.12$} $text] \
         [regexp -all -line {^XCb_[12] g1 rf_in } $text] [regexp -nocase {\sm=} $text] \
         [regexp -line {^\.subckt lna_amp rf_in rf_src rf_out x vg1 vbn vctl vdd vss$} $text]
 } -result {1 2 0 1}

@@ -217,22 +217,22 @@ set idd_steps {2.0 2.4 2.9 3.3 3.6 3.5 3.4 3.0}
 
 test bench-7.1 {op takes the greatest current in both orders} -body {
     lmap idd [list $idd_steps [lreverse $idd_steps]] {
-        lit::bench::post op [dict create lna_op [dict create vctl_v $::vctl_grid idd_step_ma $idd bias_eb_v [lrepeat 8 0.71]]] [context]
+        lit::bench::post op [dict create lna_op [dict create vctl_v $::vctl_grid idd_step_ma $idd bias_eb_v [lrepeat 8 0.71] bias_vg1_v [lrepeat 8 0.8]]] [context]
     }
 } -result {{idd_ma 3.6 idd_maxgain_ma 3.0 idd_mingain_ma 2.0} {idd_ma 3.6 idd_maxgain_ma 2.0 idd_mingain_ma 3.0}}
 
 test bench-7.2 {op fails on a vctl sweep with the wrong count} -body {
-    lit::bench::post op [dict create lna_op [dict create vctl_v $vctl_grid idd_step_ma $idd_steps bias_eb_v [lrepeat 8 0.71]]] [context NSTEP 9]
+    lit::bench::post op [dict create lna_op [dict create vctl_v $vctl_grid idd_step_ma $idd_steps bias_eb_v [lrepeat 8 0.71] bias_vg1_v [lrepeat 8 0.8]]] [context NSTEP 9]
 } -returnCodes error -result {the sweep of vctl has 8 points, not 9}
 
 test bench-7.3 {op fails on a vctl sweep that does not end at vdd} -body {
     set short [grid 0.49 1.1 8]
-    lit::bench::post op [dict create lna_op [dict create vctl_v $short idd_step_ma $idd_steps bias_eb_v [lrepeat 8 0.71]]] [context]
+    lit::bench::post op [dict create lna_op [dict create vctl_v $short idd_step_ma $idd_steps bias_eb_v [lrepeat 8 0.71] bias_vg1_v [lrepeat 8 0.8]]] [context]
 } -returnCodes error -match glob -result {the sweep of vctl runs from 0.49 to 1.1*, not 0.49 to 1.2}
 
 test bench-7.3b {op fails on a step where lna_bias's emitter node lies outside the rails} -body {
     set eb [lreplace [lrepeat 8 0.71] 5 5 -358.6]
-    lit::bench::post op [dict create lna_op [dict create vctl_v $vctl_grid idd_step_ma $idd_steps bias_eb_v $eb]] [context]
+    lit::bench::post op [dict create lna_op [dict create vctl_v $vctl_grid idd_step_ma $idd_steps bias_eb_v $eb bias_vg1_v [lrepeat 8 0.8]]] [context]
 } -returnCodes error -result {deck lna_op at vctl 0.997 V: lna_bias's emitter node sits at -358.6 V, so the operating point is false}
 
 test bench-7.3c {any deck whose operating point puts lna_bias's emitter node outside the rails fails} -body {
@@ -248,9 +248,9 @@ test bench-7.3d {an emitter node just under the floor or at vdd is false, just i
     {deck lna_ac: lna_bias's emitter node sits at 0 V, so the operating point is false}}
 
 test bench-7.3e {a false point in one step of gainctl, or at the start of one transient of p1db or iip3, is named} -body {
-    list [lit::bench::false_point lna_gainctl [dict create bias_eb_v 0.71 gc_vctl_v {1.2 0.9 0.49} gc_eb_v {0.71 -339.6 0.71}] 1.2] \
-        [lit::bench::false_point lna_p1db [dict create bias_eb_v 0.71 p1_pin_dbm {-30 -28} p1_eb_v {0.71 2.24}] 1.2] \
-        [lit::bench::false_point lna_iip3 [dict create bias_eb_v 0.71 im_pin_dbm {-44 -39} im_eb_v {2.24 0.71}] 1.2]
+    list [lit::bench::false_point lna_gainctl [dict create bias_eb_v 0.71 gc_vctl_v {1.2 0.9 0.49} gc_eb_v {0.71 -339.6 0.71} gc_vg1_v {0.8 0.8 0.8}] 1.2] \
+        [lit::bench::false_point lna_p1db [dict create bias_eb_v 0.71 p1_pin_dbm {-30 -28} p1_eb_v {0.71 2.24} p1_vg1_v {0.8 0.8}] 1.2] \
+        [lit::bench::false_point lna_iip3 [dict create bias_eb_v 0.71 im_pin_dbm {-44 -39} im_eb_v {2.24 0.71} im_vg1_v {0.8 0.8}] 1.2]
 } -result {{deck lna_gainctl at vctl 0.900 V: lna_bias's emitter node sits at -339.6 V, so the operating point is false}\
     {deck lna_p1db at -28.0 dBm: lna_bias's emitter node sits at 2.24 V, so the operating point is false}\
     {deck lna_iip3 at -44.0 dBm a tone: lna_bias's emitter node sits at 2.24 V, so the operating point is false}}
@@ -268,6 +268,28 @@ test bench-7.3g {a missing or garbled emitter node fails} -body {
     list [lit::bench::false_point lna_p1db [dict create bias_eb_v 0.71 p1_pin_dbm {-30}] 1.2] \
         [lit::bench::false_point lna_ac [dict create bias_eb_v nan] 1.2]
 } -result {{deck lna_p1db: lna_bias's emitter node is missing from its figures} {deck lna_ac: lna_bias's emitter node 'nan' is not a number}}
+
+test bench-7.3k {a false gate-bias line in one step is named though the emitter node is true, and in a deck's own point} -body {
+    # the step of the long-form gainctl bench at sf, vctl 1.02 V, where RF's body put vg1 near -343 kV
+    list [lit::bench::false_point lna_gainctl [dict create bias_eb_v 0.7007 bias_vg1_v 0.76 gc_vctl_v {1.2 1.02 0.48} \
+            gc_eb_v {0.7007 0.7007 0.7007} gc_vg1_v {0.762 -3.43533e5 0.762}] 1.2] \
+        [lit::bench::false_point lna_op [dict create vctl_v {1.2 0.48} bias_eb_v {0.71 0.71} bias_vg1_v {0.8 1.7}] 1.2] \
+        [lit::bench::false_point lna_ac [dict create bias_eb_v 0.71 bias_vg1_v -2.0] 1.2] \
+        [lit::bench::false_point lna_p1db [dict create bias_eb_v 0.71 bias_vg1_v 0.8 p1_pin_dbm {-30 -28} p1_eb_v {0.71 0.71} p1_vg1_v {0.8 1.3}] 1.2]
+} -result {{deck lna_gainctl at vctl 1.020 V: the gate-bias line vg1 sits at -3.435e+05 V, so the operating point is false}\
+    {deck lna_op at vctl 0.480 V: the gate-bias line vg1 sits at 1.7 V, so the operating point is false}\
+    {deck lna_ac: the gate-bias line vg1 sits at -2 V, so the operating point is false}\
+    {deck lna_p1db at -28.0 dBm: the gate-bias line vg1 sits at 1.3 V, so the operating point is false}}
+
+test bench-7.3l {a gate-bias line at 0 V or at vdd is false, just inside either is not} -body {
+    lmap v {0.0 0.001 1.199 1.2} { lit::bench::false_point lna_ac [dict create bias_eb_v 0.71 bias_vg1_v $v] 1.2 }
+} -result {{deck lna_ac: the gate-bias line vg1 sits at 0 V, so the operating point is false} {} {}\
+    {deck lna_ac: the gate-bias line vg1 sits at 1.2 V, so the operating point is false}}
+
+test bench-7.3m {a step sweep without the gate-bias line, or a garbled one, fails} -body {
+    list [lit::bench::false_point lna_gainctl [dict create bias_eb_v 0.71 gc_vctl_v {1.2} gc_eb_v {0.71}] 1.2] \
+        [lit::bench::false_point lna_ac [dict create bias_eb_v 0.71 bias_vg1_v 0.8x] 1.2]
+} -result {{deck lna_gainctl: the gate-bias line vg1 is missing from its figures} {deck lna_ac: the gate-bias line vg1 '0.8x' is not a number}}
 
 # a simulator that gives the deck's figures with lna_bias's emitter node at -342.6 V when the deck
 # finds its operating points by Newton's method (no optran in it), or always when 'always' is given
@@ -325,7 +347,7 @@ test bench-7.3j {the runs that once met a false operating point end on the true 
             bias { expr {[dict get $r ibias_ua] > 0.5 * [dict get $r ibias_nominal_ua] && [dict get $r ibias_ua] < 1.6 * [dict get $r ibias_nominal_ua]} }
         }
     }
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 # post, sp bench
 
@@ -385,7 +407,8 @@ test bench-7.8 {ac finds the band centre and its error from a parabola over the 
 proc gainctl_raw {gains s11 rezin {steps 8} {points 9}} {
     dict create lna_gainctl [dict create gc_vctl_v [lreverse [grid 0.49 1.2 $steps]] gc_gain_db $gains \
         gc_points [lrepeat $steps $points] gc_f_first_hz [lrepeat $steps 2.40e9] gc_f_last_hz [lrepeat $steps 2.48e9] \
-        gc_rezin_min_ohm $rezin gc_sp_points [lrepeat $steps $points] gc_s11_max_db $s11 gc_eb_v [lrepeat $steps 0.71]]
+        gc_rezin_min_ohm $rezin gc_sp_points [lrepeat $steps $points] gc_s11_max_db $s11 gc_eb_v [lrepeat $steps 0.71] \
+        gc_vg1_v [lrepeat $steps 0.8]]
 }
 
 set span_gains {28.7 27.0 25.1 23.0 20.6 18.1 16.0 14.7}
@@ -415,12 +438,12 @@ test bench-7.11 {gainctl fails on a span with the wrong count of steps or band p
 test bench-7.12 {p1db interpolates the level 1 dB under the lowest level's gain} -body {
     set levels {-32 -30 -28 -26 -24}
     set gains {28.70 28.69 28.50 28.00 27.40}
-    set raw [dict create lna_p1db [dict create p1_ac_gain_db 28.72 p1_pin_dbm $levels p1_gain_db $gains p1_eb_v [lrepeat 5 0.71]]]
+    set raw [dict create lna_p1db [dict create p1_ac_gain_db 28.72 p1_pin_dbm $levels p1_gain_db $gains p1_eb_v [lrepeat 5 0.71] p1_vg1_v [lrepeat 5 0.8]]]
     lit::bench::post p1db $raw [context PIN_COUNT 5]
 } -result {p1db_dbm -25 ac_gain_db 28.72 gain_low_db 28.70}
 
 test bench-7.13 {p1db fails on a sweep with the wrong count of levels} -body {
-    set raw [dict create lna_p1db [dict create p1_ac_gain_db 28.72 p1_pin_dbm {-32 -30} p1_gain_db {28.7 28.6} p1_eb_v {0.71 0.71}]]
+    set raw [dict create lna_p1db [dict create p1_ac_gain_db 28.72 p1_pin_dbm {-32 -30} p1_gain_db {28.7 28.6} p1_eb_v {0.71 0.71} p1_vg1_v {0.8 0.8}]]
     lit::bench::post p1db $raw [context PIN_COUNT 14]
 } -returnCodes error -result {the one-tone sweep has 2 levels, not 14}
 
@@ -500,7 +523,7 @@ test bench-9.4 {an unknown corner fails before the run folder is made} -body {
 
 test bench-9.5 {a sizing without vctl_min fails before the run folder is made} -body {
     set text [read_file $sizing]
-    set edited [string map {"\n    vctl_min 0.485 vctl_max 1.2" "\n    vctl_max 1.2"} $text]
+    set edited [string map {"\n    vctl_min 0.480 vctl_max 1.2" "\n    vctl_max 1.2"} $text]
     set path [write_file [file join [scratch] lna_sizes.tcl] $edited]
     lassign [refused op -sizing $path] message made
     list [expr {$edited ne $text}] [expr {$message eq "sizing file $path: the design has no vctl_min"}] $made

@@ -255,13 +255,13 @@ proc changed_lines {before after} {
 test bias-5.1 {the committed schematic opens at pgo, on MN2 and ML2 alone} -body {
     set body [join [lrange [split $bias_schematic \n] 1 end] \n]
     changed_lines $body [lit::bias::open_loop $bias_schematic [lit::bias::load $bias_sizing]]
-} -result {{.subckt lna_bias_probe vg1 vbn vdd vss pgo pg} {XMN2 pgo ea cs vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1} {XML2 pgo dl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1} {.ends lna_bias_probe}}
+} -result {{.subckt lna_bias_probe vg1 vbn vdd vss pgo pg} {XMN2 pgo ea cs vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=33.16 ps=33.16} {XML2 pgo dl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58} {.ends lna_bias_probe}}
 
 test bias-5.2 {the lower-case form that signoff writes opens too} -body {
     set lower [string tolower $bias_schematic]
     set body [join [lrange [split $lower \n] 1 end] \n]
     changed_lines $body [lit::bias::open_loop $lower [lit::bias::load $bias_sizing]]
-} -result {{.subckt lna_bias_probe vg1 vbn vdd vss pgo pg} {xmn2 pgo ea cs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1} {xml2 pgo dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1} {.ends lna_bias_probe}}
+} -result {{.subckt lna_bias_probe vg1 vbn vdd vss pgo pg} {xmn2 pgo ea cs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=33.16 ps=33.16} {xml2 pgo dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58} {.ends lna_bias_probe}}
 
 test bias-5.3 {a netlist without lna_bias fails} -body {
     lit::bias::open_loop [string map {".subckt lna_bias " ".subckt lna_other "} $bias_schematic] [lit::bias::load $bias_sizing]

@@ -112,26 +112,47 @@ test gmid-4.2 {the greatest drain current is found in both orders} -body {
 
 set tiny {-device nfet_01v8 -lengths {0.15} -vds {0.6} -vgs {0.6 0.8 0.01} -workers 2}
 
-test gmid-5.1 {a table point agrees with a separate .op within 1 %} -body {
+test gmid-5.1 {a table point agrees with a separate .op within 1 % and with AC currents of the same device within 2 %} -body {
+    # The reference device as the layout generator draws ten 4 um fingers at L = 0.15 um, its
+    # junctions typed here by hand: drains on the 5 inner odd stripes of 0.33 um (6.6 um^2, 43.3 um),
+    # sources on 4 inner stripes and the 2 end stripes of 0.31 um (7.76 um^2, 51.88 um). The AC runs
+    # are at 100 MHz, a tenth of the table's frequency: 1 V on the gate gives the gate current of
+    # Cgg, 1 V on the drain the gate current of Cgd and the drain current of Cdd with the junction.
     set out [scratch]
     lit::gmid build {*}$tiny -corners {tt} -out $out
     set table [lit::gmid::read_table [file join $out nfet_01v8_tt.tsv]]
     set row [lsearch -inline -real -index 2 $table 0.7]
     set dir [scratch]
     lit::kit::spiceinit $dir
-    write_file [file join $dir op.sp] [join [list "* separate operating point" \
-        [lit::kit::header tt] ".temp 27" "vg g 0 0.7" "vd d 0 0.6" \
-        "xm d g 0 0 sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=10" ".control" "op" \
-        "print @m.xm.msky130_fd_pr__nfet_01v8\[id\] @m.xm.msky130_fd_pr__nfet_01v8\[gm\] @m.xm.msky130_fd_pr__nfet_01v8\[cgg\]" \
+    set w [expr {2 * acos(-1) * 1e8}]
+    write_file [file join $dir op.sp] [join [list "* separate operating point and AC currents" \
+        [lit::kit::header tt] ".temp 27" "vg g 0 0.7 ac 1" "vd d 0 0.6 ac 0" \
+        "xm d g 0 0 sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=10 ad=6.6 as=7.76 pd=43.3 ps=51.88" ".control" "op" \
+        "print @m.xm.msky130_fd_pr__nfet_01v8\[id\] @m.xm.msky130_fd_pr__nfet_01v8\[gm\]" \
+        "ac lin 1 1e8 1e8" "let cgg = abs(imag(vg#branch)) / $w" "print cgg" \
+        "alter vg acmag = 0" "alter vd acmag = 1" "ac lin 1 1e8 1e8" \
+        "let cgd = abs(imag(vg#branch)) / $w" "let cdd = abs(imag(vd#branch)) / $w" "print cgd cdd" \
         ".endc" ".end"] \n]\n
     set text [exec env -C $dir ngspice -b op.sp 2>@1]
     set result {}
-    foreach {name column} {id 3 gm 4 cgg 6} {
-        regexp "\\\[$name\\\] = (\\S+)" $text -> op
-        lappend result $name [expr {abs([lindex $row $column] - $op) <= 0.01 * abs($op)}]
+    # columns: l vds vgs id gm gds cgg cgs cgd cdd vth cbd sid
+    foreach {name value tolerance} [list id [lindex $row 3] 0.01 gm [lindex $row 4] 0.01 cgg [lindex $row 6] 0.02 \
+            cgd [lindex $row 8] 0.02 cdd [expr {[lindex $row 9] + [lindex $row 11]}] 0.02] {
+        if {![regexp "(?:\\\[$name\\\]|\\m$name) = (\\S+)" $text -> sim]} { error "no $name in the separate run" }
+        lappend result $name [expr {abs($value - $sim) <= $tolerance * abs($sim)}]
     }
-    set result
-} -result {id 1 gm 1 cgg 1}
+    # the overlaps are in: Cgg well above BSIM4's own, and Cgd some 10 fF for 40 um
+    lappend result [expr {[lindex $row 8] > 5e-15}]
+} -result {id 1 gm 1 cgg 1 cgd 1 cdd 1 1}
+
+test gmid-5.1b {a row of the deck's fields against a hand calculation} -body {
+    # BSIM4's cgg 27 fF, cgs -18 fF, cgd 0.03 fF and capbd 11.6 fF; the AC runs give 46.8 fF on the
+    # gate, 9.83 fF from the drain to the gate and 21.5 fF on the drain. The drain overlap is
+    # 9.83 - 0.03 = 9.8 fF, the source side's 46.8 - 27 - 9.8 = 10 fF, so Cgs is 28 fF, and Cdd is
+    # 21.5 - 11.6 = 9.9 fF.
+    set r [lit::gmid::row {0.15 0.6 0.7 1e-4 2e-3 1e-4 27e-15 -18e-15 0.03e-15 -5e-18 0.7 11.6e-15 46.8e-15 9.83e-15 21.5e-15 7e-12}]
+    lmap v $r { format %.4g $v }
+} -result {0.15 0.6 0.7 0.0001 0.002 0.0001 4.68e-14 2.8e-14 9.83e-15 9.9e-15 0.7 1.16e-14 7e-12}
 
 test gmid-5.2 {a kit that is not on the machine fails and writes no table} -body {
     set out [scratch]

@@ -44,7 +44,7 @@ proc test_tables {} {
     package require md5
     set dir [file join $::root build tests size-tables]
     set key {}
-    foreach f {tcl/litlna/gmid.tcl tcl/litlna/kit.tcl specs/ism24.tcl tests/helpers.tcl} {
+    foreach f {tcl/litlna/gmid.tcl tcl/litlna/kit.tcl tcl/litlna/diffusion.tcl models/diffusion.tcl specs/ism24.tcl tests/helpers.tcl} {
         append key [md5::md5 -hex -file [file join $::root $f]]
     }
     set marker [file join $dir done]

@@ -145,9 +145,16 @@ test noise-4.1 {the kit resistor becomes a linear one of the given value} -body 
     list [lindex [split [lit::noise::linear_rg $schematic 25591.7] \n] 2] [lit::noise::rg_device $schematic]
 } -result {{RRG vg1 g1 25591.7} {sky130_fd_pr__res_xhigh_po_0p35 L=3.5}}
 
-test noise-4.2 {a schematic without XRG fails} -body {
-    lit::noise::linear_rg [string map {XRG XRX} $schematic] 1000
-} -returnCodes error -result {the schematic has 0 XRG lines, expected one}
+test noise-4.2 {a schematic without its gate resistor fails} -body {
+    lit::noise::linear_rg [regsub -all -line {^XRG .*$} $schematic {}] 1000
+} -returnCodes error -result {the netlist has no XRG line and 0 xhigh_po instances, expected one}
+
+test noise-4.2b {in an extraction without XRG the one xhigh_po instance is the gate resistor, and two fail} -body {
+    set extracted [string map {XRG X147} $schematic]
+    set one [lsearch -inline -regexp [split [lit::noise::linear_rg $extracted 1000] \n] {^RRG }]
+    set two "$extracted\nX148 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=1"
+    list $one [lit::noise::rg_device $extracted] [catch {lit::noise::linear_rg $two 1000} m] $m
+} -result {{RRG vg1 g1 1000} {sky130_fd_pr__res_xhigh_po_0p35 L=3.5} 1 {the netlist has no XRG line and 2 xhigh_po instances, expected one}}
 
 test noise-4.3 {a schematic with two XRG lines fails} -body {
     lit::noise::rg_device "$schematic\nXRG a b vss sky130_fd_pr__res_xhigh_po_0p35 L=1"
@@ -179,5 +186,78 @@ test noise-5.1 {the generators' sum matches the analysis at tt} -setup {
 } -cleanup {
     set lit::spec::current $saved
 } -result {1 1 1 {bias control lg ls m1 m1c m2 rg tank1 tank2}}
+
+# extraction groups: a schematic of two transistors and the gate resistor, and an extraction of it
+# as signoff writes one (fingers numbered by Magic, nets split by the resistance extraction)
+set groups_sch {.subckt lna_amp rf_in rf_src rf_out x vg1 vbn vctl vdd vss
+XM1 d1 g1 rf_src vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=2.64 as=2.48 pd=17.32 ps=17.24
+XM2r vg2 vg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRG vg1 g1 vss sky130_fd_pr__res_xhigh_po_0p35 L=3.5
+.ends lna_amp
+}
+set groups_ext {.subckt lna_amp rf_in rf_src rf_out x vg1 vbn vctl vdd vss
+X0 d1__a_1 g1__a_2 rf_src__a_3 vss__a_4 sky130_fd_pr__nfet_01v8 ad=1.32 pd=8.66 as=1.24 ps=8.62 w=4 l=0.15
+X1 rf_src__a_5 g1__a_6 d1__a_7 vss__a_8 sky130_fd_pr__nfet_01v8 ad=1.24 pd=8.62 as=1.32 ps=8.66 w=4 l=0.15
+X2 vg2__b vg2__c vdd__d vdd__e sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.29 as=1.16 ps=8.58 w=4 l=0.35
+X3 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=1.24 pd=8.62 as=1.24 ps=8.62 w=4 l=0.15
+X4 vg1__label0 g1__a_9 vss__a_10 sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+X5 g1__a_2 rf_src__a_3 sky130_fd_pr__cap_mim_m3_1 l=9.2 w=9.2
+Rw0 g1 g1__a_2 0.5
+Rw1 rf_src__a_3 rf_src__a_5 0.2
+.ends lna_amp
+}
+
+test noise-6.1 {an extraction's fingers go to their devices, the gate resistor to rg and each wire to its net} -body {
+    set g [lit::noise::extraction_groups $groups_ext $groups_sch]
+    lmap key [lsort [dict keys $g]] { list $key [dict get $g $key] }
+} -result {{xdut.rw0 {wire g1}} {xdut.rw1 {wire rf_src}} {xdut.x0 m1} {xdut.x1 m1} {xdut.x2 control} {xdut.x3 dummy} {xdut.x4 rg}}
+
+test noise-6.2 {a finger that matches no device, a wire across two nets or an extraction without wires fails} -body {
+    set stray [string map {"X2 vg2__b vg2__c" "X2 vg2__b x__c"} $groups_ext]
+    set across [string map {"Rw1 rf_src__a_3 rf_src__a_5" "Rw1 rf_src__a_3 d1__a_7"} $groups_ext]
+    set bare [regsub -all -line {^Rw.*$} $groups_ext {}]
+    lmap text [list $stray $across $bare] {
+        catch {lit::noise::extraction_groups $text $groups_sch} m
+        set m
+    }
+} -result {{the extracted transistor X2 (sky130_fd_pr__pfet_01v8_lvt, gate x, diffusions vg2 and vdd) matches no transistor of the schematic} {the wire resistor Rw1 joins the nets rf_src and d1} {the extraction holds no wire resistor}}
+
+test noise-6.3 {the noise groups find an extracted generator by its instance and take the schematic's as before} -body {
+    set g [lit::noise::extraction_groups $groups_ext $groups_sch]
+    list [lit::noise::group m.xdut.x0.msky130_fd_pr__nfet_01v8 $g] [lit::noise::group r.xdut.rw1 $g] \
+        [lit::noise::group r.xdut.x4.x0.rend1 $g] [lit::noise::group m.xdut.xm1.msky130_fd_pr__nfet_01v8] \
+        [catch {lit::noise::group r.xdut.rw9 $g} m] $m
+} -result {m1 {wire rf_src} rg m1 1 {device 'r.xdut.rw9' is in 0 groups, expected one}}
+
+test noise-6.4 {the breakdown sets the extraction beside the schematic, each wire by its net and their sum} -body {
+    set a {linear {shares {lg 0.1 m1 0.4} f 1.5 nf_db 1.761}}
+    set b {linear {shares {lg 0.1 m1 0.5 {wire g1} 0.05 {wire vss} 0.02} f 1.67 nf_db 2.227}}
+    lit::noise::breakdown ss $a $b
+} -result {| ss | schematic | extraction | extraction - schematic |
+|---|---|---|---|
+| lg | 0.1000 | 0.1000 | +0.0000 |
+| m1 | 0.4000 | 0.5000 | +0.1000 |
+| wire g1 | 0.0000 | 0.0500 | +0.0500 |
+| wire vss | 0.0000 | 0.0200 | +0.0200 |
+| all wire resistance | 0 | 0.0700 | +0.0700 |
+| F, 1 + the terms | 1.5000 | 1.6700 | +0.1700 |
+| NF from the analysis, dB | 1.761 | 2.227 | +0.466 |}
+
+test noise-6.5 {a raw file of thousands of generators is read and grouped within seconds} -body {
+    # 4000 wire generators and their totals, as ngspice names them, in a one-point raw file
+    set names {frequency onoise_spectrum onoise_rs}
+    set extra {}
+    for {set i 0} {$i < 4000} {incr i} { lappend names onoise_r.xdut.rw$i; dict set extra xdut.rw$i "wire x" }
+    set lines [list "Title: noise" "Date: now" "Plotname: Noise Spectral Density Curves" "Flags: real" \
+        "No. Variables: [llength $names]" "No. Points: 1" "Variables:"]
+    set k 0
+    foreach n $names { lappend lines "\t$k\t$n\tunknown"; incr k }
+    lappend lines "Values:" " 0\t1e9"
+    foreach n [lrange $names 1 end] { lappend lines "\t1e-9" }
+    set path [write_file [file join [scratch] noise.raw] "[join $lines \n]\n"]
+    set start [clock milliseconds]
+    set g [lit::noise::generators [lit::noise::raw $path] $extra]
+    list [dict size $g] [expr {[clock milliseconds] - $start < 10000}]
+} -result {4001 1}
 
 cleanupTests

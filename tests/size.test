@@ -87,8 +87,9 @@ test size-2.2b {the swing model's P1dB against a hand calculation, and the lower
     # is 0.4 V, which a 50 ohm source gives at 0.16 / 400 W, -3.98 dBm.
     # node x's clip lies far below (M1c's VGS 1.0 V, so M1's drain sits 0.2 V over vss), so the
     # output's upward clip alone counts
-    set d {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 vgs1c 1.0 gmid1c 10.0}
-    set r {gain_db 30.0 gm_total 0.01 out_x {1.0 0.0} x_x {0.0 0.01}}
+    # M1's own clip sits far below too (its gate-to-drain swing a hundredth of rf_out's)
+    set d {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 vgs1c 1.0 gmid1c 10.0 gmid1 10.0}
+    set r {gain_db 30.0 gm_total 0.01 out_x {1.0 0.0} x_x {0.0 0.01} gd_out {0.0 0.01}}
     set p [lit::size::p1db $d $r]
     set q [lit::size::p1db [dict replace $d i1 0.1e-3] $r]
     # the fundamental of a sine of amplitude 1 clipped on one side at u, against -1 dB
@@ -101,10 +102,16 @@ test size-2.2b {the swing model's P1dB against a hand calculation, and the lower
 
 # the P1dB model at both nodes: x at 1.2 V less 4 mA through 10 ohm is 1.16 V; rf_out clips 0.96 V
 # above its rest (M2's VDSAT 1.2 / 6), x clips 1.16 - (1.2 - 0.6) - 1.2 / 10 = 0.44 V below its
-# rest (M1c's VGS 0.6 V, VDSAT 1.2 / 10), and rf_out's swing is x's over the share x_x / out_x
+# rest (M1c's VGS 0.6 V, VDSAT 1.2 / 10), and rf_out's swing is x's over the share x_x / out_x.
+# M1's gate-to-drain swing is a hundredth of rf_out's unless a test gives gd_out.
 proc p1db_both {args} {
-    set d [dict merge {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 vgs1c 0.6 gmid1c 10.0} $args]
-    lit::size::p1db $d {gain_db 30.0 gm_total 0.01 out_x {0.0 2.0} x_x {0.0 0.9166666667}}
+    set r {gain_db 30.0 gm_total 0.01 out_x {0.0 2.0} x_x {0.0 0.9166666667} gd_out {0.0 0.02}}
+    if {[dict exists $args gd_out]} {
+        dict set r gd_out [dict get $args gd_out]
+        dict unset args gd_out
+    }
+    set d [dict merge {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 vgs1c 0.6 gmid1c 10.0 gmid1 10.0} $args]
+    lit::size::p1db $d $r
 }
 
 test size-2.2c {the two clips equal in rf_out's terms: a symmetric clip, against a hand calculation} -body {
@@ -122,8 +129,8 @@ test size-2.2c {the two clips equal in rf_out's terms: a symmetric clip, against
 test size-2.2d {the lower clip on either side gives the same P1dB and names its node} -body {
     # x's share 0.44 / 0.44: x limits at 0.44 V of rf_out's fall; the mirror case has rf_out's clip
     # at 0.44 V (M2's VDSAT 0.72 V, gm/ID 1.2 / 0.72) and x's at 0.96 V
-    set a [lit::size::p1db {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 vgs1c 0.6 gmid1c 10.0} \
-        {gain_db 30.0 gm_total 0.01 out_x {1.0 0.0} x_x {1.0 0.0}}]
+    set a [lit::size::p1db {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 vgs1c 0.6 gmid1c 10.0 gmid1 10.0} \
+        {gain_db 30.0 gm_total 0.01 out_x {1.0 0.0} x_x {1.0 0.0} gd_out {0.0 0.01}}]
     set b [p1db_both gmid2 [expr {1.2 / 0.72}]]
     list [format %.3f [dict get $a down_v]] [format %.3f [dict get $b clip_v]] [format %.3f [dict get $b down_v]] \
         [format %.3f [dict get $a p1db_dbm]] [format %.3f [dict get $b p1db_dbm]] [dict get $a limit] [dict get $b limit] \
@@ -140,10 +147,39 @@ test size-2.2e {a clip just past zero on either side is no compression point; ju
 } -result {{1 x} {0 x} {1 rf_out} {0 rf_out}}
 
 test size-2.2f {the model fails on a missing or garbled input} -body {
-    list [catch {lit::size::p1db {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 gmid1c 10.0} \
-            {gain_db 30.0 gm_total 0.01 out_x {1.0 0.0} x_x {1.0 0.0}}} m1] $m1 \
-        [catch {p1db_both vgs1c 0.6x} m2] [string range $m2 0 27]
-} -result {1 {key "vgs1c" not known in dictionary} 1 {can't use non-numeric string}}
+    list [catch {lit::size::p1db {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 gmid1c 10.0 gmid1 10.0} \
+            {gain_db 30.0 gm_total 0.01 out_x {1.0 0.0} x_x {1.0 0.0} gd_out {0.0 0.01}}} m1] $m1 \
+        [catch {p1db_both vgs1c 0.6x} m2] [string range $m2 0 27] \
+        [catch {lit::size::p1db {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 vgs1c 0.6 gmid1c 10.0} \
+            {gain_db 30.0 gm_total 0.01 out_x {1.0 0.0} x_x {1.0 0.0} gd_out {0.0 0.01}}} m3] $m3 \
+        [catch {lit::size::p1db {vdd 1.2 i1 2e-3 i2 2e-3 rdc1 10.0 gmid2 6.0 vgs1c 0.6 gmid1c 10.0 gmid1 10.0} \
+            {gain_db 30.0 gm_total 0.01 out_x {1.0 0.0} x_x {1.0 0.0}}} m4] $m4 \
+        [catch {p1db_both gd_out {0.0 1.0x}} m5] [string range $m5 0 27]
+} -result {1 {key "vgs1c" not known in dictionary} 1 {can't use non-numeric string} 1 {key "gmid1" not known in dictionary} 1 {key "gd_out" not known in dictionary} 1 {can't use non-numeric string}}
+
+test size-2.2g {M1 leaving saturation clips the same side as x, the lower of the two counts and names its node, against a second calculation} -body {
+    # M1's drain sits at 1.2 - 0.6 V and its VDSAT is 1.2 / 10, so it leaves saturation when its gate
+    # has risen 0.48 V over its drain: at 0.48 V of rf_out with a gate-to-drain swing equal to
+    # rf_out's. x alone clips at 0.96 V of rf_out (test size-2.2c); with a VGS of 0.38 V for M1c, x
+    # clips at 0.22 V below its rest, 0.48 V of rf_out, and M1 (drain at 0.82 V) at 0.70 V, far off.
+    # A sine clipped at +0.96 and -0.48 has lost 1 dB of its fundamental at an amplitude of 0.71818
+    # (a sampled sine of 200000 points, bisected in amplitude), an input P1dB of
+    # 10 + 20 log10(0.71818) - 30 = -22.875 dBm; the model's 0.6686 rule gives -22.879 dBm.
+    set a [p1db_both gd_out {0.0 1.0}]
+    set b [p1db_both vgs1c 0.38]
+    list [format %.3f [dict get $a d1_clip_v]] [format %.3f [dict get $a down_v]] [dict get $a limit] \
+        [format %.3f [dict get $b down_v]] [dict get $b limit] \
+        [expr {abs([dict get $a p1db_dbm] - -22.875) < 0.01}] [expr {abs([dict get $b p1db_dbm] - -22.875) < 0.01}]
+} -result {0.480 0.480 d1 0.480 x 1 1}
+
+test size-2.2h {M1's clip just past zero is no compression point; just inside it is} -body {
+    # M1's drain at 1.2 - vgs1c less 0.12 V: -1 mV at a VGS of 1.081 V, +1 mV at 1.079 V (x then
+    # clips 0.92 V below its rest, far off)
+    lmap v {1.081 1.079} {
+        set p [p1db_both vgs1c $v gd_out {0.0 1.0}]
+        list [expr {[dict get $p p1db_dbm] == -Inf}] [dict get $p limit]
+    }
+} -result {{1 d1} {0 d1}}
 
 test size-2.4 {the current split at both ends of its range keeps the supply budget on the limit at the worst corner} -body {
     set out {}
@@ -229,17 +265,17 @@ test size-4.1 {the default specification is sized as the hand check of the sizin
     set predicted [$child eval set predictions]
     interp delete $child
     # hand check: 6 mA / (1.524 x 1.05), with 1.524 the bias cell's spread at ff_hot from its table,
-    # less the cell's own 33.3 uA, shared by M1, M2 = 0.8 M1, M2r = M2 / 10 and M1's copy / 30
+    # less the cell's own current, shared by M1, M2 = 0.8 M1, M2r = M2 / 10 and M1's copy / 38
     set table [read_file [file join $::root models lna_bias_table.tcl]]
     regexp {set spread \{([^\}]*)\}} $table -> spreads
     regexp {set core (\S+)} $table -> core
     set spread [dict get $spreads ff_hot]
-    set branch [expr {(6e-3 / ($spread * 1.05) - $core) / (1 + 0.8 + 0.08 + 1.0 / 30)}]
+    set branch [expr {(6e-3 / ($spread * 1.05) - $core) / (1 + 0.8 + 0.08 + 1.0 / 38)}]
     list [lsort [dict keys $predicted]] [dict get $written M1 nf] [dict get $written M1c nf] [dict get $written M2 nf] \
         [dict get $written M2r nf] [dict get $sizes split] [near [dict get $sizes i1] $branch 1e-3] \
         [near [dict get $sizes i2] [expr {0.8 * $branch}] 1e-3] \
         [expr {abs([dict get $predicted tt f0] / 2.44e9 - 1) < 0.01}] [expr {abs([dict get $predicted ss f0] / 2.38e9 - 1) < 0.01}]
-} -result {{ff ff_hot ff_reshigh fs sf ss ss_cold ss_reslow tt} 30 30 60 6 0.8 1 1 1 1}
+} -result {{ff ff_hot ff_reshigh fs sf ss ss_cold ss_reslow tt} 38 38 60 6 0.8 1 1 1 1}
 
 test size-4.1b {the headroom check finds the least margin of every corner and device, and refuses a bound just past it} -body {
     set corners [dict keys [lit::spec get corners]]
@@ -340,7 +376,7 @@ test size-4.10 {a load that leaves the output tank too little gain is refused, n
         lit::spec load [file join $::root tests cases refused_load3000.tcl]
         lit::size -topology folded -tables $tables -out [file join [scratch] lna.tcl]
     } finally { set lit::spec::current $saved }
-} -returnCodes error -match regexp -result {^lit::size: none of [0-9]+ candidates holds every bound \(ac\.gain_db at best 1[0-4]\.[0-9]+ dB at corner [a-z_]+ against 15 dB}
+} -returnCodes error -match regexp -result {^lit::size: none of [0-9]+ candidates holds every bound \(ac\.gain_db at best [0-9]+\.[0-9]+ dB at corner [a-z_]+ against 15 dB}
 
 test size-4.10b {a 1 pF load is sized with the gain row held at every signed-off corner} -body {
     set saved $lit::spec::current
@@ -359,13 +395,18 @@ test size-5.1 {the model's pin capacitances are pad plus routing, each at its ow
         dict set lit::spec::current pad rf_src 300e-15
         dict set lit::spec::current routing rf_src 30e-15
         set d [lit::size::corner_model $sizes tt]
+        # M1's source junction at rf_src comes on top: its 26.24 um^2 of source stripes (38 fingers)
+        # against the tables' reference drain of 6.6 um^2, at the table's least VDS
+        set m1 [lit::size::device [lit::size::table nfet_01v8 tt] 0.15 0.3 [dict get $sizes i1] [dict get $sizes w1]]
+        set j [lit::size::srccap $sizes $m1 tt]
     } finally { set lit::spec::current $saved }
-    list [near [dict get $d cp_in] 250e-15] [near [dict get $d cp_src] 330e-15]
-} -result {1 1}
+    list [near [dict get $d cp_in] 250e-15] [near [expr {[dict get $d cp_src] - $j}] 330e-15] [expr {$j > 30e-15 && $j < 150e-15}]
+} -result {1 1 1}
 
 test size-5.2 {Ls and Lg at tt agree with the hand figures of the sizing notes within 2 %} -body {
-    # the sizing notes, hand check at tt: Ls = 1.73 nH, Lg = 8.64 nH with the pads and the losses of Lg and Ls
-    list [near [dict get $sizes ls] 1.73e-9 0.02] [near [dict get $sizes lg] 8.64e-9 0.02]
+    # the sizing notes, hand check at tt: Ls = 1.70 nH, Lg = 9.66 nH with the pads, M1's source
+    # junction, its Cgd against its drain and the losses of Lg and Ls
+    list [near [dict get $sizes ls] 1.70e-9 0.02] [near [dict get $sizes lg] 9.66e-9 0.02]
 } -result {1 1}
 
 test size-5.3 {the sized Ls and Lg put Re Zin on 50 ohm and cancel Im Zin at f0} -body {

@@ -18,6 +18,16 @@ namespace eval lit::amp {
         RG   {kind res pins {vg1 g1 vss}}
     }
     variable ports {rf_in rf_src rf_out x vg1 vbn vctl vdd vss}
+    # how layout/lna_amp.tcl draws each transistor: the terminal on the even stripes (those at both
+    # ends), and in how many equal parts (M2 as M2a and M2b)
+    variable drawing {
+        M1   {end s parts 1}
+        M1c  {end d parts 1}
+        M2   {end s parts 2}
+        M2r  {end s parts 1}
+        Mctl {end s parts 1}
+        Mcap {end s parts 1}
+    }
     variable lna_ports {rf_in rf_src rf_out vctl vdd vss}
     variable operating_keys {i_m1 i_m2 i_ref ref_w ref_l lg ls}
     variable spiral_keys {layers w s d nr_r l cs cox rsub q r rdc}
@@ -165,6 +175,21 @@ proc lit::amp::check_device {name spec} {
     }
 }
 
+# ad, as, pd and ps (um^2 and um) of a transistor of lna_amp of nf fingers of wf um, as drawn
+proc lit::amp::terminals {name device l wf nf} {
+    variable drawing
+    set n [dict get $drawing $name parts]
+    set parts [lrepeat $n [expr {$nf / $n}]]
+    lset parts end [expr {$nf - ($n - 1) * ($nf / $n)}]
+    return [lit::diffusion::terminals $device $l $wf $parts [dict get $drawing $name end]]
+}
+
+# the same as instance parameters, for a transistor's netlist line
+proc lit::amp::junctions {name spec} {
+    set t [terminals $name [dict get $spec device] [dict get $spec l] [dict get $spec w] [dict get $spec nf]]
+    return [format "ad=%.6g as=%.6g pd=%.6g ps=%.6g" [dict get $t ad] [dict get $t as] [dict get $t pd] [dict get $t ps]]
+}
+
 proc lit::amp::fmt {value} {
     return [format %.6g $value]
 }
@@ -186,7 +211,7 @@ proc lit::amp::spice {data {source {}}} {
         switch [dict get $info kind] {
             mos {
                 set nf [dict get $spec nf]
-                lappend lines "X$name $pins $model W=[fmt [expr {$w * $nf}]] L=[fmt $l] nf=$nf"
+                lappend lines "X$name $pins $model W=[fmt [expr {$w * $nf}]] L=[fmt $l] nf=$nf [junctions $name $spec]"
             }
             mim {
                 set count [expr {[dict get $spec nx] * [dict get $spec ny]}]

@@ -9,15 +9,15 @@ namespace eval lit::bench {
     # the decks of each bench, with the figures that each prints once and those that it prints
     # once for every point of a sweep (series, in the sweep's order)
     variable decks {
-        op    {lna_op {once {} series {vctl_v idd_step_ma bias_eb_v}}}
-        sp    {lna_sp1 {once {bias_eb_v} series {sp_f_hz s11_db}}
-               lna_sp2 {once {bias_eb_v} series {sp2_f_hz s12_db s11_2port_db}}}
-        ac    {lna_ac {once {bias_eb_v gain_db} series {ac_f_hz ac_gain_db}}}
-        noise {lna_noise {once {bias_eb_v nf_ideal_mid_db nf_noise_mid_db n_cold t_source_k n_hot t_hot_k} series {noise_f_hz nf_db}}}
-        gainctl {lna_gainctl {once {bias_eb_v} series {gc_eb_v gc_vctl_v gc_gain_db gc_points gc_f_first_hz gc_f_last_hz
+        op    {lna_op {once {} series {vctl_v idd_step_ma bias_eb_v bias_vg1_v}}}
+        sp    {lna_sp1 {once {bias_eb_v bias_vg1_v} series {sp_f_hz s11_db}}
+               lna_sp2 {once {bias_eb_v bias_vg1_v} series {sp2_f_hz s12_db s11_2port_db}}}
+        ac    {lna_ac {once {bias_eb_v bias_vg1_v gain_db} series {ac_f_hz ac_gain_db}}}
+        noise {lna_noise {once {bias_eb_v bias_vg1_v nf_ideal_mid_db nf_noise_mid_db n_cold t_source_k n_hot t_hot_k} series {noise_f_hz nf_db}}}
+        gainctl {lna_gainctl {once {bias_eb_v bias_vg1_v} series {gc_eb_v gc_vg1_v gc_vctl_v gc_gain_db gc_points gc_f_first_hz gc_f_last_hz
                  gc_rezin_min_ohm gc_sp_points gc_s11_max_db}}}
-        p1db  {lna_p1db {once {bias_eb_v p1_ac_gain_db} series {p1_pin_dbm p1_gain_db p1_eb_v}}}
-        iip3  {lna_iip3 {once {bias_eb_v} series {im_pin_dbm im_f1_db im_f2_db im_low_db im_high_db im_eb_v}}}
+        p1db  {lna_p1db {once {bias_eb_v bias_vg1_v p1_ac_gain_db} series {p1_pin_dbm p1_gain_db p1_eb_v p1_vg1_v}}}
+        iip3  {lna_iip3 {once {bias_eb_v bias_vg1_v} series {im_pin_dbm im_f1_db im_f2_db im_low_db im_high_db im_eb_v im_vg1_v}}}
         bias  {lna_bias_op {once {i_unit_a i_m1_a i_ref_a idd_a margin_p1_v margin_p2_v margin_p3_v
                  margin_high_v margin_low_v margin_tail_v v_ea v_eb v_pg v_start v_vg1 v_vbn} series {}}}
         loop  {lna_bias_loop {once {bias_eb_v} series {loop_f_hz loop_db loop_deg}}}
@@ -36,6 +36,16 @@ namespace eval lit::bench {
         lna_gainctl {gc_eb_v gc_vctl_v {vctl %.3f V}}
         lna_p1db    {p1_eb_v p1_pin_dbm {%.1f dBm}}
         lna_iip3    {im_eb_v im_pin_dbm {%.1f dBm a tone}}
+    }
+    # lna's gate-bias line vg1 in the same operating points, and in every deck of lna its one
+    # operating point's bias_vg1_v: the kit's xhigh_po bodies of the low-pass (RF) and of R_G have
+    # false solutions of their own (vg1 near -343 kV at sf in a step of the gainctl sweep, with the
+    # emitter node true), and a true vg1 lies inside the rails, at about one VGS of M1
+    variable gate_lines {
+        lna_op      {bias_vg1_v vctl_v {vctl %.3f V}}
+        lna_gainctl {gc_vg1_v gc_vctl_v {vctl %.3f V}}
+        lna_p1db    {p1_vg1_v p1_pin_dbm {%.1f dBm}}
+        lna_iip3    {im_vg1_v im_pin_dbm {%.1f dBm a tone}}
     }
     # An emitter node that conducts sits well above this; the zero-current state and the false
     # solutions of the kit's voltage-dependent xhigh_po resistor (hundreds of volts below vss, or
@@ -499,10 +509,14 @@ proc lit::bench::temperature {measured wanted what} {
 }
 
 # The first operating point of a deck in which lna_bias's emitter node is not on a conducting
-# junction inside the rails, as a message; empty when every one is true
+# junction inside the rails, or the gate-bias line vg1 is not inside the rails, as a message;
+# empty when every one is true. Every deck of lna prints both (the runner fails on a deck that
+# leaves out a figure it lists), the steps' values and the one operating point's.
 proc lit::bench::false_point {deck figures vdd} {
     variable emitters
+    variable gate_lines
     variable emitter_floor
+    variable decks
     set points {}
     if {[dict exists $emitters $deck]} {
         lassign [dict get $emitters $deck] figure step label
@@ -527,6 +541,28 @@ proc lit::bench::false_point {deck figures vdd} {
         }
         if {!($eb >= $emitter_floor && $eb < $vdd)} {
             return [format "%s: lna_bias's emitter node sits at %.4g V, so the operating point is false" $where $eb]
+        }
+    }
+    # the gate-bias line, in every deck of lna
+    set lines {}
+    if {[dict exists $gate_lines $deck]} {
+        lassign [dict get $gate_lines $deck] figure step label
+        if {![dict exists $figures $figure] || ![dict exists $figures $step]} {
+            return "deck $deck: the gate-bias line vg1 is missing from its figures"
+        }
+        foreach s [dict get $figures $step] v [dict get $figures $figure] {
+            lappend lines "deck $deck at [format $label $s]" $v
+        }
+    }
+    if {$deck ne "lna_op" && [dict exists $figures bias_vg1_v]} {
+        lappend lines "deck $deck" [dict get $figures bias_vg1_v]
+    }
+    foreach {where v} $lines {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
+            return "$where: the gate-bias line vg1 '$v' is not a number"
+        }
+        if {!($v > 0 && $v < $vdd)} {
+            return [format "%s: the gate-bias line vg1 sits at %.4g V, so the operating point is false" $where $v]
         }
     }
     return {}

@@ -136,7 +136,17 @@ proc lit::bias::spice {bias {source {}}} {
             MCD {vgd vdd dd vss} replica 1  MD {dd vgd vss vss} replica 1 \
             MR {vbn vbn vss vss} reference 1] {
         set d [dict get $bias $role]
-        lappend lines "X$name [join $pins] $k[dict get $d device] W=[lit::amp::fmt [expr {[dict get $d w] * $count}]] L=[lit::amp::fmt [dict get $d l]] nf=$count"
+        # as layout/lna_bias.tcl draws them: sources on the even stripes, MP3 and MP4 in two parts
+        # (the second of half the fingers), and each device of the input pair as two halves
+        set wf [dict get $d w]
+        set parts [list $count]
+        if {$name in {MP3 MP4} && $count > 1} {
+            set parts [list [expr {$count - $count / 2}] [expr {$count / 2}]]
+        } elseif {$name in {MN1 MN2}} {
+            set parts {1 1}
+            set wf [expr {$wf / 2.0}]
+        }
+        lappend lines "X$name [join $pins] $k[dict get $d device] W=[lit::amp::fmt [expr {[dict get $d w] * $count}]] L=[lit::amp::fmt [dict get $d l]] nf=$count [lit::diffusion::params [dict get $d device] [dict get $d l] $wf $parts s]"
     }
     lappend lines "XPNP ea eb2 vss bias_pnp"
     lappend lines "XR0 eb eb2 vss $k[dict get $bias r device] L=[dict get $bias r l]"

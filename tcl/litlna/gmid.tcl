@@ -48,36 +48,70 @@ proc lit::gmid::grid {start stop step} {
     return $out
 }
 
-# one deck: a .control section that types out every bias point
+# one deck: a .control section that types out every bias point. At each point the operating
+# point gives BSIM4's values, and two AC runs at the noise frequency give the gate current for 1 V
+# on the gate and the gate and drain currents for 1 V on the drain (as capacitances); parse_run
+# takes the overlap capacitances, which BSIM4's cgg, cgs, cgd and cdd leave out, from them. The
+# reference device has its source and drain junctions as the layout generator draws ten fingers,
+# sources on the even stripes (lit::diffusion).
 proc lit::gmid::deck {device corner header lengths vdslist vgslist} {
     variable params
     variable noise_frequency
+    variable reference_w
+    variable reference_nf
     set info [device_info $device]
     set sign [expr {[dict get $info polarity] eq "p" ? -1 : 1}]
     set model sky130_fd_pr__$device
     set probe "@m.xref.m$model"
+    set wf [expr {$reference_w / double($reference_nf)}]
+    set junctions [dict create]
+    foreach l $lengths {
+        dict set junctions $l [lit::diffusion::terminals $device $l $wf [list $reference_nf] s]
+    }
+    set first [dict get $junctions [lindex $lengths 0]]
     set lines [list "* gm/ID sweep of $model at corner $corner, written by lit::gmid" \
         ".include $header" ".temp [dict get [lit::spec get corners $corner] temp]" \
-        ".param lref=[lindex $lengths 0]" \
-        "vgs g 0 0 ac 1" "vds d 0 0" \
-        "xref d g 0 0 $model W=$lit::gmid::reference_w L={lref} nf=$lit::gmid::reference_nf" \
+        ".param lref=[lindex $lengths 0] [join [lmap k {ad as pd ps} { format %sref=%.6g $k [dict get $first $k] }]]" \
+        "vgs g 0 0 ac 1" "vds d 0 0 ac 0" \
+        "xref d g 0 0 $model W=$reference_w L={lref} nf=$reference_nf ad={adref} as={asref} pd={pdref} ps={psref}" \
         "* noiseless sense of the drain current, 1 V per A" \
         "hsense n 0 vds 1" ".control"]
+    set wac [format %.10g [expr {2 * acos(-1) * $noise_frequency}]]
     foreach l $lengths {
-        lappend lines "alterparam lref = $l" "reset"
+        lappend lines "alterparam lref = $l"
+        foreach k {ad as pd ps} { lappend lines [format "alterparam %sref = %.6g" $k [dict get $junctions $l $k]] }
+        lappend lines "reset"
         foreach vds $vdslist {
             lappend lines "alter vds dc = [expr {$sign * $vds}]"
             foreach vgs $vgslist {
                 set fields {}
                 foreach p $params { lappend fields "\$&$probe\[$p\]" }
                 lappend lines "alter vgs dc = [expr {$sign * $vgs}]" "op" \
+                    "alter vgs acmag = 1" "alter vds acmag = 0" "ac lin 1 $noise_frequency $noise_frequency" \
+                    "let acx = abs(imag(vgs#branch)) / $wac" "set acgg = \"\$&acx\"" \
+                    "alter vgs acmag = 0" "alter vds acmag = 1" "ac lin 1 $noise_frequency $noise_frequency" \
+                    "let acx = abs(imag(vgs#branch)) / $wac" "set acgd = \"\$&acx\"" \
+                    "let acx = abs(imag(vds#branch)) / $wac" "set acdd = \"\$&acx\"" \
                     "noise v(n) vgs lin 1 $noise_frequency $noise_frequency" \
-                    "echo row $l $vds $vgs [join $fields] \$&onoise_spectrum" "destroy all"
+                    "echo row $l $vds $vgs [join $fields] \$acgg \$acgd \$acdd \$&onoise_spectrum" "destroy all"
             }
         }
     }
     lappend lines "echo sweep done" ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+# a table row from the fields that the deck echoes: L, VDS, VGS, BSIM4's id gm gds cgg cgs cgd
+# cdd vth capbd, the AC capacitances acgg (gate, 1 V on the gate), acgd (gate, 1 V on the drain)
+# and acdd (drain, 1 V on the drain), and the noise. The table's cgg is acgg and its cgd acgd,
+# overlaps in; cgs is BSIM4's with the rest of the gate's overlap (source side and the small gate
+# to body overlap); cdd is acdd less the drain junction capbd, which stays in cbd on its own.
+proc lit::gmid::row {fields} {
+    lassign $fields l vds vgs id gm gds cgg cgs cgd cdd vth cbd acgg acgd acdd sid
+    foreach v {cgg cgs cgd cbd} { set $v [expr {abs([set $v])}] }
+    set ovd [expr {$acgd - $cgd}]
+    set ovs [expr {$acgg - $cgg - $ovd}]
+    return [list $l $vds $vgs $id $gm $gds $acgg [expr {$cgs + $ovs}] $acgd [expr {$acdd - $cbd}] $vth $cbd $sid]
 }
 
 # rows of a finished run; every row line must parse and the count must be right
@@ -88,11 +122,11 @@ proc lit::gmid::parse_run {text expected} {
     foreach line [split $text \n] {
         if {[string match "row *" $line]} {
             set fields [lrange $line 1 end]
-            if {[llength $fields] != [llength $columns]} { error "garbled row: '$line'" }
+            if {[llength $fields] != [llength $columns] + 3} { error "garbled row: '$line'" }
             foreach f $fields {
                 if {![string is double -strict $f]} { error "garbled row: '$line'" }
             }
-            lappend rows $fields
+            lappend rows [row $fields]
         } elseif {$line eq "sweep done"} {
             set done 1
         }
@@ -110,7 +144,7 @@ proc lit::gmid::format_table {device corner modelfiles rows} {
         "# device sky130_fd_pr__$device" \
         "# corner $corner process [dict get $settings process] temp [dict get $settings temp] vdd [dict get $settings vdd]" \
         "# models [join $modelfiles { }]" \
-        "# reference W = $lit::gmid::reference_w um, nf = $lit::gmid::reference_nf; magnitudes in V, A, S, F; sid in A/sqrt(Hz) at 1 GHz" \
+        "# reference W = $lit::gmid::reference_w um, nf = $lit::gmid::reference_nf, junctions as drawn; magnitudes in V, A, S, F; cgg, cgs, cgd and cdd with the overlaps, cbd the drain junction; sid in A/sqrt(Hz) at 1 GHz" \
         [join $columns \t]]
     foreach row $rows {
         set out {}

@@ -25,9 +25,15 @@ proc lit::noise::raw {path} {
     if {![regexp {(?n)^Flags:\s*real\s*$} $text]} { error "noise raw file $path: not a real one-point plot" }
     if {![regexp {(?n)^No\. Variables:\s*(\d+)\s*$} $text -> count]} { error "noise raw file $path: no variable count" }
     if {![regexp {(?n)^No\. Points:\s*1\s*$} $text]} { error "noise raw file $path: not exactly one point" }
-    if {![regexp {\nVariables:\n(.*)\nValues:\n(.*)$} $text -> header body]} {
+    # the two sections by position: a regular expression over a raw file of thousands of
+    # generators takes minutes
+    set v [string first "\nVariables:\n" $text]
+    set w [string first "\nValues:\n" $text]
+    if {$v < 0 || $w < $v} {
         error "noise raw file $path: no Variables and Values sections"
     }
+    set header [string range $text [expr {$v + 12}] [expr {$w - 1}]]
+    set body [string range $text [expr {$w + 9}] end]
 
     set names {}
     foreach line [split $header \n] {
@@ -50,8 +56,9 @@ proc lit::noise::raw {path} {
     return $result
 }
 
-# group of one device, from its flattened name (rs, r.xl1.rskin, m.xdut.xm1.msky130_fd_pr__nfet_01v8)
-proc lit::noise::group {device} {
+# group of one device, from its flattened name (rs, r.xl1.rskin, m.xdut.xm1.msky130_fd_pr__nfet_01v8);
+# extra holds further instance paths and their groups (those of an extraction)
+proc lit::noise::group {device {extra {}}} {
     variable groups
     set parts [split [string tolower $device] .]
     if {[llength $parts] > 1} {
@@ -59,10 +66,13 @@ proc lit::noise::group {device} {
         set parts [lrange $parts 1 end]
     }
     if {"" in $parts} { error "garbled noise device name '$device'" }
-    set path [join $parts .]
+    # a key names the device's path or one of its leading parts (xdut.xm1 for xdut.xm1.msky130...)
     set found {}
-    dict for {key name} $groups {
-        if {$path eq $key || [string match $key.* $path]} { lappend found $name }
+    for {set i 0} {$i < [llength $parts]} {incr i} {
+        set key [join [lrange $parts 0 $i] .]
+        foreach map [list $groups $extra] {
+            if {[dict exists $map $key]} { lappend found [dict get $map $key] }
+        }
     }
     if {[llength $found] != 1} { error "device '$device' is in [llength $found] groups, expected one" }
     return [lindex $found 0]
@@ -78,7 +88,7 @@ proc lit::noise::inside {parent name} {
 # generators among the output noise vectors: {name {device DEVICE group GROUP power V^2/Hz}}.
 # A device's total (onoise.m.xdut.xm1...) is the prefix of its generators (...msky130_fd_pr__nfet_01v8.id)
 # and is left out, so that no noise is counted twice.
-proc lit::noise::generators {vectors} {
+proc lit::noise::generators {vectors {extra {}}} {
     set names {}
     dict for {name value} $vectors {
         if {$name eq "onoise_spectrum" || ![string match onoise* $name]} continue
@@ -86,18 +96,33 @@ proc lit::noise::generators {vectors} {
         lappend names $name
     }
 
+    # a name is a device's total when another name continues it; its parent is the longest other
+    # name that it continues (a name continues another after a . or _), found by looking up every
+    # prefix of it that ends before a . or _, so that thousands of generators stay quick
+    set known [dict create]
+    foreach name $names { dict set known $name 1 }
+    set totals [dict create]
+    set parents [dict create]
+    foreach name $names {
+        set parent {}
+        set n [string length $name]
+        for {set i 1} {$i < $n - 1} {incr i} {
+            if {[string index $name $i] ni {. _}} continue
+            set prefix [string range $name 0 $i-1]
+            if {[dict exists $known $prefix]} {
+                dict set totals $prefix 1
+                set parent $prefix
+            }
+        }
+        dict set parents $name $parent
+    }
     set result [dict create]
     foreach name $names {
-        set total 0
-        set parent {}
-        foreach other $names {
-            if {[inside $name $other]} { set total 1 }
-            if {[inside $other $name] && [string length $other] > [string length $parent]} { set parent $other }
-        }
-        if {$total} continue
+        if {[dict exists $totals $name]} continue
+        set parent [dict get $parents $name]
         set device [string range [expr {$parent eq {} ? $name : $parent}] 7 end]
         set power [expr {[dict get $vectors $name] ** 2}]
-        if {[catch {group $device} group]} { error "noise generator '$name': $group" }
+        if {[catch {group $device $extra} group]} { error "noise generator '$name': $group" }
         dict set result $name [dict create device $device group $group power $power]
     }
     return $result
@@ -105,9 +130,9 @@ proc lit::noise::generators {vectors} {
 
 # each group's output noise over the source's (its share of F - 1), F from their sum and the
 # check against the analysis's own NF
-proc lit::noise::terms {vectors nf_db {tolerance 0.01}} {
+proc lit::noise::terms {vectors nf_db {tolerance 0.01} {extra {}}} {
     variable order
-    set generators [generators $vectors]
+    set generators [generators $vectors $extra]
     set powers [dict create]
     set devices [dict create]
     dict for {name g} $generators {
@@ -123,7 +148,9 @@ proc lit::noise::terms {vectors nf_db {tolerance 0.01}} {
     set source [dict get $powers source]
     set shares [dict create]
     set f 1.0
-    foreach name $order {
+    set names $order
+    foreach name [lsort [dict keys $powers]] { if {$name ni $names} { lappend names $name } }
+    foreach name $names {
         if {$name eq "source" || ![dict exists $powers $name]} continue
         dict set shares $name [expr {[dict get $powers $name] / $source}]
         set f [expr {$f + [dict get $shares $name]}]
@@ -154,27 +181,38 @@ proc lit::noise::predicted {predictions corner} {
     return $noise
 }
 
-# the schematic with the gate resistor's kit device as a linear resistor of the given value
+# the schematic with the gate resistor's kit device as a linear resistor of the given value; in an
+# extraction, whose instances Magic numbers, the one xhigh_po instance is the gate resistor
 proc lit::noise::linear_rg {text ohms} {
     set lines {}
     set found 0
+    set named [regexp -nocase -line {^\s*XRG\s} $text]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*XRG\s+(\S+)\s+(\S+)\s+\S+\s+\S+} $line -> a b]} {
+        if {($named && [regexp -nocase {^\s*XRG\s+(\S+)\s+(\S+)\s+\S+\s+\S+} $line -> a b])
+                || (!$named && [regexp -nocase {^\s*X\S*\s+(\S+)\s+(\S+)\s+\S+\s+\S*res_xhigh_po\S*} $line -> a b])} {
             set line [format "RRG %s %s %.6g" $a $b $ohms]
             incr found
         }
         lappend lines $line
     }
-    if {$found != 1} { error "the schematic has $found XRG lines, expected one" }
+    if {$found != 1} {
+        error [expr {$named ? "the schematic has $found XRG lines, expected one" : "the netlist has no XRG line and $found xhigh_po instances, expected one"}]
+    }
     return [join $lines \n]
 }
 
 # the kit device and its parameters on the XRG line, for the deck's copy of it
 proc lit::noise::rg_device {text} {
-    if {[regexp -all -nocase -line {^\s*XRG\s} $text] != 1
-            || ![regexp -nocase -line {^\s*XRG\s+\S+\s+\S+\s+\S+\s+(\S.*?)\s*$} $text -> device]} {
-        error "the schematic has no single XRG line"
+    if {[regexp -nocase -line {^\s*XRG\s} $text]} {
+        if {[regexp -all -nocase -line {^\s*XRG\s} $text] != 1
+                || ![regexp -nocase -line {^\s*XRG\s+\S+\s+\S+\s+\S+\s+(\S.*?)\s*$} $text -> device]} {
+            error "the schematic has no single XRG line"
+        }
+        return $device
     }
+    set lines [regexp -all -nocase -line -inline {^\s*X\S*\s+\S+\s+\S+\s+\S+\s+\S*res_xhigh_po\S*.*$} $text]
+    if {[llength $lines] != 1} { error "the netlist has [llength $lines] xhigh_po instances and no XRG line, expected one" }
+    regexp -nocase {^\s*X\S*\s+\S+\s+\S+\s+\S+\s+(\S.*?)\s*$} [lindex $lines 0] -> device
     return $device
 }
 
@@ -182,10 +220,11 @@ proc lit::noise::rg_device {text} {
 proc lit::noise::simulate {args} {
     variable deck
     set options [dict merge [dict create -sizing build/size/lna.tcl -schematic build/netlist/lna_amp.spice \
-        -out build/noise -corners {tt ss} -ngspice ngspice] $args]
+        -out build/noise -corners {tt ss} -ngspice ngspice -groups {}] $args]
     foreach key [dict keys $options] {
-        if {$key ni {-sizing -schematic -out -corners -ngspice}} { error "lit::noise::simulate: unknown option '$key'" }
+        if {$key ni {-sizing -schematic -out -corners -ngspice -groups}} { error "lit::noise::simulate: unknown option '$key'" }
     }
+    set extra [dict get $options -groups]
     set out [dict get $options -out]
     set schematic [dict get $options -schematic]
     if {![file readable $schematic]} { error "$schematic cannot be read" }
@@ -202,14 +241,14 @@ proc lit::noise::simulate {args} {
         set kit [lit::op::run {*}$common -schematic $schematic -out [file join $out kit] -corners $corner]
         set rg [dict get $kit $corner rg_ohm]
         if {$rg <= 0} { error "corner $corner: the kit's R_G measures $rg ohm" }
-        set kit_terms [terms [raw [file join $out kit $corner noise.raw]] [dict get $kit $corner nf_db]]
+        set kit_terms [terms [raw [file join $out kit $corner noise.raw]] [dict get $kit $corner nf_db] 0.01 $extra]
 
         set copy [file join $out lna_amp_rg_$corner.spice]
         set fh [open $copy w]
         puts -nonewline $fh [linear_rg $text $rg]
         close $fh
         set linear [lit::op::run {*}$common -schematic $copy -out [file join $out linear] -corners $corner]
-        set linear_terms [terms [raw [file join $out linear $corner noise.raw]] [dict get $linear $corner nf_db]]
+        set linear_terms [terms [raw [file join $out linear $corner noise.raw]] [dict get $linear $corner nf_db] 0.01 $extra]
 
         dict set results $corner [dict create rg_ohm $rg kit $kit_terms linear $linear_terms \
             seconds [expr {([clock milliseconds] - $start) / 1000.0}]]
@@ -245,5 +284,80 @@ proc lit::noise::table {corner result predicted} {
     lappend lines [format "| NF from the terms, dB | %.3f | %s |" [dict get $linear nf_sum_db] $pred_nf]
     lappend lines [format "| NF from the analysis, dB | %.3f | |" [dict get $linear nf_db]]
     lappend lines [format "| NF with the kit's R_G, dB | %.3f | |" [dict get $result kit nf_db]]
+    return [join $lines \n]
+}
+
+# The noise groups of an extraction of lna_amp, as instance paths in the deck (xdut.NAME) and
+# their groups: each transistor finger goes to its device of the schematic, found by its model,
+# gate net and diffusion nets (a net up to its first '__', as signoff's extraction names the
+# pieces of a net), the replica, control and cap devices to 'control' as in the schematic's
+# table, and each wire resistor to 'wire NET', its net. A finger that matches no device of the
+# schematic, a resistor whose two ends lie on different nets, or an extraction without one,
+# fails.
+proc lit::noise::extraction_groups {extraction schematic} {
+    set devices [dict create]
+    foreach line [lit::netlist::subckt $schematic lna_amp] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] < 6 || ![regexp -nocase {^xm} [lindex $w 0]]} continue
+        lassign [lrange $w 1 3] d g s
+        set name [string tolower [string range [lindex $w 0] 1 end]]
+        set group [expr {$name in {m2r mctl mcap} ? "control" : $name}]
+        set key [list [string tolower [lindex $w 5]] [string tolower $g] [lsort [list [string tolower $d] [string tolower $s]]]]
+        if {[dict exists $devices $key]} { error "two transistors of the schematic share the nets of [lindex $w 0]" }
+        dict set devices $key $group
+    }
+    set base {{net} { lindex [split [string map {__ \x01} [string tolower $net]] \x01] 0 }}
+    set out [dict create]
+    set wires 0
+    foreach line [lit::netlist::subckt $extraction lna_amp] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] < 4} continue
+        set inst [string tolower [lindex $w 0]]
+        if {[string match r* $inst]} {
+            lassign [lmap n [lrange $w 1 2] {apply $base $n}] a b
+            if {$a ne $b} { error "the wire resistor [lindex $w 0] joins the nets $a and $b" }
+            dict set out xdut.$inst "wire $a"
+            incr wires
+        } elseif {[string match x* $inst] && [regexp -nocase {res_xhigh_po} $line]} {
+            # the gate resistor, the one kit resistor of the cell
+            dict set out xdut.$inst rg
+        } elseif {[string match x* $inst] && [llength $w] >= 6 && [regexp -nocase {fet} [lindex $w 5]]} {
+            lassign [lmap n [lrange $w 1 3] {apply $base $n}] d g s
+            set key [list [string tolower [lindex $w 5]] $g [lsort [list $d $s]]]
+            if {![dict exists $devices $key]} {
+                if {[lsort -unique [list $d $g $s]] eq [list $g]} { dict set out xdut.$inst dummy; continue }
+                error "the extracted transistor [lindex $w 0] ([lindex $w 5], gate $g, diffusions $d and $s) matches no transistor of the schematic"
+            }
+            dict set out xdut.$inst [dict get $devices $key]
+        }
+    }
+    if {$wires == 0} { error "the extraction holds no wire resistor" }
+    return $out
+}
+
+# the breakdown of the output noise at one corner, the schematic's beside the extraction's, as a
+# table of shares of F - 1 (each wire group by its net, then their sum); both results from
+# lit::noise::simulate, the linear R_G run of each
+proc lit::noise::breakdown {corner schematic extraction} {
+    variable order
+    set a [dict get $schematic linear shares]
+    set b [dict get $extraction linear shares]
+    set lines [list "| $corner | schematic | extraction | extraction - schematic |" "|---|---|---|---|"]
+    set names {}
+    foreach name $order { if {$name ne "source" && ([dict exists $a $name] || [dict exists $b $name])} { lappend names $name } }
+    set wires [lsort [lmap n [concat [dict keys $a] [dict keys $b]] { expr {[string match "wire *" $n] ? $n : [continue]} }]]
+    set wires [lsort -unique $wires]
+    set wsum 0.0
+    foreach name [concat $names $wires] {
+        set x [expr {[dict exists $a $name] ? [dict get $a $name] : 0.0}]
+        set y [expr {[dict exists $b $name] ? [dict get $b $name] : 0.0}]
+        if {[string match "wire *" $name]} { set wsum [expr {$wsum + $y}] }
+        lappend lines [format "| %s | %.4f | %.4f | %+.4f |" $name $x $y [expr {$y - $x}]]
+    }
+    lappend lines [format "| all wire resistance | 0 | %.4f | %+.4f |" $wsum $wsum]
+    lappend lines [format "| F, 1 + the terms | %.4f | %.4f | %+.4f |" [dict get $schematic linear f] [dict get $extraction linear f] \
+        [expr {[dict get $extraction linear f] - [dict get $schematic linear f]}]]
+    lappend lines [format "| NF from the analysis, dB | %.3f | %.3f | %+.3f |" [dict get $schematic linear nf_db] [dict get $extraction linear nf_db] \
+        [expr {[dict get $extraction linear nf_db] - [dict get $schematic linear nf_db]}]]
     return [join $lines \n]
 }

@@ -185,11 +185,12 @@ proc lit::size::device {table l vds current width {weak 0}} {
         return [dict create gmid $gmid gm [expr {$gmid * $current}] \
             gds [expr {$gmid * $current / [lit::gmid::value $row gm_gds]}] \
             cgg [expr {[lit::gmid::value $row cgg] * $scale}] cdd [expr {[lit::gmid::value $row cdd] * $scale}] \
+            cgd [expr {[lit::gmid::value $row cgd] * $scale}] \
             vgs [lit::gmid::value $row vgs] sid2 [expr {$sid * $sid * $scale * $ratio}]]
     }
     set gmid [lit::gmid::invert -table $table -l $l -vds $vds -quantity id_w -value $density]
     set out [dict create gmid $gmid gm [expr {$gmid * $current}]]
-    foreach q {cgg cdd vgs} {
+    foreach q {cgg cdd cgd vgs} {
         set v [lit::gmid lookup -table $table -l $l -vds $vds -gmid $gmid -quantity $q]
         dict set out $q [expr {$q eq "vgs" ? $v : $v * $scale}]
     }
@@ -252,17 +253,21 @@ proc lit::size::response {d f {what all}} {
     set gm [c [dict get $d gm1]]
     set get {{d key default} { expr {[dict exists $d $key] ? [dict get $d $key] : $default} }}
 
-    # input network: rf_in, g1, M1's gate behind the gate route, rf_src. Cex joins g1 to rf_src and
-    # M1's own Cgg its gate to rf_src; without a gate route the two gate nodes are one.
+    # input network: rf_in, g1, M1's gate behind the gate route, rf_src and M1's drain d1. Cex joins
+    # g1 to rf_src, M1's Cgs its gate to rf_src and its Cgd (overlap in) its gate to d1. d1 holds
+    # M1c's gm to x, which is AC ground to the input, and the capacitance there (M1's drain
+    # junction, M1c's gate and source junction). Without a gate route the two gate nodes are one.
     set zlg [cadd [c [dict get $d r_lg]] [jw $w [dict get $d lg]]]
     set ysrc [cinv [cadd [c $rs] $zlg]]
     set zls [cadd [c [dict get $d r_ls]] [jw $w [dict get $d ls]]]
     set rgate [apply $get $d r_gate 0.0]
     set cex [apply $get $d cex 0.0]
-    set cgs [apply $get $d cgs1 [dict get $d ct]]
-    set nodes [expr {$rgate > 0 ? 4 : 3}]
-    set gi [expr {$nodes - 2}]
-    set s [expr {$nodes - 1}]
+    set cgd [apply $get $d cgd1 0.0]
+    set cgs [expr {[apply $get $d cgs1 [dict get $d ct]] - $cgd}]
+    set nodes [expr {$rgate > 0 ? 5 : 4}]
+    set gi [expr {$nodes - 3}]
+    set s [expr {$nodes - 2}]
+    set dn [expr {$nodes - 1}]
     set core [lrepeat $nodes [lrepeat $nodes $zero]]
     set stamp {{m a b y} {
         if {$a >= 0} { lset m $a $a [lit::size::cadd [lindex $m $a $a] $y] }
@@ -273,16 +278,23 @@ proc lit::size::response {d f {what all}} {
         }
         return $m
     }}
+    set ycas [c [dict get $d gm1c]]
+    set yd1 [jw $w [dict get $d cd1]]
     set core [apply $stamp $core 0 -1 [jw $w [dict get $d cp_in]]]
     set core [apply $stamp $core 0 1 [jw $w [dict get $d cb]]]
     set core [apply $stamp $core 1 -1 [cadd [jw $w [dict get $d cgx]] [c [expr {1.0 / [dict get $d rg]}]]]]
     set core [apply $stamp $core 1 $s [jw $w $cex]]
     if {$rgate > 0} { set core [apply $stamp $core 1 $gi [c [expr {1.0 / $rgate}]]] }
     set core [apply $stamp $core $gi $s [jw $w $cgs]]
+    set core [apply $stamp $core $gi $dn [jw $w $cgd]]
     set core [apply $stamp $core $s -1 [cadd [cinv $zls] [jw $w [dict get $d cp_src]]]]
-    # M1's drain current gm (vg - vs) enters rf_src
-    lset core $s $gi [csub [lindex $core $s $gi] $gm]
-    lset core $s $s [cadd [lindex $core $s $s] $gm]
+    set core [apply $stamp $core $dn -1 [cadd $ycas $yd1]]
+    # M1's drain current gm (vg - vs) leaves d1 and enters rf_src
+    foreach {row sign} [list $s -1 $dn 1] {
+        set g [expr {$sign > 0 ? $gm : [csub $zero $gm]}]
+        lset core $row $gi [cadd [lindex $core $row $gi] $g]
+        lset core $row $s [csub [lindex $core $row $s] $g]
+    }
     set unit [lreplace [lrepeat $nodes $zero] 0 0 [c 1]]
     set zcore [lindex [csolve $core $unit] 0]
     set zin [cadd $zlg $zcore]
@@ -290,25 +302,24 @@ proc lit::size::response {d f {what all}} {
     if {$what eq "zin"} { return [dict create zin $zin s11_db [expr {20 * log10([cabs $s11])}]] }
 
     set a [apply $stamp $core 0 -1 $ysrc]
-    # M1's drain current for a current injected at one node, or between two (the last as M1's own
-    # noise, which also flows in its drain)
-    set drain {{a n gi s gm inject inner} {
+    # the current that M1c draws from x for a current injected at one node, or between two, with
+    # M1c's own noise current (inner) from x into d1 added
+    set drain {{a n dn ycas inject inner} {
         set j [lrepeat $n [lit::size::c 0]]
         foreach {node value} $inject { lset j $node [lit::size::cadd [lindex $j $node] $value] }
         set v [lit::size::csolve $a $j]
-        lit::size::cadd [lit::size::cmul $gm [lit::size::csub [lindex $v $gi] [lindex $v $s]]] $inner
+        lit::size::csub $inner [lit::size::cmul $ycas [lindex $v $dn]]
     }}
-    set id_src [apply $drain $a $nodes $gi $s $gm [list 0 $ysrc] $zero]
-    set id_g [apply $drain $a $nodes $gi $s $gm [list 1 [c 1]] $zero]
-    set id_s [apply $drain $a $nodes $gi $s $gm [list $s [c 1]] $zero]
-    set id_m1 [apply $drain $a $nodes $gi $s $gm [list $s [c 1]] [c 1]]
-    set id_rgate [apply $drain $a $nodes $gi $s $gm [list 1 [c 1] $gi [c -1]] $zero]
-
-    # node d1: the share of the drain current that M1c passes on, and M1c's own noise at x
-    set ycas [c [dict get $d gm1c]]
-    set yd1 [jw $w [dict get $d cd1]]
-    set pass [cdiv $ycas [cadd $ycas $yd1]]
-    set leak [cdiv $yd1 [cadd $ycas $yd1]]
+    set id_src [apply $drain $a $nodes $dn $ycas [list 0 $ysrc] $zero]
+    set id_g [apply $drain $a $nodes $dn $ycas [list 1 [c 1]] $zero]
+    set id_s [apply $drain $a $nodes $dn $ycas [list $s [c 1]] $zero]
+    # M1's own noise flows from d1 to rf_src inside the device
+    set id_m1 [apply $drain $a $nodes $dn $ycas [list $s [c 1] $dn [c -1]] $zero]
+    set id_m1c [apply $drain $a $nodes $dn $ycas [list $dn [c 1]] [c 1]]
+    set id_rgate [apply $drain $a $nodes $dn $ycas [list 1 [c 1] $gi [c -1]] $zero]
+    set vin [csolve $a [lreplace [lrepeat $nodes $zero] 0 0 $ysrc]]
+    # M1's own drain current per unit source EMF
+    set im1 [cmul $gm [csub [lindex $vin $gi] [lindex $vin $s]]]
 
     # output network: x at the devices, x at the tank behind the x route, rf_out and vg2. M2 carries
     # gm2 (vx - vg2) + gds2 (vx - vo) from x to rf_out, its gate capacitance divides against Cg2
@@ -350,41 +361,61 @@ proc lit::size::response {d f {what all}} {
     set t [expr {[dict get $d temp] + 273.15}]
     set kt4 [expr {4 * $k_boltzmann * $t}]
     set kt0 [expr {4 * $k_boltzmann * 290.0}]
-    set h [cmul [cmul $id_src $pass] $hx]
+    set h [cmul $id_src $hx]
     set src [expr {$kt0 * $rs * [cabs2 $h]}]
     set noise [dict create]
     dict set noise lg [expr {$kt4 * [dict get $d r_lg] * [cabs2 $h]}]
-    dict set noise ls [expr {$kt4 * [dict get $d r_ls] / [cabs2 $zls] * [cabs2 [cmul [cmul $id_s $pass] $hx]]}]
-    dict set noise rg [expr {$kt4 / [dict get $d rg] * [cabs2 [cmul [cmul $id_g $pass] $hx]]}]
-    dict set noise m1 [expr {[dict get $d sid1] * [cabs2 [cmul [cmul $id_m1 $pass] $hx]]}]
-    dict set noise m1c [expr {[dict get $d sid1c] * [cabs2 [cmul $leak $hx]]}]
+    dict set noise ls [expr {$kt4 * [dict get $d r_ls] / [cabs2 $zls] * [cabs2 [cmul $id_s $hx]]}]
+    dict set noise rg [expr {$kt4 / [dict get $d rg] * [cabs2 [cmul $id_g $hx]]}]
+    dict set noise m1 [expr {[dict get $d sid1] * [cabs2 [cmul $id_m1 $hx]]}]
+    dict set noise m1c [expr {[dict get $d sid1c] * [cabs2 [cmul $id_m1c $hx]]}]
     dict set noise tank1 [expr {$kt4 * [lindex [cinv [spiral_z $d 1 $w]] 0] * [cabs2 $htank]}]
     dict set noise m2 [expr {[dict get $d sid2] * [cabs2 $hm2]}]
     dict set noise tank2 [expr {$kt4 * [lindex [cinv [spiral_z $d 2 $w]] 0] * [cabs2 $ho]}]
     set route 0.0
-    if {$rgate > 0} { set route [expr {$route + $kt4 / $rgate * [cabs2 [cmul [cmul $id_rgate $pass] $hx]]}] }
+    if {$rgate > 0} { set route [expr {$route + $kt4 / $rgate * [cabs2 [cmul $id_rgate $hx]]}] }
     if {$rx > 0} { set route [expr {$route + $kt4 / $rx * [cabs2 $hrx]}] }
     dict set noise routes $route
     set total $src
     dict for {name value} $noise { set total [expr {$total + $value}] }
 
+    # M1's gate against its drain d1 (the swing that takes M1 out of saturation), as a share of rf_out's
+    set gd_out [cdiv [csub [lindex $vin $gi] [lindex $vin $dn]] $h]
     # out_x and x_x: rf_out and x at the devices per unit current that M1 draws from x
-    return [dict create \
+    return [dict create gd_out $gd_out \
         gain_db [expr {20 * log10(2 * [cabs $h])}] \
         s11_db [expr {20 * log10([cabs $s11])}] \
         nf_db [expr {10 * log10($total / $src)}] \
-        gm_total [cabs $id_src] share [cabs [cmul $gm2 $vx]] zin $zin \
+        gm_total [cabs $im1] share [cabs [cmul $gm2 $vx]] zin $zin \
         out_x $hx x_x [lindex $vs 0] \
         noise [dict map {k value} $noise {expr {$value / $src}}]]
 }
 
-# drain junction capacitance of a device at a drain-to-body voltage, at its own gm/ID held within
-# the curve at that voltage (the junction barely depends on the gate)
-proc lit::size::junction {table l vds gmid width} {
+# junction capacitance of a diffusion of the given area (um^2) at a reverse bias, from the table's
+# drain junction at VDS = bias, scaled by the area against the reference device's drain (its odd
+# stripes, lit::gmid::deck), at the device's own gm/ID held within the curve at that voltage (the
+# junction barely depends on the gate). Area and perimeter go together, since every stripe spans
+# the same finger width.
+proc lit::size::junction {table device l vds gmid area} {
     set pairs [lit::gmid::curve $table $l $vds]
     if {[llength $pairs] < 2} { error "$table has no gm/ID curve at L = $l, VDS = $vds" }
     set g [expr {min(max($gmid, [lindex $pairs end 0]), [lindex $pairs 0 0])}]
-    return [expr {[lit::gmid::along $pairs $g cbd "junction at L = $l, VDS = $vds"] * $width / double([lit::gmid::reference_width])}]
+    set ref [dict get [lit::diffusion::terminals $device $l [lit::gmid::finger_width] \
+        [list $lit::gmid::reference_nf] s] ad]
+    return [expr {[lit::gmid::along $pairs $g cbd "junction at L = $l, VDS = $vds"] * $area / $ref}]
+}
+
+# the source and drain diffusion areas (um^2) of M1, M1c and M2 as drawn, as {m1 {ad .. as ..} ...}
+proc lit::size::diffusions {sizes} {
+    set choices [dict get $sizes choices]
+    set fw [dict get $choices finger_w]
+    set out {}
+    foreach {name device l nf} [list M1 [dict get $choices in_device] [dict get $choices l_in] [dict get $sizes nf1] \
+            M1c [dict get $choices in_device] [dict get $choices l_in] [dict get $sizes nf1] \
+            M2 [dict get $choices cg_device] [dict get $choices l_cg] [dict get $sizes nf2]] {
+        dict set out $name [lit::amp::terminals $name $device $l $fw $nf]
+    }
+    return $out
 }
 
 # device capacitance at x: M1c's drain junction at vdd over its body and M2's source junction at
@@ -395,8 +426,9 @@ proc lit::size::xcap {sizes m1c m2 corner {gate 1}} {
     set tin [table [dict get $choices in_device] $corner]
     set tcg [table [dict get $choices cg_device] $corner]
     set low [lindex [lindex [lit::gmid::axes $tcg] 1] 0]
-    set c [expr {[junction $tin [dict get $choices l_in] [dict get $choices vds_junction] [dict get $m1c gmid] [dict get $sizes w1]]
-        + [junction $tcg [dict get $choices l_cg] $low [dict get $m2 gmid] [dict get $sizes w2]]}]
+    set areas [diffusions $sizes]
+    set c [expr {[junction $tin [dict get $choices in_device] [dict get $choices l_in] [dict get $choices vds_junction] [dict get $m1c gmid] [dict get $areas M1c ad]]
+        + [junction $tcg [dict get $choices cg_device] [dict get $choices l_cg] $low [dict get $m2 gmid] [dict get $areas M2 as]]}]
     if {$gate} {
         set cg [dict get $m2 cgg]
         set c [expr {$c + $cg * [dict get $choices cg2] / ($cg + [dict get $choices cg2])}]
@@ -409,7 +441,15 @@ proc lit::size::ocap {sizes m2 corner} {
     set choices [dict get $sizes choices]
     set tcg [table [dict get $choices cg_device] $corner]
     return [expr {[lit::spec get load] + [dict get $m2 cdd]
-        + [junction $tcg [dict get $choices l_cg] [dict get $choices vds_junction] [dict get $m2 gmid] [dict get $sizes w2]]}]
+        + [junction $tcg [dict get $choices cg_device] [dict get $choices l_cg] [dict get $choices vds_junction] [dict get $m2 gmid] [dict get [diffusions $sizes] M2 ad]]}]
+}
+
+# M1's source junction at rf_src, on vss through its body at no bias (the table's least VDS)
+proc lit::size::srccap {sizes m1 corner} {
+    set choices [dict get $sizes choices]
+    set tin [table [dict get $choices in_device] $corner]
+    set low [lindex [lindex [lit::gmid::axes $tin] 1] 0]
+    return [junction $tin [dict get $choices in_device] [dict get $choices l_in] $low [dict get $m1 gmid] [dict get [diffusions $sizes] M1 as]]
 }
 
 # one figure of the layout allowance that the sizer runs with (zero without one), moved from the
@@ -470,7 +510,9 @@ proc lit::size::corner_model {sizes corner} {
         foreach key {cs cox rsub} { dict set tanks $key$n [dict get $m $key] }
     }
     # d1 holds M1's drain junction, M1c's gate-source and its source junction at the same bias
-    set jd1 [junction $tin $lin [dict get $choices vds_cas] [dict get $m1c gmid] $w1]
+    set areas [diffusions $sizes]
+    set jd1 [expr {[junction $tin [dict get $choices in_device] $lin [dict get $choices vds_cas] [dict get $m1c gmid] [dict get $areas M1 ad]]
+        + [junction $tin [dict get $choices in_device] $lin [dict get $choices vds_cas] [dict get $m1c gmid] [dict get $areas M1c as]]}]
     return [dict create {*}$tanks choices $choices temp [dict get $settings temp] vdd [dict get $settings vdd] \
         spread $s i1 $i1 i2 $i2 \
         gm1 [dict get $m1 gm] sid1 [dict get $m1 sid2] gm1c [dict get $m1c gm] sid1c [dict get $m1c sid2] \
@@ -478,33 +520,38 @@ proc lit::size::corner_model {sizes corner} {
         gm2 [dict get $m2 gm] gds2 [dict get $m2 gds] sid2 [dict get $m2 sid2] cgg2 [dict get $m2 cgg] cg2 [dict get $cap cg2] \
         grep [expr {[dict get $m2 gm] / [dict get $choices k]}] \
         gmid1 [dict get $m1 gmid] gmid1c [dict get $m1c gmid] gmid2 [dict get $m2 gmid] \
-        ct [expr {[dict get $m1 cgg] + [dict get $cap cex]}] cgs1 [dict get $m1 cgg] \
+        ct [expr {[dict get $m1 cgg] + [dict get $cap cex]}] cgs1 [dict get $m1 cgg] cgd1 [dict get $m1 cgd] \
         cex [expr {[dict get $cap cex] + [layout c_gs $sizes]}] cgx [layout c_g1 $sizes] cb [expr {[dict get $cap cb] + [layout c_gi $sizes]}] \
         r_gate [layout r_gate $sizes] r_x [layout r_x $sizes] r_vg2 [layout r_vg2 $sizes] cf [layout c_xo $sizes] \
         lg [dict get $sizes lg] ls [dict get $sizes ls] \
         r_lg [expr {$w0 * [dict get $sizes lg] / [lit::spec get package lg q]}] \
         r_ls [expr {$w0 * [dict get $sizes ls] / [lit::spec get package ls q]}] \
         cp_in [expr {[lit::spec get pad rf_in] + [lit::spec get routing rf_in] + [layout c_rf_in]}] \
-        cp_src [expr {[lit::spec get pad rf_src] + [lit::spec get routing rf_src] + [layout c_rf_src $sizes]}] \
+        cp_src [expr {[lit::spec get pad rf_src] + [lit::spec get routing rf_src] + [layout c_rf_src $sizes] + [srccap $sizes $m1 $corner]}] \
         rg [dict get $choices rg] \
-        cd1 [expr {[dict get $m1c cgg] + 2 * $jd1 + [layout c_d1 $sizes]}] \
+        cd1 [expr {[dict get $m1c cgg] + $jd1 + [layout c_d1 $sizes]}] \
         cx [expr {[dict get $cap c1] + [layout c_x $sizes]}] cxd [xcap $sizes $m1c $m2 $corner 0] \
         co [expr {[dict get $cap c2] + [ocap $sizes $m2 $corner] + [layout c_rf_out $sizes]}]]
 }
 
-# input 1 dB compression at f0, from the two nodes of the output branch. M1's signal current is
-# drawn from x and passes through M2 to rf_out, so x and rf_out swing in phase:
+# input 1 dB compression at f0, from the nodes of the signal path. M1's signal current is drawn
+# from x and passes through M2 to rf_out, so x and rf_out swing in phase:
 #  - rf_out clips on its way up, when it comes within M2's VDSAT (taken as 1.2 / (gm/ID), as in
 #    the headroom check) of node x, which sits at vdd less the drop of M1's and M2's currents in L1;
 #  - x clips on its way down, when it comes within M1c's VDSAT (1.2 / (gm/ID)) of M1's drain, one
 #    VGS of M1c under vdd (taken as M1's own VGS, as in the headroom check); x swings by its share
-#    of rf_out's swing in the small-signal model, so the clip is referred to rf_out by that share.
+#    of rf_out's swing in the small-signal model, so the clip is referred to rf_out by that share;
+#  - M1 leaves saturation in the same half-cycle, at the peak of its current, when its gate has
+#    risen by its VDSAT margin (M1's drain, as above, less 1.2 / (gm/ID) of M1, over a source at
+#    0 V) above its falling drain; the gate-to-drain swing is referred to rf_out by its share of
+#    rf_out's swing in the small-signal model (gd_out), and the lower of this and x's clip is the
+#    clip on that side.
 # M2 cutting off on x's downswing is not a limit here: the tank at x keeps x sinusoidal and M2
 # conducts the more on the other half-cycle, and the one-tone transient runs on past it (doc/sizing.md).
 # Each side clips the output's sine at its own level, and the input P1dB is where the clipped sine's
 # fundamental has fallen 1 dB: at c / 0.6686 for one side alone. The input stage gives a further
 # limit, where M1's peak signal current reaches twice its DC current, and the lower of the two
-# counts. The limiting node is given as rf_out, x or input.
+# counts. The limiting node is given as rf_out, x, d1 or input.
 proc lit::size::p1db {d r} {
     variable rs
     set vx [expr {[dict get $d vdd] - ([dict get $d i1] + [dict get $d i2]) * [dict get $d rdc1]}]
@@ -512,11 +559,16 @@ proc lit::size::p1db {d r} {
     # x's swing as a share of rf_out's
     set share [expr {[cabs [dict get $r x_x]] / [cabs [dict get $r out_x]]}]
     set x_clip [expr {$vx - ([dict get $d vdd] - [dict get $d vgs1c]) - 1.2 / [dict get $d gmid1c]}]
-    set down [expr {$share > 0 ? $x_clip / $share : Inf}]
-    set base [dict create clip_v $clip x_clip_v $x_clip down_v $down]
+    set x_down [expr {$share > 0 ? $x_clip / $share : Inf}]
+    set d1_clip [expr {[dict get $d vdd] - [dict get $d vgs1c] - 1.2 / [dict get $d gmid1]}]
+    set gd [cabs [dict get $r gd_out]]
+    set d1_down [expr {$gd > 0 ? $d1_clip / $gd : Inf}]
+    set down [expr {min($x_down, $d1_down)}]
+    set low [expr {$d1_down < $x_down ? "d1" : "x"}]
+    set base [dict create clip_v $clip x_clip_v $x_clip d1_clip_v $d1_clip down_v $down]
     if {$clip <= 0 || $down <= 0} {
         return [dict merge $base [dict create p1db_dbm -Inf swing_dbm -Inf current_dbm -Inf \
-            limit [expr {$clip <= 0 ? "rf_out" : "x"}]]]
+            limit [expr {$clip <= 0 ? "rf_out" : $low}]]]
     }
     set amplitude [clipped_amplitude $clip $down]
     set swing [expr {10 + 20 * log10($amplitude) - [dict get $r gain_db]}]
@@ -526,7 +578,7 @@ proc lit::size::p1db {d r} {
         set limit input
     } else {
         # the side whose clip takes the larger share of the fundamental at P1dB
-        set limit [expr {[clip_loss [expr {$clip / $amplitude}]] >= [clip_loss [expr {$down / $amplitude}]] ? "rf_out" : "x"}]
+        set limit [expr {[clip_loss [expr {$clip / $amplitude}]] >= [clip_loss [expr {$down / $amplitude}]] ? "rf_out" : $low}]
     }
     return [dict merge $base [dict create p1db_dbm [expr {min($swing, $current)}] swing_dbm $swing \
         current_dbm $current limit $limit]]
@@ -597,7 +649,7 @@ proc lit::size::band {d} {
         nf_max_db $nf gm_total [dict get $mid gm_total] share [dict get $mid share] \
         p1db_dbm [dict get $compression p1db_dbm] p1db_swing_dbm [dict get $compression swing_dbm] \
         p1db_current_dbm [dict get $compression current_dbm] clip_v [dict get $compression clip_v] \
-        p1db_x_clip_v [dict get $compression x_clip_v] p1db_down_v [dict get $compression down_v] \
+        p1db_x_clip_v [dict get $compression x_clip_v] p1db_d1_clip_v [dict get $compression d1_clip_v] p1db_down_v [dict get $compression down_v] \
         p1db_limit [dict get $compression limit] \
         noise [dict get $mid noise]]
 }
@@ -1435,7 +1487,7 @@ proc lit::size::write {path sizes predictions} {
         lappend lines "set $var \{"
         dict for {corner p} $set {
             set items {}
-            foreach key {f0 gain_db s11_max_db s11_lo_db s11_hi_db nf_db nf_max_db p1db_dbm p1db_swing_dbm p1db_current_dbm clip_v p1db_x_clip_v p1db_down_v share idd i1 i2 gmid1 gmid1c gmid2} {
+            foreach key {f0 gain_db s11_max_db s11_lo_db s11_hi_db nf_db nf_max_db p1db_dbm p1db_swing_dbm p1db_current_dbm clip_v p1db_x_clip_v p1db_d1_clip_v p1db_down_v share idd i1 i2 gmid1 gmid1c gmid2} {
                 lappend items $key [fmt [dict get $p $key]]
             }
             lappend items p1db_limit [dict get $p p1db_limit]

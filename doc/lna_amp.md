@@ -20,16 +20,16 @@ The table below is written from the sizing by `doc/tables.tcl` (`make doc`), and
 <!-- device table: written by doc/tables.tcl from the sizing (make doc); do not edit -->
 | Part | Device | Size | Role |
 |---|---|---|---|
-| M1 | nfet_01v8 | 30 x 4 / 0.15 um | input device, poly and met1 gate bars at both ends of every finger |
-| M1c | nfet_01v8 | 30 x 4 / 0.15 um | cascode, gate on vdd, stacked on M1 with shared drain straps |
+| M1 | nfet_01v8 | 38 x 4 / 0.15 um | input device, poly and met1 gate bars at both ends of every finger |
+| M1c | nfet_01v8 | 38 x 4 / 0.15 um | cascode, gate on vdd, stacked on M1 with shared drain straps |
 | M2 | pfet_01v8_lvt | 60 x 4 / 0.35 um | common gate, n-well and guard ring on vdd |
 | M2r | pfet_01v8_lvt | 6 x 4 / 0.35 um | diode replica of M2 (K = 10) |
 | Mctl | nfet_01v8 | 8 x 4 / 0.15 um | gain-control device, gate on vctl |
 | Mcap | nfet_01v8 | 8 x 4 / 0.5 um | caps the replica current at a copy of the bias cell's reference |
-| Cb | cap_mim_m3_1 | 25.24 um square, 1.29 pF | DC block |
-| Cex | cap_mim_m3_1 | 12.87 um square, 0.339 pF | gate-source capacitor |
-| C1 | cap_mim_m3_1 | 9.69 um square, 0.194 pF | interstage tank, x to vdd |
-| C2 | cap_mim_m3_1 | 6.32 um square, 0.0837 pF | output tank, rf_out to vss |
+| Cb | cap_mim_m3_1 | 23.17 um square, 1.09 pF | DC block |
+| Cex | cap_mim_m3_1 | 9.2 um square, 0.175 pF | gate-source capacitor |
+| C1 | cap_mim_m3_1 | 10.36 um square, 0.221 pF | interstage tank, x to vdd |
+| C2 | cap_mim_m3_1 | 6.7 um square, 0.0938 pF | output tank, rf_out to vss |
 | Cg2 | cap_mim_m3_1 | 29.85 um square, 1.8 pF | RF ground at the gate of M2 |
 | Cd | cap_mim_m3_1 | 15.66 um square, 0.5 pF | vdd to vss decoupling inside the cell |
 | R_G | res_xhigh_po_0p35 | 0.35 x 3.5 um, 10 squares | gate choke |
@@ -43,17 +43,17 @@ Every MOSFET sits in its own guard ring and has an even finger count, so that bo
 
 | Corner | idd | M1 | M2 | replica | v(x) | v(d1) | v(vg2) | v(nc) | M1 margin | Mcap margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.68 mA | 1.97 mA | 1.48 mA | 0.148 mA | 1.165 V | 0.352 V | 0.606 V | 0.393 V | 0.240 V | 0.266 V |
-| ss | 4.06 mA | 2.36 mA | 1.43 mA | 0.173 mA | 1.086 V | 0.267 V | 0.503 V | 0.327 V | 0.121 V | 0.164 V |
-| ff | 3.14 mA | 1.54 mA | 1.42 mA | 0.116 mA | 1.241 V | 0.450 V | 0.703 V | 0.468 V | 0.379 V | 0.378 V |
-| sf | 3.57 mA | 1.92 mA | 1.41 mA | 0.150 mA | 1.166 V | 0.385 V | 0.482 V | 0.406 V | 0.275 V | 0.278 V |
-| fs | 3.80 mA | 2.02 mA | 1.55 mA | 0.145 mA | 1.164 V | 0.319 V | 0.728 V | 0.372 V | 0.205 V | 0.246 V |
-| ss_cold | 2.23 mA | 1.21 mA | 0.88 mA | 0.086 mA | 1.121 V | 0.270 V | 0.433 V | 0.297 V | 0.188 V | 0.214 V |
-| ff_hot | 5.43 mA | 2.94 mA | 2.14 mA | 0.221 mA | 1.090 V | 0.324 V | 0.625 V | 0.375 V | 0.178 V | 0.200 V |
-| ss_reslow | 5.24 mA | 3.00 mA | 1.90 mA | 0.219 mA | 1.092 V | 0.247 V | 0.461 V | 0.310 V | 0.086 V | 0.131 V |
-| ff_reshigh | 2.31 mA | 1.13 mA | 1.05 mA | 0.084 mA | 1.240 V | 0.465 V | 0.738 V | 0.484 V | 0.404 V | 0.404 V |
+| tt | 3.72 mA | 1.96 mA | 1.54 mA | 0.147 mA | 1.171 V | 0.369 V | 0.607 V | 0.394 V | 0.267 V | 0.267 V |
+| ss | 4.19 mA | 2.38 mA | 1.54 mA | 0.174 mA | 1.095 V | 0.285 V | 0.502 V | 0.327 V | 0.152 V | 0.163 V |
+| ff | 3.15 mA | 1.53 mA | 1.45 mA | 0.114 mA | 1.245 V | 0.462 V | 0.704 V | 0.468 V | 0.399 V | 0.379 V |
+| sf | 3.61 mA | 1.90 mA | 1.48 mA | 0.150 mA | 1.172 V | 0.402 V | 0.482 V | 0.406 V | 0.302 V | 0.279 V |
+| fs | 3.85 mA | 2.02 mA | 1.62 mA | 0.144 mA | 1.170 V | 0.335 V | 0.730 V | 0.372 V | 0.232 V | 0.247 V |
+| ss_cold | 2.26 mA | 1.21 mA | 0.92 mA | 0.086 mA | 1.124 V | 0.282 V | 0.433 V | 0.297 V | 0.207 V | 0.214 V |
+| ff_hot | 5.55 mA | 2.96 mA | 2.26 mA | 0.222 mA | 1.099 V | 0.343 V | 0.624 V | 0.375 V | 0.212 V | 0.200 V |
+| ss_reslow | 5.45 mA | 3.07 mA | 2.04 mA | 0.223 mA | 1.099 V | 0.265 V | 0.457 V | 0.309 V | 0.118 V | 0.128 V |
+| ff_reshigh | 2.33 mA | 1.11 mA | 1.09 mA | 0.084 mA | 1.244 V | 0.477 V | 0.739 V | 0.484 V | 0.421 V | 0.405 V |
 
-A margin is VDS minus the model's VDSAT. At tt, M1 draws 1.971 mA against the sizer's 1.942 mA (+1.5 %) and M2 1.476 mA against 1.554 mA (-5.0 %). `benches/run_op.tcl` fails when either is more than 10 % off, when idd passes 6.0 mA at any corner, or when a margin of M1, M1c or Mcap is not positive. The supply current peaks at 5.43 mA at the hot, fast, low-resistor crossing, before mismatch. M1's drain sits at 0.247 to 0.465 V at every corner, held by the cascode.
+A margin is VDS minus the model's VDSAT. At tt, M1 draws 1.961 mA against the sizer's 1.929 mA (+1.7 %) and M2 1.544 mA against 1.543 mA (+0.1 %). `benches/run_op.tcl` fails when either is more than 10 % off, when idd passes 6.0 mA at any corner, or when a margin of M1, M1c or Mcap is not positive. The supply current peaks at 5.55 mA at the hot, fast, low-resistor crossing, before mismatch. M1's drain sits at 0.265 to 0.477 V at every corner, held by the cascode.
 
 ## Layout
 
@@ -78,26 +78,26 @@ Every change of layer on a signal or supply path is a via array. The only single
 
 The generator reads the DC limit of every metal and via from the kit's three tech LEFs (`sky130_fd_sc_hd__nom.tlef`, `__min.tlef` and `__max.tlef`) and keeps the least. The limits hold at Tj = 90 C, which is above the specification's 85 C. It takes each branch's worst-corner current from the sizing's predictions and adds the sizer's mismatch allowance (5 %) to i1 and i2. The predicted idd already holds that allowance. Node x carries i1 + i2 into L1's pin, rf_out carries i2 to L2's pin, rf_src carries i1, and both rails are sized for idd. The rails, the buses and the lead to rf_out take their widths and cut counts from these currents. Every element on a DC path is then checked, and a drawing under a limit is refused with one message, for example `net x: the M1c drain and M2 source bus via2 arrays (via2 array of 40 cuts) carries 5.470 mA, over its limit of 2.000 mA (0.05 mA per cut)`. `TECH_LEFS` names other tech LEFs for the check, and `tests/amp_layout.test` uses it to test the refusal.
 
-The contact stripes of M2 carry their current in li1 from the ends of each stripe to its met1 share. The kit's tech LEFs give li1 no current limit, so that stretch is not checked; each of M2's stripes carries 0.083 mA at ff_hot with the allowance.
+The contact stripes of M2 carry their current in li1 from the ends of each stripe to its met1 share. The kit's tech LEFs give li1 no current limit, so that stretch is not checked; each of M2's stripes carries 0.083 mA at ff_hot with the allowance (`make layout` on the committed sizing).
 
 The generator lists every checked element in Magic's log. These rows are from drawing the default sizing with `BUILD=DIR CELL=lna_amp magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/run.tcl`, where the worst corner is ff_hot (i1 = 3.108 mA and i2 = 2.486 mA with the allowance, idd = 6.0 mA; `make layout` on the committed sizing).
 
 | Net | Element | Current | Limit | Margin |
 |---|---|---|---|---|
-| x | M1c drain and M2 source bus, met3 1.0 um | 5.60 mA | 6.80 mA | 1.22 |
-| x | the same bus, via2 arrays of 40 cuts | 5.60 mA | 19.2 mA | 3.43 |
-| x | plate, via3 array of 114 cuts | 5.60 mA | 54.7 mA | 9.78 |
-| x | riser to the pin, met4 2.5 um | 5.60 mA | 17.0 mA | 3.04 |
-| x | M1c drain strap, met2 0.26 um | 0.207 mA | 0.728 mA | 3.51 |
-| rf_out | drain bus of one row, met3 1.0 um | 1.24 mA | 6.80 mA | 5.47 |
+| x | M1c drain and M2 source bus, met3 1.0 um | 5.62 mA | 6.80 mA | 1.21 |
+| x | the same bus, via2 arrays of 44 cuts | 5.62 mA | 21.1 mA | 3.76 |
+| x | plate, via3 array of 144 cuts | 5.62 mA | 69.1 mA | 12.3 |
+| x | riser to the pin, met4 2.5 um | 5.62 mA | 17.0 mA | 3.03 |
+| x | M1c drain strap, met2 0.26 um | 0.164 mA | 0.728 mA | 4.43 |
+| rf_out | drain bus of one row, met3 1.0 um | 1.25 mA | 6.80 mA | 5.45 |
 | rf_out | M2 drain strap: met3 0.3 um, via2 and via1 columns of 3 cuts, 4 mcon cuts | 0.083 mA | 0.870 mA (via1) | 10.5 |
-| rf_out | lead, via4 array of 2 cuts | 2.49 mA | 4.98 mA | 2.00 |
-| rf_src | M1 source bus, via2 arrays of 16 cuts | 3.11 mA | 7.68 mA | 2.47 |
-| rf_src | M1 source bus, met3 1.0 um | 3.11 mA | 6.80 mA | 2.19 |
+| rf_out | lead, via4 array of 2 cuts | 2.50 mA | 4.98 mA | 1.99 |
+| rf_src | M1 source bus, via2 arrays of 20 cuts | 3.12 mA | 9.60 mA | 3.07 |
+| rf_src | M1 source bus, met3 1.0 um | 3.12 mA | 6.80 mA | 2.18 |
 | vdd | north rail, met3 2.0 um | 6.00 mA | 13.6 mA | 2.27 |
 | vss | south rail, met3 1.6 um | 6.00 mA | 10.9 mA | 1.81 |
 
-A larger sizing gets wider buses and rails. The case with a 14 mA budget, for instance, draws 2.06 um rails and a 1.94 um x bus, each at its limit (`make cases` on the committed sizer).
+A larger sizing gets wider buses and rails. The case with a 14 mA budget, for instance, draws 2.06 um rails and a 1.97 um x bus, each at its limit (`make cases` on the committed sizer).
 
 ### Decoupling
 
@@ -109,11 +109,11 @@ Each sizing was drawn into its own folder and judged with `signoff run signoff/l
 
 | Specification | DRC | LVS | Area | Wiring capacitance | Resistors |
 |---|---|---|---|---|---|
-| default | pass | pass | 6948 um^2 | 591 fF | 5303 |
-| spec_current14 | pass | pass | 10233 um^2 | 948 fF | 12147 |
-| spec_current4 | pass | pass | 8102 um^2 | 638 fF | 6493 |
-| spec_load600 | pass | pass | 9398 um^2 | 827 fF | 11203 |
-| spec_pad0 | pass | pass | 11579 um^2 | 912 fF | 9895 |
+| default | pass | pass | 7063 um^2 | 604 fF | 5423 |
+| spec_current14 | pass | pass | 11146 um^2 | 939 fF | 10918 |
+| spec_current4 | pass | pass | 7347 um^2 | 546 fF | 4337 |
+| spec_load600 | pass | pass | 8309 um^2 | 695 fF | 6387 |
+| spec_pad0 | pass | pass | 9558 um^2 | 839 fF | 9672 |
 
 ## After extraction
 
@@ -133,13 +133,44 @@ The figures below are from `make extracted` (a fresh `signoff extract`, then `tc
 
 | Corner | f0 schematic / extraction / model | gain schematic / extraction | NF max schematic / extraction | S11 at 2.40 and 2.48 GHz, extraction | S11 worst over the band, extraction |
 |---|---|---|---|---|---|
-| tt | 2.430 / 2.252 / 2.452 GHz | 28.6 / 25.3 dB | 2.71 / 3.76 dB | -12.0, -10.3 dB | -10.25 dB at 2.480 GHz |
-| ss | 2.357 / 2.185 / 2.370 GHz | 25.9 / 22.0 dB | 3.78 / 5.15 dB | -10.0, -8.5 dB | -8.45 dB at 2.480 GHz |
-| ff | 2.507 / 2.318 / 2.538 GHz | 30.9 / 28.7 dB | 1.78 / 2.50 dB | -12.9, -11.7 dB | -11.66 dB at 2.480 GHz |
+| tt | 2.462 / 2.349 / 2.454 GHz | 29.5 / 27.6 dB | 2.06 / 2.84 dB | -14.1, -12.5 dB | -12.51 dB at 2.480 GHz |
+| ss | 2.385 / 2.283 / 2.372 GHz | 27.0 / 24.5 dB | 2.75 / 3.78 dB | -13.5, -11.4 dB | -11.35 dB at 2.480 GHz |
+| ff | 2.542 / 2.423 / 2.544 GHz | 31.4 / 30.7 dB | 1.41 / 1.94 dB | -13.0, -12.8 dB | -12.84 dB at 2.480 GHz |
 
 The deck takes S11 at both band edges and at every point of its sweep between them, 25 points at the default band (23 sweep points 3.5 MHz apart), and the script refuses a run with fewer than 9; `tests/op.test` holds the worst to a second sweep over the band alone (401 points) within 0.05 dB. On the extraction the worst point lies at the upper edge at every corner, because the band sits above the tanks' peak.
 
-The extraction puts the band centre 7.3 to 7.5 % under the schematic's and 7.8 to 8.7 % under the prediction, so the band sits above the peak of the tanks, and at 2.44 GHz the gain is 2.2 to 3.8 dB lower than on the schematic and the NF 0.7 to 1.4 dB higher. Most of it is detuning: the committed sizing is made without the layout allowance (about 72 fF at x, 32 fF at rf_out and 27 fF across M2). All three goals are missed, and the misses stay on the pending list.
+The extraction puts the band centre 4.3 to 4.7 % under the schematic's and 3.8 to 4.8 % under the prediction (7.3 to 7.5 % and 7.8 to 8.7 % before the schematic and the tables carried the junctions and overlaps as drawn), so the band sits above the peak of the tanks, and at 2.44 GHz the gain is 0.7 to 2.5 dB lower than on the schematic and the NF 0.5 to 1.0 dB higher. What is left is the layout's own wiring and coupling, which the committed sizing is made without (the layout allowance, about 72 fF at x, 32 fF at rf_out and 27 fF across M2). All three goals are missed, and the misses stay on the pending list. S11 over the band holds -10 dB at every corner on the extraction, at worst -11.35 dB at ss at 2.48 GHz.
+
+### Where the layout's noise comes from
+
+`make extracted` also runs `.noise` at the band centre on the schematic and on the extraction at ss (`tclsh benches/run_extracted.tcl -noise CORNERS` for others) and groups the output noise of each as shares of F - 1 (`lit::noise::breakdown`, in `build/extbench/noise.md`): each transistor of the extraction goes to its device of the schematic by its model, gate net and diffusion nets (`lit::noise::extraction_groups`), M2r, Mctl and Mcap together, and each wire resistor of the extraction to its net. R_G is a linear resistor of the kit device's value in both runs, because ngspice gives the kit's body no noise. The sum of the groups is held to the analysis's own NF within 0.01 dB. On the committed sizing and drawing at ss:
+
+| ss | schematic | extraction | extraction - schematic |
+|---|---|---|---|
+| Lg loss | 0.1212 | 0.1212 | +0.0000 |
+| Ls loss | 0.0123 | 0.0093 | -0.0029 |
+| R_G | 0.0164 | 0.0170 | +0.0006 |
+| M1 | 0.4239 | 0.6181 | +0.1942 |
+| M1c | 0.0613 | 0.1011 | +0.0398 |
+| replica and control | 0.0020 | 0.0022 | +0.0001 |
+| interstage tank | 0.0922 | 0.1221 | +0.0299 |
+| M2 | 0.0397 | 0.0628 | +0.0231 |
+| output tank | 0.0920 | 0.1304 | +0.0383 |
+| bias references | 0.0003 | 0.0002 | -0.0000 |
+| wires of g1 (rf_in to M1's gate; rf_in's own 0.0003) | 0 | 0.0553 | +0.0553 |
+| wires of rf_src (M1's source to the pin) | 0 | 0.0145 | +0.0145 |
+| wires of x | 0 | 0.0089 | +0.0089 |
+| wires of vg2 | 0 | 0.0021 | +0.0021 |
+| wires of vdd | 0 | 0.0230 | +0.0230 |
+| wires of vss | 0 | 0.0285 | +0.0285 |
+| wires of rf_out | 0 | 0.0007 | +0.0007 |
+| wires of d1 | 0 | 0.0018 | +0.0018 |
+| wires of vg1, vbn, vctl and nc | 0 | 0.0000 | +0.0000 |
+| all wire resistance | 0 | 0.1352 | +0.1352 |
+| F, 1 + the terms | 1.8613 | 2.3196 | +0.4583 |
+| NF at 2.44 GHz | 2.698 dB | 3.654 dB | +0.956 dB |
+
+The wire resistance is 0.135 of the 0.458 that the layout adds to F - 1 (5.8 % of the extraction's output noise), most of it on the gate feed: in a series-resonant input the gate route carries the source's current, so its share is about its resistance over 50 ohm, and 0.055 is about 2.8 ohm in series with the gate (a 5 ohm gate path would cost about 0.4 dB of NF at the input, as the design review estimates). The vdd and vss returns come next, then M1's source path. Two thirds of the added noise is not the wires' own: M1's term rises by 0.19 and the tanks and M2 by 0.09 together, because the extraction's capacitance detunes the tanks (the band centre 4.3 % under the schematic's at ss) and loads the input, so that less gain and a poorer match lie between the source and M1's noise. The allowance in `make size` is what addresses that part (the next step); the redraw of the gate feed and the returns is the rest. This is the table before that redraw; it was not made after one, since no redraw has been done yet.
 
 ### Layout allowance
 
@@ -169,11 +200,11 @@ The sizer changes the devices from pass to pass, so it moves each figure from th
 - With the committed model, passes q0 to q4. q3 and q4 sized the same block (current gain 6, M1 at gm/ID 15, 62 fingers, split 0.8) and q4's extraction held q3's allowance within the stated amount. Their extraction's band centre was recorded at 1.26 to 1.32 % under the prediction, but that figure does not come back from any committed state. Sized with the committed file (`tclsh flow/size.tcl -allowance layout/allowance.tcl -build build/q20`, drawn with `layout/run.tcl`, `signoff extract signoff/lna.toml lna_amp -D build=build/q20 --to build/q20/extracted` and `tclsh benches/run_extracted.tcl -build build/q20 tt ss ff`), the same block lands 3.85, 3.94 and 3.80 % under at tt, ss and ff, with S11 at 2.48 GHz of -8.45, -8.27 and -8.69 dB, gain 26.55, 23.96 and 29.17 dB and NF 3.42, 4.34 and 2.37 dB. A second pass with that extraction's own allowance lands 3.71, 3.87 and 3.59 % under (S11 -8.28, -8.09 and -8.52 dB), and its extraction holds the first pass's allowance (x 129.1 against 129.2 fF), so the loop has converged. The same runs on a copy of the commit that wrote the q3/q4 figures give the same sizes and f0. The one change found that brings the figure back is the junctions: with ad, as, pd and ps of the first pass's extraction set to zero, it lands 1.41, 1.27 and 1.44 % under. The schematic, the gm/ID tables and the allowance carry no junction area, where the extraction gives each finger its stripes. Whether the q3/q4 extractions lacked them could not be checked, because their folders are gone. The figure of the committed flow with the allowance is therefore 3.6 to 3.9 % under.
 - With a model that also gave every device its source and drain junctions as drawn and the overlap capacitances (see below), passes q5 to q10 and one more. q8 and q9 sized the same block with the allowance changed by less than the stated amount, and so did q10 and the pass after it (x moved by 0.2 fF). Their extractions' band centres lay within +0.24 to +0.72 % of the prediction at tt, ss and ff, gain within 0.6 to 0.9 dB and NF within 0.16 dB.
 
-`make size` runs without an allowance still. The first model missed the 1 % goal by 2.6 to 2.9 % (q20's figures above). The second meets it, but with it the one-tone transient of `make op` fell 2.6 to 3.1 dB under the swing model at ss on every sizing tried (the current block included), against the 1.5 dB that the P1dB bench holds it to, so it was not committed. The study behind the second model: the kit's MOSFET subcircuit sets ad, as, pd and ps to zero unless given, so the schematic and the gm/ID tables have no junction area, where the extraction gives each finger its stripes (0.58 um2 and 4.29 um for a 4 um finger at L = 0.35 um); adding them to the schematic of that time moved its band centre from 2.430 to 2.357 GHz at tt. ngspice's cgg, cgd and cdd of BSIM4 leave out the overlap capacitance (9.9 fF on each side of a 40 um nfet_01v8 at L = 0.15 um, where an AC run gives 46.7 fF on the gate against 27.1 fF in cgg). With both in the tables, the schematic, and M1c's drain and M1's source junction in the model, the model's band centre fell within 0.15 % of the schematic's at tt, ss and ff and its gain within 0.3 dB, and its gain at ss then agreed with simulation, which is what uncovered the swing model's optimism at ss.
+`make size` runs without an allowance still. The first model missed the 1 % goal by 2.6 to 2.9 % (q20's figures above). The second met it, but with it the one-tone transient of `make op` fell 2.6 to 3.1 dB under the swing model at ss on every sizing tried then, against the 1.5 dB that the P1dB bench holds it to, so it was not committed at the time. It is now the committed model (doc/sizing.md, Junctions and overlaps): the junctions come from the generator's stripes of every device as drawn, and the swing model gained M1's own clip, which was the missing limit at ss. The loop of sizing, drawing and extracting with the allowance was not run again on it. The study behind the second model: the kit's MOSFET subcircuit sets ad, as, pd and ps to zero unless given, so the schematic and the gm/ID tables have no junction area, where the extraction gives each finger its stripes (0.58 um2 and 4.29 um for a 4 um finger at L = 0.35 um); adding them to the schematic of that time moved its band centre from 2.430 to 2.357 GHz at tt. ngspice's cgg, cgd and cdd of BSIM4 leave out the overlap capacitance (9.9 fF on each side of a 40 um nfet_01v8 at L = 0.15 um, where an AC run gives 46.7 fF on the gate against 27.1 fF in cgg). With both in the tables, the schematic, and M1c's drain and M1's source junction in the model, the model's band centre fell within 0.15 % of the schematic's at tt, ss and ff and its gain within 0.3 dB, and its gain at ss then agreed with simulation, which is what uncovered the swing model's optimism at ss.
 
 ### Run time on the extraction
 
-These times are from the RF layout before its M2 was given partial met1 and the decoupling MIM (4501 resistors); the current drawing has 5303, and the times were not measured again. At tt on one ngspice thread (`tclsh benches/run_extracted.tcl -extresist '{threshold 0 include rf_in include rf_src include x include rf_out}' tt`), the AC and noise deck took 4.4 s on the extraction (4501 resistors) against 0.2 s on the schematic, and a 30 ns one-tone transient 98.0 s against 0.9 s. Magic's resistance extraction of the four RF nets alone gave 7193 resistors and 51.4 s, but moved the gain 4 dB. On the earlier layout, Magic's tolerance setting changed nothing in the runs made (from 1e-6 to 1000), and shorting the extraction's resistors under 0.3 ohm kept gain and NF within 0.05 dB but removed only 10 of 4369 resistors. So no leaner extraction was found that holds gain and NF within 0.1 dB, and the transient benches of the benches step cannot take the full extraction at three corners in CI (a 14-level P1dB sweep would take about 4 minutes a corner). They must run on a reduced netlist that lit::extract is still to make, checked against the full one at one point.
+These times are from the RF layout before its M2 was given partial met1 and the decoupling MIM (4501 resistors); the current drawing has 5423, and the times were not measured again. At tt on one ngspice thread (`tclsh benches/run_extracted.tcl -extresist '{threshold 0 include rf_in include rf_src include x include rf_out}' tt`), the AC and noise deck took 4.4 s on the extraction (4501 resistors) against 0.2 s on the schematic, and a 30 ns one-tone transient 98.0 s against 0.9 s. Magic's resistance extraction of the four RF nets alone gave 7193 resistors and 51.4 s, but moved the gain 4 dB. On the earlier layout, Magic's tolerance setting changed nothing in the runs made (from 1e-6 to 1000), and shorting the extraction's resistors under 0.3 ohm kept gain and NF within 0.05 dB but removed only 10 of 4369 resistors. So no leaner extraction was found that holds gain and NF within 0.1 dB, and the transient benches of the benches step cannot take the full extraction at three corners in CI (a 14-level P1dB sweep would take about 4 minutes a corner). They must run on a reduced netlist that lit::extract is still to make, checked against the full one at one point.
 
 ## The first, hand-sized version
 

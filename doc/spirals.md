@@ -69,67 +69,67 @@ The thesis on low-voltage LNAs from 5 to 9 GHz (*The Design of Low-Voltage High 
 <!-- layer study: written by doc/tables.tcl from the sizing (make doc); do not edit -->
 | Tank | Layers | w / s / d um | Turns | L nH | R DC ohm | R at f0 ohm | C fF | Q at f0 | Q at ss | SRF GHz | Area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| l1 | met5 | 7.0 / 1.6 / 187.0 | 5.5 | 6.58 | 12.5 | 16.9 | 388 | 3.58 | 2.93 | 26.4 | 34963 |
-| l1 | met4+met5 | 5.0 / 1.6 / 156.3 | 6.0 | 6.58 | 10.2 | 13.2 | 342 | 4.84 | 3.92 | 17.3 | 24434 |
-| l2 | met5 | 3.0 / 1.6 / 160.6 | 9.0 | 14.93 | 41.0 | 55.4 | 423 | 2.45 | 1.98 | 32.2 | 25804 |
-| l2 | met4+met5 | 2.5 / 1.6 / 151.6 | 9.0 | 14.93 | 30.2 | 39.0 | 401 | 3.32 | 2.71 | 18.7 | 22976 |
+| l1 | met5 | 8.0 / 1.6 / 193.3 | 5.0 | 5.72 | 10.3 | 14.0 | 388 | 3.81 | 3.11 | 26.0 | 37380 |
+| l1 | met4+met5 | 6.0 / 1.6 / 172.6 | 5.0 | 5.72 | 8.2 | 10.6 | 355 | 5.14 | 4.17 | 16.9 | 29780 |
+| l2 | met5 | 3.5 / 1.6 / 164.0 | 8.5 | 13.24 | 33.2 | 45.0 | 418 | 2.60 | 2.13 | 30.1 | 26898 |
+| l2 | met4+met5 | 2.5 / 1.6 / 146.9 | 8.5 | 13.24 | 27.9 | 36.1 | 370 | 3.51 | 2.82 | 20.5 | 21585 |
 
-L1 at 6.58 nH, Q at f0 (R at f0 in ohm, C in fF, SRF in GHz) for each width and turn count that fits:
-
-| w um | Turns | met5 | met4+met5 |
-|---|---|---|---|
-| 2 | 3 | 1.78 (52.7, 251, 127.6) | 2.85 (32.2, 251, 61.7) |
-| 2 | 4 | 1.95 (48.3, 229, 110.5) | 3.10 (29.6, 230, 53.4) |
-| 2 | 5 | 2.05 (46.0, 217, 98.9) | 3.25 (28.2, 218, 47.8) |
-| 2 | 6 | 2.11 (44.9, 212, 90.3) | 3.33 (27.6, 213, 43.6) |
-| 2 | 8 | 2.12 (44.5, 209, 78.2) | 3.34 (27.5, 211, 37.8) |
-| 4 | 3 | 2.80 (29.0, 319, 63.4) | 4.16 (17.6, 334, 30.7) |
-| 4 | 4 | 3.03 (26.9, 295, 55.0) | 4.48 (16.4, 311, 26.6) |
-| 4 | 5 | 3.15 (26.0, 284, 49.2) | 4.64 (15.9, 300, 23.8) |
-| 4 | 6 | 3.19 (25.6, 280, 44.9) | 4.69 (15.7, 297, 21.7) |
-| 4 | 8 | 3.15 (25.9, 283, 38.9) | 4.61 (15.9, 302, 18.8) |
-| 6 | 3 | 3.21 (20.8, 387, 41.9) | 4.39 (12.6, 421, 20.3) |
-| 6 | 4 | 3.44 (19.5, 363, 36.3) | 4.67 (11.9, 397, 17.6) |
-| 6 | 5 | 3.54 (19.0, 353, 32.5) | 4.78 (11.6, 389, 15.7) |
-| 6 | 6 | 3.56 (18.9, 352, 29.7) | 4.78 (11.6, 390, 14.4) |
-| 8 | 3 | 3.26 (16.5, 457, 31.0) | 4.12 (10.0, 513, 15.0) |
-| 8 | 4 | 3.47 (15.6, 433, 26.9) | 4.34 (9.5, 490, 13.1) |
-| 8 | 5 | 3.54 (15.4, 425, 24.1) | 4.39 (9.4, 486, 11.7) |
-| 8 | 6 | 3.53 (15.4, 427, 22.0) | 4.34 (9.4, 492, 10.7) |
-| 12 | 4 | 3.03 (11.6, 583, 17.4) | 3.29 (7.1, 696, 8.5) |
-| 12 | 5 | 3.05 (11.6, 581, 15.6) | 3.24 (7.1, 703, 7.6) |
-| 12 | 6 | 3.00 (11.7, 590, 14.2) | 3.13 (7.2, 722, 6.9) |
-| 16 | 4 | 2.46 (9.5, 745, 12.5) | 2.34 (5.8, 927, 6.2) |
-| 16 | 5 | 2.44 (9.5, 752, 11.2) | 2.24 (5.9, 950, 5.5) |
-
-L2 at 14.93 nH, Q at f0 (R at f0 in ohm, C in fF, SRF in GHz) for each width and turn count that fits:
+L1 at 5.72 nH, Q at f0 (R at f0 in ohm, C in fF, SRF in GHz) for each width and turn count that fits:
 
 | w um | Turns | met5 | met4+met5 |
 |---|---|---|---|
-| 2 | 4 | 1.89 (90.4, 435, 72.9) | 2.77 (54.9, 435, 35.2) |
-| 2 | 5 | 2.04 (84.2, 404, 65.2) | 2.98 (51.1, 405, 31.5) |
-| 2 | 6 | 2.14 (80.4, 385, 59.6) | 3.12 (48.9, 386, 28.8) |
-| 2 | 8 | 2.25 (76.8, 367, 51.6) | 3.26 (46.8, 368, 24.9) |
-| 2 | 10 | 2.28 (76.1, 363, 46.2) | 3.29 (46.5, 365, 22.3) |
-| 4 | 5 | 2.19 (46.9, 517, 31.9) | 2.69 (28.4, 543, 15.4) |
-| 4 | 6 | 2.28 (45.2, 498, 29.2) | 2.78 (27.5, 524, 14.1) |
-| 4 | 8 | 2.35 (44.0, 484, 25.3) | 2.84 (26.8, 511, 12.2) |
-| 4 | 10 | 2.33 (44.3, 486, 22.6) | 2.80 (27.0, 516, 10.9) |
-| 6 | 5 | 1.78 (33.9, 633, 20.5) | 1.95 (20.6, 689, 10.0) |
-| 6 | 6 | 1.84 (33.0, 615, 18.8) | 1.99 (20.0, 672, 9.1) |
-| 6 | 8 | 1.87 (32.5, 606, 16.3) | 1.98 (19.8, 667, 7.9) |
-| 8 | 5 | 1.37 (27.2, 752, 14.6) | 1.36 (16.5, 845, 7.1) |
-| 8 | 6 | 1.40 (26.6, 736, 13.4) | 1.36 (16.1, 831, 6.5) |
-| 8 | 8 | 1.40 (26.5, 735, 11.6) | 1.30 (16.1, 837, 5.7) |
-| 12 | 6 | 0.76 (19.8, 995, 7.6) | 0.55 (12.1, 1182, 3.9) |
+| 2 | 3 | 1.76 (47.3, 224, 136.9) | 2.81 (28.9, 225, 66.2) |
+| 2 | 4 | 1.91 (43.5, 206, 118.6) | 3.05 (26.7, 206, 57.3) |
+| 2 | 5 | 2.00 (41.6, 196, 106.1) | 3.18 (25.6, 197, 51.3) |
+| 2 | 6 | 2.04 (40.8, 192, 96.8) | 3.24 (25.1, 193, 46.8) |
+| 2 | 8 | 2.05 (40.7, 191, 83.9) | 3.24 (25.2, 193, 40.5) |
+| 4 | 3 | 2.84 (26.1, 286, 68.2) | 4.31 (15.9, 300, 32.9) |
+| 4 | 4 | 3.06 (24.3, 266, 59.0) | 4.61 (14.8, 280, 28.5) |
+| 4 | 5 | 3.16 (23.6, 257, 52.8) | 4.75 (14.4, 273, 25.5) |
+| 4 | 6 | 3.19 (23.4, 255, 48.2) | 4.78 (14.3, 271, 23.3) |
+| 6 | 3 | 3.39 (18.7, 348, 45.1) | 4.77 (11.4, 379, 21.8) |
+| 6 | 4 | 3.60 (17.7, 328, 39.1) | 5.05 (10.8, 360, 18.9) |
+| 6 | 5 | 3.69 (17.3, 321, 35.0) | 5.14 (10.6, 355, 16.9) |
+| 6 | 6 | 3.69 (17.3, 321, 31.9) | 5.11 (10.6, 357, 15.4) |
+| 8 | 3 | 3.57 (14.9, 412, 33.5) | 4.67 (9.1, 464, 16.2) |
+| 8 | 4 | 3.76 (14.2, 392, 29.1) | 4.88 (8.7, 446, 14.1) |
+| 8 | 5 | 3.81 (14.0, 388, 26.0) | 4.92 (8.6, 445, 12.6) |
+| 8 | 6 | 3.78 (14.1, 391, 23.7) | 4.84 (8.7, 452, 11.5) |
+| 12 | 3 | 3.36 (10.9, 547, 21.8) | 3.86 (6.7, 647, 10.6) |
+| 12 | 4 | 3.49 (10.6, 530, 18.9) | 3.95 (6.5, 636, 9.2) |
+| 12 | 5 | 3.49 (10.6, 532, 16.9) | 3.88 (6.5, 647, 8.2) |
+| 16 | 4 | 2.97 (8.6, 680, 13.8) | 2.96 (5.3, 851, 6.7) |
+| 16 | 5 | 2.93 (8.7, 690, 12.3) | 2.84 (5.4, 878, 6.0) |
+
+L2 at 13.24 nH, Q at f0 (R at f0 in ohm, C in fF, SRF in GHz) for each width and turn count that fits:
+
+| w um | Turns | met5 | met4+met5 |
+|---|---|---|---|
+| 2 | 4 | 1.94 (82.3, 395, 77.5) | 2.90 (50.0, 396, 37.5) |
+| 2 | 5 | 2.09 (76.9, 368, 69.4) | 3.11 (46.8, 369, 33.5) |
+| 2 | 6 | 2.19 (73.6, 352, 63.4) | 3.25 (44.9, 353, 30.6) |
+| 2 | 8 | 2.29 (70.7, 337, 54.9) | 3.38 (43.2, 339, 26.5) |
+| 2 | 10 | 2.30 (70.3, 335, 49.1) | 3.39 (43.0, 337, 23.7) |
+| 4 | 4 | 2.26 (45.5, 502, 38.0) | 2.88 (27.5, 525, 18.4) |
+| 4 | 5 | 2.41 (42.9, 473, 34.1) | 3.06 (26.0, 496, 16.5) |
+| 4 | 6 | 2.50 (41.5, 457, 31.1) | 3.16 (25.2, 481, 15.1) |
+| 4 | 8 | 2.56 (40.6, 447, 27.0) | 3.20 (24.8, 472, 13.0) |
+| 4 | 10 | 2.53 (41.0, 450, 24.1) | 3.15 (25.0, 478, 11.7) |
+| 6 | 5 | 2.08 (31.1, 580, 22.1) | 2.34 (18.9, 632, 10.7) |
+| 6 | 6 | 2.14 (30.3, 565, 20.2) | 2.38 (18.4, 619, 9.8) |
+| 6 | 8 | 2.15 (30.1, 560, 17.5) | 2.36 (18.3, 618, 8.5) |
+| 8 | 5 | 1.67 (24.9, 690, 15.9) | 1.71 (15.1, 777, 7.7) |
+| 8 | 6 | 1.70 (24.5, 678, 14.5) | 1.71 (14.9, 767, 7.1) |
+| 8 | 8 | 1.69 (24.5, 680, 12.6) | 1.64 (15.0, 778, 6.1) |
+| 12 | 6 | 1.01 (18.3, 919, 8.6) | 0.79 (11.2, 1096, 4.3) |
 
 | Tank | Layers | Q at half the substrate conductance | Q as stated | Q at twice it |
 |---|---|---|---|---|
-| l1 | met4+met5 | 5.85 | 4.84 | 3.80 |
-| l2 | met4+met5 | 4.22 | 3.32 | 2.32 |
+| l1 | met4+met5 | 6.24 | 5.14 | 4.07 |
+| l2 | met4+met5 | 4.31 | 3.51 | 2.58 |
 <!-- end of the layer study -->
 
-In SKY130 met4 and met5 together lower the winding's resistance by about 36 % at DC and 39 % at f0 for the same outline, and the extra capacitance of met4 to the substrate is small beside the fringe capacitance of the narrow turns. Q rises from 3.58 to 4.84 at L1 and from 2.45 to 3.32 at L2, while the self-resonance stays at 17.3 GHz and above, far over 2 f0. The sizer designs both layer sets for every tank (`spiral_layers`) and keeps the better Q at f0, which is met4+met5 for both tanks of the default specification. Q peaks at a width of 5 to 6 um for L1, and near 2.5 um for L2 (3.29 at 2 um against 3.32). There, wider turns add more substrate loss than they save in the metal. The Q of L2 stays low because 14.93 nH is a large inductance for this kit at 2.44 GHz. The sizing makes it that large because the 150 fF load is nearly all of the output tank's capacitance.
+In SKY130 met4 and met5 together lower the winding's resistance by about 36 % at DC and 39 % at f0 for the same outline, and the extra capacitance of met4 to the substrate is small beside the fringe capacitance of the narrow turns. Q rises from 3.81 to 5.14 at L1 and from 2.60 to 3.51 at L2, while the self-resonance stays at 16.9 GHz and above, far over 2 f0. The sizer designs both layer sets for every tank (`spiral_layers`) and keeps the better Q at f0, which is met4+met5 for both tanks of the default specification. Q peaks at a width near 6 um for L1 (5.14 against 4.92 at 8 um), and near 2.5 um for L2 (3.38 at 2 um against 3.51). There, wider turns add more substrate loss than they save in the metal. The Q of L2 stays low because 13.24 nH is a large inductance for this kit at 2.44 GHz. The sizing makes it that large because the 150 fF load is nearly all of the output tank's capacitance.
 
 ## In the sizer and the benches
 
@@ -137,8 +137,8 @@ The sizer sizes each tank so that its MIM capacitor is 30 % of the resonance cap
 
 | Spiral | L | Q at f0, tt | Q at f0, ss | R at f0, tt / ss / ff |
 |---|---|---|---|---|
-| L1 | 6.58 nH | 4.84 | 3.92 | 13.2 / 17.8 / 8.7 ohm |
-| L2 | 14.93 nH | 3.32 | 2.71 | 39.0 / 53.2 / 25.4 ohm |
+| L1 | 5.72 nH | 5.14 | 4.17 | 10.6 / 14.3 / 7.0 ohm |
+| L2 | 13.24 nH | 3.51 | 2.82 | 36.1 / 49.3 / 23.5 ohm |
 
 These figures are from `make size` on the default specification (`build/size/lna.tcl`, Q and R by `lit::spiral::model` at f0 with each corner's resistor setting and temperature). Every bench deck instantiates the subcircuit `inductor` of `models/inductor.spice`, which holds the winding (l, and its resistance at DC and at f0 for the corner, which the bench runner fills in), the underpass capacitance, and each end's half of the oxide capacitance in series with the substrate resistance to vss. Its parameters w, s, d and nr_r carry the drawn geometry. The winding has its resistance at DC for the operating point and its resistance at f0 in the band: the difference is shunted by 1 uH, which is over 600 ohm from 100 MHz up and a short at DC. With R at f0 also at DC, M2 drew 6.1 to 8.8 % less, rf_out sat 8 to 9 mV higher and x 6 to 14 mV lower (`benches/run_op.tcl` on a copy of the sizing with the DC resistance set to that at f0).
 
@@ -148,8 +148,8 @@ These figures are from `make size` on the default specification (`build/size/lna
 
 | Cell | Layers | w / s / d | Turns | Underpass | Cuts at each underpass end |
 |---|---|---|---|---|---|
-| spiral_l1 | met4+met5 | 5.0 / 1.6 / 156.315 um | 6 | left side, met3 39.6 um | 144 via3, 9 via4 |
-| spiral_l2 | met4+met5 | 2.5 / 1.6 / 151.58 um | 9 | left side, met3 39.4 um | 36 via3, 1 via4 |
+| spiral_l1 | met4+met5 | 6.0 / 1.6 / 172.57 um | 5 | left side, met3 38.0 um | 225 via3, 9 via4 |
+| spiral_l2 | met4+met5 | 2.5 / 1.6 / 146.915 um | 8.5 | left side, met3 36.9 um | 36 via3, 1 via4 |
 
 Both cells pass signoff's drc with no violation in the kit's KLayout deck and in Magic's full rules (`make signoff`). Signoff cannot judge their lvs or pex: its lvs refuses a schematic that holds no device, and a spiral has none, and its pex refuses a cell whose two ports are one net, which is what a winding is to Magic. Both stay on the pending list with that reason, and the read-back below stands in.
 
@@ -165,13 +165,13 @@ lit::readback::read build/gds/spiral_l2.gds spiral_l2              ;# layers w s
 lit::readback::model build/gds/spiral_l2.gds spiral_l2 2.44e9 typical 27
 ```
 
-`tests/readback.test` holds the read-back equal to the drawn geometry for spiral_l1 and spiral_l2 of the committed sizing, a met5 spiral and a stacked one, and runs the bridged-turn patch (`tests/cases/bridged_turn.patch`, applied to a copy of the generator, which joins turn 2 to turn 3 on the bottom side). On spiral_l2 the bridged drawing reads back as 8.5 turns in place of 9, with 14.04 nH in place of 14.93 nH. Signoff's drc passes the bridged drawing, because a bridge breaks no rule, so only the read-back catches it.
+`tests/readback.test` holds the read-back equal to the drawn geometry for spiral_l1 and spiral_l2 of the committed sizing, a met5 spiral and a stacked one, and runs the bridged-turn patch (`tests/cases/bridged_turn.patch`, applied to a copy of the generator, which joins turn 2 to turn 3 on the bottom side). On spiral_l2 the bridged drawing reads back as 8 turns in place of 8.5, with 12.39 nH in place of 13.24 nH. Signoff's drc passes the bridged drawing, because a bridge breaks no rule, so only the read-back catches it.
 
 | Cell | Read back | L, R at f0, C from the read-back at tt |
 |---|---|---|
-| spiral_l1 | met4+met5, 5.0 / 1.6 / 156.315 um, 6 turns, as drawn | 6.575 nH, 13.22 ohm, 342.5 fF |
-| spiral_l2 | met4+met5, 2.5 / 1.6 / 151.58 um, 9 turns, as drawn | 14.93 nH, 38.99 ohm, 400.8 fF |
-| spiral_l2 with the bridged turn | 8.5 turns | 14.04 nH, 37.5 ohm, 385.1 fF |
+| spiral_l1 | met4+met5, 6.0 / 1.6 / 172.57 um, 5 turns, as drawn | 5.716 nH, 10.58 ohm, 354.8 fF |
+| spiral_l2 | met4+met5, 2.5 / 1.6 / 146.915 um, 8.5 turns, as drawn | 13.24 nH, 36.09 ohm, 370.1 fF |
+| spiral_l2 with the bridged turn | 8 turns | 12.39 nH, 34.61 ohm, 354.5 fF |
 
 ## Capacitance from Magic's extraction
 
@@ -193,16 +193,16 @@ grep VSUBS $cell.spice
 done
 ```
 
-The kit's Magic tech file holds three capacitance sets. The nominal one belongs to the styles `ngspice()`, `ngspice(orig)` and `ngspice(si)`, the low one to `ngspice(lrlc)` and `ngspice(hrlc)`, and the high one to `ngspice(hrhc)` and `ngspice(lrhc)`. The low and high columns below come from the same commands with `ngspice(lrlc)` and `ngspice(hrhc)`. The cells were drawn from the committed sizing with `BUILD=build/fill/gen SIZING=tests/cases/lna_sizes.tcl CELL=spiral_l1 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/run.tcl` (and the same for spiral_l2, with the .mag files in build/fill/gen/spiral), on the sizing before the present one: its L2 is the committed L2, and its L1 (d 159.575 um) is 3.3 um larger than the committed one (156.315 um), which was not extracted again. The model's figures are `cox` and `cs` of `lit::spiral::model` for the same geometry at the typical corner and 27 C.
+The kit's Magic tech file holds three capacitance sets. The nominal one belongs to the styles `ngspice()`, `ngspice(orig)` and `ngspice(si)`, the low one to `ngspice(lrlc)` and `ngspice(hrlc)`, and the high one to `ngspice(hrhc)` and `ngspice(lrhc)`. The low and high columns below come from the same commands with `ngspice(lrlc)` and `ngspice(hrhc)`. The cells were drawn from the committed sizing with `BUILD=build/fill/gen SIZING=tests/cases/lna_sizes.tcl CELL=spiral_l1 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/run.tcl` (and the same for spiral_l2, with the .mag files in build/fill/gen/spiral), on the committed sizing. The model's figures are `cox` and `cs` of `lit::spiral::model` for the same geometry at the typical corner and 27 C.
 
 | Cell | Geometry (um) | Magic, nominal | Magic, low / high | Model cox | Model cs | Model cox + cs | Magic against cox + cs |
 |---|---|---|---|---|---|---|---|
-| spiral_l1 | met4+met5, w 5.0, s 1.6, d 159.575, 6 turns | 261.0 fF | 222.8 / 330.7 fF | 338.9 fF | 12.6 fF | 351.5 fF | -26 % |
-| spiral_l2 | met4+met5, w 2.5, s 1.6, d 151.58, 9 turns | 252.3 fF | 212.9 / 324.3 fF | 396.0 fF | 4.7 fF | 400.8 fF | -37 % |
+| spiral_l1 | met4+met5, w 6.0, s 1.6, d 172.57, 5 turns | 278.7 fF | 238.7 / 351.3 fF | 339.7 fF | 15.1 fF | 354.8 fF | -21 % |
+| spiral_l2 | met4+met5, w 2.5, s 1.6, d 146.915, 8.5 turns | 236.7 fF | 199.9 / 303.5 fF | 365.6 fF | 4.5 fF | 370.1 fF | -36 % |
 
 The model takes the full fringe capacitance of met4 on both edges of every turn, which is most of its figure. Magic shields each edge's fringe by the neighbouring turn 1.6 um away, which removes more than it adds back with the fringe of met5 over met4, so its figure is lower, and more so for the narrow turns of L2. The model's `cs` (the underpass across the turns) lies inside the one net and is not in Magic's figure.
 
-Note that the extraction must run on the cells as Magic drew them. When the GDS is read back (`gds read build/gds/spiral_l2.gds` before `load`), the fill block layers come in as obstruction types on every metal plane, which fill the gaps between the turns and hide the metal's edges, so Magic counts no fringe capacitance. The same commands then give 124.5 fF for spiral_l1 and 89.0 fF for spiral_l2, little more than the area term.
+Note that the extraction must run on the cells as Magic drew them. When the GDS is read back (`gds read build/gds/spiral_l2.gds` before `load`), the fill block layers come in as obstruction types on every metal plane, which fill the gaps between the turns and hide the metal's edges, so Magic counts no fringe capacitance. The same commands then gave 124.5 fF for spiral_l1 and 89.0 fF for spiral_l2 of an earlier sizing (not run again), little more than the area term.
 
 ## Fill block
 
