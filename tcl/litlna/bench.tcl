@@ -516,56 +516,47 @@ proc lit::bench::false_point {deck figures vdd} {
     variable emitters
     variable gate_lines
     variable emitter_floor
-    variable decks
-    set points {}
-    if {[dict exists $emitters $deck]} {
-        lassign [dict get $emitters $deck] figure step label
-        if {![dict exists $figures $figure] || ![dict exists $figures $step]} {
-            return "deck $deck: lna_bias's emitter node is missing from its figures"
+    foreach {steps once name floor} [list $emitters bias_eb_v "lna_bias's emitter node" $emitter_floor \
+            $gate_lines bias_vg1_v "the gate-bias line vg1" 0.0] {
+        set points [node_points $deck $figures $steps $once $name]
+        if {[llength $points] % 2} { return [lindex $points 0] }
+        if {$once eq "bias_eb_v" && $deck eq "lna_bias_op"} {
+            if {![dict exists $figures v_eb]} { return "deck $deck: $name is missing from its figures" }
+            lappend points "deck $deck" [dict get $figures v_eb]
         }
-        foreach s [dict get $figures $step] eb [dict get $figures $figure] {
-            lappend points "deck $deck at [format $label $s]" $eb
-        }
-    }
-    if {$deck ne "lna_op" && [dict exists $figures bias_eb_v]} {
-        lappend points "deck $deck" [dict get $figures bias_eb_v]
-    }
-    if {$deck eq "lna_bias_op"} {
-        if {![dict exists $figures v_eb]} { return "deck $deck: lna_bias's emitter node is missing from its figures" }
-        lappend points "deck $deck" [dict get $figures v_eb]
-    }
-    foreach {where eb} $points {
-        # a finite number only: Tcl takes nan and inf as doubles
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $eb]} {
-            return "$where: lna_bias's emitter node '$eb' is not a number"
-        }
-        if {!($eb >= $emitter_floor && $eb < $vdd)} {
-            return [format "%s: lna_bias's emitter node sits at %.4g V, so the operating point is false" $where $eb]
-        }
-    }
-    # the gate-bias line, in every deck of lna
-    set lines {}
-    if {[dict exists $gate_lines $deck]} {
-        lassign [dict get $gate_lines $deck] figure step label
-        if {![dict exists $figures $figure] || ![dict exists $figures $step]} {
-            return "deck $deck: the gate-bias line vg1 is missing from its figures"
-        }
-        foreach s [dict get $figures $step] v [dict get $figures $figure] {
-            lappend lines "deck $deck at [format $label $s]" $v
-        }
-    }
-    if {$deck ne "lna_op" && [dict exists $figures bias_vg1_v]} {
-        lappend lines "deck $deck" [dict get $figures bias_vg1_v]
-    }
-    foreach {where v} $lines {
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
-            return "$where: the gate-bias line vg1 '$v' is not a number"
-        }
-        if {!($v > 0 && $v < $vdd)} {
-            return [format "%s: the gate-bias line vg1 sits at %.4g V, so the operating point is false" $where $v]
+        foreach {where v} $points {
+            # a finite number only: Tcl takes nan and inf as doubles
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
+                return "$where: $name '$v' is not a number"
+            }
+            # the emitter node must reach its floor; vg1 must lie above vss
+            set low [expr {$floor > 0 ? $v >= $floor : $v > 0}]
+            if {!($low && $v < $vdd)} {
+                return [format "%s: %s sits at %.4g V, so the operating point is false" $where $name $v]
+            }
         }
     }
     return {}
+}
+
+# a node's values in a deck's operating points as {where value ...}: each step's, from the table
+# of steps (figure, step figure, label), and the deck's own point (once) but in lna_op, whose
+# steps are its points; a one-element list holds the message when the steps' figures are missing
+proc lit::bench::node_points {deck figures steps once name} {
+    set points {}
+    if {[dict exists $steps $deck]} {
+        lassign [dict get $steps $deck] figure step label
+        if {![dict exists $figures $figure] || ![dict exists $figures $step]} {
+            return [list "deck $deck: $name is missing from its figures"]
+        }
+        foreach s [dict get $figures $step] v [dict get $figures $figure] {
+            lappend points "deck $deck at [format $label $s]" $v
+        }
+    }
+    if {$deck ne "lna_op" && [dict exists $figures $once]} {
+        lappend points "deck $deck" [dict get $figures $once]
+    }
+    return $points
 }
 
 # the figures of one bench from its decks' raw figures; context holds the form's counts, the
