@@ -85,4 +85,15 @@ test netlist-3.2 {lit::write_files writes each text whole} -body {
 } -result {{a b} {one
 } two}
 
+test netlist-3.1 {lit::file_vars returns the variables a data file sets, and names the file when one is missing or the script fails} -body {
+    set dir [scratch]
+    set good [write_file [file join $dir good.tcl] "set a {1 2}\nset b 3\n"]
+    set bad [write_file [file join $dir bad.tcl] "set a \{1 2\n"]
+    set unsafe [write_file [file join $dir unsafe.tcl] "exec true\nset a 1\n"]
+    list [lit::file_vars $good "the file" {a b}] \
+        [catch {lit::file_vars $good "the file" {a c}} m1] $m1 \
+        [catch {lit::file_vars $bad "the file" {a}} m2] $m2 \
+        [catch {lit::file_vars $unsafe "the file" {a}} m3] $m3
+} -result {{a {1 2} b 3} 1 {the file: 'c' is not set} 1 {the file: missing close-brace} 1 {the file: invalid command name "exec"}}
+
 cleanupTests

@@ -244,17 +244,7 @@ proc lit::allowance::write {path allowance source} {
 proc lit::allowance::read {path} {
     variable keys
     if {![file readable $path]} { error "layout allowance $path cannot be read" }
-    set child [interp create -safe]
-    try {
-        set fh [open $path]
-        set text [::read $fh]
-        close $fh
-        if {[catch {$child eval $text} message]} { error "layout allowance $path: $message" }
-        if {![$child eval {info exists allowance}]} { error "layout allowance $path: 'allowance' is not set" }
-        set a [$child eval {set allowance}]
-    } finally {
-        interp delete $child
-    }
+    set a [dict get [lit::file_vars $path "layout allowance $path" {allowance}] allowance]
     if {[catch {dict size $a}]} { error "layout allowance $path: 'allowance' is not a dictionary" }
     foreach key $keys {
         if {![dict exists $a $key]} { error "layout allowance $path: $key is missing" }

@@ -54,25 +54,12 @@ proc lit::amp::load {path} {
     variable devices
     variable operating_keys
     if {![file readable $path]} { error "sizes file $path cannot be read" }
-    set interp [interp create -safe]
-    try {
-        set fh [open $path]
-        set text [read $fh]
-        close $fh
-        if {[catch {$interp eval $text} message]} {
-            error "sizes file $path: $message"
+    set vars [lit::file_vars $path "sizes file $path" {sizes operating spirals}]
+    foreach var {sizes operating spirals} {
+        set $var [dict get $vars $var]
+        if {[catch {dict size [set $var]}]} {
+            error "sizes file $path: '$var' is not a dictionary"
         }
-        foreach var {sizes operating spirals} {
-            if {![$interp eval [list info exists $var]]} {
-                error "sizes file $path: '$var' is not set"
-            }
-            set $var [$interp eval [list set $var]]
-            if {[catch {dict size [set $var]}]} {
-                error "sizes file $path: '$var' is not a dictionary"
-            }
-        }
-    } finally {
-        interp delete $interp
     }
     foreach name [dict keys $sizes] {
         if {![dict exists $devices $name]} { error "sizes file $path: unknown device '$name'" }
@@ -175,19 +162,26 @@ proc lit::amp::check_device {name spec} {
     }
 }
 
-# ad, as, pd and ps (um^2 and um) of a transistor of lna_amp of nf fingers of wf um, as drawn
-proc lit::amp::terminals {name device l wf nf} {
+# the finger counts of the parts in which layout/lna_amp.tcl draws a transistor of nf fingers
+proc lit::amp::parts {name nf} {
     variable drawing
     set n [dict get $drawing $name parts]
     set parts [lrepeat $n [expr {$nf / $n}]]
     lset parts end [expr {$nf - ($n - 1) * ($nf / $n)}]
-    return [lit::diffusion::terminals $device $l $wf $parts [dict get $drawing $name end]]
+    return $parts
+}
+
+# ad, as, pd and ps (um^2 and um) of a transistor of lna_amp of nf fingers of wf um, as drawn
+proc lit::amp::terminals {name device l wf nf} {
+    variable drawing
+    return [lit::diffusion::terminals $device $l $wf [parts $name $nf] [dict get $drawing $name end]]
 }
 
 # the same as instance parameters, for a transistor's netlist line
 proc lit::amp::junctions {name spec} {
-    set t [terminals $name [dict get $spec device] [dict get $spec l] [dict get $spec w] [dict get $spec nf]]
-    return [format "ad=%.6g as=%.6g pd=%.6g ps=%.6g" [dict get $t ad] [dict get $t as] [dict get $t pd] [dict get $t ps]]
+    variable drawing
+    return [lit::diffusion::params [dict get $spec device] [dict get $spec l] [dict get $spec w] \
+        [parts $name [dict get $spec nf]] [dict get $drawing $name end]]
 }
 
 proc lit::amp::fmt {value} {

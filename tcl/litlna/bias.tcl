@@ -265,20 +265,9 @@ proc lit::bias::table {path} {
     if {![file readable $path]} { error "the bias table $path cannot be read (make bias-table)" }
     set key [list $path [file mtime $path]]
     if {[info exists tables($key)]} { return $tables($key) }
-    set child [interp create -safe]
-    try {
-        set fh [open $path]
-        set text [read $fh]
-        close $fh
-        if {[catch {$child eval $text} message]} { error "the bias table $path: $message" }
-        foreach var {spread core} {
-            if {![$child eval [list info exists $var]]} { error "the bias table $path: '$var' is not set" }
-        }
-        set spread [$child eval {set spread}]
-        set core [$child eval {set core}]
-    } finally {
-        interp delete $child
-    }
+    set vars [lit::file_vars $path "the bias table $path" {spread core}]
+    set spread [dict get $vars spread]
+    set core [dict get $vars core]
     if {[catch {dict size $spread}]} { error "the bias table $path: 'spread' is not a list of corners and ratios" }
     dict for {corner ratio} $spread {
         if {![string is double -strict $ratio] || $ratio <= 0} {

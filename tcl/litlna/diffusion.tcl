@@ -25,20 +25,9 @@ proc lit::diffusion::table {{file {}}} {
     if {$file eq {}} { set file $path }
     if {[dict exists $cache $file]} { return [dict get $cache $file] }
     if {![file readable $file]} { error "the diffusion file $file cannot be read; `make diffusion` writes it" }
-    set interp [interp create -safe]
-    try {
-        set fh [open $file]
-        set text [read $fh]
-        close $fh
-        if {[catch {$interp eval $text} message]} { error "the diffusion file $file: $message" }
-        foreach var {pdk stripes} {
-            if {![$interp eval [list info exists $var]]} { error "the diffusion file $file: '$var' is not set" }
-        }
-        set pdk [$interp eval {set pdk}]
-        set stripes [$interp eval {set stripes}]
-    } finally {
-        interp delete $interp
-    }
+    set vars [lit::file_vars $file "the diffusion file $file" {pdk stripes}]
+    set pdk [dict get $vars pdk]
+    set stripes [dict get $vars stripes]
     set kit [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
     if {$pdk ne $kit} { error "the diffusion file $file is for the kit $pdk, not $kit" }
     if {[catch {dict size $stripes}]} { error "the diffusion file $file: 'stripes' is not a dictionary" }

@@ -2,6 +2,28 @@
 
 namespace eval lit {}
 
+# The variables of a Tcl data file (a sizing, a table, an allowance), read in a safe interpreter,
+# as a dict of name and value. A script error, or a variable that the file does not set, stops with
+# one message that starts with what (the file as the caller names it). The caller checks first that
+# the file can be read, with its own hint at what writes it.
+proc lit::file_vars {path what vars} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set child [interp create -safe]
+    try {
+        if {[catch {$child eval $text} message]} { error "$what: $message" }
+        set out [dict create]
+        foreach var $vars {
+            if {![$child eval [list info exists $var]]} { error "$what: '$var' is not set" }
+            dict set out $var [$child eval [list set $var]]
+        }
+        return $out
+    } finally {
+        interp delete $child
+    }
+}
+
 # Takes a list of path and text pairs. Every text goes to PATH.part first, and the parts are renamed
 # over their paths only when all of them are written. A failure removes every part and every path
 # that the call had already renamed, so no partial output is left, and stops with one message that

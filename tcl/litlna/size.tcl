@@ -1390,17 +1390,7 @@ proc lit::size::fmt {v} { return [format %.6g $v] }
 # one variable of a sizing file, read in a safe interpreter
 proc lit::size::sizing_var {path var} {
     if {![file readable $path]} { error "sizing file $path cannot be read (make size)" }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    set child [interp create -safe]
-    try {
-        if {[catch {$child eval $text} message]} { error "sizing file $path: $message" }
-        if {![$child eval [list info exists $var]]} { error "sizing file $path: '$var' is not set" }
-        return [$child eval [list set $var]]
-    } finally {
-        interp delete $child
-    }
+    return [dict get [lit::file_vars $path "sizing file $path" [list $var]] $var]
 }
 
 # the model's figures for every corner, read back from a sizing file: of the laid-out block (with
